@@ -1,0 +1,13 @@
+* slicer_pair: the two speculative data slicers of one phase.
+* qa = 1 when v(inp)-v(inn) > G*(v(tap)-v(tan)) (driven with +h1 + trim),
+* qb = 1 when v(inp)-v(inn) > G*(v(tbp)-v(tbn)) (driven with -h1 + trim).
+* Each StrongARM (m = 1) drives its own NAND SR latch; qa/qb hold for 1 ns.
+.subckt slicer_pair inp inn tap tan tbp tbn ck qa qb vdd_slc vss
+xsa inp inn tap tan ck oap oan vdd_slc vss strongarm m=1
+xsb inp inn tbp tbn ck obp obn vdd_slc vss strongarm m=1
+* outn falls for "above threshold": it sets the latch
+xla oan oap qa qa_n vdd_slc vss srlatch
+xlb obn obp qb qb_n vdd_slc vss srlatch
+* ck runs about 25 um between the two StrongARMs (placed side by side)
+cw_ck ck vss 5f ; wire, 25 um
+.ends slicer_pair
