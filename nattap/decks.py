@@ -71,7 +71,8 @@ def head(header, netlist, behavioural=False, title="nattap lane bench", top=True
     return "\n".join(lines)
 
 
-def bench(pts_p, pts_n, settings, t_ck0, tstop, save_extra=(), cal_en=0, clock=True):
+def bench(pts_p, pts_n, settings, t_ck0, tstop, save_extra=(), cal_en=0, clock=True,
+          front_only=False):
     """The bench around rx_lane: supplies, transmitter, channel, coupling, clock, bias, codes, loads.
 
     settings: dict with 'ctle_code' (0..7) and 'dac' {group: signed code}. t_ck0: time of the first
@@ -109,16 +110,25 @@ def bench(pts_p, pts_n, settings, t_ck0, tstop, save_extra=(), cal_en=0, clock=T
             L.append(f"v{g}{i} {g}{i} 0 dc {'{vdd}' if b else 0}")
     codes = " ".join(f"{g}{i}" for g in DAC_GROUPS for i in range(8))
     q = " ".join(f"q{i}" for i in range(8))
-    L += ["xlane padp padn ckp ckn ibias ctle_c0 ctle_c1 ctle_c2 cal_en",
-          f"+ {codes}", f"+ {q} err_s clk125",
-          "+ vdd_pad vdd_ctle vdd_clk vdd_slc vdd_dac vdd_des 0 rx_lane",
-          "* the logic's inputs"]
-    L += [f"cl_{n} {n} 0 5f" for n in [f"q{i}" for i in range(8)] + ["err_s", "clk125"]]
-    saves = (["v(xlane.yp)", "v(xlane.yn)", "v(padp)", "v(padn)", "v(err_s)", "v(clk125)",
-              "v(xlane.ck_e)", "v(xlane.ck_o)", "v(ckps)"] + [f"v(q{i})" for i in range(8)]
-             + [f"i(v{s})" for s in SUPPLIES] + ["i(vvdd_bias)"] + list(save_extra))
-    L += [f".save {' '.join(saves)}",
+    if front_only:
+        # rx_front alone: its slicer clocks held low (precharge) through 50 ohm
+        L += ["xlane padp padn ck_e ck_o ibias ctle_c0 ctle_c1 ctle_c2 cal_en", f"+ {codes}",
+              "+ qa_e qb_e qa_o qb_o e yp yn vdd_pad vdd_ctle vdd_slc vdd_dac 0 rx_front",
+              "rcke ck_e 0 50", "rcko ck_o 0 50", "* the deserialiser's inputs"]
+        L += [f"cl_{n} {n} 0 10f" for n in ("qa_e", "qb_e", "qa_o", "qb_o", "e")]
+        saves = ["v(xlane.yp)", "v(xlane.yn)", "v(padp)", "v(padn)"]
+    else:
+        L += ["xlane padp padn ckp ckn ibias ctle_c0 ctle_c1 ctle_c2 cal_en",
+              f"+ {codes}", f"+ {q} err_s clk125",
+              "+ vdd_pad vdd_ctle vdd_clk vdd_slc vdd_dac vdd_des 0 rx_lane",
+              "* the logic's inputs"]
+        L += [f"cl_{n} {n} 0 5f" for n in [f"q{i}" for i in range(8)] + ["err_s", "clk125"]]
+        saves = (["v(xlane.yp)", "v(xlane.yn)", "v(padp)", "v(padn)", "v(err_s)", "v(clk125)",
+                  "v(xlane.ck_e)", "v(xlane.ck_o)", "v(ckps)"] + [f"v(q{i})" for i in range(8)]
+                 + [f"i(v{s})" for s in SUPPLIES] + ["i(vvdd_bias)"])
+    L += [f".save {' '.join(saves + list(save_extra))}",
           f".tran 5p {tstop:.6e} 0 10p",
-          ".options method=gear",
+          "* KLU halves the run time of the lane; gear integration",
+          ".options method=gear klu",
           ".end"]
     return "\n".join(L)

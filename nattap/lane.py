@@ -34,6 +34,7 @@ from .phase import crossings, phase_error_ui
 from .prbs import compare, prbs7, words_to_bits
 from .raw import read_raw
 from .tx import check_fir, tx_pwl
+from .words import err_check, pad_baseline, sample_words
 
 UI = decks.UI
 BITRATE = 1 / UI
@@ -78,14 +79,14 @@ class Lane:
         """Delay (s) from the bench ckp source's rising midpoint to ck_e's at the slicers."""
         p, n = decks.pulse_pwl(1.0, 0.0)          # transmitter idle at zero differential
         t_ck0 = 1e-9
-        body = decks.bench(p, n, settings, t_ck0, 8e-9)
+        body = decks.bench(p, n, settings, t_ck0, 6e-9)
         _, rawp = self._run(body, "clock", "nattap lane bench: clock path")
         r = read_raw(rawp)
         t = r.time
         src = crossings(t, r.get("v(ckps)"), self.vdd / 2)
         cke = crossings(t, r.get("v(xlane.ck_e)"), self.vdd / 2)
-        src, cke = src[src > 3e-9], cke[cke > 3e-9]
-        if len(src) < 3 or len(cke) < 3:
+        src, cke = src[src > 2.5e-9], cke[cke > 2.5e-9]
+        if len(src) < 2 or len(cke) < 2:
             raise spice.SpiceError("clock run: too few clock edges to measure the clock path")
         delays = []
         for s in src:
@@ -99,7 +100,7 @@ class Lane:
         st = dict(settings, ctle_code=code)
         level = 2 * decks.TX_AMP_OC                # a full-scale +1 symbol, open circuit
         p, n = decks.pulse_pwl(T_HOLD, level)
-        body = decks.bench(p, n, st, 1e-9, tstop, clock=False)
+        body = decks.bench(p, n, st, 1e-9, tstop, clock=False, front_only=True)
         _, rawp = self._run(body, f"pulse{code}", f"nattap lane bench: pulse, CTLE code {code}")
         r = read_raw(rawp)
         t = r.time
@@ -196,11 +197,8 @@ def main(argv=None):
     t = r.time
     half = a.vdd / 2
     # words on both clk125 edges
-    edges = np.sort(np.concatenate([crossings(t, r.get("v(clk125)"), half, True),
-                                    crossings(t, r.get("v(clk125)"), half, False)]))
-    edges = edges[(edges >= t_w0) & (edges <= t_w1)]
-    qv = np.array([np.interp(edges, t, r.get(f"v(q{i})")) > half for i in range(8)])
-    words = (qv * (1 << np.arange(8))[:, None]).sum(axis=0).astype(np.int64)
+    q = [r.get(f"v(q{i})") for i in range(8)]
+    edges, words = sample_words(t, q, r.get("v(clk125)"), half, t_w0, t_w1)
     ev = np.interp(edges, t, r.get("v(err_s)")) > half
     rx = words_to_bits(words)
     cmp = compare(bits, rx, min_bits=N_COMPARE_MIN)
@@ -226,28 +224,13 @@ def main(argv=None):
     figure("energy_pj_bit", en["total"]["pJ_per_bit"])
     for s in list(decks.SUPPLIES) + ["bias"]:
         figure(f"energy_{s.replace('vdd_', '')}_pj_bit", en[s]["pJ_per_bit"])
-    # baseline at the pads (review R4): the mean pad differential over one whole PRBS7 period
-    # (127 UI, where the pattern's own share is one bit in 127) less that share
+    # baseline at the pads (review R4), over one PRBS7 period of the compared bits
     pad = r.get("v(padp)") - r.get("v(padn)")
-    pa = t_main - 0.2e-9 + 20 * UI
-    m = (t >= pa) & (t <= pa + 127 * UI)
-    mean = float(np.trapezoid(pad[m], t[m]) / (t[m][-1] - t[m][0]))
-    swing = float(np.trapezoid(np.abs(pad[m] - mean), t[m]) / (t[m][-1] - t[m][0]))
-    figure("pad_mean_mv", (mean - swing / 127) * 1e3)
+    figure("pad_mean_mv", pad_baseline(t, pad, t_main - 0.2e-9 + k1 * UI, UI) * 1e3)
     for s in ("a", "b", "e"):
         figure(f"thr_err_{s}_mv", thr_err[s])
-    # err_s belongs to q2 of its word: compare with the sign of y at that symbol's sampling instant
-    thr_e = applied["thr_e_mv"] / 1e3
-    checked = mism = 0
-    for w in range(len(words)):
-        j = cmp.lag + 8 * w + 2
-        ts = t_main + j * UI
-        if ts > t[-1]:
-            break
-        yv = np.interp(ts, t, y)
-        if abs(yv - thr_e) > 0.015:
-            checked += 1
-            mism += int(bool(ev[w]) != bool(yv > thr_e))
+    # err_s belongs to q2 of its word: against the sign of y at that bit's sampling instant
+    checked, mism = err_check(ev, cmp.lag, t_main, UI, t, y, applied["thr_e_mv"] / 1e3)
     figure("err_checked", checked, "{:d}")
     figure("err_mismatch", mism, "{:d}")
     figure("ctle_code", choice.code, "{:d}")

@@ -24,11 +24,11 @@ the cell netlist first; the deck uses the parameter vdd.
 import math
 import re
 
-D0_MV = 400.0          # first step: reach D0*RADIX/(RADIX-1) = 970 mV
+D0_MV = 600.0          # first step: reach D0*RADIX/(RADIX-1) = 1457 mV
 RADIX = 1.7
-NSTEP = 16             # last step 400/1.7**15 = 0.14 mV
+NSTEP = 17             # last step 600/1.7**16 = 0.12 mV
 NDITHER = 8            # cycles averaged at the last step
-SETTLE_CYC = 12        # DAC settling after a code change (tau about 2 ns)
+SETTLE_CYC = 24        # DAC settling after a code change: 0.1 mV in 20 ns from full scale
 T_CK_NS = 1.0          # 1 GHz slicer clock
 T_RISE_NS = 0.5        # first rising clock edge
 WIN_NS = (0.6, 0.8)    # step window after each rising edge (q settled, ck low)

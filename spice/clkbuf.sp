@@ -2,7 +2,7 @@
 * clocks ckp/ckn (through 50 ohm, 40 ps edges).
 *   ck_e = ckp after two inverters: the even slicer_pair and slicer_err (three StrongARMs)
 *   ck_o = ckn after two inverters: the odd slicer_pair (two StrongARMs); ck_e's complement
-*   ck_d = ck_o delayed by a five-inverter chain: rank 1 of deser and its first divider.
+*   ck_d = ck_o delayed by a seven-inverter chain: rank 1 of deser and its first divider.
 *          Its rising edge falls inside the common valid window of the even SR outputs of
 *          one ck_e edge and the odd SR outputs of the next ck_o edge (ck_o + 500 ps +
 *          the SR delay of 100..350 ps ff_cold..ss_hot); a CMOS chain tracks that delay
@@ -30,20 +30,25 @@ cw_cke ck_e vss 60f ; wire, 3 x 100 um to the even slicers
 xno2 ck_o o1 vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 nf=3 ad=0.522 as=0.522 pd=4.38 ps=4.38
 xpo2 ck_o o1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=3 ad=1.044 as=1.044 pd=7.98 ps=7.98
 cw_cko ck_o vss 40f ; wire, 2 x 100 um to the odd slicers
-* ---- ck_d delay chain from o1 (five inversions: ck_o's phase, later). Its first inverter
-* (1.3/2.6 um, long-L) brings o1's load up to e1's, so the e and o chains stay matched.
-* Stages 2..4 use L = 0.5 um: each adds about 3x the delay of a minimum inverter with
-* little area, and tracks the SR latch's delay (CMOS gate delay) over corners.
+* ---- ck_d delay chain from o1 (seven inversions: ck_o's phase, later). Its first inverter
+* (1.3/2.6 um) brings o1's load up to e1's, so the e and o chains stay matched.
+* Stages 2..6 use L = 0.42 um (about 70 ps each at tt): the chain's delay tracks the SR
+* latch's (CMOS gate delay) over corners; five moderate stages rather than three longer
+* ones keep every edge well under 500 ps, so the 1 GHz swing stays full at ss_cold.
 xnd1 d1 o1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xpd1 d1 o1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xnd2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd2 d2 d1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnd3 d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd3 d3 d2 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnd4 d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd4 d4 d3 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnd2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd2 d2 d1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnd3 d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd3 d3 d2 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnd4 d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd4 d4 d3 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnd5 d5 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd5 d5 d4 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnd6 d6 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd6 d6 d5 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * last stage: six flop clock inputs in deser (about 12 fF) + 100 um of wire (20 fF)
-xnd5 ck_d d4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd5 ck_d d4 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd7 ck_d d6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd7 ck_d d6 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_ckd ck_d vss 20f ; wire, 100 um to deser
 .ends clkbuf

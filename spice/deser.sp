@@ -9,8 +9,8 @@
 *
 * Clocks (dividers without reset: toggle flops run from any start state; only the word
 * alignment is arbitrary):
-*   c500   toggles on ck_d falling
-*   c250   toggles on c500 falling      (edges about ck_d rise + 0.5 ns + two flop delays)
+*   c500   toggles on ck_d rising
+*   c250   toggles on c500 falling      (edges ck_d rise + 0.5 ns (ff_cold) .. 1 ns (ss_hot))
 *   c250x  = c250 retimed on c500 rising: the same 250 MHz clock 1 ns later
 *   clk125 toggles on c250 falling: both its edges are 2 ns from a q change
 * Datapath, per stream (qa_e qb_e qa_o qb_o):
@@ -74,46 +74,86 @@ xni2 y yn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 xpi2 y yn vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 .ends deser_mux
 
+* ---- divide-by-2 on the falling edge of ck (d = qn: every start state toggles); local
+* clock inverters, 0.42/0.64 um: one small gate of load on ck
+.subckt deser_tff ck q qn vdd vss
+xnc1 ckp ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc1 ckp ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xnc2 ckn ckp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc2 ckn ckp vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xc qn ckp ckn q qn vdd vss deser_ms
+.ends deser_tff
+
+* ---- rising-edge flop with local clock inverters (the c250x retimer)
+.subckt deser_dff d ck q qn vdd vss
+xnc1 ckn ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc1 ckn ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xnc2 ckp ckn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc2 ckp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xc d ckp ckn q qn vdd vss deser_ms
+.ends deser_dff
+
+* ---- the same mux with L = 0.35 um inverters (about 2x slower): bits 0 and 1, whose
+* inputs (slot s0, q7) change just after the c250 edge that captures the word; the slow
+* stage lifts the output register's hold path at ff_cold by about 50 ps
+.subckt deser_muxs a b s sn y yn vdd vss
+xnta a s m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpta a sn m vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xntb b sn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xptb b s m vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xni1 yn m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpi1 yn m vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.35 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xni2 y yn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpi2 y yn vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.35 ad=0.186 as=0.186 pd=1.86 ps=1.86
+.ends deser_muxs
+
 .subckt deser qa_e qb_e qa_o qb_o e ck_d q0 q1 q2 q3 q4 q5 q6 q7 err_s clk125 vdd_des vss
-* ---- clocks. Each flop loads each clock phase with four gates (about 4 fF).
-* ck_d: rank 1 (5 flops) and the first divider; its complement from one inverter (2x)
+* ---- clocks. A flop on a global pair loads each phase with four gates (about 4 fF).
+* ck_d: rank 1 (5 flops) and the first divider; ckdb from one 0.84/1.68 um inverter
 cw_ck_d ck_d vss 8f ; wire, 40 um across rank 1
-* ckdb: 0.84/1.68 um, six flops (25 fF)
+* ckdb: 0.84/1.68 um, five flops and a divider (28 fF): 20 ps behind ck_d
 xnckdb ckdb ck_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpckdb ckdb ck_d vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xdv1 c500_qn ckdb ck_d c500 c500_qn vdd_des vss deser_ms
-* c500 loads two flops: the divider's own output inverter drives it; c500b from a minimum inverter
-xnc5b c500b c500 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpc5b c500b c500 vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xdv2 c250_qn c500b c500 c250r c250_qn vdd_des vss deser_ms
-xdvx c250r c500 c500b c250xr c250xr_qn vdd_des vss deser_ms
-* c250: s0, s2, the output register and the last divider (19 flops, about 80 fF a phase
-* with wire): 0.42/0.84 um then 1.68/3.36 um (nf 2) to c250b, 1.68/3.36 um again to c250
+* dividers and the c250x retimer: local clock inverters (deser_tff, deser_dff), so the two
+* phases inside a toggle loop overlap by one small inverter (15 ps), well under the loop delay
+* c500 toggles on ck_d rising (ckdb falling): the slot clocks then land near the middle
+* of rank 1's 1 ns output window at every corner (ck_d + 0.5..1 ns)
+xdv1 ckdb c500 c500_qn vdd_des vss deser_tff
+xdv2 c500 c250r c250_qn vdd_des vss deser_tff
+xdvx c250r c500 c250xr c250xr_qn vdd_des vss deser_dff
+* c250 pair: s0, s2, the output register and the last divider (19 flops, about 80 fF a
+* phase with wire). c250 and c250b come from the divider's q and qn through equal
+* chains (0.42/0.64 um, then 1.68/3.36 um in two fingers), so the two phases are only
+* the divider's own output inverter (about 15 ps) apart
 xnc2a c250ra c250r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpc2a c250ra c250r vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-* c250b
-xnc2b c250b c250ra vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26 ps=4.52
-xpc2b c250b c250ra vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94 ps=7.88
 * c250
-xnc2c c250 c250b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26 ps=4.52
-xpc2c c250 c250b vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94 ps=7.88
+xnc2b c250 c250ra vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26 ps=4.52
+xpc2b c250 c250ra vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94 ps=7.88
+xnc2d c250rb c250_qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc2d c250rb c250_qn vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+* c250b
+xnc2e c250b c250rb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26 ps=4.52
+xpc2e c250b c250rb vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94 ps=7.88
 cw_c250 c250 vss 20f ; wire, 100 um
 cw_c250b c250b vss 20f ; wire, 100 um
-* c250x: s1, s3 and err's slot (9 flops, about 45 fF a phase with wire)
+* c250x pair: s1, s3 and the error slot (9 flops, about 45 fF a phase with wire)
 xncxa c250xa c250xr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpcxa c250xa c250xr vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-* c250xb: 0.84/1.68 um
-xncxb c250xb c250xa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpcxb c250xb c250xa vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * c250x: 0.84/1.68 um
-xncxc c250x c250xb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpcxc c250x c250xb vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xncxb c250x c250xa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpcxb c250x c250xa vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xncxd c250xc c250xr_qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpcxd c250xc c250xr_qn vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+* c250xb: 0.84/1.68 um
+xncxe c250xb c250xc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpcxe c250xb c250xc vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 cw_c250x c250x vss 10f ; wire, 50 um
 cw_c250xb c250xb vss 10f ; wire, 50 um
 * clk125 toggles on the c250 falling edge; 0.84/1.68 um drives the logic's gearbox (about 40 fF)
-xdv3 c125_qn c250b c250 c125r c125_qn vdd_des vss deser_ms
-xnc1a c125a c125r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpc1a c125a c125r vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xdv3 c250 c125r c125_qn vdd_des vss deser_tff
+xnc1a c125a c125_qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpc1a c125a c125_qn vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 * clk125 driver
 xnc1b clk125 c125a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpc1b clk125 c125a vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -146,8 +186,8 @@ xs1_e x_e c250x c250xb s1_e s1_e_qn vdd_des vss deser_ms
 * ---- decision muxes: d(k) = d(k-1) ? qa(k) : qb(k); d(-1) = q7 of the previous word
 xnq7n q7n q7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpq7n q7n q7 vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xm0 s0_ae s0_be q7 q7n d0 d0n vdd_des vss deser_mux
-xm1 s0_ao s0_bo d0 d0n d1 d1n vdd_des vss deser_mux
+xm0 s0_ae s0_be q7 q7n d0 d0n vdd_des vss deser_muxs
+xm1 s0_ao s0_bo d0 d0n d1 d1n vdd_des vss deser_muxs
 xm2 s1_ae s1_be d1 d1n d2 d2n vdd_des vss deser_mux
 xm3 s1_ao s1_bo d2 d2n d3 d3n vdd_des vss deser_mux
 xm4 s2_ae s2_be d3 d3n d4 d4n vdd_des vss deser_mux

@@ -1,113 +1,122 @@
-* thdac: 8-bit signed differential R-2R threshold DAC of kit xhigh poly.
+* thdac: 8-bit signed differential R-2R threshold DAC of kit high poly.
 * code[7:0] two's complement (code7 = sign), CMOS levels from the logic.
 * Two R-2R ladders: the outp ladder takes the offset-binary word u = code+128
 * (bit 7 inverted), the outn ladder its complement 255-u, so with A the gain
 * of the output divider
 *   v(outp)-v(outn) = A * vdd_dac * (2*code+1)/256   (code 0 sits at +1/2 LSB).
 * Output divider: each ladder (Thevenin R) sees Rup to vdd_dac, which lifts the
-* common mode to about 0.72*vdd_dac (1.30 V at 1.8 V) to suit the threshold
-* pair's gates, and Rsh across outp-outn, which sets the differential gain A.
+* common mode to 0.78*vdd_dac (1.40 V at 1.8 V) so that the threshold pair's
+* lower gate stays about 0.6 V above its source at full scale, and Rsh across
+* outp-outn, which sets the differential gain A = 0.259 (3.64 mV a code at
+* 1.8 V; times G = 0.86 at the data slicer, about 3.1 mV).
 * All ratios are of one poly, so A and the common mode track vdd_dac only.
-* Unit R = xhigh_po 0.69 x 25.4 um (about 80 kohm: the DAC draws under 50 uA;
-* at 40 kohm it drew 95 uA). 2R = one 0.69 x 50.8 um resistor: its two poly
-* heads (about 90 ohm each) nearly cancel the 0.06 um length correction, so it
-* is 2.000 R. Leg drivers 4/12 um: their on-resistance adds to the 2R legs
+* Unit R = res_high_po 0.35 x 80 um (about 80 kohm: the DAC draws about
+* 50 uA; at 40 kohm it drew 95 uA). 2R = two units in series, so the poly
+* heads scale with the legs at every corner. high_po rather than xhigh_po:
+* the xhigh_po model's voltage-dependent body costs about 1.7 ms a time step
+* a DAC in ngspice, which made a slicer bench with three DACs 15 times slower.
+* Leg drivers 4/12 um: their on-resistance adds to the 2R legs
 * but not to the series R, which shortens the upper bits; with 1/2 um drivers
 * the MSB carry came out one LSB short, with 4/12 um 0.1 LSB.
 .subckt thdac code0 code1 code2 code3 code4 code5 code6 code7 outp outn vdd_dac vss
 
-* input inverter cb = not code (0.42/0.84 um); the logic sees two small gates a bit
-xpb0 cb0 code0 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb0 cb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb1 cb1 code1 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb1 cb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb2 cb2 code2 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb2 cb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb3 cb3 code3 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb3 cb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb4 cb4 code4 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb4 cb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb5 cb5 code5 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb5 cb5 code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb6 cb6 code6 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb6 cb6 code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb7 cb7 code7 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb7 cb7 code7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* leg drivers (4/12 um): dp = bit of u for the outp ladder, dn = bit of 255-u
-* for the outn ladder; u = code with bit 7 inverted
-xpdp0 dp0 cb0 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndp0 dp0 cb0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdn0 dn0 code0 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndn0 dn0 code0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdp1 dp1 cb1 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndp1 dp1 cb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdn1 dn1 code1 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndn1 dn1 code1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdp2 dp2 cb2 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndp2 dp2 cb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdn2 dn2 code2 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndn2 dn2 code2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdp3 dp3 cb3 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndp3 dp3 cb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdn3 dn3 code3 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndn3 dn3 code3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdp4 dp4 cb4 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndp4 dp4 cb4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdn4 dn4 code4 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndn4 dn4 code4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdp5 dp5 cb5 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndp5 dp5 cb5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdn5 dn5 code5 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndn5 dn5 code5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdp6 dp6 cb6 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndp6 dp6 cb6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdn6 dn6 code6 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndn6 dn6 code6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdp7 dp7 code7 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndp7 dp7 code7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdn7 dn7 cb7 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xndn7 dn7 cb7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* per bit two inverters, 4/12 um: cb = not code drives the outn ladder's leg
+* (bits 0..6) and the second inverter, which drives the outp ladder's leg;
+* for bit 7 (the sign, inverted in u) the roles swap. The codes are static,
+* so the logic's one 16 um gate a bit costs nothing but a slower edge.
+xpa0 cb0 code0 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xna0 cb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc0 cc0 cb0 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xnc0 cc0 cb0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa1 cb1 code1 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xna1 cb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc1 cc1 cb1 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xnc1 cc1 cb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa2 cb2 code2 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xna2 cb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc2 cc2 cb2 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xnc2 cc2 cb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa3 cb3 code3 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xna3 cb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc3 cc3 cb3 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xnc3 cc3 cb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa4 cb4 code4 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xna4 cb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc4 cc4 cb4 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xnc4 cc4 cb4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa5 cb5 code5 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xna5 cb5 code5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc5 cc5 cb5 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xnc5 cc5 cb5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa6 cb6 code6 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xna6 cb6 code6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc6 cc6 cb6 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xnc6 cc6 cb6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa7 cb7 code7 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xna7 cb7 code7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc7 cc7 cb7 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xnc7 cc7 cb7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ladder p: nodes p0..p6 and outp; 2R termination to vss at the LSB end
-xrpt p0 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrpl0 dp0 p0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrps0 p0 p1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrpl1 dp1 p1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrps1 p1 p2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrpl2 dp2 p2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrps2 p2 p3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrpl3 dp3 p3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrps3 p3 p4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrpl4 dp4 p4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrps4 p4 p5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrpl5 dp5 p5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrps5 p5 p6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrpl6 dp6 p6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrps6 p6 outp vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrpl7 dp7 outp vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
+xrpta p0 pt_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrptb pt_m vss vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl0a cc0 pl0_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl0b pl0_m p0 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrps0 p0 p1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl1a cc1 pl1_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl1b pl1_m p1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrps1 p1 p2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl2a cc2 pl2_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl2b pl2_m p2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrps2 p2 p3 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl3a cc3 pl3_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl3b pl3_m p3 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrps3 p3 p4 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl4a cc4 pl4_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl4b pl4_m p4 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrps4 p4 p5 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl5a cc5 pl5_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl5b pl5_m p5 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrps5 p5 p6 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl6a cc6 pl6_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl6b pl6_m p6 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrps6 p6 outp vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl7a cb7 pl7_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrpl7b pl7_m outp vss sky130_fd_pr__res_high_po w=0.35 l=80
 * ladder n: nodes n0..n6 and outn; 2R termination to vss at the LSB end
-xrnt n0 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrnl0 dn0 n0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrns0 n0 n1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrnl1 dn1 n1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrns1 n1 n2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrnl2 dn2 n2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrns2 n2 n3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrnl3 dn3 n3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrns3 n3 n4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrnl4 dn4 n4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrns4 n4 n5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrnl5 dn5 n5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrns5 n5 n6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrnl6 dn6 n6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-xrns6 n6 outn vss sky130_fd_pr__res_xhigh_po w=0.69 l=25.4
-xrnl7 dn7 outn vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.8
-* output divider: pull-up Rup = 1.25 R (31.8 um) to vdd_dac puts the common
-* mode at (0.5*1.25 + 1)/2.25 = 0.72 of vdd_dac; the shunt Rsh across the
-* outputs sets the differential gain A (see doc/notes/slicer.md)
-xrup outp vdd_dac vss sky130_fd_pr__res_xhigh_po w=0.69 l=31.8
-xrun outn vdd_dac vss sky130_fd_pr__res_xhigh_po w=0.69 l=31.8
-xrsh outp outn vss sky130_fd_pr__res_xhigh_po w=0.69 l=50.3
-* decoupling: 50 fF MIM a side holds the outputs against the StrongARM's
+xrnta n0 nt_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrntb nt_m vss vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl0a cb0 nl0_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl0b nl0_m n0 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrns0 n0 n1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl1a cb1 nl1_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl1b nl1_m n1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrns1 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl2a cb2 nl2_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl2b nl2_m n2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrns2 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl3a cb3 nl3_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl3b nl3_m n3 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrns3 n3 n4 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl4a cb4 nl4_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl4b nl4_m n4 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrns4 n4 n5 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl5a cb5 nl5_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl5b nl5_m n5 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrns5 n5 n6 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl6a cb6 nl6_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl6b nl6_m n6 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrns6 n6 outn vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl7a cc7 nl7_m vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrnl7b nl7_m outn vss sky130_fd_pr__res_high_po w=0.35 l=80
+* output divider: pull-up Rup = 0.787 R (62.7 um) to vdd_dac puts the common
+* mode at (0.5*0.787 + 1)/1.787 = 0.78 of vdd_dac (at 0.72, 1.30 V, the lower
+* gate of the threshold pair starved at ss_hot and full scale: the data
+* slicer's range fell to 301 mV); the shunt Rsh = 1.26 R (100.7 um) sets
+* A = Rp/(R+Rp), Rp = Rup || Rsh/2 = 0.349 R, A = 0.259
+xrup outp vdd_dac vss sky130_fd_pr__res_high_po w=0.35 l=62.7
+xrun outn vdd_dac vss sky130_fd_pr__res_high_po w=0.35 l=62.7
+xrsh outp outn vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+* decoupling: {CDEC} MIM a side holds the outputs against the StrongARM's
 * kickback through the threshold pair's gates
 xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
