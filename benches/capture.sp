@@ -69,11 +69,22 @@ run
 let vh = v(vdd_des)[0]/2
 let su = 1
 let ho = 1
+* a measurement that fails keeps its old value: each is preset to 0 and checked, and a
+* failure prints a negative window (-1000 ps), which fails any limit
+let bad = 0
 * setup: qa_o crossings 1..4 (after the first 4 ns) to the next ck_d rise
 let k = 1
 while k <= 4
+  let to = 0
+  let tc = 0
   meas tran to when v(qa_o)=$&vh cross=$&k td=4n
   meas tran tc when v(ck_d)=$&vh rise=1 td=$&to
+  if to eq 0
+    let bad = 1
+  end
+  if tc eq 0
+    let bad = 1
+  end
   let d = tc - to
   if d < su
     let su = d
@@ -83,21 +94,41 @@ end
 * hold: ck_d rise before each qa_e / e crossing to that crossing
 let k = 1
 while k <= 4
+  let te1 = 0
+  let tc = 0
   meas tran te1 when v(qa_e)=$&vh cross=$&k td=4n
   let tb = te1 - 1n
   meas tran tc when v(ck_d)=$&vh rise=1 td=$&tb
+  if te1 eq 0
+    let bad = 1
+  end
+  if tc eq 0
+    let bad = 1
+  end
   let d = te1 - tc
   if d < ho
     let ho = d
   end
+  let te2 = 0
+  let tc = 0
   meas tran te2 when v(e)=$&vh cross=$&k td=4n
   let tb = te2 - 1n
   meas tran tc when v(ck_d)=$&vh rise=1 td=$&tb
+  if te2 eq 0
+    let bad = 1
+  end
+  if tc eq 0
+    let bad = 1
+  end
   let d = te2 - tc
   if d < ho
     let ho = d
   end
   let k = k + 1
+end
+if bad eq 1
+  let su = -1n
+  let ho = -1n
 end
 let setup_ps = su*1e12
 let hold_ps = ho*1e12

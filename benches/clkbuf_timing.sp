@@ -26,12 +26,13 @@ xdes qa_e qb_e qa_o qb_o e ck_d q0 q1 q2 q3 q4 q5 q6 q7 err_s clk125 vdd_des 0 d
 .tran 10p 10n 0 20p
 .control
 run
-meas tran tde trig v(ckp) val=0.9 rise=6 targ v(ck_e) val=0.9 rise=6
-meas tran tdo trig v(ckn) val=0.9 rise=6 targ v(ck_o) val=0.9 rise=6
-meas tran the trig v(ck_e) val=0.9 rise=6 targ v(ck_e) val=0.9 fall=6
-meas tran tho trig v(ck_o) val=0.9 rise=6 targ v(ck_o) val=0.9 fall=7
-meas tran teo trig v(ck_e) val=0.9 rise=6 targ v(ck_o) val=0.9 rise=6
-meas tran tod trig v(ck_o) val=0.9 rise=6 targ v(ck_d) val=0.9 rise=6
+let vh = v(vdd_clk)[0]/2
+meas tran tde trig v(ckp) val=$&vh rise=6 targ v(ck_e) val=$&vh rise=6
+meas tran tdo trig v(ckn) val=$&vh rise=6 targ v(ck_o) val=$&vh rise=6
+meas tran the trig v(ck_e) val=$&vh rise=6 targ v(ck_e) val=$&vh fall=6
+meas tran tho trig v(ck_o) val=$&vh rise=6 targ v(ck_o) val=$&vh fall=7
+meas tran teo trig v(ck_e) val=$&vh rise=6 targ v(ck_o) val=$&vh rise=6
+meas tran tod trig v(ck_o) val=$&vh rise=6 targ v(ck_d) val=$&vh rise=6
 meas tran iclk avg i(vclk) from=5n to=9n
 let vdd_v = v(vdd_clk)[0]
 let tde_ps = tde*1e12

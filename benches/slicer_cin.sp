@@ -1,20 +1,21 @@
 * slicer_cin: small-signal input capacitance of one StrongARM (data input, a
 * side) and of its ck input, in both clock phases: ck low (precharge) and ck
 * high (evaluation, latch resolved: the input pair in triode, its largest
-* capacitance). Inputs at 1.30 V, thresholds at 1.30 V, 100 MHz, each port fed
+* capacitance). Inputs at 14/19 vdd (the CTLE's output common mode),
+* thresholds at 0.78 vdd (the DAC's), 100 MHz, each port fed
 * through 1 kohm from an ac source; C = -Im(v(port)) / (2 pi f R).
 vdd vdd 0 {vdd}
-vth tp 0 1.30
+vth tp 0 {0.78*vdd}
 * data input: inp through 1 kohm, inn held
-vinp a 0 dc 1.30 ac 1
+vinp a 0 dc {14/19*vdd} ac 1
 ra a inp 1k
-vinn inn 0 1.30
+vinn inn 0 {14/19*vdd}
 * ck through 1 kohm from a source at 0 (precharge) or vdd (evaluation)
 vck b 0 dc 0 ac 1
 rb b ck 1k
 xs inp inn tp tp ck outp outn vdd 0 strongarm m=1
 * second copy with ck high and the inputs driven by a separate ac source
-vinp2 a2 0 dc 1.30 ac 1
+vinp2 a2 0 dc {14/19*vdd} ac 1
 ra2 a2 inp2 1k
 vck2 b2 0 dc {vdd} ac 1
 rb2 b2 ck2 1k

@@ -2,11 +2,12 @@
 * decision time against input level, kickback at y and energy a decision.
 * The input differential vd: +-50, +-8, +-2 mV, one level a 1 GHz cycle, so
 * every decision flips the latches (cycles 0..11), then +8 +8 -8 -8 twice, half
-* the decisions flipping as in random data (cycles 12..19) drives y as 1.30 V +- vd/2
-* through 400 ohm a side (the CTLE's output) with 40 fF a side for the rest of
+* the decisions flipping as in random data (cycles 12..19). vd drives y as
+* vcm +- vd/2 (vcm = 14/19 vdd, the CTLE's output common mode) through
+* 400 ohm a side (the CTLE's output) with 40 fF a side for the rest of
 * node y (the odd pair, the CTLE's drains, about 50 um of wire). Thresholds are
-* held at zero by equal ideal levels on the threshold pairs (1.30 V, the DAC's
-* common mode), so v(y) is the overdrive. Clock: 1 GHz CMOS through 50 ohm,
+* held at zero by equal ideal levels on the threshold pairs (0.78 vdd, the
+* DAC's common mode), so v(y) is the overdrive. Clock: 1 GHz CMOS through 50 ohm,
 * 40 ps edges, first rise at 0.5 ns. Each q drives 10 fF (deser flop, wire).
 * Decision time: ck at vdd/2 to the StrongARM's outputs apart by vdd/2
 * (t_dec; both outputs first droop together to about 0.45*vdd, so a single
@@ -16,10 +17,11 @@ vdd_slc vdd_slc 0 {vdd}
 vdd_err vdd_err 0 {vdd}
 vck ck_src 0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
 rck ck_src ck 50
-vth tp 0 1.30
+vth tp 0 {0.78*vdd}
+.param vcm_y = {14/19*vdd}
 vd vd 0 pwl(0 50m 1.2n 50m 1.25n -50m 2.2n -50m 2.25n 50m 3.2n 50m 3.25n -50m 4.2n -50m 4.25n 50m 5.2n 50m 5.25n -50m 6.2n -50m 6.25n 8m 7.2n 8m 7.25n -8m 8.2n -8m 8.25n 2m 9.2n 2m 9.25n -2m 10.2n -2m 10.25n 50m 11.2n 50m 11.25n -50m 12.2n -50m 12.25n 8m 14.2n 8m 14.25n -8m 16.2n -8m 16.25n 8m 18.2n 8m 18.25n -8m)
-bsp ysp 0 v = '1.30 + v(vd)/2'
-bsn ysn 0 v = '1.30 - v(vd)/2'
+bsp ysp 0 v = '{vcm_y} + v(vd)/2'
+bsn ysn 0 v = '{vcm_y} - v(vd)/2'
 rsp ysp yp 400
 rsn ysn yn 400
 cyp yp 0 40f
@@ -33,7 +35,7 @@ cqe e 0 10f
 bod od 0 v = 'v(xpair.oap)-v(xpair.oan)'
 * input error at y: differential and common mode, against the source
 bkd kd 0 v = 'v(yp)-v(yn)-v(vd)'
-bkc kc 0 v = '(v(yp)+v(yn))/2-1.30'
+bkc kc 0 v = '(v(yp)+v(yn))/2-{vcm_y}'
 .tran 2p 21n
 .meas tran t_dec_50mv trig v(ck) val='vdd/2' td=4.3n rise=1 targ v(od) val='vdd/2' td=4.5n rise=1
 .meas tran t_dec_50mvn trig v(ck) val='vdd/2' td=5.3n rise=1 targ v(od) val='-vdd/2' td=5.5n fall=1

@@ -1,6 +1,7 @@
 * slicer_thr: threshold against DAC code for the data slicers (A, B: one
 * slicer_pair, each with its thdac) and the error slicer (E: slicer_err, m = 2,
-* with its thdac), all on one input y driven through 400 ohm a side at 1.30 V.
+* with its thdac), all on one input y driven through 400 ohm a side at the CTLE's output
+* common mode, 14/19 vdd.
 * Written by nattap.slicer_char.threshold_deck (successive-approximation
 * loop, see there) for five code sets:
 *   A: [0, -1, 127, -128, 126]   B: [0, 1, -128, 127, -127]   E: [0, -1, 127, -128, 126]
@@ -50,8 +51,9 @@ cqa qa 0 10f
 cqb qb 0 10f
 cqe e 0 10f
 * input: vcm +- vd/2 through the CTLE's output resistance
-bsp ysp 0 v = '1.3 + v(vd)/2'
-bsn ysn 0 v = '1.3 - v(vd)/2'
+.param vcm_y = {14/19*vdd}
+bsp ysp 0 v = '{vcm_y} + v(vd)/2'
+bsn ysn 0 v = '{vcm_y} - v(vd)/2'
 rsp ysp yp 400
 rsn ysn yn 400
 cyp yp 0 40f

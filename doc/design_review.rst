@@ -105,3 +105,61 @@ Second reading (S1..S4)
      - The offset bench is to trim as the logic does and report the worst threshold error at
        h1 = 0 and at 0.85 h0max as ``offset.residual_mv``.
      - bench ``offset``: not built yet (listed).
+
+Review of plan revision 3 (V1..V4)
+----------------------------------
+
+The changes of revision 3 (``doc/architecture_changes.rst``) were given, with the
+specification and revision 2, to a reviewer who had no part in them, who worked cases by hand
+and with a StrongARM of its own built to the revision's sizes (not the project's cells). Its
+findings, and what the project's own cells and benches show for each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V1
+     - With a 2 um threshold pair against a 4 um data pair and the DAC's gain of 0.285, the
+       reviewer's StrongARM reaches only 243 mV at ss_hot (step 1.9..2.2 mV), short of
+       0.85 h0max + 80 mV = 304 mV.
+     - serious
+     - The project's slicers were measured against this budget at every corner (the DAC's
+       gain raised by 1.10 to centre the step; doc/notes/slicer.md). The row itself
+       (h1_top, h1_step) is the model's: not built yet.
+     - ``benches/slicer_thr.sp`` and ``nattap/slicer_char.py`` at each corner; the lane prints
+       each slicer's step (``# slicer steps`` in its log); rows h1_top, h1_step: pending.
+   * - V2
+     - Rank 1 on ck_d rising, with ck_d seven inversions after ck_o, samples the even SR
+       outputs right where the next even decision changes them: hold is short at the fast
+       corner, and the outcome can depend on the input level.
+     - serious
+     - Shown not to apply to the project's cells: their SR outputs change 231..492 ps after
+       the clock (not 119..193 ps), and ck_d was placed for those delays; rank 1's measured
+       margins are at least 109 ps (hold, ss_hot) and 118 ps (setup, ff_cold) at the four
+       corners (doc/notes/deser.md), measured with 40 mV of overdrive. A larger input
+       decides sooner and eats hold margin: the capture bench does not sweep the input
+       level yet (listed); the lane at each corner carries the full range of inputs.
+     - bench ``capture`` at every corner; the lane at every corner (PRBS compare).
+   * - V3
+     - The LMS rule "h1 in data codes = L++ - L-+ in error codes" takes the error slicer's
+       step as exactly twice the data step; with unequal pair widths it is 2.1..2.4, leaving
+       h1 about 12 mV low at ss_hot.
+     - moderate
+     - The logic must scale the error-code difference by the measured ratio of the steps
+       (a register set per corner from the model's DAC transfers), with a logic-bench case
+       where the ratio is not 2.
+     - the logic: not built yet (the rule is in its pending row); the lane prints the steps
+       it measures.
+   * - V4
+     - The lane bench's first-cut characterisation (pulse responses at five codes, slicer
+       thresholds at three codes) costs CPU time the plan did not budget; CI's 30 minute aim
+       is passed.
+     - minor
+     - Accepted for the first lane: the cost is measured (``lane.cpu_s_total``) and printed
+       by CI; the pulse runs already use the front end alone (rx_front).
+     - CI's time, printed by ``.ci/run``; ``lane.cpu_s_per_bit``.

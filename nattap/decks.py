@@ -116,7 +116,7 @@ def bench(pts_p, pts_n, settings, t_ck0, tstop, save_extra=(), cal_en=0, clock=T
               "+ qa_e qb_e qa_o qb_o e yp yn vdd_pad vdd_ctle vdd_slc vdd_dac 0 rx_front",
               "rcke ck_e 0 50", "rcko ck_o 0 50", "* the deserialiser's inputs"]
         L += [f"cl_{n} {n} 0 10f" for n in ("qa_e", "qb_e", "qa_o", "qb_o", "e")]
-        saves = ["v(xlane.yp)", "v(xlane.yn)", "v(padp)", "v(padn)"]
+        saves = ["v(yp)", "v(yn)", "v(padp)", "v(padn)"]
     else:
         L += ["xlane padp padn ckp ckn ibias ctle_c0 ctle_c1 ctle_c2 cal_en",
               f"+ {codes}", f"+ {q} err_s clk125",
@@ -128,7 +128,8 @@ def bench(pts_p, pts_n, settings, t_ck0, tstop, save_extra=(), cal_en=0, clock=T
                  + [f"i(v{s})" for s in SUPPLIES] + ["i(vvdd_bias)"])
     L += [f".save {' '.join(saves + list(save_extra))}",
           f".tran 5p {tstop:.6e} 0 10p",
-          "* KLU halves the run time of the lane; gear integration",
-          ".options method=gear klu",
+          "* KLU halves the run time of the lane. Trapezoidal integration: with gear, the pads'",
+          "* ESD diodes stopped the run at 29 ns (timestep too small) at tt",
+          ".options klu",
           ".end"]
     return "\n".join(L)

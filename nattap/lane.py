@@ -42,7 +42,10 @@ N_COMPARE_MIN = 127
 T_HOLD = 12e-9          # zero differential through the operating point and one channel delay
 T_LATENCY = 30e-9       # allowance for the front end and the deserialiser before words are compared
 N_WORDS = 17            # words compared: 136 bits >= 127
-CODES = tuple(range(8))
+# CTLE codes characterised: 3..7. Codes 0..2 peak by less than 7 dB at 1 GHz at every corner
+# (doc/notes/ctle.md), too little for 16 dB of channel loss, and each pulse run costs about
+# 1.5 CPU minutes of the front end's transistors.
+CODES = (3, 4, 5, 6, 7)
 
 
 def log(msg):
@@ -104,13 +107,13 @@ class Lane:
         _, rawp = self._run(body, f"pulse{code}", f"nattap lane bench: pulse, CTLE code {code}")
         r = read_raw(rawp)
         t = r.time
-        y = r.get("v(xlane.yp)") - r.get("v(xlane.yn)")
+        y = r.get("v(yp)") - r.get("v(yn)")       # rx_front's ports
         base = np.interp(T_HOLD - 0.5e-9, t, y)    # the front end's own offset, before the pulse
-        ycm = (r.get("v(xlane.yp)") + r.get("v(xlane.yn)")) / 2
+        ycm = (r.get("v(yp)") + r.get("v(yn)")) / 2
         self.ocm[code] = float(np.interp(T_HOLD - 0.5e-9, t, ycm))
         return t - T_HOLD, y - base
 
-    def pulses(self, settings, codes=CODES, span=40e-9):
+    def pulses(self, settings, codes=CODES, span=30e-9):
         with ThreadPoolExecutor(self.jobs) as ex:
             fut = {c: ex.submit(self.pulse, c, settings, T_HOLD + span) for c in codes}
             return {c: f.result() for c, f in fut.items()}
@@ -155,7 +158,7 @@ def main(argv=None):
     # 2, 3. pulse responses and first-cut settings
     codes = [int(c) for c in a.codes.split(",")]
     pulses = lane.pulses(base, codes)
-    choice = firstcut.choose(pulses, UI, (0.5e-9, 25e-9))
+    choice = firstcut.choose(pulses, UI, (0.5e-9, 24e-9))
     check_fir(*choice.taps)
     log(f"first cut: CTLE code {choice.code}, FIR {choice.taps}, main cursor at +{choice.t_main * 1e9:.3f} ns,"
         f" h0 {choice.h0 * 1e3:.1f} mV, h1 {choice.h1 * 1e3:.1f} mV, half eye {choice.half_eye * 1e3:.1f} mV")
@@ -244,6 +247,8 @@ def main(argv=None):
                "codes": code, "steps_mv": gain, "offsets_mv": off, "clock_delay_s": d_ck,
                "errors": cmp.errors, "bits": cmp.bits, "lag": cmp.lag,
                "eye": [eye.height, eye.width_ui], "energy": en, "cpu_s": lane.cpu,
+               "t_main_s": t_main, "h1_applied_v": h1_applied, "k1": int(k1), "k2": int(k2),
+               "n_sent": int(n_sent), "corner": os.environ.get("SIGNOFF_CORNER", "by hand"),
                "wall_s": time.time() - wall0}
     (Path(a.dir) / "lane_summary.json").write_text(json.dumps(summary, indent=1, default=float))
     return 0

@@ -9,7 +9,8 @@ the next sampling edge, by a step against the slicer's last decision:
 with RADIX < 2, so an early decision upset by a settling DAC or by kickback
 is made up by the later steps.  After NSTEP steps the loop dithers across
 the threshold with the last step for NDITHER cycles, and the threshold is the
-mean of vd over those cycles.  vd drives the slicers as vcm +- vd/2 through
+mean of vd over those cycles.  vd drives the slicers as vcm +- vd/2 (vcm =
+14/19 vdd, the CTLE's output common mode) through
 400 ohm a side, the CTLE's output impedance, with the rest of node y as a
 capacitor, so kickback and the input's own settling are part of what is
 measured.  The simulation has no noise, so each decision is deterministic.
@@ -28,7 +29,7 @@ D0_MV = 600.0          # first step: reach D0*RADIX/(RADIX-1) = 1457 mV
 RADIX = 1.7
 NSTEP = 17             # last step 600/1.7**16 = 0.12 mV
 NDITHER = 8            # cycles averaged at the last step
-SETTLE_CYC = 24        # DAC settling after a code change: 0.1 mV in 20 ns from full scale
+SETTLE_CYC = 24        # DAC settling after a code change: 0.1 mV in 15 ns from full scale
 T_CK_NS = 1.0          # 1 GHz slicer clock
 T_RISE_NS = 0.5        # first rising clock edge
 WIN_NS = (0.6, 0.8)    # step window after each rising edge (q settled, ck low)
@@ -95,12 +96,14 @@ def _code_sources(prefix, codes, seg_ns, edge_ns=0.1):
     return lines
 
 
-def threshold_deck(codes_a, codes_b, code_e, vcm=1.30):
+def threshold_deck(codes_a, codes_b, code_e, vcm=None):
     """Body of an ngspice deck measuring the three slicers' thresholds.
 
     codes_a, codes_b, code_e: signed DAC codes (-128..127), each an int or a
     sequence; ints are repeated, sequences must have one common length n.
-    vcm: input common mode (the CTLE's output, 1.15..1.45 V over corners).
+    vcm: input common mode in V; None (default) follows the CTLE's output
+    common mode, 14/19 of vdd (doc/notes/ctle.md: 1.26 V at 1.71 V, 1.33 V at
+    1.8 V, 1.39 V at 1.89 V).
     With n = 1 the deck prints thr_a_mv, thr_b_mv, thr_e_mv; with n > 1 it
     prints thr_a_mv_K ... for K = 0..n-1.  All in mV of v(inp)-v(inn) at the
     source (before the 400 ohm).
@@ -140,8 +143,9 @@ def threshold_deck(codes_a, codes_b, code_e, vcm=1.30):
           "xerr yp yn tep ten ck e vdd_slc 0 slicer_err",
           "cqa qa 0 %gf" % CQ_FF, "cqb qb 0 %gf" % CQ_FF, "cqe e 0 %gf" % CQ_FF,
           "* input: vcm +- vd/2 through the CTLE's output resistance",
-          "bsp ysp 0 v = '%g + v(vd)/2'" % vcm,
-          "bsn ysn 0 v = '%g - v(vd)/2'" % vcm,
+          ".param vcm_y = %s" % ("{14/19*vdd}" if vcm is None else "%g" % vcm),
+          "bsp ysp 0 v = '{vcm_y} + v(vd)/2'",
+          "bsn ysn 0 v = '{vcm_y} - v(vd)/2'",
           "rsp ysp yp %g" % RS_OHM, "rsn ysn yn %g" % RS_OHM,
           "cyp yp 0 %gf" % CY_FF, "cyn yn 0 %gf" % CY_FF]
     # phase selectors and the step schedule: in cycle i (rising edge at

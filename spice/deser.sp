@@ -10,7 +10,7 @@
 * Clocks (dividers without reset: toggle flops run from any start state; only the word
 * alignment is arbitrary):
 *   c500   toggles on ck_d rising
-*   c250   toggles on c500 falling      (edges ck_d rise + 0.5 ns (ff_cold) .. 1 ns (ss_hot))
+*   c250   toggles on c500 falling      (edges 0.4 ns ff_cold .. 1.0 ns ss_cold after ck_d rise)
 *   c250x  = c250 retimed on c500 rising: the same 250 MHz clock 1 ns later
 *   clk125 toggles on c250 falling: both its edges are 2 ns from a q change
 * Datapath, per stream (qa_e qb_e qa_o qb_o):
@@ -111,27 +111,29 @@ xpi2 y yn vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.35 ad=0.186 as=0.186 pd=1.8
 * ---- clocks. A flop on a global pair loads each phase with four gates (about 4 fF).
 * ck_d: rank 1 (5 flops) and the first divider; ckdb from one 0.84/1.68 um inverter
 cw_ck_d ck_d vss 8f ; wire, 40 um across rank 1
-* ckdb: 0.84/1.68 um, five flops and a divider (28 fF): 20 ps behind ck_d
+* ckdb: 0.84/1.68 um, the five rank-1 flops (24 fF): 20 ps behind ck_d
 xnckdb ckdb ck_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpckdb ckdb ck_d vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * dividers and the c250x retimer: local clock inverters (deser_tff, deser_dff), so the two
 * phases inside a toggle loop overlap by one small inverter (15 ps), well under the loop delay
-* c500 toggles on ck_d rising (ckdb falling): the slot clocks then land near the middle
-* of rank 1's 1 ns output window at every corner (ck_d + 0.5..1 ns)
-xdv1 ckdb c500 c500_qn vdd_des vss deser_tff
+* c500 toggles on ck_d rising (a deser_dff with d = qn): the slot clocks then land near
+* the middle of rank 1's 1 ns output window at every corner
+xdv1 c500_qn ck_d c500 c500_qn vdd_des vss deser_dff
 xdv2 c500 c250r c250_qn vdd_des vss deser_tff
 xdvx c250r c500 c250xr c250xr_qn vdd_des vss deser_dff
 * c250 pair: s0, s2, the output register and the last divider (19 flops, about 80 fF a
 * phase with wire). c250 and c250b come from the divider's q and qn through equal
-* chains (0.42/0.64 um, then 1.68/3.36 um in two fingers), so the two phases are only
+* chains (0.84/1.68 um, then 1.68/3.36 um in two fingers), so the two phases are only
 * the divider's own output inverter (about 15 ps) apart
-xnc2a c250ra c250r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpc2a c250ra c250r vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+* c250 pre-driver: 0.84/1.68 um, fanout 4 into the last stage
+xnc2a c250ra c250r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpc2a c250ra c250r vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * c250
 xnc2b c250 c250ra vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26 ps=4.52
 xpc2b c250 c250ra vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94 ps=7.88
-xnc2d c250rb c250_qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpc2d c250rb c250_qn vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+* c250b pre-driver, equal to c250's
+xnc2d c250rb c250_qn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpc2d c250rb c250_qn vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * c250b
 xnc2e c250b c250rb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26 ps=4.52
 xpc2e c250b c250rb vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94 ps=7.88

@@ -1,5 +1,6 @@
 * slicer_pair: the two speculative data slicers of one phase.
-* qa = 1 when v(inp)-v(inn) > G*(v(tap)-v(tan)) (driven with +h1 + trim),
+* qa = 1 when v(inp)-v(inn) > G*(v(tap)-v(tan)) (driven with +h1 + trim;
+*   G = 0.71..0.88 over the corners, see strongarm.sp),
 * qb = 1 when v(inp)-v(inn) > G*(v(tbp)-v(tbn)) (driven with -h1 + trim).
 * Each StrongARM (m = 1) drives its own NAND SR latch; qa/qb hold for 1 ns.
 .subckt slicer_pair inp inn tap tan tbp tbn ck qa qb vdd_slc vss

@@ -3,10 +3,12 @@
 * the rising edge), ck low = precharge (outp, outn, xp, xn reset to vdd).
 * Polarity: v(inp)-v(inn) > G*(v(tp)-v(tn)) -> outn falls, outp stays high.
 *   The threshold pair is cross-wired (tp on the inn side, tn on the inp side)
-*   so it subtracts from the data input. G = 0.66 at m = 1 (tt, both pairs at
-*   1.30 V): about m*Wt/Wd = 0.5 raised by the threshold pair's lower source
-*   degeneration; short, velocity-saturated devices keep G nearly independent
-*   of the two common modes.
+*   so it subtracts from the data input. G = 0.71..0.88 at m = 1 over the
+*   corners (data pair at 14/19 vdd from the CTLE, threshold pair at 0.78 vdd
+*   from the DAC): m*Wt/Wd = 0.5 raised by the threshold pair's higher gate
+*   common mode. G follows the ratio of the two pairs' overdrives, so both
+*   common modes are fractions of vdd; with the data input held at 1.30 V the
+*   step spread 2.2..3.8 mV over the corners.
 * Both outputs are active low (both first droop together to about 0.45*vdd,
 * then one returns to vdd); the SR latch turns them into a held level.
 .subckt strongarm inp inn tp tn ck outp outn vdd vss params: m=1

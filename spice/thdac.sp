@@ -7,8 +7,8 @@
 * Output divider: each ladder (Thevenin R) sees Rup to vdd_dac, which lifts the
 * common mode to 0.78*vdd_dac (1.40 V at 1.8 V) so that the threshold pair's
 * lower gate stays about 0.6 V above its source at full scale, and Rsh across
-* outp-outn, which sets the differential gain A = 0.259 (3.64 mV a code at
-* 1.8 V; times G = 0.86 at the data slicer, about 3.1 mV).
+* outp-outn, which sets the differential gain A = 0.285 (4.0 mV a code at
+* 1.8 V; times G = 0.71..0.88 at the data slicer, 2.7..3.7 mV over corners).
 * All ratios are of one poly, so A and the common mode track vdd_dac only.
 * Unit R = res_high_po 0.35 x 80 um (about 80 kohm: the DAC draws about
 * 50 uA; at 40 kohm it drew 95 uA). 2R = two units in series, so the poly
@@ -111,15 +111,25 @@ xrnl7b nl7_m outn vss sky130_fd_pr__res_high_po w=0.35 l=80
 * output divider: pull-up Rup = 0.787 R (62.7 um) to vdd_dac puts the common
 * mode at (0.5*0.787 + 1)/1.787 = 0.78 of vdd_dac (at 0.72, 1.30 V, the lower
 * gate of the threshold pair starved at ss_hot and full scale: the data
-* slicer's range fell to 301 mV); the shunt Rsh = 1.26 R (100.7 um) sets
-* A = Rp/(R+Rp), Rp = Rup || Rsh/2 = 0.349 R, A = 0.259
+* slicer's range fell to 301 mV); the shunt Rsh = 1.61 R (129.7 um) sets
+* A = Rp/(R+Rp), Rp = Rup || Rsh/2 = 0.398 R, A = 0.285
 xrup outp vdd_dac vss sky130_fd_pr__res_high_po w=0.35 l=62.7
 xrun outn vdd_dac vss sky130_fd_pr__res_high_po w=0.35 l=62.7
-xrsh outp outn vss sky130_fd_pr__res_high_po w=0.35 l=100.7
-* decoupling: {CDEC} MIM a side holds the outputs against the StrongARM's
-* kickback through the threshold pair's gates
+xrsh outp outn vss sky130_fd_pr__res_high_po w=0.35 l=129.7
+* decoupling: 50 fF MIM a side holds the outputs against the StrongARM's
+* kickback through the threshold pair's gates; with the ladders' own poly
+* capacitance a full-scale code step settles to 0.1 mV in about 15 ns
 xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* code inputs: about 30 um each from the port row to the bit's inverters
+cw_code0 code0 vss 6f ; wire, 30 um
+cw_code1 code1 vss 6f ; wire, 30 um
+cw_code2 code2 vss 6f ; wire, 30 um
+cw_code3 code3 vss 6f ; wire, 30 um
+cw_code4 code4 vss 6f ; wire, 30 um
+cw_code5 code5 vss 6f ; wire, 30 um
+cw_code6 code6 vss 6f ; wire, 30 um
+cw_code7 code7 vss 6f ; wire, 30 um
 * the outputs run about 40 um along the ladders to the caps and the port
 cw_outp outp vss 8f ; wire, 40 um
 cw_outn outn vss 8f ; wire, 40 um
