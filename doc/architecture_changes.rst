@@ -42,5 +42,6 @@ building the first transistor lane. Each change was reviewed as described in
    (codes 0..2 peak by less than 7 dB), picks the code, the transmitter FIR on the 2 % grid
    and the sampling phase by a peak-distortion estimate of the one-tap-DFE eye (h1 within
    0..0.85 h0, h0 within h0max), measures each slicer's threshold at codes -64, 0, +64 on the
-   lane's netlist, sets the data codes to trim +- h1 and the error slicer's to
-   L(+1,+1) = h0 + h1, then runs the PRBS7 lane.
+   lane's netlist, sets the data codes to trim +- h1 and the error slicer's to 0 mV (so that
+   err_s follows the data with a wide margin and the bench can check that it belongs to the
+   bit on q2; L(+1,+1) comes with the logic's LMS), then runs the PRBS7 lane.

@@ -21,10 +21,17 @@ L4. The pulse runs read ``v(xlane.yp)``, but in rx_front the slicer input is a p
     top-level node is ``yp``: the run stopped with "no vector". Fix: the pulse runs read
     ``v(yp)``; the raw reader names the vectors it has, which showed the cause at once.
 L5. The first whole transistor lane stopped at 29.4 ns with "timestep too small" in a pad's
-    ESD diode (whose model disables IKR). Cause: gear integration (with KLU or the default
-    solver alike; maxord=2 too). Fix: the default trapezoidal integration with KLU ran
-    through (230 CPU s for 34 ns at tt).
-L6. The first measure of the pads' baseline averaged an arbitrary window of the pattern and
+    ESD diode (the kit's n+/p-well diode model, whose IKR ngspice disables). With
+    trapezoidal integration in place of gear it ran on, and stopped the same way at 73.4 ns.
+    Fix: the clamps are a grounded-gate NMOS and a gate-tied PMOS (their drain junctions are
+    the clamp diodes), BSIM4 devices like the rest of the lane; trapezoidal integration kept.
+L6. err_s against its bit at L(+1,+1) (the error slicer at h0 + h1 = 268 mV, tt): err_s never
+    went high in 17 words; the one q2 bit 15 mV above the level counted as a mismatch, and no
+    bit could show which bit err_s belongs to. Cause: at L(+1,+1) the error slicer fires only
+    on the few ones above the level, near the check's margin. Fix: until the logic's LMS sets
+    L(+1,+1), the lane puts the error slicer at 0 mV, so err_s follows the data with about
+    250 mV of margin and a one-bit slip shows on about half the words.
+L7. The first measure of the pads' baseline averaged an arbitrary window of the pattern and
     read -17 mV on the behavioural lane, which is the pattern's own imbalance, not baseline.
     Fix: one whole PRBS7 period (127 UI), less the pattern's one-in-127 share
     (``nattap/words.py``, with a known-answer test).

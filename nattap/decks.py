@@ -128,8 +128,7 @@ def bench(pts_p, pts_n, settings, t_ck0, tstop, save_extra=(), cal_en=0, clock=T
                  + [f"i(v{s})" for s in SUPPLIES] + ["i(vvdd_bias)"])
     L += [f".save {' '.join(saves + list(save_extra))}",
           f".tran 5p {tstop:.6e} 0 10p",
-          "* KLU halves the run time of the lane. Trapezoidal integration: with gear, the pads'",
-          "* ESD diodes stopped the run at 29 ns (timestep too small) at tt",
+          "* KLU halves the run time of the lane. Trapezoidal integration (doc/failures.rst L5)",
           ".options klu",
           ".end"]
     return "\n".join(L)

@@ -9,7 +9,7 @@ Steps, all at the corner given:
  2. pulse responses of the front end (pads, termination, CTLE into its slicers) for each CTLE code;
  3. first-cut settings (nattap.firstcut): CTLE code, transmitter FIR, sampling phase, h1;
  4. slicer thresholds against DAC code (nattap.slicer_char) give each slicer's offset and step, so
-    the codes are trim +- h1, and the error slicer's code is L(+1,+1) = h0 + h1;
+    the codes are trim +- h1; the error slicer's code puts it at 0 mV (see below);
  5. the lane: PRBS7 after a zero-differential hold (review R4), words captured on both clk125 edges,
     compared with the bits sent; the DFE-corrected eye at the slicer input, energy by block, phase
     error, mean pad differential, each slicer's threshold error at the applied codes (review R5), and
@@ -174,7 +174,10 @@ def main(argv=None):
         if not gain[s] > 0:
             raise SystemExit(f"slicer {s}: threshold does not rise with the code (step {gain[s]:.3g} mV)")
     h1_mv, h0_mv = choice.h1 * 1e3, choice.h0 * 1e3
-    want = {"a": h1_mv, "b": -h1_mv, "e": h0_mv + h1_mv}
+    # data slicers at +-h1. The error slicer at 0 mV: until the logic's LMS runs its level to
+    # L(+1,+1), the lane uses err_s to check which bit it belongs to (q2), which needs err_s to
+    # follow the data with a wide margin; at L(+1,+1) it fires on a few bits near the margin.
+    want = {"a": h1_mv, "b": -h1_mv, "e": 0.0}
     code = {s: int(np.clip(round((want[s] - off[s]) / gain[s]), -128, 127)) for s in want}
     applied = lane.thresholds(code["a"], code["b"], code["e"], "thr_applied", vcm)
     thr_err = {s: applied[f"thr_{s}_mv"] - want[s] for s in want}
@@ -235,6 +238,7 @@ def main(argv=None):
     # err_s belongs to q2 of its word: against the sign of y at that bit's sampling instant
     checked, mism = err_check(ev, cmp.lag, t_main, UI, t, y, applied["thr_e_mv"] / 1e3)
     figure("err_checked", checked, "{:d}")
+    figure("err_ones", int(np.sum(ev)), "{:d}")
     figure("err_mismatch", mism, "{:d}")
     figure("ctle_code", choice.code, "{:d}")
     figure("h1_mv", h1_mv)
