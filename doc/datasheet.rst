@@ -62,7 +62,37 @@ clkbuf power, mW                       0.99       0.89       0.86       1.09
 
 Raw slicer offset at tt, 32 mismatch samples: 15.8 mV sigma (data), 22.2 mV (error).
 
-LANE_FIGURES
+Lane figures (schematic, sign-off runs)
+---------------------------------------
+
+Bench ``lane`` (``python3 -m nattap.lane``), run by ``signoff run signoff/nattap.toml`` in CI at
+each corner: PRBS7 from the bench transmitter (1.0 Vppd, 80 ps edges, FIR on the 2 % grid)
+through the 16 dB channel, 100 nF coupling and the whole transistor lane; 121 ns simulated, 136
+bits compared. No device noise in transient: no error rate is claimed.
+
+=====================================  =========  =========  =========  =========
+Figure                                 tt         ss_hot     ss_cold    ff_cold
+=====================================  =========  =========  =========  =========
+bit errors / bits compared             0 / 136    0 / 136    0 / 136    0 / 136
+eye height at the slicer input, mV     458.5      460.8      465.3      349.4
+eye width, UI                          0.927      0.925      0.932      0.924
+CTLE code chosen                       7          5          5          7
+h0 / h1, mV                            261 / 6.9  263 / 12.5 263 / 0.1  207 / 14.2
+clock path ckp to ck_e, ps             139        170        171        119
+phase error, UI                        -0.000     -0.027     +0.013     +0.003
+pad baseline, mV                       1.3        1.4        1.3        1.1
+energy, pJ/bit                         3.42       2.84       2.86       4.17
+=====================================  =========  =========  =========  =========
+
+Energy at tt by block (pJ/bit): CTLE 1.87, clock buffer 0.50, slicers 0.37, deserialiser
+0.27, pads and termination divider 0.17, DACs 0.15, bias 0.09. CTLE peaking in the sign-off
+bench ``ctle`` (code 7, loaded by its five slicers): 11.68 dB at ss_hot, 12.28 dB at ss_cold.
+Channel loss (bench ``channel``, bench model): 16.00 dB at 1 GHz, delay 9.61 ns.
+
+The first-cut settings (``nattap/firstcut.py``) keep the main cursor within h0max = 264 mV,
+so at the slow corners the bench chose code 5 over 7. h1 is small at every corner: the CTLE's
+peaking leaves little first post-cursor on this channel.
+
 
 Area
 ----

@@ -33,7 +33,7 @@ def main(argv=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=80)
     tau = np.linspace(-UI / 2, UI / 2, 101)
     for k in range(s["k1"], s["k2"]):
         e = np.interp(s["t_main_s"] + k * UI + tau, t, y) - h1 * (2.0 * bits[k - 1] - 1.0)

@@ -22,7 +22,41 @@ and the slicer pair's layout come later (see `signoff/pending`).
  logic rx_ctrl (125 MHz, not built yet): gearbox 8:16, offset_cal, lms, prbs_chk, regs, train_seq
 ```
 
-RESULTS_TABLE
+## Results
+
+All figures below are from the **transistor schematic** (no layout is extracted yet; the model is
+not built yet), made by the CI run of `signoff run signoff/nattap.toml` (the lane bench
+`python3 -m nattap.lane` at each corner, 2026-12-20); each lane run simulated 121 ns, of which
+136 PRBS7 bits were compared with the bits sent. A transient has no device noise: zero errors in
+136 bits proves no low error rate.
+
+| Row (limit) | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|
+| PRBS7 errors, bits compared (0, >= 127) | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | met on the schematic |
+| DFE-corrected eye height at the slicer input, mV (>= 40 at the slow corners) | 458.5 | 460.8 | 465.3 | 349.4 | met on the schematic |
+| DFE-corrected eye width, UI (>= 0.35 at the slow corners) | 0.927 | 0.925 | 0.932 | 0.924 | met on the schematic |
+| CTLE peaking at 1 GHz, code 7, loaded by its slicers, dB (>= 7 at the slow corners) | | 11.68 | 12.28 | | met on the schematic |
+| Energy per bit, clock buffers and bias included, pJ/bit (<= 18; stretch 12) | 3.42 | 2.84 | 2.86 | 4.17 | met on the schematic (tt) |
+| Channel loss at 1 GHz, dB (15.7..16.3) | 16.00 | | | | met (bench model) |
+| Residual offset after trim; h1 range and step; error-slicer reach; AMI agreement; logic, reset and flow | | | | | not built yet (`signoff/pending`) |
+
+Lane details at each corner (same runs): CTLE code chosen 7 / 5 / 5 / 7; transmitter FIR all
+(0, 1, 0) but ss_hot (0, 0.98, -0.02) and ss_cold (-0.02, 0.96, -0.02); h0 261 / 263 / 263 /
+207 mV; h1 6.9 / 12.5 / 0.1 / 14.2 mV; clock path ckp to ck_e 139 / 170 / 171 / 119 ps; phase
+error -0.000 / -0.027 / +0.013 / +0.003 UI; mean pad differential (baseline) 1.3 / 1.4 / 1.3 /
+1.1 mV; err_s against its bit (q2): 0 mismatches in 17 words at every corner; each slicer's
+threshold error at its applied code within 4 mV.
+
+Energy at tt by block (pJ/bit): CTLE 1.87, clock buffer 0.50, slicers 0.37, deserialiser 0.27,
+pads and termination divider 0.17, DACs 0.15, bias 0.09; total 3.42.
+
+CPU: the lane's PRBS run costs 2.3..2.4 CPU s a simulated bit (570..600 s for 121 ns); with
+its characterisation (clock path, five pulse responses, slicer thresholds) about 21 CPU minutes
+a corner. CI ran in 1287 s on 8 cores.
+
+Plots: `doc/channel_loss.png` (model figure), `doc/eye_tt.png` and `doc/eye_ss_hot.png`
+(schematic, the runs above; made by `python3 -m nattap.plot_eye RUN_DIR OUT.png`).
+
 
 ## Commands
 
