@@ -110,8 +110,9 @@ Review of plan revision 3 (V1..V4)
 ----------------------------------
 
 The changes of revision 3 (``doc/architecture_changes.rst``) were given, with the
-specification and revision 2, to a reviewer who had no part in them, who worked cases by hand
-and with a StrongARM of its own built to the revision's sizes (not the project's cells). Its
+specification and revision 2, to a reviewer that had no part in them, which worked cases
+through by calculation and with a StrongARM deck of its own built to the revision's sizes
+(not the project's cells). Its
 findings, and what the project's own cells and benches show for each:
 
 .. list-table::

@@ -23,7 +23,8 @@ __all__ = ["bit_spectrum", "pulse_response", "compare_pulse"]
 _EDGE_2080_TO_FULL = 1.0 / 0.6   # a linear edge spends 60 % of its time between 20 and 80 %
 
 
-def _real_array(name, x):
+def _array(name, x, kind=float):
+    """x as a finite 1-D array of float (kind=float, complex input refused) or complex."""
     if x is None:
         raise ValueError(f"{name} is missing")
     a = np.asarray(x)
@@ -31,15 +32,19 @@ def _real_array(name, x):
         raise ValueError(f"{name} must be a 1-D array, got shape {a.shape}")
     if a.size == 0:
         raise ValueError(f"{name} is empty")
-    if np.iscomplexobj(a):
+    if kind is float and np.iscomplexobj(a):
         raise ValueError(f"{name} must be real")
     try:
-        a = a.astype(float)
+        a = a.astype(kind)
     except (TypeError, ValueError) as exc:
         raise ValueError(f"{name} is not numeric: {exc}") from None
     if not np.all(np.isfinite(a)):
         raise ValueError(f"{name} holds NaN or infinite values")
     return a
+
+
+def _real_array(name, x):
+    return _array(name, x, float)
 
 
 def _positive(name, x):
@@ -92,19 +97,9 @@ def pulse_response(freq, s21, ui, t_edge_2080, t_bit=0.0, dt=1e-12, window=200e-
     and t_bit in seconds. The window must hold the delay and the tail of the response,
     since the FFT wraps what falls beyond it onto the start."""
     freq = _real_array("freq", freq)
-    if s21 is None:
-        raise ValueError("s21 is missing")
-    s21 = np.asarray(s21)
-    if s21.ndim != 1 or s21.size == 0:
-        raise ValueError("s21 is empty" if s21.size == 0 else "s21 must be a 1-D array")
+    s21 = _array("s21", s21, complex)
     if freq.size != s21.size:
         raise ValueError(f"freq and s21 differ in length ({freq.size} and {s21.size})")
-    try:
-        s21 = s21.astype(complex)
-    except (TypeError, ValueError) as exc:
-        raise ValueError(f"s21 is not numeric: {exc}") from None
-    if not np.all(np.isfinite(s21)):
-        raise ValueError("s21 holds NaN or infinite values")
     if freq[0] < 0 or np.any(np.diff(freq) <= 0):
         raise ValueError("freq must be non-negative and strictly increasing")
     if freq.size < 2:

@@ -38,6 +38,7 @@ not built yet), made by the CI run of `signoff run signoff/nattap.toml` (the lan
 | CTLE peaking at 1 GHz, code 7, loaded by its slicers, dB (>= 7 at the slow corners) | | 11.68 | 12.28 | | met on the schematic |
 | Energy per bit, clock buffers and bias included, pJ/bit (<= 18; stretch 12) | 3.42 | 2.84 | 2.86 | 4.17 | met on the schematic (tt) |
 | Channel loss at 1 GHz, dB (15.7..16.3) | 16.00 | | | | met (bench model) |
+| Rank-1 capture window before / after ck_d, ps (project rows, >= 100) | 243 / 201 | 323 / 134 | 270 / 157 | 172 / 259 | met on the schematic |
 | Residual offset after trim; h1 range and step; error-slicer reach; AMI agreement; logic, reset and flow | | | | | not built yet (`signoff/pending`) |
 
 Lane details at each corner (same runs): CTLE code chosen 7 / 5 / 5 / 7; transmitter FIR all
@@ -52,7 +53,7 @@ pads and termination divider 0.17, DACs 0.15, bias 0.09; total 3.42.
 
 CPU: the lane's PRBS run costs 2.3..2.4 CPU s a simulated bit (570..600 s for 121 ns); with
 its characterisation (clock path, five pulse responses, slicer thresholds) about 21 CPU minutes
-a corner. CI ran in 1287 s on 8 cores.
+a corner. CI ran in 1172 s on 8 cores.
 
 Plots: `doc/channel_loss.png` (model figure), `doc/eye_tt.png` and `doc/eye_ss_hot.png`
 (schematic, the runs above; made by `python3 -m nattap.plot_eye RUN_DIR OUT.png`).
@@ -67,7 +68,8 @@ the packages of `requirements.txt`):
     make test     # the project's tests
 
 `.ci/run` calls `make test`, then `signoff run` on each configuration in `signoff/`, then prints
-`signoff/pending`.
+`signoff/pending`. Its verdict today is `SIGNOFF OPEN`: every check that fails (the rows whose
+logic, model, offset bench or layout is not built yet) stands on the pending list.
 
 The project needs the sign-off command `signoff` (installed on this machine, with ngspice 45,
 the SKY130 kit under `$PDK_ROOT`, Python 3.11). Its last line is the verdict: only
