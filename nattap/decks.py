@@ -13,7 +13,6 @@ The bench around the lane (architecture.md, interfaces):
 """
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12

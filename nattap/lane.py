@@ -63,19 +63,20 @@ class Lane:
         self.vdd = vdd
         self.behavioural = behavioural
         self.jobs = jobs
-        self.cpu = 0.0
-        self.cpu_lane = 0.0
+        self.cpu = 0.0          # CPU seconds of every run so far
+        self.cpu_last = 0.0     # CPU seconds of the last run
         self.ocm = {}       # CTLE output common mode (V) by code, from the pulse runs
 
+    def _spice(self, deck, name, raw=True):
+        """Run a deck; count its CPU seconds (ngspice's own figure, so parallel runs count once)."""
+        log_text, rawp = spice.run(deck, self.wd, name, raw=raw)
+        self.cpu_last = spice.analysis_seconds(log_text)
+        self.cpu += self.cpu_last
+        return log_text, rawp
+
     def _run(self, body, name, title):
-        deck = decks.head(self.header, self.netlist, self.behavioural, title) + "\n" + body
-        c0 = os.times()
-        out = spice.run(deck, self.wd, name)
-        c1 = os.times()
-        used = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
-        self.cpu += used
-        self.cpu_lane = used
-        return out
+        return self._spice(decks.head(self.header, self.netlist, self.behavioural, title)
+                           + "\n" + body, name)
 
     # -- 1. clock path ------------------------------------------------------------------------
     def clock_delay(self, settings):
@@ -125,10 +126,7 @@ class Lane:
         body = slicer_char.threshold_deck(code_a, code_b, code_e, vcm=vcm)
         deck = decks.head(self.header, self.netlist, self.behavioural, "nattap slicer thresholds",
                           top=False) + "\n" + body
-        c0 = os.times()
-        log_text, _ = spice.run(deck, self.wd, name, raw=False)
-        c1 = os.times()
-        self.cpu += (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
+        log_text, _ = self._spice(deck, name, raw=False)
         return slicer_char.parse_thresholds(log_text, n)
 
 
@@ -244,7 +242,7 @@ def main(argv=None):
     figure("h1_mv", h1_mv)
     figure("h0_mv", h0_mv)
     figure("clock_delay_ps", d_ck * 1e12)
-    figure("cpu_s_per_bit", lane.cpu_lane / (tstop / UI))      # the PRBS run alone
+    figure("cpu_s_per_bit", lane.cpu_last / (tstop / UI))      # the PRBS run alone
     figure("cpu_s_total", lane.cpu)                            # with the characterisation
     summary = {"choice": {"code": choice.code, "taps": choice.taps, "t_main": choice.t_main,
                           "h0": choice.h0, "h1": choice.h1},

@@ -71,3 +71,14 @@ def measures(log_text, names):
         except ValueError as exc:
             raise SpiceError(f"measure {n} is not a number: {m.group(1)!r}") from exc
     return out
+
+
+def analysis_seconds(log_text):
+    """CPU seconds ngspice reports for the run's analysis ("Total analysis time (seconds) = x").
+
+    Read from the run's own log, so that runs made side by side are each counted once.
+    """
+    m = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text)
+    if not m:
+        raise SpiceError("ngspice's log gives no total analysis time")
+    return float(m.group(1))

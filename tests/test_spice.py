@@ -27,3 +27,9 @@ def test_measures_missing_or_garbled():
     with pytest.raises(spice.SpiceError):
         spice.measures("bar = 1.2.3e\n", ["bar"])
     assert spice.measures("  bar =  -2.5e-3\n", ["bar"])["bar"] == -2.5e-3
+
+
+def test_analysis_seconds_known_and_missing():
+    assert spice.analysis_seconds("x\nTotal analysis time (seconds) = 573.314\n") == 573.314
+    with pytest.raises(spice.SpiceError):
+        spice.analysis_seconds("Total elapsed time (seconds) = 2.0\n")
