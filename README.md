@@ -51,9 +51,9 @@ threshold error at its applied code within 4 mV.
 Energy at tt by block (pJ/bit): CTLE 1.87, clock buffer 0.50, slicers 0.37, deserialiser 0.27,
 pads and termination divider 0.17, DACs 0.15, bias 0.09; total 3.42.
 
-CPU: the lane's PRBS run costs 2.3..2.4 CPU s a simulated bit (570..600 s for 121 ns); with
-its characterisation (clock path, five pulse responses, slicer thresholds) about 21 CPU minutes
-a corner. CI ran in 1172 s on 8 cores.
+CPU: the lane's PRBS run costs 2.4..2.6 CPU s a simulated bit (about 121 ns, 242 bit times); with
+its characterisation (clock path, five pulse responses, slicer thresholds) 17..18 CPU minutes
+a corner (`lane.cpu_s_total`, from each ngspice run's own figure). CI ran in 1250 s on 8 cores.
 
 Plots: `doc/channel_loss.png` (model figure), `doc/eye_tt.png` and `doc/eye_ss_hot.png`
 (schematic, the runs above; made by `python3 -m nattap.plot_eye RUN_DIR OUT.png`).
