@@ -13,6 +13,8 @@ The bench around the lane (architecture.md, interfaces):
 """
 from pathlib import Path
 
+from .slicer_char import code_bits  # two's complement DAC bits, bit 0 first
+
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
@@ -23,15 +25,6 @@ TX_VCM = 0.9          # V, the bench transmitter's common mode (AC coupled)
 TX_AMP_OC = 0.5       # V, open-circuit amplitude of one leg for a full-scale symbol (2.0 Vppd diff)
 T2080_TX = 80e-12
 T2080_CK = 40e-12
-
-
-def code_bits(code):
-    """Two's complement bits (bit 0 first) of a signed 8-bit DAC code."""
-    code = int(code)
-    if not -128 <= code <= 127:
-        raise ValueError(f"DAC code {code} outside -128..127")
-    u = code & 0xFF
-    return [(u >> i) & 1 for i in range(8)]
 
 
 def _pwl(name, node, pts):
