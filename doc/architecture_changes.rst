@@ -45,3 +45,235 @@ building the first transistor lane. Each change was reviewed as described in
    lane's netlist, sets the data codes to trim +- h1 and the error slicer's to 0 mV (so that
    err_s follows the data with a wide margin and the bench can check that it belongs to the
    bit on q2; L(+1,+1) comes with the logic's LMS), then runs the PRBS7 lane.
+
+
+Plan revision 4: changes against revision 3
+===========================================
+
+Revision 3 stands except for the points below. They answer the review of the first lane
+(G1..G12) and the review of the plan for the remaining work (P1..P8), and they add the
+logic, the model, the budget and the lane's training. One fresh reviewer breaks this
+revision before it is built; its cases go into ``doc/design_review.rst``.
+
+1. Front end at the kit's drawn sizes (G3, G6, G8)
+--------------------------------------------------
+
+- **Resistors.** Every res_high_po at a width the kit's generator draws (0.35, 0.69, 1.41,
+  2.85 or 5.73 um); lengths and unit counts re-chosen so that each value holds with its
+  heads counted. rx_term's legs: units of 2.85 or 5.73 um in parallel, 50 ohm a leg at tt
+  (+-15 % over the res corners, S11 <= -10 dB to 1 GHz rechecked). ctle: loads, replica,
+  degeneration at 1.41 or 2.85 um; the vref divider and the common-mode sense at 0.35 or
+  0.69 um.
+- **MIM capacitors.** No cap_mim_m3_1 side above 30 um: ctle's 2 pF loop capacitor and
+  rx_term's 5 pF decoupling become arrays of equal units (each at most 30 x 30 um).
+- **ESD.** rx_pad's clamps become the kit's ESD devices from the combined models
+  (sky130_fd_pr__esd_nfet_g5v0d10v5 or sky130_fd_pr__nfet_01v8_esd to vss, and
+  sky130_fd_pr__esd_pfet_g5v0d10v5 to vdd_pad, gates tied off), within the 200 fF a leg;
+  no ESD rating is claimed (BSIM models show no snapback). If a kit ESD device stops the
+  lane's transient (as the kit's ESD diodes did, failure L5), the clamp is stated as a
+  placeholder with that reason.
+- **The CTLE's load in evaluation.** The .ac characterisation loads y with the slicers
+  held in evaluation (clock high), not in precharge; the lane's own front end sees
+  clocked slicers.
+
+Each block's figures are rerun at the four corners after the change (bench ctle, the
+termination's value, S11, the pads' capacitance).
+
+2. Main cursor, h0max and the threshold DAC (G2)
+------------------------------------------------
+
+- h0max is the largest main cursor that the front end presents: the peak of the pulse
+  response at the slicer input over CTLE codes 0..7 and the four corners, with the
+  transmitter at (0, 1, 0), on the repaired front end, plus 5 %. The first lane measured up
+  to 322 mV (ss_cold, code 7), so h0max is about 340 mV (from 264).
+- thdac's differential gain A is raised so that a data slicer's range at the smallest-step
+  corner (ss_hot) reaches 0.85 h0max + 80 mV (about 369 mV; 345 mV today), which is
+  A x 1.08 to 1.10 (Rsh and Rup of the same poly, common mode kept at 0.78 vdd_dac). The
+  largest nominal step at ff_cold rises from 4.12 to about 4.5 mV, under the 5 mV row with
+  0.5 mV left for resistor mismatch (which the offset bench measures with the layout). The
+  error slicer then reaches about 1.85 h0max + 80 mV x 1.3.
+- h1 has either sign: the data codes are trim +- h1 with h1 signed, and the DAC is
+  symmetric. The budget keeps h0 <= h0max by construction (every code is inside).
+- The sampling phase is chosen by the eye alone (the budget's eye centre), not by the main
+  cursor's peak.
+
+3. The DFE shown at work (G1)
+-----------------------------
+
+- **lane.dfe_mismatch** (project row, max 0): the lane saves qa and qb of both phases. For
+  every compared bit it checks that each data slicer's decision equals the sign of y minus
+  that slicer's own threshold (measured at the applied codes) at its sampling instant,
+  wherever |y - threshold| exceeds a guard of 10 mV, and that q equals qa when the
+  previous decided bit is 1 and qb when it is 0.
+- **Bench dfe** (command bench, every corner): both slicer pairs with their four thdacs,
+  clkbuf and deser; y is a seeded PRBS7 convolved with a pulse whose h1 is 0.5 h0 and whose
+  later cursors close the eye without the DFE (peak-distortion height < 0 at h1 = 0) while
+  the one-tap-DFE eye stays open by about 100 mV; y is a PWL at the CTLE's output common
+  mode behind the CTLE's 400 ohm output resistance a side, loaded by the error slicer's
+  input and the wire. The data codes come from the committed model table of the corner
+  (trim +- h1). It prints dfe.errors, dfe.bits, dfe.eye_dfe_mv, dfe.eye_nodfe_mv and
+  dfe.h1_ratio (project rows: errors 0, bits >= 120, eye_dfe_mv >= 40, eye_nodfe_mv < 0,
+  h1_ratio >= 0.4).
+
+4. The logic (rtl/, SystemVerilog, sky130hd, 125 MHz, one module a file)
+------------------------------------------------------------------------
+
+``rx_ctrl`` (top) ports: clk125, rst_n (asynchronous assert, synchronous release), q[7:0],
+err_s, addr[3:0], wdata[7:0], we, rdata[7:0]; word[15:0], word_valid, cae[7:0], cbe[7:0],
+cao[7:0], cbo[7:0], ce[7:0] (two's complement), ctle_code[2:0], cal_en, tx_idle_req,
+done, fail.
+
+- **gearbox**: q is captured on the falling edge of clk125 into a holding register and on
+  the rising edge beside it: word = {q at the rising edge, q at the falling edge}, bit 0
+  the earliest; err_s likewise (two error samples a 125 MHz cycle, each belonging to q2 of
+  its 8-bit word, with q1 of that word as its previous bit).
+- **offset_cal**: one slicer at a time (A_e, B_e, A_o, B_o, E). To see A_e, the odd pair
+  is forced to decide 1 (both odd codes at -128, far below the shorted input), so every
+  even bit on q0 q2 q4 q6 is qa_e; B_e with the odd pair forced to 0 (+127); the odd
+  slicers likewise with the even pair forced; E is read on err_s directly. With cal_en
+  high and the far end idle, a binary search over the signed code (seven halvings from 0,
+  then the last step) keeps the code where the ones count over N samples (register, 64 by
+  default) crosses N/2, then a count at the final code checks that it lies within N/4..3N/4;
+  a search that ends at -128 or +127 with the count still one-sided fails (CAL, status
+  "trim range"). The DAC settles for a register-set number of cycles (default 4, 32 ns)
+  after each code change.
+- **lms**: pattern-filtered sign-sign LMS of the error slicer's code. Two levels are
+  tracked in turn, L++ (the bit and the one before it both 1) and L-+ (bit 1, the one before
+  0), each for a block of M updates (register) while ce holds that level: an update
+  moves the level by one error code up when e = 1 on a matching pattern and down when
+  e = 0. After K blocks (register) h1 in data codes = round((L++ - L-+) x R / 128), with
+  R the register-set ratio of the error step to the data step times 64 (2.0 -> 128; the
+  measured ratio 2.13..2.44 is written from the model table of the corner). Data codes:
+  A = trim_A + h1, B = trim_B - h1 for each phase, saturating at -128 / +127; a saturated
+  code or a level pinned at an end sets a flag and train_seq goes to FAIL (ADAPT,
+  "saturated"). h1 may come out negative.
+- **prbs_chk**: PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) by register, on the
+  16-bit words. Self-synchronising: it loads its register from the received bits until
+  one whole word predicts correctly, then runs free and counts each bit that differs from
+  its prediction (16-bit saturating count); a count past a register-set limit within a
+  window drops it back to loading. An injected single-bit error counts exactly once.
+- **regs**: 16 x 8 bits: 0 control (start, prbs select, force FAIL test bits), 1 status
+  (state, fail cause), 2 ctle_code, 3 step ratio R, 4 samples N (log2), 5 LMS block M
+  (log2), 6 LMS blocks K, 7..11 time-outs (WAIT_CM, CAL, ADAPT, CHECK, in units of 2^14
+  cycles), 12 error count low, 13 error count high, 14 h1 (data codes), 15 flags.
+- **train_seq**: IDLE -> WAIT_CM -> CAL -> ADAPT -> CHECK -> DONE, or FAIL. WAIT_CM waits at
+  least 2 ms from the release of reset (250,000 cycles at 125 MHz; the register can only
+  lengthen it) for rx_term's common mode to settle (tau = 0.4 ms). CAL raises cal_en and
+  tx_idle_req and runs offset_cal for the five slicers; ADAPT drops cal_en and tx_idle_req,
+  waits for the pattern, and runs lms; CHECK runs prbs_chk for a register-set number of
+  words and passes with zero errors. Each state has its time-out; FAIL records which state
+  timed out or failed and why (status register). About 2,000 cells.
+
+5. The model and its parameters
+-------------------------------
+
+- **Split between the .ibs and the AMI model.** nattap_rx.ibs holds the receiver's analog
+  front: C_comp (pad plate, clamps, termination's parasitics, from an .ac of rx_pad and
+  rx_term at the input common mode) and the on-die termination (each leg 50 ohm to vcm,
+  written as [Rgnd] and [Rpower] whose Thevenin is 50 ohm at 25/36 vdd), typ/min/max from
+  tt, ss_hot and ff_cold. The AMI model (nattap_rx.ami, librx_ami.so) starts at the CTLE's
+  input: CTLE, slicers' thresholds and DFE, decision time. A board tool, and the project's
+  agreement check, build the AMI input from the channel and the .ibs analog.
+- **Core (C++17, g++ -O2 -fPIC)**, reading model/params/CORNER.json:
+  CTLE per code as the pole-zero fit of the transistor .ac (DC gain, zeros, poles) with the
+  compression of a DC sweep (y = Ysat tanh(x G0 / Ysat)); input-referred noise from .noise
+  (Gaussian, seeded); each slicer's threshold against code (the measured DAC transfer: range
+  clip, every step) and own offset; decision time t(v) = t0 + tau ln(Vfull / |v|), a
+  decision later than the time the SR latch and rank 1 allow counted wrong (random); the
+  clock path's delay.
+- **AMI wrapper**: AMI_Init (impulse through the CTLE, DFE settings from the AMI
+  parameters: corner, CTLE code, the five codes), AMI_GetWave (CTLE, then the unrolled DFE
+  on the wave with its thresholds and decision times; returns the DFE-corrected slicer
+  input wave and the clock times), AMI_Close.
+- **make params** runs the characterisation at each corner and writes model/params/CORNER.json,
+  generated and saying so; the shipped model and the logic bench read them. Bench model
+  prints the worst drift of fresh figures from the committed table (project row: at most
+  5 %), so a stale table fails CI.
+- **Characterisation** (bench model and the lane's first step, at the corner): the CTLE's
+  .ac at codes 0..7 with the slicers in evaluation, one .noise, one DC sweep; the DAC's
+  static transfer at all 256 codes (one .op a code of the DAC alone) times each slicer's
+  gain G measured by the threshold search at five codes, with each slicer's offset; the
+  decision time at 1..300 mV of overdrive (G5); the clock path (ckp to ck_e). Bench model
+  prints model.h1_top_ratio (the highest data threshold every data slicer reaches from its
+  trim code, over the largest main cursor of that corner), model.h1_floor_mv (the signed
+  lower end every data slicer covers from its trim code: negative, listed in as_printed),
+  model.h1_step_mv (the largest step between adjacent codes over 0..0.85 of that main
+  cursor, both signs of h1), model.err_top_ratio (the error slicer's top from its trim, over
+  the main cursor), and the drift.
+
+6. The budget (budget/, Python)
+-------------------------------
+
+Peak distortion over the model's pulse response to its end (channel and .ibs analog, then
+the model's CTLE), for each CTLE code and each transmitter FIR on the 2 % grid; h1 of either
+sign, quantised by the data DAC's step and clipped by its range; the sampling phase by the
+eye alone; voltage terms: ISI beyond h1, the DFE's quantisation, the residual offset (12 mV,
+the limit, until the offset bench gives the mismatch run's figure), and Q(BER) times the
+noise; timing: RJ sigma 0.01 UI and DJ 0.02 UI. It selects the code and the FIR (the most
+vertical margin at 1e-12 by that estimate), and states the error-rate estimate with those
+assumptions. Bathtub PNG.
+
+7. The lane bench
+-----------------
+
+Characterise (as bench model), fit the model, run the budget (code, FIR, phase), train the
+RTL on the model at that corner (Verilator, the harness linking the model core: WAIT_CM,
+CAL, ADAPT, CHECK), then run the transistor lane with the trained codes: PRBS7 after the
+zero-differential hold, the clock at the budget's eye centre less the measured clock path.
+It prints what it printed before plus lane.dfe_mismatch, lane.ami_height_err_pct and
+lane.ami_width_err_pct (the AMI model's eye against the transistors' at the same corner,
+pattern, FIR and codes), and lane.param_drift_pct. The first-cut picker and the five pulse
+runs go: the model's pulse replaces them. The lane's deck is cut to what the compare needs:
+the pattern starts right after the operating point (the hold covers the operating point and
+the channel delay only), and the compared span is followed by one word.
+
+8. CPU and CI time (P1)
+-----------------------
+
+See the table below (section 9).
+
+9. CPU table (P1)
+-----------------
+
+Measured: ``/usr/bin/time -v signoff sim signoff/nattap.toml lane --corner tt`` on the lane of
+revision 3 (commit effae62): 1,093 CPU s (getrusage of the process and its children; 16.6 min
+wall), of which the clock run 30 s, five pulse runs 230 s, two threshold runs 118 s, the
+PRBS run 551 s (121 ns simulated, 2.28 CPU s a bit time at a 10 ps maximum step), parse,
+set-up and Python about 160 s. The same PRBS deck at a 20 ps maximum step: 344 s, with y
+within 4.1 mV (0.95 mV rms) of the 10 ps run, every q, err_s and clk125 sample equal, and
+every supply's charge within 0.2 %: the lane takes 20 ps (1.42 CPU s a bit time).
+
+Planned, CPU minutes (one corner; x4 where the bench runs at every corner):
+
+====================================================  ==========  =======  ==========
+Item                                                  per run     runs     CPU min
+====================================================  ==========  =======  ==========
+lane: characterisation (CTLE .ac x8, .noise, DC;      4.0         4        16
+DAC .op x256; thresholds at 5 codes; decision time;
+clock path on clkbuf alone)
+lane: budget, training on the model (Verilator)       0.5         4        2
+lane: PRBS run (about 92 ns at 20 ps max step)        4.5         4        18
+lane: agreement, parse and Python                     1.0         4        4
+model (characterisation, h0 from the model's pulse)   4.5         4        18
+dfe (slicers, clkbuf, deser; about 150 bits)          3.0         4        12
+ctle, channel, capture (capture with a 1..300 mV      1.8         4        7
+overdrive sweep)
+logic (9 cases), reset                                2.0         1        2
+fault: deser mux select (reruns dfe)                  3.0         4        12
+fault: thdac bit weight (reruns model)                4.5         4        18
+fault: LMS sign (reruns logic)                        2.0         1        2
+build (pip, Verilator, Icarus, g++) and pytest        7.0         1        7
+later, layout: DRC, LVS, extraction, pair_dyn         5.0         1        5
+later, layout: offset bench, 32 samples at tt         1.0         32       32
+later, layout fault (LVS)                             2.0         1        2
+later, flow (about 2,000 cells, two corners)          8.0         1        8
+later, 20 dB lane at tt                               10.0        1        10
+total                                                                      175
+====================================================  ==========  =======  ==========
+
+On 8 cores the sum packs into about 22 minutes, and the longest single bench (a lane corner,
+about 10 CPU minutes, mostly one ngspice run) sets the tail: about 25 minutes. On 2 cores:
+88 minutes plus the tail, about 95 minutes, inside 120. The offset bench is the largest
+later item; if it costs more than 1 CPU minute a sample it is cut before anything leaves CI.
+Every bench's CPU is printed (getrusage of the process and its finished children, G9), and
+CI prints its own time.
