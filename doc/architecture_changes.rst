@@ -277,3 +277,61 @@ about 10 CPU minutes, mostly one ngspice run) sets the tail: about 25 minutes. O
 later item; if it costs more than 1 CPU minute a sample it is cut before anything leaves CI.
 Every bench's CPU is printed (getrusage of the process and its finished children, G9), and
 CI prints its own time.
+
+10. Fixes after the review of revision 4 (W1..W14, ``doc/design_review.rst``)
+----------------------------------------------------------------------------
+
+- **offset_cal's end test (W1).** The search passes when the ones counts at the final code
+  and at its neighbour lie on opposite sides of N/2 (the transition is bracketed); it fails
+  only when the search ends at -128 or +127 with a one-sided count ("trim range").
+- **CHECK (W2).** prbs_chk never locks on an all-zero register; CHECK passes only when
+  locked, after at least a register-set number of locked words, with zero errors. The logic
+  bench adds a stuck-at-0 stream, an inverted stream and a reversed bit order, each of which
+  must end in FAIL.
+- **The step ratio (W3).** R is one design value for every corner (the mean of the four
+  corners' measured ratios, from the committed tables); nothing in the logic knows the
+  corner. The h1 error it leaves, |h1| x |ratio/R - 1| (up to about 7 %), is a term of the
+  budget at each corner and a penalty of the model; the logic bench runs one R on all four
+  tables.
+- **LMS (W4).** Each level is the mean of ce over the last half of its block, kept with
+  four fractional bits; ce changes are followed by the DAC settle (the same register as
+  offset_cal's); h1 is applied to the data codes after every pair of blocks, so the pattern
+  filter works on DFE-corrected decisions; the h1 spread that the logic bench measures on the
+  model is a term of the budget.
+- **CPU (W5).** The build and the tests run before ``signoff run`` and do not overlap it
+  (about 7 CPU min, serial). offset_after_trim has no corners key: the tool's help reads
+  "samples = 30: mismatch with fixed seeds, at the typical corner or its corners", so the
+  32 samples run at tt alone; this is confirmed when the offset bench lands, with its cost.
+  The offset bench is aimed at 0.5 CPU min a sample (one run a sample, the five slicers
+  searched at once). Recosted: 175 - 32 + 16 = 159 CPU min of benches after 7 of build: on
+  8 cores at least 7 + 152/8 = 26 min; on 2 cores at least 7 + 76 = 83 min plus the tail.
+- **DAC mismatch (W6).** The R-2R unit is sized so that a resistor-only Monte Carlo of the
+  two ladders with the kit's mismatch coefficient gives at most 1 % probability that any of
+  the four data slicers has an adjacent-code step above 5 mV within trim +- 0.85 h0 at the
+  largest-step corner (0.35 um units give about 97 %): wider units (1.41 or 2.85 um), or
+  thermometer-coded upper bits, with the DAC's settling and area stated. The offset bench
+  prints the worst step of every sample (project row, issue of the layout).
+- **Reach after trim (W7).** model.h1_top_ratio, h1_floor_mv and err_top_ratio are taken
+  from each slicer's trim code less the plan's 80 mV of trim headroom in the adverse
+  direction (the reach of a slicer whose raw offset is at the 5-sigma edge); the offset
+  bench fails any sample whose trim lies beyond +-80 mV.
+- **Bench dfe (W8).** The pulse's tail ends within 6 UI after h1, so PRBS7 holds every
+  pattern that sets the peak distortion; the bench counts the compared bits that would be
+  wrong without the DFE (y at each bit's sampling instant against zero) and requires at
+  least 5; eye_dfe is taken at the slicers' own thresholds (measured).
+- **lane.dfe_mismatch (W9).** Also requires thr(qa) - thr(qb) of each phase to have the sign
+  of the measured h1 and to equal 2 h1 within two steps.
+- **Even and odd timing (W10).** The characterisation measures ck_e and ck_o separately
+  (delay, duty, skew); the model has a sampling instant for each phase, and the budget adds
+  the even-odd spacing error to DJ.
+- **Pre-roll (W11).** The transmitter sends the last 30 bits of the PRBS7 period before the
+  compared period, so the compared bits see the pattern's steady ISI (+0.7 CPU min a corner).
+- **.ibs analog (W12).** Bench model also compares the shipped .ibs's C_comp (within 10 %)
+  and termination (within 5 %) with a fresh .ac of rx_pad and rx_term, typ, min and max
+  (project row).
+- **Drift (W13).** model.param_drift_pct divides each entry's change by its magnitude but
+  at least a floor of its kind (thresholds and offsets 20 mV, times 100 ps, gains 0.1 V/V,
+  noise 1 mV, capacitance 100 fF), so 5 % is 1 mV of threshold or 5 ps of time.
+- **Registers (W14).** regs is 32 x 8 (addr[4:0]): every register-set figure has its own
+  register (each state's time-out, the DAC settle, N, M, K, CHECK's word count, the PRBS
+  relock limit and window, R, the h0 floor), plus status, flags, h1 and the error count.
