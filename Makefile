@@ -1,13 +1,22 @@
 # nattap: set-up, the lane at typical, tests and sign-off.
-#   make lane     set up, then run the transistor lane at the typical corner (the main job)
-#   make test     set up, then run the project's tests
-#   make signoff  the whole sign-off run (every corner; several minutes)
-SHELL := /bin/bash
-VENV  := .venv
-PY    := $(VENV)/bin/python
+#   make lane       set up and build, then the lane at the typical corner (the main job): it
+#                   characterises, budgets, trains the logic on the model, runs the transistor lane
+#   make test       set up and build, then the project's tests
+#   make signoff    the whole sign-off run of every configuration (every corner; tens of minutes)
+#   make params     the model's parameter tables model/params/CORNER.json, from bench `model` at
+#                   each corner (generated files, committed), then model/nattap_rx.ibs
+#   make model      the C++ model: build/model/libnattap_model.a, librx_ami.so
+#   make logic      the logic's Verilator harness build/logic/rx_ctrl_tb (links the model's core)
+#   make logic-bench, make reset-test   the logic's benches (also run by sign-off)
+#   make plots      the committed plots that come from runs (each names its run)
+SHELL   := /bin/bash
+VENV    := .venv
+PY      := $(VENV)/bin/python
+CORNERS := tt ss_hot ss_cold ff_cold
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup apt lane test signoff generated check-generated plots clean
+.PHONY: setup apt lane test signoff generated check-generated plots clean model logic \
+        logic-bench reset-test params corners
 
 setup: $(VENV)/.done
 
@@ -20,6 +29,18 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install -q --no-cache-dir -r requirements.txt
 	touch $@
 
+model:
+	$(MAKE) -s -C model
+
+logic: model
+	$(MAKE) -s -C tb build
+
+logic-bench: logic
+	$(MAKE) -s -C tb bench
+
+reset-test:
+	$(MAKE) -s -C tb reset
+
 # generated files: each says it is generated and by what; CI checks they equal a fresh run
 generated: setup
 	$(PY) channel/gen_channel.py
@@ -31,17 +52,46 @@ check-generated: setup
 	cmp -s $$tmp/deser.sp benches/behav/deser.sp || { echo "benches/behav/deser.sp differs from its generator"; exit 1; }; \
 	rm -rf $$tmp; echo "benches/behav/deser.sp matches its generator (channel/channel.sp: tests/test_channel.py)"
 
-plots: setup
-	$(PY) channel/plot_loss.py
+# the model's tables: bench model at each corner writes its table into its run folder
+params: setup model
+	@mkdir -p build model/params
+	@for c in $(CORNERS); do \
+	  signoff sim signoff/nattap.toml model --corner $$c > build/params_$$c.log 2>&1; \
+	  f=build/signoff/nattap.sim.model/spec/model/$$c/params.json; \
+	  test -s $$f || { echo "bench model wrote no table at $$c: see build/params_$$c.log"; exit 1; }; \
+	  cp $$f model/params/$$c.json; echo "model/params/$$c.json written"; \
+	done
+	$(MAKE) -s -C model ibs
 
-lane: setup
-	signoff sim signoff/nattap.toml lane --corner tt
+# the main job: exits 0 when the lane ran; the tool's lines say which rows are met or missed
+lane: setup model logic
+	@mkdir -p build
+	@signoff sim signoff/nattap.toml lane --corner tt 2>&1 | tee build/lane_tt.log; \
+	s=build/signoff/nattap.sim.lane/spec/lane/tt/lane_summary.json; \
+	if test -s $$s; then echo "the lane ran at tt (summary in $$s); the rows above say met or missed;" \
+	  "rows not built yet are listed in signoff/pending"; \
+	else echo "the lane did not complete: see build/lane_tt.log"; exit 1; fi
 
-test: setup apt check-generated
+test: setup apt check-generated model logic
 	$(PY) -m pytest -q
 
-signoff: setup
-	signoff run signoff/nattap.toml
+signoff: setup model logic
+	@for cfg in signoff/*.toml; do case $$cfg in *.limits.toml) continue;; esac; \
+	  signoff run $$cfg || exit 1; done
+
+# crossed corners (outside CI): each block's shortest bench once at each crossing of the
+# specification's ranges; the logs go to build/corners/, and doc/notes/corners.md records them
+CROSSED := ss_cold_hv ff_hot_lv ss_hot_rlow ff_cold_rhigh
+CROSSED_BENCHES := ctle slicer_dyn clkbuf_timing deser_timing capture model dfe
+corners: setup model logic
+	@mkdir -p build/corners
+	@for b in $(CROSSED_BENCHES); do for c in $(CROSSED); do \
+	  signoff sim corners/crossed.toml $$b --corner $$c > build/corners/$${b}_$$c.log 2>&1; \
+	  echo "$$b $$c: exit $$? (build/corners/$${b}_$$c.log)"; \
+	done; done
+
+plots: setup
+	$(PY) channel/plot_loss.py
 
 clean:
 	rm -rf build $(VENV)

@@ -3,8 +3,10 @@ ctle_ac: ctle at code 7 into its five slicers, differential .ac and operating po
 * ctle's diode; code[2:0] held high (code 7, most peaking), cal_en low.
 * Input: 1 V differential AC behind the termination's 2 x 50 ohm, at the input common mode
 * 25/36 vdd (1.25 V at 1.8 V) that rx_term's divider provides.
-* Load: two slicer_pair (even, odd) and one slicer_err with thresholds at the DAC's output
-* common mode (vdd/2), clocks held low, and 100 um of wire to them.
+* Load: two slicer_pair (even, odd) and one slicer_err held in evaluation (clock high through
+* 50 ohm, latches resolved: the data pairs in triode, their largest input capacitance, 7.4..7.7
+* fF a side against 3.1..3.2 in precharge), thresholds at the DAC's output common mode
+* 0.78 vdd, and 100 um of wire to them.
 * Prints: dc_gain_db, peaking_db (gain at 1 GHz minus DC gain), bw_ghz (last -3 dB point
 * below the peak of the response), fpk_ghz, ocm_v, ictle_ma (vdd_ctle's current, ibias not
 * included), ibias_v.
@@ -20,8 +22,9 @@ Vin sn vcm dc 0 ac 0.5 180
 Rtp sp inp 50
 Rtn sn inn 50
 Xdut inp inn outp outn code code code cal ibias vddc vss ctle
-Vth th vss {vdd/2}
-Vck ck vss 0
+Vth th vss {0.78*vdd}
+Vck cks vss {vdd}
+Rck cks ck 50
 Xse outp outn th th th th ck qa_e qb_e vdd vss slicer_pair
 Xso outp outn th th th th ck qa_o qb_o vdd vss slicer_pair
 Xer outp outn th th ck e vdd vss slicer_err

@@ -335,3 +335,37 @@ CI prints its own time.
 - **Registers (W14).** regs is 32 x 8 (addr[4:0]): every register-set figure has its own
   register (each state's time-out, the DAC settle, N, M, K, CHECK's word count, the PRBS
   relock limit and window, R, the h0 floor), plus status, flags, h1 and the error count.
+
+11. Changes met while building revision 4
+-----------------------------------------
+
+These changed the plan as it was built; they were given to a fresh reviewer with the
+specification and this plan (``doc/design_review.rst``, cases X..).
+
+- **Training pattern (logic).** The far end sends PRBS31 during ADAPT and CHECK (prbs_chk
+  selects it by register; the lane's compared run stays PRBS7). Reason: PRBS7's 7-bit state ties
+  each LMS sample's ISI to the previous one's, which left h1 about 0.6 code low (64 trainings
+  a corner on the model).
+- **LMS schedule (logic).** Attempts are data-blind: one every settle + 0..3 cycles (the extra
+  cycles from a free-running LFSR), both error samples of one word; each level is the mean of
+  its last two blocks (4 fractional bits); M = 2048, K = 8 (ADAPT about 2 ms, time-out 4.2 ms).
+  ADAPT ends with an err_s alignment check beside the h0 floor: ce at trim_E (0 V, the main
+  cursor's sign, whatever h1), err_s must agree with the decided bit it is paired with on at
+  least 48 of 64 samples; unbiased levels random-walk inside the eye, so the floor alone no
+  longer caught err_s one word late. (The first text of this point said "agree with the level
+  the pattern predicts", which is not what the logic does: review X1.) ADAPT takes about
+  2.9 ms with the defaults (settle 10); its time-out is 4.2 ms (review X2).
+- **A data code at a rail** is clamped there and flagged (flags bit 1), not failed; ADAPT
+  fails ("saturated") only when the error slicer's level would pass -128 / +127 (review X3).
+- **WAIT_CM** is 262,144 cycles (2.10 ms), counted in 2^14-cycle ticks.
+- **prbs_chk's relock** counts errored words over a window of 2..256 words.
+- **Size.** rx_ctrl is about 5,000 sky130hd cells (planned about 2,000): the pipelining that
+  125 MHz needs at the slow Liberty corner (the platform's ripple full adders missed by 5.3 ns).
+- **DAC (thdac).** Units of res_high_po_1p41 (55 kohm), A = 0.308 (range 372 mV at ss_hot),
+  drivers 6/18 um; a full-scale code step settles to 0.1 mV in 37..76 ns, so the logic's DAC
+  settle register defaults to 10 cycles (80 ns). h0max = 335 mV (315.8 mV measured + 5 %).
+- **Front end.** rx_term's legs: three res_high_po_5p73 units a leg; its divider: 36 equal
+  units (Thevenin 1.71..2.00 kohm, tau <= 0.41 ms with 200 nF); the clamps:
+  sky130_fd_pr__nfet_01v8_esd and sky130_fd_pr__esd_pfet_g5v0d10v5.
+- **Threshold characterisation** through the lane's own clkbuf: ck_e's edges are 90..127 ps
+  (20-80 %), not 40 ps, and a data threshold read about 6 % lower with an ideal 40 ps clock.

@@ -164,3 +164,320 @@ findings, and what the project's own cells and benches show for each:
      - Accepted for the first lane: the cost is measured (``lane.cpu_s_total``) and printed
        by CI; the pulse runs already use the front end alone (rx_front).
      - CI's time, printed by ``.ci/run``; ``lane.cpu_s_per_bit``.
+
+Review of the first lane (G1..G12)
+----------------------------------
+
+Held on the first lane (first-cut codes, schematic, four corners); the failing cases are those
+of the review's record. What the project did for each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - G1
+     - The DFE was never exercised: h1 0..16 mV against h0 207..263 mV; swapped thresholds or an
+       inverted mux select still gave 0 errors and the same eye.
+     - serious
+     - Bench ``dfe``: y with h1 = 0.5 h0 whose eye without the DFE is closed (12 of 127 bits
+       wrong without it); the lane checks every data slicer's decision, the mux chain and the
+       threshold pair (``lane.dfe_mismatch``); a fault inverting the mux select.
+     - rows dfe_* and lane_dfe_mismatch; fault ``deser_mux_select``; tests/test_lanepost.py.
+   * - G2
+     - The main cursor exceeded h0max (322 mV against 264) and the DAC's top fell short.
+     - serious
+     - h0max measured on the repaired front end: 315.8 mV (ss_cold, code 7) + 5 % = 335 mV;
+       thdac's gain A 0.285 -> 0.308 (range 372 mV at ss_hot against 364.75 needed); h1 of
+       either sign; the budget's phase by the eye alone.
+     - rows h1_top, h1_floor, h1_step, err_reach (bench ``model``) at every corner; the budget's
+       eligibility (budget/choose.py).
+   * - G3
+     - Poly resistors and MIMs at sizes the kit's generator does not draw.
+     - serious
+     - Every res_high_po at 0.35, 0.69, 1.41 or 5.73 um; every MIM at most 30 x 30 um
+       (arrays of equal units); values rechecked at the four corners (doc/notes/frontend.md,
+       doc/notes/ctle.md).
+     - bench ``ctle`` (row ctle_peaking_slow); bench ``model`` (the .ibs rows, termination).
+   * - G4
+     - The lane's own arithmetic was untested (bit rate doubled, a supply dropped, h1's sign,
+       the code formula).
+     - serious
+     - The lane's post-processing is nattap/lanepost.py with known-answer tests; the codes come
+       from the logic, not a formula in the bench.
+     - tests/test_lanepost.py (energy of every supply and its sum, h1's sign, cursors of either
+       sign, the DFE check catching each slip).
+   * - G5
+     - The capture bench biased the threshold pairs at 0.72 vdd with one input level.
+     - moderate
+     - benches/capture.sp uses the real DACs at 0.78 vdd, finds the slicer's threshold in the
+       deck and sweeps the overdrive from 1 to 300 mV of either sign; it counts rank 1's wrong
+       captures (``capture.rank1_errors``).
+     - bench ``capture`` at every corner.
+   * - G6
+     - The CTLE was characterised with its slicers in precharge.
+     - moderate
+     - benches/ctle_ac.sp and the model's .ac load y with the slicers in evaluation (clocks high).
+     - bench ``ctle``; bench ``model``.
+   * - G7
+     - The eye left out the pulse's tail beyond 8 UI.
+     - moderate
+     - The budget takes the whole pulse (to 1e-4 of its peak, 120 ns) and the lane's eye is the
+       transient over the compared period after a 30-bit pre-roll; the README prints the
+       budget's peak-distortion margin beside the transient eye.
+     - budget/ tests; bench ``lane``.
+   * - G8
+     - The ESD clamps were core devices.
+     - moderate
+     - The kit's ESD devices: sky130_fd_pr__nfet_01v8_esd to vss and
+       sky130_fd_pr__esd_pfet_g5v0d10v5 to vdd_pad, gates tied off; no rating is claimed.
+     - the lane's transient at every corner; the front end's PRBS stress runs
+       (doc/notes/frontend.md).
+   * - G9
+     - CPU was counted from ngspice's analysis time only.
+     - moderate
+     - nattap/cpu.py: getrusage of the process and its finished children.
+     - tests/test_cpu.py; ``lane.cpu_s``, ``model.cpu_s``, ``dfe.cpu_s``.
+   * - G10
+     - Figures in the docs did not name their run.
+     - moderate
+     - Each table in the README and the datasheet names its commit and command.
+     - review of the README and datasheet.
+   * - G11
+     - A test judged a locked row; a test skipped when ngspice was missing.
+     - minor
+     - The channel test keeps its cross-check with the generator and drops the limit; the
+       stand-in test fails when ngspice is missing.
+     - tests/test_channel.py, tests/test_slicer_char.py.
+   * - G12
+     - Pending reasons were untrue.
+     - minor
+     - Each row of signoff/pending rewritten against what the run shows.
+     - signoff/pending (printed by CI).
+
+Review of the plan for the remaining work (P1..P8)
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - CI's time: the lane at 1,070..1,120 CPU s a corner and more benches to come.
+     - serious
+     - The CPU table of revision 4 (section 9, recosted in section 10); the lane's PRBS run at a
+       20 ps maximum step and a shorter span, the pulse runs replaced by the model's pulse: 609
+       CPU s at tt (getrusage), against 1,093.
+     - CI's time, printed by .ci/run; ``lane.cpu_s``.
+   * - P2
+     - The DAC's step under resistor mismatch: 13..15 % of DACs step over 5 mV at ff_cold.
+     - serious
+     - The same as W6: units of res_high_po_1p41 (55 kohm); a 40,000-draw resistor-only Monte
+       Carlo with the kit's coefficients shows no step above 5 mV among four slicers (99.99 %
+       worst 4.56 mV). The offset bench's per-sample step row comes with the layout.
+     - doc/notes/slicer.md (the Monte Carlo); the offset bench: not built yet (listed).
+   * - P3
+     - Stale committed tables pass every row.
+     - serious
+     - Bench ``model`` prints the drift of fresh figures from the committed table.
+     - row model_param_drift (at most 5 %), every corner.
+   * - P4
+     - The residual offset from tt only.
+     - moderate
+     - Each corner's table is to carry its own residual from the offset bench at that corner
+       (a recorded make target), with the layout.
+     - not built yet (listed as offset_bench).
+   * - P5
+     - A .ibs with C_comp = 0 or a fixed 100 ohm passes if the comparison feeds the lane's pad
+       waveform.
+     - moderate
+     - The .ibs is generated from the tables (typ/min/max); the agreement builds its input from
+       the channel and the .ibs analog as a board tool would; bench ``model`` compares the
+       shipped .ibs with a fresh .ac (W12).
+     - rows model_ibs_c, model_ibs_r; tests/test_model_ibs.py parses the shipped .ibs and .ami.
+   * - P6
+     - Architecture changes unreviewed.
+     - moderate
+     - Revision 4 was reviewed before building (W1..W14 below).
+     - this table.
+   * - P7
+     - New figures without tests.
+     - moderate
+     - Each figure computed (dfe_mismatch, agreement, h1 range and step, budget margins, drift)
+       has the three kinds of test.
+     - tests/test_lanepost.py, test_budget_*.py, test_char_table.py, test_model_bench.py,
+       test_dfe_bench.py.
+   * - P8
+     - The logic's energy and area in neither table.
+     - moderate
+     - The flow's routed area and power at tt come with the flow.
+     - not built yet (listed with the flow).
+
+Review of plan revision 4 (W1..W14)
+-----------------------------------
+
+Revision 4 (``doc/architecture_changes.rst``) was given, with the specification, the limits
+file, revision 2 and known-here, to a reviewer that had no part in it, which worked each case
+with scripts and a deck of its own. Section 10 of revision 4 carries every fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - W1
+     - offset_cal's end test (count in N/4..3N/4) fails healthy slicers: the final code is only
+       within a step of the offset, so under 0.6 % of five-slicer sets pass at sigma/step <= 0.5,
+       and a noiseless transistor run always fails.
+     - serious
+     - The search passes when the counts at the final code and its neighbour lie on opposite
+       sides of N/2; it fails only at -128/+127 with a one-sided count.
+     - bench ``logic``: training converges at every corner; the case where calibration can't
+       succeed ends in FAIL (CAL, trim range).
+   * - W2
+     - CHECK passes a dead or inverted lane: q stuck at 0 locks the all-zero register with 0
+       errors; an inverted stream never locks and counts 0.
+     - serious
+     - No lock on an all-zero register; CHECK passes only when locked for a register-set number
+       of words with zero errors.
+     - bench ``logic``: cases stuck-at-0, inverted and reversed bit order each end in FAIL.
+   * - W3
+     - h1 from a ratio register only the bench knows: the true error/data step ratio runs
+       2.13..2.44 (now 2.59..2.66) over the corners; silicon knows no corner.
+     - serious
+     - R is one design value (the mean of the four tables); the h1 error it leaves is a term of
+       the budget and a penalty of the model (lms_h1_codes); the logic bench runs one R on all
+       four tables.
+     - bench ``logic`` (every corner, one R); budget/choose.py (``ratio_v`` term).
+   * - W4
+     - The sign-sign LMS snapshot is coarse: h1 error sigma 8..19 mV with residual ISI, latency
+       or a long tail; the filter saw decisions made without the DFE.
+     - serious
+     - Each level is the mean of ce over the last half of its block with fractional bits; the
+       DAC settles after each ce change; h1 is applied after every pair of blocks; the spread
+       measured on the model is a budget term.
+     - bench ``logic`` (h1 within one step at each corner; ``make -C tb spread`` records the
+       spread in doc/notes/logic.md).
+   * - W5
+     - CI's time: the build does not overlap the benches; the offset bench's 32 samples.
+     - serious
+     - Recosted (section 10); the 32 samples run at tt alone by the tool's help; the offset
+       bench aimed at 0.5 CPU min a sample.
+     - CI's time printed by .ci/run; the offset bench's cost when it lands (listed).
+   * - W6
+     - The DAC's 0.35 um units step over 5 mV under mismatch in 97 % of four-slicer sets.
+     - moderate
+     - Units of res_high_po_1p41 (55 kohm, 17,900 um2 of poly a DAC, full-scale settling 37..76
+       ns): 40,000 draws show no step over 5 mV (doc/notes/slicer.md).
+     - doc/notes/slicer.md (the Monte Carlo); row h1_step (nominal); the offset bench's step row
+       with the layout (listed).
+   * - W7
+     - h1_top and err_reach never test "after its trim" (nominal offsets are near zero).
+     - moderate
+     - The reach is taken from each trim code less 80 mV of trim headroom in the adverse
+       direction.
+     - rows h1_top, h1_floor, err_reach (tests/test_char_table.py).
+   * - W8
+     - Bench dfe could pass with a dead DFE: a long tail closes the peak-distortion eye while
+       PRBS7's 127 bits leave it open.
+     - moderate
+     - The pulse's tail ends 5 UI after h1; the bench counts the bits that would be wrong
+       without the DFE (12 of 127) and requires at least 5; eye_dfe at the measured thresholds.
+     - bench ``dfe``: rows dfe_nodfe_wrong, dfe_eye_nodfe.
+   * - W9
+     - lane.dfe_mismatch is blind to an inverted threshold pair.
+     - moderate
+     - dfe_check also requires thr(qa) - thr(qb) to carry the sign of the measured h1 and to
+       equal 2 h1 within two steps plus 20 %.
+     - tests/test_lanepost.py (swapped thresholds of either sign caught).
+   * - W10
+     - The budget had no even-odd timing term.
+     - moderate
+     - The characterisation measures ck_e and ck_o each; the model samples each phase at its
+       own instant; the budget adds the spacing error to DJ.
+     - bench ``model`` (clock_delay_odd_ps, clock_skew_ps); budget/choose.py (``eo_ui``).
+   * - W11
+     - The lane's eye from the first period after a zero hold (+16 % / -12 %).
+     - minor
+     - A 30-bit pre-roll before the compared period; the bench fails if the compared bits start
+       inside it.
+     - bench ``lane``.
+   * - W12
+     - The .ibs C_comp is invisible to the 20 % agreement.
+     - minor
+     - Bench ``model`` compares the shipped .ibs with a fresh .ac: C_comp within 10 %,
+       termination within 5 %.
+     - rows model_ibs_c, model_ibs_r.
+   * - W13
+     - The drift row divides by near-zero figures.
+     - minor
+     - A floor per kind (thresholds 20 mV, times 100 ps, gains 0.1 V/V, noise 1 mV,
+       capacitance 100 fF).
+     - row model_param_drift; tests/test_char_table.py.
+   * - W14
+     - The register map is short.
+     - minor
+     - regs is 32 x 8 with a register for every register-set figure (doc/notes/logic.md).
+     - bench ``logic`` (the time-out cases write their registers); bench ``reset``.
+
+Review of the changes met while building (X1..X4)
+-------------------------------------------------
+
+Section 11 of revision 4 was given, with the specification and the plan, to a reviewer that
+had no part in it; it worked each case with scripts of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - X1
+     - The err_s alignment check as the plan's text put it ("agree with the level the pattern
+       predicts") fails a healthy lane at h1 = 0 (P = 4e-5 at the levels' midpoint) or passes
+       err_s one word late or early (P = 0.998 with ce at L++).
+     - serious
+     - The logic checks the main cursor's sign, as the reviewer proposed: ce at trim_E (0 V),
+       err_s against the decided bit it is paired with, 48 of 64. The plan's text was mended.
+       Harness: err_s one word early added beside late.
+     - bench ``logic``: cases align_h1_zero, align_h1_small_negative (-0.05 h0), align_h1_085_tt,
+       each aligned (DONE), late and early (FAIL, "ADAPT, err_s alignment").
+   * - X2
+     - ADAPT takes about 3 ms, not 2; register values the plan allows (settle 15, M 4096) time
+       it out at the 4.2 ms default.
+     - minor
+     - The plan states about 2.9 ms (the bench's cycle counts: 695,000..714,000 cycles from
+       reset to DONE, 5.6..5.7 ms with WAIT_CM and CAL). The time-out stays a register, not
+       derived from M, K and settle: listed (adapt_timeout).
+     - bench ``logic`` (every training case ends DONE at the defaults); signoff/pending.
+   * - X3
+     - A data code past its rail ended ADAPT in FAIL, inside the h1 range at ss_hot with a trim
+       at the headroom's edge.
+     - moderate
+     - The data code is clamped at the rail and flagged (flags bit 1); FAIL stays for an error
+       level pinned at an end.
+     - bench ``logic``: case clip_ss_hot (DONE, flag set, cae 127).
+   * - X4
+     - The divider's Thevenin span 1.71..2.00 kohm is impossible for one poly over the res
+       corners; tau could exceed 0.41 ms.
+     - minor
+     - The span was misquoted (1.71 kohm is tt, not the least). An .op of rx_term at the four
+       corners gives 1.71 / 2.00 / 1.90 / 1.44 kohm (tt / ss_hot / ss_cold / ff_cold); the worst
+       tau is 200 nF x (2.00 k + 25) = 0.405 ms, and WAIT_CM (2.10 ms) is 5.2 tau.
+     - doc/notes/frontend.md (the four Thevenin figures); bench ``logic``: case cal_held_off.

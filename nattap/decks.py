@@ -25,6 +25,10 @@ TX_VCM = 0.9          # V, the bench transmitter's common mode (AC coupled)
 TX_AMP_OC = 0.5       # V, open-circuit amplitude of one leg for a full-scale symbol (2.0 Vppd diff)
 T2080_TX = 80e-12
 T2080_CK = 40e-12
+# Maximum time step of the lane's transient. 20 ps against 10 ps on the same PRBS deck (tt,
+# 121 ns): 344 against 551 CPU s, y within 4.1 mV (0.95 mV rms), every q, err_s and clk125
+# sample equal, every supply's charge within 0.2 % (doc/architecture_changes.rst, revision 4).
+TMAX_STEP = 20e-12
 
 
 def _pwl(name, node, pts):
@@ -116,10 +120,11 @@ def bench(pts_p, pts_n, settings, t_ck0, tstop, save_extra=(), cal_en=0, clock=T
               "* the logic's inputs"]
         L += [f"cl_{n} {n} 0 5f" for n in [f"q{i}" for i in range(8)] + ["err_s", "clk125"]]
         saves = (["v(xlane.yp)", "v(xlane.yn)", "v(padp)", "v(padn)", "v(err_s)", "v(clk125)",
-                  "v(xlane.ck_e)", "v(xlane.ck_o)", "v(ckps)"] + [f"v(q{i})" for i in range(8)]
+                  "v(xlane.ck_e)", "v(xlane.ck_o)", "v(ckps)", "v(xlane.qa_e)", "v(xlane.qb_e)",
+                  "v(xlane.qa_o)", "v(xlane.qb_o)"] + [f"v(q{i})" for i in range(8)]
                  + [f"i(v{s})" for s in SUPPLIES] + ["i(vvdd_bias)"])
     L += [f".save {' '.join(saves + list(save_extra))}",
-          f".tran 5p {tstop:.6e} 0 10p",
+          f".tran 5p {tstop:.6e} 0 {TMAX_STEP:.0e}",
           "* KLU halves the run time of the lane. Trapezoidal integration (doc/failures.rst L5)",
           ".options klu",
           ".end"]

@@ -1,51 +1,63 @@
-"""The lane bench: PRBS7 through the bench transmitter, the channel and the transistor lane.
+"""The lane bench: the lane trains itself on the model, then carries PRBS7 in transistors.
 
 Run by the sign-off tool as a command bench at one corner (it sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD), or by hand:
-    python3 -m nattap.lane --header H --netlist N --dir D [--behavioural]
-Steps, all at the corner given:
- 1. clock path: a short run of the whole lane with the transmitter idle gives the delay from the
-    bench's ckp edge to ck_e at the slicers (review R3);
- 2. pulse responses of the front end (pads, termination, CTLE into its slicers) for each CTLE code;
- 3. first-cut settings (nattap.firstcut): CTLE code, transmitter FIR, sampling phase, h1;
- 4. slicer thresholds against DAC code (nattap.slicer_char) give each slicer's offset and step, so
-    the codes are trim +- h1; the error slicer's code puts it at 0 mV (see below);
- 5. the lane: PRBS7 after a zero-differential hold (review R4), words captured on both clk125 edges,
-    compared with the bits sent; the DFE-corrected eye at the slicer input, energy by block, phase
-    error, mean pad differential, each slicer's threshold error at the applied codes (review R5), and
-    err_s against the sign expected for its bit (q2).
+    python3 -m nattap.lane --header H --netlist N --dir D --corner C
+Steps, all at the corner given (doc/architecture_changes.rst, revision 4, section 7):
+ 1. characterise the blocks (nattap.model_bench: CTLE, DAC, slicers, decision time, clock path,
+    .ibs analog) and write this corner's parameter table into the run folder;
+ 2. the budget (budget/) on that table: the CTLE code, the transmitter FIR and the sampling phase
+    from the model's pulse through the channel and the .ibs analog;
+ 3. the logic (rtl/, built by Verilator with the model's core: build/logic/rx_ctrl_tb train)
+    trains on the model at that corner: WAIT_CM, CAL, ADAPT, CHECK; it gives the five DAC codes;
+ 4. each slicer's threshold at the trained codes, measured on the lane's netlist (review R5);
+ 5. the transistor lane: a zero-differential hold through the operating point (review R4), a
+    30-bit pre-roll, then PRBS7 (review W11); the clock at the budget's eye centre less the
+    measured clock path (R3); words captured on both clk125 edges and compared with the bits
+    sent; the DFE-corrected eye at the slicer input over the compared bits; the DFE checked at
+    work (nattap.lanepost.dfe_check: every slicer's decision, the decision-mux chain and the
+    threshold pair, reviews G1 and W9); energy by block; phase error; mean pad differential;
+    each slicer's threshold error against the model's table; err_s against its bit (q2); the AMI
+    model's eye for the same bits, FIR and codes against the transistors' (rows ami_height and
+    ami_width); the fresh table's drift from the committed one; CPU seconds by getrusage (G9).
 Figures are printed as `name = value` lines; the tool prefixes them with the bench's name (lane.).
-Any failed simulation or measurement exits non-zero.
+Any failed simulation, training run or measurement exits non-zero.
 """
 import argparse
+import contextlib
 import json
 import os
+import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import decks, firstcut, spice
-from .energy import energy_table
+from . import decks, spice
+from .cpu import cpu_seconds
 from .eye import dfe_eye
+from .lanepost import cursors_ls, dfe_check, energy_by_block, h1_applied
 from .phase import crossings, phase_error_ui
 from .prbs import compare, prbs7, words_to_bits
 from .raw import read_raw
 from .tx import check_fir, tx_pwl
 from .words import err_check, pad_baseline, sample_words
 
+ROOT = decks.ROOT
 UI = decks.UI
 BITRATE = 1 / UI
 N_COMPARE_MIN = 127
-T_HOLD = 12e-9          # zero differential through the operating point and one channel delay
-T_LATENCY = 30e-9       # allowance for the front end and the deserialiser before words are compared
-N_WORDS = 17            # words compared: 136 bits >= 127
-# CTLE codes characterised: 3..7. Codes 0..2 peak by less than 7 dB at 1 GHz at every corner
-# (doc/notes/ctle.md), too little for 16 dB of channel loss, and each pulse run costs about
-# 1.5 CPU minutes of the front end's transistors.
-CODES = (3, 4, 5, 6, 7)
+T_HOLD = 1e-9           # zero differential through the operating point; the channel's own delay
+                        # (9.6 ns) passes before the first bit reaches the pads
+PREROLL = 30            # bits before the compared period: the pulse's length, so the compared bits
+                        # see the pattern's steady ISI (review W11)
+T_LAT = 10e-9           # a decision to its word at q: deser's latency (about 6 ns) and one word
+N_WORDS = 16            # words compared: 128 bits >= 127
+T_QA = 0.75e-9          # SR outputs read this long after their clock edge (valid 0.49..1.23 ns)
+TRAIN_BIN = ROOT / "build" / "logic" / "rx_ctrl_tb"
+CODE_NAMES = ("cae", "cbe", "cao", "cbo", "ce")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
 def log(msg):
@@ -56,78 +68,63 @@ def figure(name, value, fmt="{:.4g}"):
     print(f"{name} = {fmt.format(value)}", flush=True)
 
 
+class LaneError(RuntimeError):
+    """A step of the lane bench that could not be made."""
+
+
 class Lane:
-    def __init__(self, header, netlist, workdir, vdd, behavioural=False, jobs=2):
+    def __init__(self, header, netlist, workdir, vdd):
         self.header, self.netlist = header, netlist
         self.wd = Path(workdir)
         self.vdd = vdd
-        self.behavioural = behavioural
-        self.jobs = jobs
-        self.cpu = 0.0          # CPU seconds of every run so far
-        self.cpu_last = 0.0     # CPU seconds of the last run
-        self.ocm = {}       # CTLE output common mode (V) by code, from the pulse runs
 
-    def _spice(self, deck, name, raw=True):
-        """Run a deck; count its CPU seconds (ngspice's own figure, so parallel runs count once)."""
-        log_text, rawp = spice.run(deck, self.wd, name, raw=raw)
-        self.cpu_last = spice.analysis_seconds(log_text)
-        self.cpu += self.cpu_last
-        return log_text, rawp
+    def run(self, body, name, title, top=True, raw=True):
+        deck = decks.head(self.header, self.netlist, False, title, top=top) + "\n" + body
+        return spice.run(deck, self.wd, name, raw=raw)
 
-    def _run(self, body, name, title):
-        return self._spice(decks.head(self.header, self.netlist, self.behavioural, title)
-                           + "\n" + body, name)
+    def thresholds(self, codes):
+        """Measured thresholds (V) of the even and odd pairs' A and B and of E at the trained codes:
+        each slicer searched through clkbuf with the slicers of its phase at their lane codes
+        (nattap.char.thresholds.measure_at_codes)."""
+        from .char.thresholds import measure_at_codes
+        t = measure_at_codes(self.header, self.netlist, self.wd / "thr", self.vdd, codes)
+        return {"e": (t["a_e"], t["b_e"]), "o": (t["a_o"], t["b_o"]), "E": t["e"]}
 
-    # -- 1. clock path ------------------------------------------------------------------------
-    def clock_delay(self, settings):
-        """Delay (s) from the bench ckp source's rising midpoint to ck_e's at the slicers."""
-        p, n = decks.pulse_pwl(1.0, 0.0)          # transmitter idle at zero differential
-        t_ck0 = 1e-9
-        body = decks.bench(p, n, settings, t_ck0, 6e-9)
-        _, rawp = self._run(body, "clock", "nattap lane bench: clock path")
-        r = read_raw(rawp)
-        t = r.time
-        src = crossings(t, r.get("v(ckps)"), self.vdd / 2)
-        cke = crossings(t, r.get("v(xlane.ck_e)"), self.vdd / 2)
-        src, cke = src[src > 2.5e-9], cke[cke > 2.5e-9]
-        if len(src) < 2 or len(cke) < 2:
-            raise spice.SpiceError("clock run: too few clock edges to measure the clock path")
-        delays = []
-        for s in src:
-            after = cke[cke > s]
-            if len(after):
-                delays.append(after[0] - s)
-        return float(np.median(delays))
 
-    # -- 2. pulse responses -------------------------------------------------------------------
-    def pulse(self, code, settings, tstop):
-        st = dict(settings, ctle_code=code)
-        level = 2 * decks.TX_AMP_OC                # a full-scale +1 symbol, open circuit
-        p, n = decks.pulse_pwl(T_HOLD, level)
-        body = decks.bench(p, n, st, 1e-9, tstop, clock=False, front_only=True)
-        _, rawp = self._run(body, f"pulse{code}", f"nattap lane bench: pulse, CTLE code {code}")
-        r = read_raw(rawp)
-        t = r.time
-        y = r.get("v(yp)") - r.get("v(yn)")       # rx_front's ports
-        base = np.interp(T_HOLD - 0.5e-9, t, y)    # the front end's own offset, before the pulse
-        ycm = (r.get("v(yp)") + r.get("v(yn)")) / 2
-        self.ocm[code] = float(np.interp(T_HOLD - 0.5e-9, t, ycm))
-        return t - T_HOLD, y - base
+def committed_tables():
+    paths = [ROOT / "model" / "params" / f"{c}.json" for c in CORNERS]
+    missing = [str(p) for p in paths if not p.is_file()]
+    if missing:
+        raise LaneError(f"committed parameter tables missing: {missing} (make params)")
+    return paths
 
-    def pulses(self, settings, codes=CODES, span=30e-9):
-        with ThreadPoolExecutor(self.jobs) as ex:
-            fut = {c: ex.submit(self.pulse, c, settings, T_HOLD + span) for c in codes}
-            return {c: f.result() for c, f in fut.items()}
 
-    # -- 4. slicer thresholds -----------------------------------------------------------------
-    def thresholds(self, code_a, code_b, code_e, name, vcm, n=None):
-        """Thresholds (mV) of slicers A, B and E at the given codes (lists of n codes, or ints)."""
-        from . import slicer_char
-        body = slicer_char.threshold_deck(code_a, code_b, code_e, vcm=vcm)
-        deck = decks.head(self.header, self.netlist, self.behavioural, "nattap slicer thresholds",
-                          top=False) + "\n" + body
-        log_text, _ = self._spice(deck, name, raw=False)
-        return slicer_char.parse_thresholds(log_text, n)
+def train(params_path, code, fir, cursors, workdir):
+    """The RTL trained on the model (Verilator harness): returns its codes.json as a dict."""
+    if not TRAIN_BIN.is_file():
+        raise LaneError(f"{TRAIN_BIN} is not built (make logic)")
+    cur = Path(workdir) / "train_cursors.json"
+    cur.write_text(json.dumps({"main": int(cursors[1]), "cursors_v": [float(v) for v in cursors[0]]}))
+    out = Path(workdir) / "train_codes.json"
+    cmd = [str(TRAIN_BIN), "train", "--params", str(params_path), "--ctle-code", str(code),
+           "--fir", ",".join(f"{c:.2f}" for c in fir), "--cursors", str(cur), "--out", str(out),
+           "--trace", str(Path(workdir) / "train_trace.csv")]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=1800)
+    (Path(workdir) / "train.log").write_text(p.stdout + "\n" + p.stderr)
+    if not out.is_file():
+        raise LaneError(f"training wrote no codes (exit {p.returncode}):\n{p.stderr[-1500:]}")
+    res = json.loads(out.read_text())
+    if p.returncode != 0:
+        raise LaneError(f"training ended in {res.get('state')} ({res.get('status')}): see train.log")
+    return res
+
+
+def pulse_cursors(bp, code, phase_s, n_pre=2):
+    """The pulse at y of `code` at FIR (0, 1, 0), one UI apart from n_pre UI before phase_s to its
+    end: (cursors, main index)."""
+    n_post = int((bp.t[-1] - phase_s) / bp.ui) - 1
+    ts = phase_s + bp.ui * np.arange(-n_pre, n_post + 1)
+    return np.interp(ts, bp.t, bp.y[code]), n_pre
 
 
 def main(argv=None):
@@ -135,125 +132,173 @@ def main(argv=None):
     ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    ap.add_argument("--behavioural", action="store_true",
-                    help="the behavioural stand-ins of benches/behav in place of the cells")
-    ap.add_argument("--codes", default=",".join(map(str, CODES)), help="CTLE codes to characterise")
-    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "25")))
     a = ap.parse_args(argv)
-    for k in ("header", "dir"):
+    for k in ("header", "netlist", "dir", "corner"):
         if not getattr(a, k):
             ap.error(f"--{k} (or SIGNOFF_{k.upper()}) is required")
-    if not a.behavioural and not a.netlist:
-        ap.error("--netlist (or SIGNOFF_NETLIST) is required")
-    lane = Lane(a.header, a.netlist, a.dir, a.vdd, a.behavioural, a.jobs)
     wall0 = time.time()
+    wd = Path(a.dir)
+    lane = Lane(a.header, a.netlist, wd, a.vdd)
 
-    base = {"ctle_code": 4, "dac": {g: 0 for g in decks.DAC_GROUPS}}
-    # 1. clock path
-    d_ck = lane.clock_delay(base)
-    log(f"clock path delay ckp -> ck_e: {d_ck * 1e12:.1f} ps")
-    # 2, 3. pulse responses and first-cut settings
-    codes = [int(c) for c in a.codes.split(",")]
-    pulses = lane.pulses(base, codes)
-    choice = firstcut.choose(pulses, UI, (0.5e-9, 24e-9))
-    check_fir(*choice.taps)
-    log(f"first cut: CTLE code {choice.code}, FIR {choice.taps}, main cursor at +{choice.t_main * 1e9:.3f} ns,"
-        f" h0 {choice.h0 * 1e3:.1f} mV, h1 {choice.h1 * 1e3:.1f} mV, half eye {choice.half_eye * 1e3:.1f} mV")
-    # 4. slicer thresholds: offset and step of each slicer from codes -64, 0, +64
-    vcm = lane.ocm[choice.code]
-    pc = [-64, 0, 64]
-    probe = lane.thresholds(pc, pc, pc, "thr_probe", vcm, n=3)
-    gain, off = {}, {}
-    for s in ("a", "b", "e"):
-        k = f"thr_{s}_mv"
-        gain[s] = (probe[k][2] - probe[k][0]) / 128.0      # mV a code
-        off[s] = probe[k][1]
-        if not gain[s] > 0:
-            raise SystemExit(f"slicer {s}: threshold does not rise with the code (step {gain[s]:.3g} mV)")
-    h1_mv, h0_mv = choice.h1 * 1e3, choice.h0 * 1e3
-    # data slicers at +-h1. The error slicer at 0 mV: until the logic's LMS runs its level to
-    # L(+1,+1), the lane uses err_s to check which bit it belongs to (q2), which needs err_s to
-    # follow the data with a wide margin; at L(+1,+1) it fires on a few bits near the margin.
-    want = {"a": h1_mv, "b": -h1_mv, "e": 0.0}
-    code = {s: int(np.clip(round((want[s] - off[s]) / gain[s]), -128, 127)) for s in want}
-    applied = lane.thresholds(code["a"], code["b"], code["e"], "thr_applied", vcm)
-    thr_err = {s: applied[f"thr_{s}_mv"] - want[s] for s in want}
-    log(f"slicer steps (mV/code) a {gain['a']:.3f} b {gain['b']:.3f} e {gain['e']:.3f};"
-        f" codes a {code['a']} b {code['b']} e {code['e']}")
-    settings = {"ctle_code": choice.code,
-                "dac": {"cae": code["a"], "cbe": code["b"], "cao": code["a"], "cbo": code["b"],
-                        "ce": code["e"]}}
+    # 1. characterisation and this corner's table (bench model's own steps; its printed lines go
+    #    to char.log, so that only the lane's figures reach the tool)
+    from . import model_bench
+    from .char import table
+    (wd / "char").mkdir(parents=True, exist_ok=True)
+    ns = argparse.Namespace(header=a.header, netlist=a.netlist, dir=str(wd / "char"), corner=a.corner,
+                            vdd=a.vdd, temp=a.temp, jobs=2, ibs=None, write=None, committed=None)
+    with open(wd / "char.log", "w") as f, contextlib.redirect_stdout(f):
+        fresh, _rows = model_bench.characterise(model_bench.Bench(ns))
+    params_path = wd / "params.json"
+    params_path.write_text(json.dumps(fresh, indent=1))
+    drift_pct, drift_where = table.drift(fresh, table.load(ROOT / "model" / "params" / f"{a.corner}.json"))
+    log(f"parameter drift from the committed table: {drift_pct:.2f} % at {drift_where}")
+    d_ck = fresh["clock"]["delay_s"]
+    log(f"clock path ckp -> even sampling instant {d_ck * 1e12:.1f} ps, odd "
+        f"{fresh['clock']['delay_odd_s'] * 1e12:.1f} ps")
 
-    # 5. the lane
-    t_main = T_HOLD + choice.t_main              # main cursor of symbol 0 at the slicer input
-    t_w0 = T_HOLD + choice.t_main + T_LATENCY
+    # 2. the budget
+    from budget.choose import Settings, design_ratio, run_budget
+    from budget.pulse import board_pulses
+    r_design = design_ratio(committed_tables())
+    bp = board_pulses(params_path, workdir=wd / "budget")
+    choice = run_budget(bp, Settings(r_design=r_design))
+    taps = check_fir(*choice.fir)
+    log(f"budget: CTLE code {choice.code}, FIR {taps}, eye centre {choice.phase_s * 1e9:.3f} ns after "
+        f"the bit's start, vertical margin {choice.vmargin_v * 1e3:.1f} mV at 1e-12 (model estimate), "
+        f"width {choice.width_ui:.3f} UI, log10 BER estimate {choice.log10_ber:.1f}")
+
+    # 3. the logic trains on the model
+    cursors = pulse_cursors(bp, choice.code, choice.phase_s)
+    tr = train(params_path, choice.code, taps, cursors, wd)
+    codes = {k: int(tr[k]) for k in CODE_NAMES}
+    log(f"training: {tr.get('state')}, codes {codes}, h1 {tr.get('h1_codes')} data codes")
+
+    # 4. the slicers' thresholds at the trained codes
+    thr = lane.thresholds(codes)
+    model_thr = {"e": (fresh["slicers"]["thr_v"][0][codes["cae"] + 128],
+                       fresh["slicers"]["thr_v"][1][codes["cbe"] + 128]),
+                 "o": (fresh["slicers"]["thr_v"][2][codes["cao"] + 128],
+                       fresh["slicers"]["thr_v"][3][codes["cbo"] + 128]),
+                 "E": fresh["slicers"]["thr_v"][4][codes["ce"] + 128]}
+
+    # 5. the transistor lane
+    t_main = T_HOLD + choice.phase_s            # main cursor of bit 0 at the slicer input
+    t_w0 = t_main + (PREROLL + 2) * UI + T_LAT
     t_w1 = t_w0 + N_WORDS * 4e-9
     tstop = t_w1 + 1e-9
     n_sent = int(np.ceil((tstop - T_HOLD) / UI)) + 2
-    bits = prbs7(n_sent)
-    pts_p, pts_n = tx_pwl(bits, choice.taps, ui=UI, swing_ppd=1.0, t_2080=decks.T2080_TX,
+    period = prbs7(127)
+    bits = np.concatenate([period[-PREROLL:], np.resize(period, n_sent - PREROLL)])
+    pts_p, pts_n = tx_pwl(bits, taps, ui=UI, swing_ppd=1.0, t_2080=decks.T2080_TX,
                           t_start=T_HOLD, vcm=decks.TX_VCM)
-    t_ck0 = t_main - d_ck                        # ck_e reaches the slicers at the main cursor
+    settings = {"ctle_code": choice.code, "dac": codes}
+    t_ck0 = t_main - d_ck                        # ck_e samples bit 0 (even bits even)
     body = decks.bench(pts_p, pts_n, settings, t_ck0, tstop)
-    _, rawp = lane._run(body, "lane", "nattap lane bench: PRBS7")
+    _, rawp = lane.run(body, "lane", "nattap lane bench: PRBS7 on the trained codes")
     r = read_raw(rawp)
     t = r.time
     half = a.vdd / 2
-    # words on both clk125 edges
     q = [r.get(f"v(q{i})") for i in range(8)]
     edges, words = sample_words(t, q, r.get("v(clk125)"), half, t_w0, t_w1)
     ev = np.interp(edges, t, r.get("v(err_s)")) > half
     rx = words_to_bits(words)
     cmp = compare(bits, rx, min_bits=N_COMPARE_MIN)
+    if cmp.lag < PREROLL:
+        raise LaneError(f"the compared bits start at bit {cmp.lag}, inside the {PREROLL}-bit pre-roll")
     figure("errors", cmp.errors, "{:d}")
     figure("bits", cmp.bits, "{:d}")
-    # DFE-corrected eye at the slicer input over the symbols inside the compared span
     y = r.get("v(xlane.yp)") - r.get("v(xlane.yn)")
     k1, k2 = cmp.lag + 1, cmp.lag + cmp.bits
-    h1_applied = (applied["thr_a_mv"] - applied["thr_b_mv"]) / 2e3
-    eye = dfe_eye(t, y, t_main + (k1 - 1) * UI, UI, bits[k1 - 1:k2], h1_applied)
+    # the sampling instants: each bit at its own slicers' clock edge (ck_e even, ck_o odd)
+    cke = crossings(t, r.get("v(xlane.ck_e)"), half)
+    cko = crossings(t, r.get("v(xlane.ck_o)"), half)
+    ks = np.arange(cmp.lag - 16, k2)
+    t_nom = t_main + ks * UI
+    t_edge = np.array([(cke if k % 2 == 0 else cko)[np.argmin(np.abs((cke if k % 2 == 0 else cko) - tn))]
+                       for k, tn in zip(ks, t_nom)])
+    if np.max(np.abs(t_edge - t_nom)) > 0.5 * UI:
+        raise LaneError("a bit has no slicer clock edge within half a UI of its nominal instant")
+    y_at = np.interp(t_edge, t, y)
+    cur = cursors_ls(y_at, bits[ks], n_pre=2, n_post=12)
+    h1_app = {p: h1_applied(*thr[p]) for p in ("e", "o")}
+    h1_mean = (h1_app["e"] + h1_app["o"]) / 2
+    eye = dfe_eye(t, y, t_main + (k1 - 1) * UI, UI, bits[k1 - 1:k2], h1_mean)
     figure("eye_height_mv", eye.height * 1e3)
     figure("eye_width_ui", eye.width_ui)
+    # the DFE at work
+    sel = ks >= cmp.lag
+    kk = ks[sel]
+    phase = np.array(["e" if k % 2 == 0 else "o" for k in kk])
+    qa_at = np.array([np.interp(te + T_QA, t, r.get(f"v(xlane.qa_{p})")) > half
+                      for te, p in zip(t_edge[sel], phase)])
+    qb_at = np.array([np.interp(te + T_QA, t, r.get(f"v(xlane.qb_{p})")) > half
+                      for te, p in zip(t_edge[sel], phase)])
+    steps = [np.mean(np.diff(fresh["slicers"]["thr_v"][i][100:156])) for i in range(4)]
+    chk = dfe_check(y_at[sel], qa_at, qb_at, phase, rx[:kk.size], thr, cur.h1, float(np.mean(steps)))
+    figure("dfe_mismatch", chk.slicer_mismatch + chk.chain_mismatch + chk.pair_mismatch, "{:d}")
+    figure("dfe_slicer_checked", chk.slicer_checked, "{:d}")
+    figure("dfe_chain_checked", chk.chain_checked, "{:d}")
+    figure("h0_mv", cur.h0 * 1e3)
+    figure("h1_mv", cur.h1 * 1e3)
+    figure("h1_applied_mv", h1_mean * 1e3)
+    figure("isi_rest_mv", cur.rest_abs * 1e3)
     # phase: ck_e at the slicers against the eye's centre
-    cke = crossings(t, r.get("v(xlane.ck_e)"), half)
-    cke = cke[(cke > t_main + k1 * UI) & (cke < t_main + k2 * UI)]
-    centre0 = t_main + eye.centre_s
-    pe = [phase_error_ui(c, centre0, UI) for c in cke]
+    cks = cke[(cke > t_main + k1 * UI) & (cke < t_main + k2 * UI)]
+    pe = [phase_error_ui(c, t_main + eye.centre_s, UI) for c in cks]
     figure("phase_error_ui", float(np.mean(pe)))
-    # energy by block over the compared span
-    srcs = {s: (r.get(f"i(v{s})"), a.vdd) for s in decks.SUPPLIES}
-    srcs["bias"] = (r.get("i(vvdd_bias)"), a.vdd)
-    en = energy_table(t, srcs, t_w0, t_w1, BITRATE)
+    en = energy_by_block(r.get, t, a.vdd, t_w0, t_w1, BITRATE)
     figure("energy_pj_bit", en["total"]["pJ_per_bit"])
     for s in list(decks.SUPPLIES) + ["bias"]:
         figure(f"energy_{s.replace('vdd_', '')}_pj_bit", en[s]["pJ_per_bit"])
-    # baseline at the pads (review R4), over one PRBS7 period of the compared bits
     pad = r.get("v(padp)") - r.get("v(padn)")
     figure("pad_mean_mv", pad_baseline(t, pad, t_main - 0.2e-9 + k1 * UI, UI) * 1e3)
-    for s in ("a", "b", "e"):
-        figure(f"thr_err_{s}_mv", thr_err[s])
-    # err_s belongs to q2 of its word: against the sign of y at that bit's sampling instant
-    checked, mism = err_check(ev, cmp.lag, t_main, UI, t, y, applied["thr_e_mv"] / 1e3)
+    for name, got, want in (("a_e", thr["e"][0], model_thr["e"][0]), ("b_e", thr["e"][1], model_thr["e"][1]),
+                            ("a_o", thr["o"][0], model_thr["o"][0]), ("b_o", thr["o"][1], model_thr["o"][1]),
+                            ("e", thr["E"], model_thr["E"])):
+        figure(f"thr_err_{name}_mv", (got - want) * 1e3)
+    checked, mism = err_check(ev, cmp.lag, t_main, UI, t, y, thr["E"], sent=bits)
     figure("err_checked", checked, "{:d}")
-    figure("err_ones", int(np.sum(ev)), "{:d}")
     figure("err_mismatch", mism, "{:d}")
+    # the AMI model's eye for the same bits, FIR and codes
+    from budget.agreement import agreement_pct, ami_eye
+    ami = ami_eye(params_path, choice.code, taps, codes, bits[:k2], preroll=int(k1),
+                  t_main_s=choice.phase_s, workdir=wd / "ami")
+    agr = agreement_pct(ami.eye, eye)
+    np.savez(wd / "ami_wave.npz", t=ami.t, y=ami.y, t0=ami.t0, bits=ami.bits)
+    figure("ami_eye_height_mv", ami.eye.height * 1e3)
+    figure("ami_eye_width_ui", ami.eye.width_ui)
+    figure("ami_height_err_pct", agr["height_pct"])
+    figure("ami_width_err_pct", agr["width_pct"])
+    figure("param_drift_pct", drift_pct)
     figure("ctle_code", choice.code, "{:d}")
-    figure("h1_mv", h1_mv)
-    figure("h0_mv", h0_mv)
     figure("clock_delay_ps", d_ck * 1e12)
-    figure("cpu_s_per_bit", lane.cpu_last / (tstop / UI))      # the PRBS run alone
-    figure("cpu_s_total", lane.cpu)                            # with the characterisation
-    summary = {"choice": {"code": choice.code, "taps": choice.taps, "t_main": choice.t_main,
-                          "h0": choice.h0, "h1": choice.h1},
-               "codes": code, "steps_mv": gain, "offsets_mv": off, "clock_delay_s": d_ck,
-               "errors": cmp.errors, "bits": cmp.bits, "lag": cmp.lag,
-               "eye": [eye.height, eye.width_ui], "energy": en, "cpu_s": lane.cpu,
-               "t_main_s": t_main, "h1_applied_v": h1_applied, "k1": int(k1), "k2": int(k2),
-               "n_sent": int(n_sent), "corner": os.environ.get("SIGNOFF_CORNER", "by hand"),
-               "wall_s": time.time() - wall0}
-    (Path(a.dir) / "lane_summary.json").write_text(json.dumps(summary, indent=1, default=float))
+    cpu = cpu_seconds()
+    figure("cpu_s", cpu)
+    figure("cpu_s_per_bit", spice.analysis_seconds((wd / "lane.log").read_text()) / (tstop / UI))
+    summary = {"corner": a.corner, "choice": {"code": choice.code, "fir": taps, "phase_s": choice.phase_s,
+                                              "vmargin_v": choice.vmargin_v, "log10_ber": choice.log10_ber},
+               "training": tr, "codes": codes, "thr_v": thr, "model_thr_v": model_thr,
+               "errors": cmp.errors, "bits": cmp.bits, "lag": cmp.lag, "eye": [eye.height, eye.width_ui],
+               "ami_eye": [ami.eye.height, ami.eye.width_ui], "cursors": cur._asdict(),
+               "dfe": chk._asdict(), "energy": en, "drift": [drift_pct, drift_where], "cpu_s": cpu,
+               "t_main_s": t_main, "k1": int(k1), "k2": int(k2), "h1_applied_v": h1_mean,
+               "bits_sent": bits.tolist(), "wall_s": time.time() - wall0}
+    (wd / "lane_summary.json").write_text(json.dumps(summary, indent=1, default=_jsonable))
     return 0
+
+
+def _jsonable(x):
+    if isinstance(x, np.ndarray):
+        return x.tolist()
+    if isinstance(x, (np.integer,)):
+        return int(x)
+    if isinstance(x, (np.floating,)):
+        return float(x)
+    raise TypeError(type(x))
 
 
 if __name__ == "__main__":

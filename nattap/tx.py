@@ -27,6 +27,18 @@ def _on_grid(c):
     return abs(c / GRID - round(c / GRID)) < 1e-6
 
 
+def fir_grid():
+    """Every (c(-1), c(0), c(1)) on the 2 % grid with c(-1) in [-0.20, 0] and c(1) in [-0.30, 0],
+    c(0) = 1 - |c(-1)| - |c(1)|: 11 x 16 = 176 settings, the least de-emphasis first."""
+    out = []
+    for i in range(0, 11):
+        for j in range(0, 16):
+            cm1, c1 = -GRID * i, -GRID * j
+            c0 = 1.0 - abs(cm1) - abs(c1)
+            out.append((round(cm1, 2), round(c0, 2), round(c1, 2)))
+    return out
+
+
 def check_fir(cm1, c0, c1):
     """Check FIR taps c(-1), c(0), c(1); return them as floats or raise TxError.
 

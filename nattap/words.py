@@ -46,18 +46,28 @@ def sample_words(t, qs, clk, level, t0, t1):
     return edges, words
 
 
-def err_check(err_bits, first_bit, t_first, ui, t, y, threshold, margin=0.015, bit=2):
+def err_check(err_bits, first_bit, t_first, ui, t, y, threshold, margin=0.015, bit=2, sent=None):
     """Compare err_s of each word with the sign of y at its bit's sampling instant.
 
     err_bits[w]: err_s captured with word w; the first bit of word 0 is symbol first_bit, whose
     sampling instant is t_first + first_bit * ui (so symbol j is sampled at t_first + j ui).
     err_s of word w belongs to symbol first_bit + 8 w + bit. Returns (checked, mismatches); a
-    word is checked only where |y - threshold| > margin.
+    word is checked only where |y - threshold| > margin. sent: the bits sent (symbol j is
+    sent[j]); when given, a word whose bit differs from the one before it is not checked: y is
+    then still moving at the sampling instant, and the StrongARM's aperture (after ck_e's
+    crossing, not yet in the clock path's delay) moves the value it decides on by more than the
+    margin.
     """
     yv = _wave(t, y, "y")
     checked = mism = 0
     for w, e in enumerate(np.asarray(err_bits, bool)):
-        ts = t_first + (first_bit + 8 * w + bit) * ui
+        j = first_bit + 8 * w + bit
+        if sent is not None:
+            if j < 1 or j >= len(sent):
+                raise WordsError(f"word {w}: its bit {j} is outside the bits sent")
+            if sent[j] != sent[j - 1]:
+                continue
+        ts = t_first + j * ui
         if ts < t[0] or ts > t[-1]:
             raise WordsError(f"word {w}: its err_s bit at {ts:.4g} s is outside the wave")
         v = float(np.interp(ts, t, yv))

@@ -1,7 +1,7 @@
 * ctle: one source-degenerated CTLE stage of nattap (SKY130, vdd_ctle = 1.8 V +-5 %).
 *
-* Signal path: NMOS pair M1/M2 with split tails MTA/MTB, poly loads RL (3 x 1.58 kohm units in
-* parallel, about 528 ohm), degeneration Rs between the sources (about 1.18 kohm) in parallel
+* Signal path: NMOS pair M1/M2 with split tails MTA/MTB, poly loads RL (3 x 1.579 kohm units in
+* parallel, 526 ohm), degeneration Rs between the sources (1.174 kohm) in parallel
 * with three binary-weighted MIM pairs switched in by code[2:0] (code 7 = all on = lowest
 * zero = most peaking; code 0 = parasitics only = least peaking).
 *
@@ -11,7 +11,7 @@
 * gate ng so that a 1:9 replica half circuit (MRI, MRT, Rrep = 9 RL) sits at
 * vref = 14/19 vdd (1.326 V at 1.8 V). The tails are then copies of the replica (9 equal
 * fingers each), and the outputs sit at vref less the replica's matching error.
-* The replica's input device sees the input common mode vicm, sensed by two 27 kohm poly
+* The replica's input device sees the input common mode vicm, sensed by two 27.4 kohm poly
 * resistors, so its drain-source voltages match the tails' and the pair's.
 *
 * Input common mode, from rx_term: 25/36 vdd (1.25 V at 1.8 V).
@@ -19,6 +19,10 @@
 *
 * Units: um.  Junctions: ad = as = 0.29 w, pd = ps = 2 w + 0.58 nf (each finger its own
 * stripes: an upper bound).  Wire loads: 0.2 fF/um on metal 1-2, length in the comment.
+* Resistors: the kit's res_high_po at widths its generator draws (the _1p41, _0p69 and _0p35
+* models), each length chosen so that the value, one contact head an end counted, is the one
+* named (.op at tt). Capacitors: cap_mim_m3_1, no side above 30 um. Every unit is its own
+* instance (ngspice 45 drops an instance multiplier m on the kit's subcircuits in some decks).
 
 .subckt ctle inp inn outp outn code0 code1 code2 cal_en ibias vdd_ctle vss
 
@@ -38,8 +42,12 @@ XMPA pa pa vdd_ctle vdd_ctle sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 
 XMPB eo pa vdd_ctle vdd_ctle sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * dominant pole of the loop at eo: loop gain 37..41 dB crosses 0 dB at 45..95 MHz, well
 * under the pole at ng (~1 kohm x 0.8 pF of tail gates); to vdd so that Mpo's gate-source
-* voltage holds through supply steps. 2 pF = 31.6 x 31.6 um MIM
-XCC eo vdd_ctle sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* voltage holds through supply steps. 2 pF = four 15.8 x 15.8 um MIM units (0.509 pF each,
+* the vref decoupling's unit; at most 30 um a side)
+XCC1 eo vdd_ctle sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCC2 eo vdd_ctle sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCC3 eo vdd_ctle sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCC4 eo vdd_ctle sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 cw_eo eo vss 6f ; wire, 30 um (across the 2 pF cap to Mpo)
 * level shift: eo drives Mpo, whose current sets ng across the diode MND (so that ng needs
 * no swing from the error amplifier). Mpo 16/0.5 (LVT: eo stays ~0.75 V below vdd, where
@@ -49,38 +57,40 @@ XMPO ng eo vdd_ctle vdd_ctle sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64
 * at ng sits near 200 MHz (a half unit gave 52 deg of phase margin at ss_cold, this 65)
 XMND ng ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cw_ng ng vss 12f ; wire, 60 um
-* replica half circuit at 1/9: one tail unit, one pair finger, Rrep = 3 units in series
+* replica half circuit at 1/9: one tail unit, one pair finger, Rrep = 3 RL units in series
 XMRT rt ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMRI vrep vicm rt vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XRR1 vdd_ctle vr1 vss sky130_fd_pr__res_high_po w=2 l=8.5
-XRR2 vr1 vr2 vss sky130_fd_pr__res_high_po w=2 l=8.5
-XRR3 vr2 vrep vss sky130_fd_pr__res_high_po w=2 l=8.5
+XRR1 vdd_ctle vr1 vss sky130_fd_pr__res_high_po_1p41 l=5.655
+XRR2 vr1 vr2 vss sky130_fd_pr__res_high_po_1p41 l=5.655
+XRR3 vr2 vrep vss sky130_fd_pr__res_high_po_1p41 l=5.655
 cw_vrep vrep vss 8f ; wire, 40 um
-* input common-mode sense for the replica gate: 2 x 27 kohm (0.5 x 40 um high_po) load the
-* 100 ohm termination by 0.2 %; 0.2 pF filters the signal's common mode out of the loop
-XRCP inp vicm vss sky130_fd_pr__res_high_po w=0.5 l=40
-XRCN inn vicm vss sky130_fd_pr__res_high_po w=0.5 l=40
+* input common-mode sense for the replica gate: 2 x 27.4 kohm (0.35 x 26.57 um high_po) load
+* the 100 ohm termination by 0.2 %; 0.2 pF filters the signal's common mode out of the loop.
+* The narrowest width puts the least poly on the inputs (about 0.5 fF an end)
+XRCP inp vicm vss sky130_fd_pr__res_high_po_0p35 l=26.57
+XRCN inn vicm vss sky130_fd_pr__res_high_po_0p35 l=26.57
 XCIC vicm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* vref = 14/19 vdd from 19 equal units (0.5 x 5 um, ~4 kohm each: 76 kohm, 24 uA)
-XRD1 vdd_ctle rd1 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD4 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD5 rd4 vref vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD6 vref rd6 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD9 rd8 rd9 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD10 rd9 rd10 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD11 rd10 rd11 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD12 rd11 rd12 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD13 rd12 rd13 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD14 rd13 rd14 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD15 rd14 rd15 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD16 rd15 rd16 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD17 rd16 rd17 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD18 rd17 rd18 vss sky130_fd_pr__res_high_po w=0.5 l=5
-XRD19 rd18 vss vss sky130_fd_pr__res_high_po w=0.5 l=5
+* vref = 14/19 vdd from 19 equal units (0.69 x 7.46 um, 4.04 kohm each at tt: 76.7 kohm,
+* 23 uA); a ratio of equal units, so heads and body track at every corner
+XRD1 vdd_ctle rd1 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD2 rd1 rd2 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD3 rd2 rd3 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD4 rd3 rd4 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD5 rd4 vref vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD6 vref rd6 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD7 rd6 rd7 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD8 rd7 rd8 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD9 rd8 rd9 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD10 rd9 rd10 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD11 rd10 rd11 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD12 rd11 rd12 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD13 rd12 rd13 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD14 rd13 rd14 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD15 rd14 rd15 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD16 rd15 rd16 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD17 rd16 rd17 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD18 rd17 rd18 vss sky130_fd_pr__res_high_po_0p69 l=7.46
+XRD19 rd18 vss vss sky130_fd_pr__res_high_po_0p69 l=7.46
 * vref decoupling, 0.5 pF
 XCVR vref vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
@@ -94,20 +104,23 @@ XM2 outp inn sb vss sky130_fd_pr__nfet_01v8_lvt w=40.5 l=0.15 nf=9 ad=11.745 as=
 * split tails: 9 units of 10/0.5 each (the replica has one); L = 0.5 for output resistance
 XMTA sa ng vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=9 ad=26.1 as=26.1 pd=185.22 ps=185.22
 XMTB sb ng vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=9 ad=26.1 as=26.1 pd=185.22 ps=185.22
-* loads: 3 units of 2 x 8.5 um high_po in parallel per side (~528 ohm); the replica has 3 in
-* series (9 x RL); drop ~0.47 V at tt
-XRLP1 vdd_ctle outp vss sky130_fd_pr__res_high_po w=2 l=8.5
-XRLP2 vdd_ctle outp vss sky130_fd_pr__res_high_po w=2 l=8.5
-XRLP3 vdd_ctle outp vss sky130_fd_pr__res_high_po w=2 l=8.5
-XRLN1 vdd_ctle outn vss sky130_fd_pr__res_high_po w=2 l=8.5
-XRLN2 vdd_ctle outn vss sky130_fd_pr__res_high_po w=2 l=8.5
-XRLN3 vdd_ctle outn vss sky130_fd_pr__res_high_po w=2 l=8.5
+* loads: 3 units of 1.41 x 5.655 um high_po (1.579 kohm each at tt) in parallel per side
+* (526 ohm); the replica has 3 in series (9 x RL); drop ~0.47 V at tt. 1.41 um rather than
+* 2.85: a quarter of the poly area on the outputs (1.2 fF a unit against 4.4 fF), mismatch
+* about 1 % a unit (body and heads), trimmed with the slicers' offsets
+XRLP1 vdd_ctle outp vss sky130_fd_pr__res_high_po_1p41 l=5.655
+XRLP2 vdd_ctle outp vss sky130_fd_pr__res_high_po_1p41 l=5.655
+XRLP3 vdd_ctle outp vss sky130_fd_pr__res_high_po_1p41 l=5.655
+XRLN1 vdd_ctle outn vss sky130_fd_pr__res_high_po_1p41 l=5.655
+XRLN2 vdd_ctle outn vss sky130_fd_pr__res_high_po_1p41 l=5.655
+XRLN3 vdd_ctle outn vss sky130_fd_pr__res_high_po_1p41 l=5.655
 cw_outp outp vss 6f ; wire, 30 um (pair drains to the block edge)
 cw_outn outn vss 6f ; wire, 30 um
 cw_inp inp vss 6f ; wire, 30 um (pin to the pair gates and the shorting gate)
 cw_inn inn vss 6f ; wire, 30 um
-* degeneration: Rs sets DC gain gm RL / (1 + gm Rs / 2) ~ -3 dB at tt
-XRS sa sb vss sky130_fd_pr__res_high_po w=2 l=6
+* degeneration: Rs sets DC gain gm RL / (1 + gm Rs / 2) ~ -3 dB at tt; 1.41 x 3.895 um,
+* 1.174 kohm at tt
+XRS sa sb vss sky130_fd_pr__res_high_po_1p41 l=3.895
 cw_sa sa vss 8f ; wire, 40 um (sources to the capacitor bank)
 cw_sb sb vss 8f ; wire, 40 um
 * the MIM model has no plate parasitic: metal3 bottom plates (c1, on sa/sb) at 12.4 aF/um2,

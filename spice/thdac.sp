@@ -7,118 +7,134 @@
 * Output divider: each ladder (Thevenin R) sees Rup to vdd_dac, which lifts the
 * common mode to 0.78*vdd_dac (1.40 V at 1.8 V) so that the threshold pair's
 * lower gate stays about 0.6 V above its source at full scale, and Rsh across
-* outp-outn, which sets the differential gain A = 0.285 (4.0 mV a code at
-* 1.8 V; times G = 0.71..0.88 at the data slicer, 2.7..3.7 mV over corners).
+* outp-outn, which sets the differential gain A = 0.308 (4.33 mV a code at
+* 1.8 V; at a data slicer 2.9..3.9 mV a code over the corners, its range at
+* ss_hot +-372 mV >= 0.85 h0max + 80 mV = 364.75 mV with h0max = 335 mV).
 * All ratios are of one poly, so A and the common mode track vdd_dac only.
-* Unit R = res_high_po 0.35 x 80 um (about 80 kohm: the DAC draws about
-* 50 uA; at 40 kohm it drew 95 uA). 2R = two units in series, so the poly
-* heads scale with the legs at every corner. high_po rather than xhigh_po:
-* the xhigh_po model's voltage-dependent body costs about 1.7 ms a time step
-* a DAC in ngspice, which made a slicer bench with three DACs 15 times slower.
-* Leg drivers 4/12 um: their on-resistance adds to the 2R legs
-* but not to the series R, which shortens the upper bits; with 1/2 um drivers
-* the MSB carry came out one LSB short, with 4/12 um 0.1 LSB.
+* Unit R = res_high_po_1p41, l = 237 um (54.9 kohm at tt with its heads): sized
+* against resistor mismatch (plan W6). The kit's sigma is 2.06 %/sqrt(w l) for
+* the body and 6.3 %/sqrt(w) for the head: 0.114 % a unit here (0.40 % at the
+* earlier 0.35 x 80 um). A resistor-only Monte Carlo of the two ladders on the
+* measured step profile at ff_cold (the largest steps) gives no data slicer
+* with a step above 5 mV within trim +- 0.85 h0max in 40,000 draws (0.69 um
+* units: 2.8 % that one of four does); doc/notes/slicer.md. The cost is the
+* units' poly capacitance (36 fF a unit): a full-scale code step settles to
+* 0.1 mV in 54 ns at tt and 76 ns at ss_hot (15 ns before), and 55 kohm (not
+* 80) keeps that time down at 58..91 uA (limit 100). 2R = two units in series,
+* so the poly heads scale with the legs at every corner. high_po rather than
+* xhigh_po: the xhigh_po model's voltage-dependent body costs about 1.7 ms a
+* time step a DAC in ngspice, which made a slicer bench with three DACs 15
+* times slower.
+* Leg drivers 6/18 um: their on-resistance adds to the 2R legs but not to the
+* series R, which shortens the upper bits; with 1/2 um drivers (80 kohm units)
+* the MSB carry came out one LSB short; at 55 kohm 4/12 um left it 0.13 LSB
+* short at ff_cold, 6/18 um 0.08 (0.10..0.12 at the other corners).
 .subckt thdac code0 code1 code2 code3 code4 code5 code6 code7 outp outn vdd_dac vss
 
-* per bit two inverters, 4/12 um: cb = not code drives the outn ladder's leg
+* per bit two inverters, 6/18 um: cb = not code drives the outn ladder's leg
 * (bits 0..6) and the second inverter, which drives the outp ladder's leg;
 * for bit 7 (the sign, inverted in u) the roles swap. The codes are static,
 * so the logic's one 16 um gate a bit costs nothing but a slower edge.
-xpa0 cb0 code0 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xna0 cb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc0 cc0 cb0 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xnc0 cc0 cb0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa1 cb1 code1 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xna1 cb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc1 cc1 cb1 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xnc1 cc1 cb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa2 cb2 code2 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xna2 cb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc2 cc2 cb2 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xnc2 cc2 cb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa3 cb3 code3 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xna3 cb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc3 cc3 cb3 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xnc3 cc3 cb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa4 cb4 code4 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xna4 cb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc4 cc4 cb4 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xnc4 cc4 cb4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa5 cb5 code5 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xna5 cb5 code5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc5 cc5 cb5 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xnc5 cc5 cb5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa6 cb6 code6 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xna6 cb6 code6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc6 cc6 cb6 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xnc6 cc6 cb6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa7 cb7 code7 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xna7 cb7 code7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc7 cc7 cb7 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xnc7 cc7 cb7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ladder p: nodes p0..p6 and outp; 2R termination to vss at the LSB end
-xrpta p0 pt_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrptb pt_m vss vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl0a cc0 pl0_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl0b pl0_m p0 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrps0 p0 p1 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl1a cc1 pl1_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl1b pl1_m p1 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrps1 p1 p2 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl2a cc2 pl2_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl2b pl2_m p2 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrps2 p2 p3 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl3a cc3 pl3_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl3b pl3_m p3 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrps3 p3 p4 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl4a cc4 pl4_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl4b pl4_m p4 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrps4 p4 p5 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl5a cc5 pl5_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl5b pl5_m p5 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrps5 p5 p6 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl6a cc6 pl6_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl6b pl6_m p6 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrps6 p6 outp vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl7a cb7 pl7_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrpl7b pl7_m outp vss sky130_fd_pr__res_high_po w=0.35 l=80
+xpa0 cb0 code0 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xna0 cb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpc0 cc0 cb0 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xnc0 cc0 cb0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpa1 cb1 code1 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xna1 cb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpc1 cc1 cb1 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xnc1 cc1 cb1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpa2 cb2 code2 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xna2 cb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpc2 cc2 cb2 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xnc2 cc2 cb2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpa3 cb3 code3 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xna3 cb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpc3 cc3 cb3 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xnc3 cc3 cb3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpa4 cb4 code4 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xna4 cb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpc4 cc4 cb4 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xnc4 cc4 cb4 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpa5 cb5 code5 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xna5 cb5 code5 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpc5 cc5 cb5 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xnc5 cc5 cb5 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpa6 cb6 code6 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xna6 cb6 code6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpc6 cc6 cb6 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xnc6 cc6 cb6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpa7 cb7 code7 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xna7 cb7 code7 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+xpc7 cc7 cb7 vdd_dac vdd_dac sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.220 as=5.220 pd=36.58 ps=36.58
+xnc7 cc7 cb7 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58
+* ladder p: nodes p0..p6 and outp; 2R termination to vss at the LSB end.
+* Each unit 1.41 x 237 um of poly (334 um2, 36 fF to substrate split between
+* its ends); 25 units a ladder
+xrpta p0 pt_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrptb pt_m vss vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl0a cc0 pl0_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl0b pl0_m p0 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrps0 p0 p1 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl1a cc1 pl1_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl1b pl1_m p1 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrps1 p1 p2 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl2a cc2 pl2_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl2b pl2_m p2 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrps2 p2 p3 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl3a cc3 pl3_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl3b pl3_m p3 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrps3 p3 p4 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl4a cc4 pl4_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl4b pl4_m p4 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrps4 p4 p5 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl5a cc5 pl5_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl5b pl5_m p5 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrps5 p5 p6 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl6a cc6 pl6_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl6b pl6_m p6 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrps6 p6 outp vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl7a cb7 pl7_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrpl7b pl7_m outp vss sky130_fd_pr__res_high_po_1p41 l=237
 * ladder n: nodes n0..n6 and outn; 2R termination to vss at the LSB end
-xrnta n0 nt_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrntb nt_m vss vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl0a cb0 nl0_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl0b nl0_m n0 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrns0 n0 n1 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl1a cb1 nl1_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl1b nl1_m n1 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrns1 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl2a cb2 nl2_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl2b nl2_m n2 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrns2 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl3a cb3 nl3_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl3b nl3_m n3 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrns3 n3 n4 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl4a cb4 nl4_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl4b nl4_m n4 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrns4 n4 n5 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl5a cb5 nl5_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl5b nl5_m n5 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrns5 n5 n6 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl6a cb6 nl6_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl6b nl6_m n6 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrns6 n6 outn vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl7a cc7 nl7_m vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrnl7b nl7_m outn vss sky130_fd_pr__res_high_po w=0.35 l=80
-* output divider: pull-up Rup = 0.787 R (62.7 um) to vdd_dac puts the common
-* mode at (0.5*0.787 + 1)/1.787 = 0.78 of vdd_dac (at 0.72, 1.30 V, the lower
-* gate of the threshold pair starved at ss_hot and full scale: the data
-* slicer's range fell to 301 mV); the shunt Rsh = 1.61 R (129.7 um) sets
-* A = Rp/(R+Rp), Rp = Rup || Rsh/2 = 0.398 R, A = 0.285
-xrup outp vdd_dac vss sky130_fd_pr__res_high_po w=0.35 l=62.7
-xrun outn vdd_dac vss sky130_fd_pr__res_high_po w=0.35 l=62.7
-xrsh outp outn vss sky130_fd_pr__res_high_po w=0.35 l=129.7
+xrnta n0 nt_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrntb nt_m vss vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl0a cb0 nl0_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl0b nl0_m n0 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrns0 n0 n1 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl1a cb1 nl1_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl1b nl1_m n1 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrns1 n1 n2 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl2a cb2 nl2_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl2b nl2_m n2 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrns2 n2 n3 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl3a cb3 nl3_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl3b nl3_m n3 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrns3 n3 n4 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl4a cb4 nl4_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl4b nl4_m n4 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrns4 n4 n5 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl5a cb5 nl5_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl5b nl5_m n5 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrns5 n5 n6 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl6a cb6 nl6_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl6b nl6_m n6 vss sky130_fd_pr__res_high_po_1p41 l=237
+xrns6 n6 outn vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl7a cc7 nl7_m vss sky130_fd_pr__res_high_po_1p41 l=237
+xrnl7b nl7_m outn vss sky130_fd_pr__res_high_po_1p41 l=237
+* output divider: pull-up Rup = 0.787 R (186.3 um) to vdd_dac puts the common
+* mode at (0.498 + 1/0.787)/(1 + 1/0.787) = 0.779 of vdd_dac (at 0.72, 1.30 V,
+* the lower gate of the threshold pair starved at ss_hot and full scale: the
+* data slicer's range fell to 301 mV); the shunt Rsh = 2.06 R (488.1 um) sets
+* A = 1/(1 + R/Rup + 2 R/Rsh) = 0.308 (0.285 at 1.61 R: the range at ss_hot
+* was 345 mV against the 365 mV that h0max = 335 mV needs; the largest step,
+* at ff_cold and the range's ends, is now 4.6 mV)
+xrup outp vdd_dac vss sky130_fd_pr__res_high_po_1p41 l=186.3
+xrun outn vdd_dac vss sky130_fd_pr__res_high_po_1p41 l=186.3
+xrsh outp outn vss sky130_fd_pr__res_high_po_1p41 l=488.1
 * decoupling: 50 fF MIM a side holds the outputs against the StrongARM's
-* kickback through the threshold pair's gates; with the ladders' own poly
-* capacitance a full-scale code step settles to 0.1 mV in about 15 ns
+* kickback through the threshold pair's gates; the ladders' own poly
+* (about 0.9 pF a ladder, distributed) sets the settling: a full-scale code
+* step to 0.1 mV in 54 / 76 / 71 / 37 ns at tt / ss_hot / ss_cold / ff_cold
 xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * code inputs: about 30 um each from the port row to the bit's inverters

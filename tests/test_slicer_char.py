@@ -3,6 +3,7 @@ successive-approximation loop run on behavioural stand-ins of the cells."""
 
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -92,40 +93,75 @@ def test_steps_reach_and_resolution():
     assert d[sc.NSTEP - 1] < 0.2           # last step under 0.2 mV
 
 
-# Behavioural stand-ins of the three cells: a linear DAC and a comparator
-# whose threshold is known, thr = G * (v(tp) - v(tn)) + offset.
-STAND_IN = """
-.subckt thdac code0 code1 code2 code3 code4 code5 code6 code7 outp outn vdd_dac vss
-b1 outp vss v = '1.3 + 0.0025*((v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code5)+64*v(code6)-128*v(code7))/{vdd}+0.5)'
-b2 outn vss v = '1.3 - 0.0025*((v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code5)+64*v(code6)-128*v(code7))/{vdd}+0.5)'
-.ends
-.subckt stand_cmp inp inn tp tn q vdd vss params: g=0.6 off=0
-b1 q vss v = '{vdd}/2*(1+tanh(2e4*(v(inp)-v(inn)-{g}*(v(tp)-v(tn))-{off})))'
-.ends
-.subckt slicer_pair inp inn tap tan tbp tbn ck qa qb vdd_slc vss
-xa inp inn tap tan qa vdd_slc vss stand_cmp g=0.6 off=0.004
-xb inp inn tbp tbn qb vdd_slc vss stand_cmp g=0.6 off=-0.003
-.ends
-.subckt slicer_err inp inn tp tn ck e vdd_slc vss
-xe inp inn tp tn e vdd_slc vss stand_cmp g=1.2 off=0.001
-.ends
-.param vdd=1.8
-"""
+# Behavioural stand-ins of the cells (tests/cases/char_standin_cells.sp): a linear DAC with an RC
+# output, comparators whose threshold is known, thr = G * (v(tp) - v(tn)) + offset, and a clkbuf
+# that delays ckp by 150 ps onto ck_e.
+CELLS = Path(__file__).resolve().parent / "cases" / "char_standin_cells.sp"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 def test_deck_on_stand_in(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH: this test needs it and fails without it"
     codes_a, codes_b, code_e = [40, -100], [-40, 0], [60, -20]
-    deck = "* stand-in\n" + STAND_IN + sc.threshold_deck(codes_a, codes_b, code_e)
+    deck = "* stand-in\n.param vdd=1.8\n.include %s\n" % CELLS + sc.threshold_deck(codes_a, codes_b, code_e)
     f = tmp_path / "standin.sp"
     f.write_text(deck)
     r = subprocess.run(["ngspice", "-b", str(f)], capture_output=True, text=True,
-                       timeout=30, cwd=tmp_path)
+                       timeout=120, cwd=tmp_path)
     got = sc.parse_thresholds(r.stdout, n=2)
+    drift = sc.parse_drift(r.stdout, n=2)
+    assert sc.check_drift(drift) < 0.01             # the stand-in DAC settles in a few ns
 
     def thr(g, off, c):
-        return 1e3 * (g * 2 * 0.0025 * (c + 0.5) + off)
+        return 1e3 * (g * 2 * 0.00125 * (c + 0.5) + off)
     for k in range(2):
         assert got["thr_a_mv"][k] == pytest.approx(thr(0.6, 0.004, codes_a[k]), abs=0.3)
         assert got["thr_b_mv"][k] == pytest.approx(thr(0.6, -0.003, codes_b[k]), abs=0.3)
-        assert got["thr_e_mv"][k] == pytest.approx(thr(1.2, 0.001, code_e[k]), abs=0.3)
+        assert got["thr_e_mv"][k] == pytest.approx(thr(2.4, 0.001, code_e[k]), abs=0.3)
+
+
+def test_step_gate_follows_the_clock():
+    deck = sc.threshold_deck(0, 0, 0)
+    assert "xclk ckp ckn ck_e ck_o ck_d vdd_clk 0 clkbuf" in deck
+    assert "xpair yp yn tap tan tbp tbn ck_e qa qb vdd_slc 0 slicer_pair" in deck
+    for i, w in enumerate(sc.WIN_NS):
+        assert "tgd%d gl%d 0 gw%d 0 z0=50 td=%gn" % (i, i, i, w) in deck
+    assert "rck ck_src ck 50" not in deck            # no clock straight onto the slicers
+
+
+DRIFT = "".join("drift%s_%s_mv_%d = %g\n" % (side, s, k, 0.01 * (k + 1))
+                for s in "abe" for side in "pn" for k in range(2))
+
+
+def test_parse_and_check_drift():
+    d = sc.parse_drift(DRIFT, n=2)
+    assert d["driftp_a_mv"] == [0.01, 0.02] and d["driftn_e_mv"] == [0.01, 0.02]
+    assert sc.check_drift(d) == pytest.approx(0.0)          # p and n moved together: settled
+    # common mode alone passes; a differential drift fails on either output and in either set
+    cm = {kk: [x + 0.5 for x in v] for kk, v in d.items()}
+    assert sc.check_drift(cm) == pytest.approx(0.0)
+    for key in ("driftp_b_mv", "driftn_b_mv"):
+        for k in (0, 1):
+            bad = {kk: list(v) for kk, v in d.items()}
+            bad[key][k] += 0.15
+            with pytest.raises(ValueError, match="slicer B's DAC in set %d" % k):
+                sc.check_drift(bad)
+
+
+@pytest.mark.parametrize("edit", [lambda s: s.replace("driftn_e_mv_1 = 0.02\n", ""),
+                                  lambda s: s.replace("driftp_a_mv_0 = 0.01", "driftp_a_mv_0 = failed"),
+                                  lambda s: s.replace("driftp_b_mv_1 = 0.02", "driftp_b_mv_1 = inf")])
+def test_parse_drift_refuses(edit):
+    with pytest.raises(ValueError):
+        sc.parse_drift(edit(DRIFT), n=2)
+
+
+def test_settle_covers_the_slowest_dac():
+    # a full-scale code step settles to 0.1 mV in 76 ns at ss_hot: slicer A's fine steps (the
+    # last 8 of its 17) start after that
+    assert sc.SETTLE_CYC + sc.NSTEP - 8 > 76
+
+
+def test_committed_bench_is_generated():
+    bench = Path(__file__).resolve().parent.parent / "benches" / "slicer_thr.sp"
+    assert bench.read_text() == sc.bench_deck(), \
+        "benches/slicer_thr.sp differs from nattap.slicer_char.bench_deck (python3 -m nattap.slicer_char)"

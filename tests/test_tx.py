@@ -129,3 +129,13 @@ def test_ngspice_matched_load(tmp_path):
         centre = 1e-9 + (k + 0.6) * UI
         assert np.interp(centre, t, d) == pytest.approx(0.5 if b else -0.5, abs=1e-6)
     np.testing.assert_allclose(cm, 0.9, atol=1e-9)
+
+
+def test_fir_grid_bounds():
+    from nattap.tx import fir_grid
+    g = fir_grid()
+    assert len(g) == 11 * 16 and g[0] == (0.0, 1.0, 0.0)
+    for cm1, c0, c1 in g:
+        assert -0.20 - 1e-9 <= cm1 <= 0 and -0.30 - 1e-9 <= c1 <= 0
+        assert abs(abs(cm1) + c0 + abs(c1) - 1) < 1e-9
+        check_fir(cm1, c0, c1)

@@ -75,6 +75,20 @@ def test_err_check_known_answer_and_slip():
     assert mism3 == int(right.sum()) and mism3 > 0
 
 
+def test_err_check_steady_bits_only():
+    # sent 0 1 1 0 0 ...: with sent given, only bits equal to the one before are checked
+    t = np.arange(0, 20e-9, 5e-12)
+    sent = np.array([0, 1, 1, 0, 0, 1, 1, 1, 0, 1, 1, 0, 0, 0, 1, 0, 1, 1, 0, 0, 1, 1, 0, 1])
+    y = _y_of_symbols(0.3 * (2.0 * sent - 1.0), 1e-9, t)
+    err = [sent[8 * w + 2] == 1 for w in range(2)]          # bits 2 and 10: both 1 after a 1
+    assert err_check(err, 0, 1e-9, UI, t, y, 0.0, sent=sent) == (2, 0)
+    sent2 = sent.copy()
+    sent2[1] = 0                                            # bit 2 now follows a 0: skipped
+    assert err_check(err, 0, 1e-9, UI, t, y, 0.0, sent=sent2) == (1, 0)
+    with pytest.raises(WordsError):
+        err_check(err, 0, 1e-9, UI, t, y, 0.0, sent=sent[:5])
+
+
 def test_err_check_margin_skips_unclear_bits():
     t = np.arange(0, 20e-9, 5e-12)
     y = np.full_like(t, 0.155)                  # 5 mV above a 150 mV threshold: inside the margin

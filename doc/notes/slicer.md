@@ -23,13 +23,14 @@ Characterisation for the lane: `nattap/slicer_char.py` (tests in
 - **slicer_pair**: two StrongARMs (m = 1), A on (tap, tan), B on (tbp, tbn),
   each with its srlatch; 5 fF on ck for 25 um of wire between them.
 - **slicer_err**: one StrongARM with m = 2 and its srlatch.
-- **thdac**: two R-2R ladders of res_high_po (unit R 0.35 x 80 um, about
-  80 kohm; 2R = two units in series). The outp ladder takes u = code + 128
-  (sign bit inverted), the outn ladder 255 - u, each bit through two 4/12 um
-  inverters from vdd_dac. Each ladder output has Rup = 0.787 R to vdd_dac
-  (common mode 0.78 vdd_dac) and a shunt Rsh = 1.61 R across the outputs
-  (differential gain A = 0.285): v(outp)-v(outn) = A*vdd_dac*(2*code+1)/256.
-  50 fF MIM a side and 8 fF of wire on each output.
+- **thdac**: two R-2R ladders of res_high_po (unit R res_high_po_1p41,
+  l = 237 um, 54.9 kohm at tt; 2R = two units in series). The outp ladder
+  takes u = code + 128 (sign bit inverted), the outn ladder 255 - u, each bit
+  through two 6/18 um inverters from vdd_dac. Each ladder output has
+  Rup = 0.787 R to vdd_dac (common mode 0.78 vdd_dac) and a shunt Rsh = 2.06 R
+  across the outputs (differential gain A = 0.308):
+  v(outp)-v(outn) = A*vdd_dac*(2*code+1)/256. 50 fF MIM a side and 8 fF of
+  wire on each output.
 
 ## Sizes and their reasons
 
@@ -45,10 +46,10 @@ Characterisation for the lane: `nattap/slicer_char.py` (tests in
 | SR input inverters | 0.42/0.42, 0.42/0.84 | state-independent load on the StrongARM (see failures) |
 | SR NAND | 0.84 all | |
 | SR output inverters | 0.5 / 1.0 | a deser flop and 25 um of wire (10 fF) |
-| DAC unit R | high_po 0.35 x 80 | about 80 kohm: under 100 uA (40 kohm drew 95 uA) |
-| DAC Rup, Rsh | 0.35 x 62.7, 0.35 x 129.7 | common mode 0.78 vdd_dac, gain A = 0.285 |
-| DAC drivers | 4 / 12 | on-resistance in series with the 2R legs shortens the upper bits: 1/2 um left the MSB carry 1 LSB short, 4/12 um 0.1 LSB |
-| DAC decoupling | MIM 5 x 5 (50 fF) a side | holds the outputs against kickback; a full-scale code step settles to 0.1 mV in 15 ns |
+| DAC unit R | high_po_1p41, l = 237 um (54.9 kohm) | mismatch (plan W6): 0.114 % a unit by the kit's figures, no data slicer step above 5 mV in 40,000 Monte Carlo draws (below); 55 kohm keeps the poly's settling to 76 ns at 58..91 uA (limit 100) |
+| DAC Rup, Rsh | 1.41 x 186.3, 1.41 x 488.1 | common mode 0.78 vdd_dac, gain A = 0.308: the data slicer's range at ss_hot reaches 0.85 h0max + 80 mV (h0max = 335 mV) |
+| DAC drivers | 6 / 18 | on-resistance in series with the 2R legs shortens the upper bits: 1/2 um left the MSB carry 1 LSB short (80 kohm units); at 55 kohm 4/12 um 0.13 LSB, 6/18 um 0.08..0.12 LSB |
+| DAC decoupling | MIM 5 x 5 (50 fF) a side | holds the outputs against kickback; the ladders' own poly (0.9 pF a ladder) sets the settling |
 
 ## Bench conditions
 
@@ -70,23 +71,34 @@ then the five cell files, then the bench body) in ngspice 45. Corners: tt
 (1.80 V, 25 C), ss_hot (1.71 V, 100 C), ss_cold (1.71 V, -40 C), ff_cold
 (1.89 V, -40 C), res/cap as the headers set them.
 
+The threshold and DAC rows are of the kit-size DAC (1.41 um units, A = 0.308), schematic.
+slicer_dac: `signoff sim signoff/nattap.toml slicer_dac --corner X`. slicer_thr*: the code sets
+of benches/slicer_thr.sp (nattap.slicer_char.threshold_deck) with 90 cycles of DAC settling
+before each set instead of 24, run-folder decks on the sign-off tool's headers. The bench as
+committed (24 cycles) reads slicer A, the first searched after each code change, off wherever
+the codes jump far: sign carry 8.4 / 6.7 mV and end step 10.0 / 8.4 mV at ss_hot / ss_cold
+(4.2 at tt), range at code -128 -364 / -425 mV against -372 / -432, because the wider units
+settle in 71..76 ns there (failure 11 below); B's and E's figures agree within 0.3 mV. The other rows
+(t_dec and after) are of the earlier DAC and were not rerun.
+
 | figure | deck | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| data step A / B (mV) | slicer_thr | 3.16 / 3.27 | 2.71 / 2.81 | 3.13 / 3.23 | 3.57 / 3.7 |
-| error step (mV), ratio to data | slicer_thr | 7.36 / 2.29 | 6.73 / 2.44 | 6.88 / 2.16 | 7.73 / 2.13 |
-| offset at code 0, A / B (mV) | slicer_thr | 1.38 / 1.31 | 1.17 / 1.14 | 1.21 / 1.2 | 1.5 / 1.58 |
-| offset at code 0, E (mV) | slicer_thr | 3.17 | 2.73 | 3.97 | 4.4 |
-| range A: code -128 / 127 (mV) | slicer_thr | -403 / 403 | -345 / 346 | -399 / 399 | -455 / 455 |
-| range B: code -128 / 127 (mV) | slicer_thr | -418 / 418 | -358 / 358 | -412 / 412 | -472 / 472 |
-| range E: code -128 / 127 (mV) | slicer_thr | -938 / 938 | -858 / 858 | -877 / 877 | -985 / 985 |
-| sign-carry step A / B (mV) | slicer_thr | 2.86 / 3.34 | 2.25 / 2.75 | 2.63 / 3.31 | 3.16 / 3.75 |
-| end step A / B (mV) | slicer_thr | 3.37 / 3.54 | 2.9 / 3 | 3.76 / 3.95 | 4.04 / 4.12 |
-| carry / end step E (mV) | slicer_thr | 6.7 / 5.31 | 5.8 / 5.06 | 7.03 / 4.34 | 8.52 / -1.13 |
-| DAC diff step mean / max (mV) | slicer_dac | 4 / 4.01 | 3.8 / 3.81 | 3.8 / 3.81 | 4.2 / 4.21 |
-| DAC smallest step (MSB carry) (mV) | slicer_dac | 3.58 | 3.34 | 3.43 | 3.83 |
-| DAC full scale (mV) | slicer_dac | 510 | 485 | 485 | 536 |
-| DAC output common mode (V) | slicer_dac | 1.4 | 1.33 | 1.33 | 1.47 |
-| DAC supply current, max over codes (uA) | slicer_dac | 49.4 | 40.8 | 43.8 | 60.4 |
+| data step A / B (mV) | slicer_thr* | 3.41 / 3.53 | 2.92 / 3.02 | 3.39 / 3.50 | 3.86 / 4.00 |
+| error step (mV), ratio to data | slicer_thr* | 7.62 / 2.20 | 6.98 / 2.35 | 7.06 / 2.05 | 7.43 / 1.89 |
+| offset at code 0, A / B (mV) | slicer_thr* | 1.38 / 1.44 | 1.25 / 1.27 | 1.27 / 1.31 | 1.63 / 1.56 |
+| offset at code 0, E (mV) | slicer_thr* | 3.50 | 2.87 | 4.06 | 4.44 |
+| range A: code -128 / 127 (mV) | slicer_thr* | -435 / 435 | -372 / 372 | -432 / 433 | -493 / 493 |
+| range B: code -128 / 127 (mV) | slicer_thr* | -450 / 450 | -385 / 386 | -446 / 446 | -510 / 510 |
+| range E: code -128 / 127 (mV) | slicer_thr* | -971 / 971 | -890 / 890 | -900 / 900 | -948 / 948 |
+| sign-carry step A / B (mV) | slicer_thr* | 2.94 / 3.37 | 2.45 / 2.92 | 2.79 / 3.40 | 3.44 / 3.79 |
+| end step A / B (mV) | slicer_thr* | 3.76 / 3.78 | 3.17 / 3.14 | 4.20 / 3.81 | 4.05 / 4.53 |
+| carry / end step E (mV) | slicer_thr* | 7.29 / 5.23 | 5.98 / 4.91 | 7.30 / 3.58 | 8.83 / -4.66 |
+| DAC diff step mean / max (mV) | slicer_dac | 4.33 / 4.34 | 4.12 / 4.13 | 4.12 / 4.13 | 4.55 / 4.56 |
+| DAC smallest step (MSB carry) (mV) | slicer_dac | 3.89 | 3.64 | 3.73 | 4.18 |
+| DAC full scale (mV) | slicer_dac | 552 | 525 | 525 | 580 |
+| DAC output common mode (V) | slicer_dac | 1.402 | 1.332 | 1.332 | 1.472 |
+| DAC supply current, max over codes (uA) | slicer_dac | 72.5 | 58.4 | 62.7 | 91.1 |
+| DAC full-scale code step, settled to 0.1 / 1 mV (ns) | run folder | 54.2 / 40.7 | 76.1 / 56.9 | 70.8 / 53.0 | 36.8 / 27.7 |
 | t_dec 2 / 8 mV (ps) | slicer_dyn | 160 / 125 | 208 / 163 | 244 / 159 | 123 / 97 |
 | t_dec 50 mV (ps) | slicer_dyn | 81.2 | 106 | 85.3 | 63.1 |
 | ck to q, 2 mV (ps) | slicer_dyn | 394 | 523 | 577 | 305 |
@@ -98,23 +110,35 @@ then the five cell files, then the bench body) in ngspice 45. Corners: tt
 
 
 Reading the table:
-- Data slicer step 2.71..3.70 mV over the corners (budget 2.4..4.0); the
-  largest local step measured is 4.12 mV (ff_cold, B, code -128 -> -127;
-  budget 5). The DAC alone is within +0.3 % / -12 % of its mean step at every
-  code (the short one is the MSB carry), and G rises by up to 13 % towards the
-  ends, so no step of the full transfer exceeds about 4.2 mV. The sign-carry
-  step is the smallest (2.25 mV at ss_hot).
-- Range at a data slicer: -345..+346 mV or wider (budget -80 or lower to
-  >= 304.4 mV).
+- Data slicer step 2.92..4.00 mV over the corners. The DAC alone is within
+  +0.3 % / -12 % of its mean step at every code (the short one is the MSB
+  carry); G rises from the centre towards the ends, by about 23 % at ff_cold (a
+  fifth-order polynomial fitted to slicer A's thresholds at ten codes, 0.25 mV
+  residual), so the largest steps are at the range's ends: 4.53 mV (B) and
+  4.05 mV (A) at ff_cold in the table, 4.57 / 4.61 mV for A with the other
+  two slicers at code 0 (a run of A alone at codes -128, -127, 126, 127), at
+  the 4.6 mV aimed for (5 mV row less 0.4 mV for resistor mismatch). Within
+  trim +- 0.85 h0max, where h1 lives, the largest nominal step at ff_cold is
+  3.93 mV. The sign-carry step is the smallest (2.45 mV at ss_hot).
+- Range at a data slicer: -372..+372 mV or wider at ss_hot, the smallest-step
+  corner, against 0.85 h0max + 80 mV = 364.75 mV with h0max = 335 mV (the
+  front end's largest main cursor, 315.8 mV at ss_cold and CTLE code 7, plus
+  5 %, rounded up to 5 mV: doc/notes/frontend.md): 2.1 % to spare.
+- A slicer's threshold also moves with the other slicers' codes (their
+  kickback on the shared y depends on their threshold pairs' gate voltages):
+  A at code -128, ff_cold, is -500.8 mV with B and E at code 0 and -513.9 mV
+  with both at +127. The tables hold A, B and E at the code sets above.
 - Offset at code 0 is +1.1..+1.6 mV: the DAC's half LSB at code 0 (2*code+1)
   times G, plus a small systematic part. A and B differ by 3..5 % in step:
   the three slicers share y, and the states of the other two (their
   kickback) differ between A's and B's searches.
-- Error slicer (m = 2): step 2.13..2.44 times the data step, not exactly 2
-  (the wider threshold pair takes more of the tail's current). Its range is
-  +-858 mV or wider; its local steps measured (sign carry, top end) are
-  positive except at ff_cold's last code (threshold 985 mV, far beyond the
-  CTLE's 0.6 Vppd linear range), which steps back 1.1 mV.
+- Error slicer (m = 2): step 1.89..2.35 times the data step, not exactly 2
+  (the wider threshold pair takes more of the tail's current). Its top is
+  890 mV or more (ss_hot; 971 / 900 / 948 mV at tt / ss_cold / ff_cold)
+  against 1.85 h0max + 80 mV = 699.75 mV; its local steps measured (sign
+  carry, top end) are positive except at ff_cold's last code (threshold
+  948 mV, far beyond the CTLE's 0.6 Vppd linear range), which steps back
+  4.7 mV.
 - Decision time (ck at vdd/2 to the outputs apart by vdd/2, the 2 mV input
   following an 8 mV input of the other sign): 208 ps at ss_hot (budget 300),
   244 ps at ss_cold.
@@ -131,14 +155,51 @@ Reading the table:
 - ck input capacitance of one StrongARM: 8.0 fF tt (8.2 fF ff_cold); a
   slicer_pair presents two StrongARMs plus 5 fF of wire (about 21 fF), a
   slicer_err one (8 fF).
-- DAC: output common mode 0.78 vdd_dac (1.33 / 1.40 / 1.47 V at 1.71 / 1.80 /
-  1.89 V); differential step 3.80..4.20 mV; supply current 41..60 uA (budget
-  100); a full-scale code step (-128 -> 127, tt) settles to 1 mV in 11.7 ns
-  and to 0.1 mV in 15.4 ns after the code edge (run folder deck, not a bench).
+- DAC: output common mode 0.779 vdd_dac (1.332 / 1.402 / 1.472 V at 1.71 /
+  1.80 / 1.89 V); differential step 4.12..4.55 mV; supply current 58..91 uA
+  (budget 100); a full-scale code step (-128 -> 127, the outputs loaded by
+  4 fF each) settles to 0.1 mV in 54 / 76 / 71 / 37 ns after the code edge at
+  tt / ss_hot / ss_cold / ff_cold (run-folder deck, not a bench): the units'
+  poly capacitance (36 fF each, 0.9 pF a ladder, distributed). Anything that
+  changes a code and then reads a threshold waits that long: the threshold
+  search (nattap.slicer_char's SETTLE_CYC, 24 cycles) and the logic's DAC
+  settle register (4 cycles of 125 MHz by default) need 90 and 10 cycles.
+  The earlier 0.35 x 80 um units settled in 15 ns.
 
 Not run: the input common-mode sensitivity of G apart from the two settings
 above (1.30 V fixed, then 14/19 vdd); the extracted layout; noise.
 
+
+## Threshold DAC against resistor mismatch (plan W6)
+
+Requirement: at most 1 % probability that any of the four data slicers has an
+adjacent-code step above 5 mV within trim +- 0.85 h0max at the largest-step
+corner (ff_cold). Method: a resistor-only Monte Carlo of the two ladders
+(run-folder script; the kit's figures from libs.tech/combined/continuous: body
+sigma 2.06 %/sqrt(w l), head 345.8 ohm um / (w + 0.156 um) with sigma
+6.3 %/sqrt(w), every unit drawn), applied to the measured nominal step profile
+at ff_cold (the DAC's own .op transfer at all 256 codes times the slicer's
+local gain), trims drawn from the raw offset (sigma 15.8 mV, clipped at the
+80 mV trim headroom), span trim +- 74 codes (0.85 x 335 mV over the 3.87 mV
+mean step), 40,000 draws:
+
+| unit (R about 55 kohm) | sigma a unit | P(one slicer > 5 mV) | P(any of four) | 99.99 % worst step |
+|---|---|---|---|---|
+| 0.35 x 54 um | 0.49 % | 14 % | 45 % | 8.4 mV |
+| 0.69 x 115.5 um | 0.24 % | 0.71 % | 2.8 % | 5.8 mV |
+| 1.41 x 237 um (chosen) | 0.114 % | 0 in 40,000 | 0 in 40,000 | 4.56 mV |
+
+With a flat profile (every step at 4.5 mV, the plan review's assumption) the
+same units give 96 % (0.35 um, 80 kohm), 38 % (1.41 um), 1.9 % (2.85 x 481 um)
+and 0 (5.73 x 968 um); the measured profile is lower inside the span (3.93 mV at
+most) because G is smallest at the centre. The chosen unit's MSB carry has a
+sigma of 0.09 LSB. Wider units were not taken: 2.85 x 481 um settles to 0.1 mV
+in 214 ns at tt (the poly's RC grows as l squared), and a lower R to shorten
+them draws more than 100 uA.
+
+Area (drawn poly bodies, one DAC): 50 units of 1.41 x 237 um plus Rup and Rsh,
+about 17,900 um2 (the earlier units about 1,500 um2); five DACs about
+0.09 mm2 before spacing. Settling and current: table above.
 
 ## Characterisation for the lane
 
@@ -222,3 +283,23 @@ offset cancels there.
    `.option seed` after the model header does not change the mismatch draws
    (the header's own `.option seed=1` wins): the mismatch runs put the seed
    first and drop the header's.
+9. **DAC range short of the largest main cursor** (plan revision 4, G2): with
+   A = 0.285 the data slicer's range at ss_hot was 345 mV, and the front end's
+   main cursor reaches 315.8 mV (ss_cold, CTLE code 7), so h0max = 335 mV needs
+   364.75 mV. Fix: Rsh 1.61 R -> 2.06 R (A = 0.308): 372 mV. A first step to
+   A = 0.311 gave 373.5 mV but end steps of 4.58..4.60 mV at ff_cold; the gain
+   was brought back 0.8 %. Between the range at ss_hot and a 4.6 mV largest
+   step at ff_cold there is about 1.2 %, because G rises about 23 % from the centre
+   to the ends at ff_cold.
+10. **DAC mismatch** (plan W6): the 0.35 x 80 um units give a 45 % chance
+   (measured profile) that one of four data slicers steps above 5 mV. Fix:
+   1.41 x 237 um units at 55 kohm (0 in 40,000 draws); 0.69 um units gave
+   2.8 %, and 2.85 um units settle in 214 ns. At 55 kohm the 4/12 um drivers
+   left the MSB carry 0.13 LSB short: 6/18 um.
+11. **Threshold bench and the slower DAC**: the wider units' poly settles a
+   full-scale code step to 0.1 mV in 76 ns at ss_hot; the threshold search
+   starts 24 cycles after a code change, so slicer A (searched first) read a
+   sign-carry step of 8.4 mV and an end step of 10.0 mV at ss_hot (2.45 and
+   3.17 mV with 90 cycles). Fix needed in nattap/slicer_char.py: SETTLE_CYC
+   90 (and benches/slicer_thr.sp regenerated); figures above are from 90.
+
