@@ -9,6 +9,8 @@
 #   make logic      the logic's Verilator harness build/logic/rx_ctrl_tb (links the model's core)
 #   make logic-bench, make reset-test   the logic's benches (also run by sign-off)
 #   make plots      the committed plots that come from runs (each names its run)
+#   make corners    each block's shortest bench at the crossed corners (outside CI; logs in
+#                   build/corners/, recorded in doc/notes/corners.md)
 SHELL   := /bin/bash
 VENV    := .venv
 PY      := $(VENV)/bin/python
@@ -54,11 +56,14 @@ check-generated: setup
 
 # the model's tables: bench model at each corner writes its table into its run folder
 params: setup model
-	@mkdir -p build model/params
+	@mkdir -p build/params model/params
 	@for c in $(CORNERS); do \
-	  signoff sim signoff/nattap.toml model --corner $$c > build/params_$$c.log 2>&1; \
-	  f=build/signoff/nattap.sim.model/spec/model/$$c/params.json; \
-	  test -s $$f || { echo "bench model wrote no table at $$c: see build/params_$$c.log"; exit 1; }; \
+	  signoff sim signoff/nattap.toml model --corner $$c --out build/params/$$c \
+	    > build/params/$$c.log 2>&1 & \
+	done; wait
+	@for c in $(CORNERS); do \
+	  f=build/params/$$c/spec/model/$$c/params.json; \
+	  test -s $$f || { echo "bench model wrote no table at $$c: see build/params/$$c.log"; exit 1; }; \
 	  cp $$f model/params/$$c.json; echo "model/params/$$c.json written"; \
 	done
 	$(MAKE) -s -C model ibs
@@ -85,13 +90,23 @@ CROSSED := ss_cold_hv ff_hot_lv ss_hot_rlow ff_cold_rhigh
 CROSSED_BENCHES := ctle slicer_dyn clkbuf_timing deser_timing capture model dfe
 corners: setup model logic
 	@mkdir -p build/corners
-	@for b in $(CROSSED_BENCHES); do for c in $(CROSSED); do \
-	  signoff sim corners/crossed.toml $$b --corner $$c > build/corners/$${b}_$$c.log 2>&1; \
+	@for c in $(CROSSED); do ( for b in $(CROSSED_BENCHES); do \
+	  signoff sim corners/crossed.toml $$b --corner $$c --out build/corners/$${b}_$$c \
+	    > build/corners/$${b}_$$c.log 2>&1; \
 	  echo "$$b $$c: exit $$? (build/corners/$${b}_$$c.log)"; \
-	done; done
+	done ) & done; wait
 
-plots: setup
+# plots that come from runs: channel loss (model), the budget's bathtub at tt and ss_hot (model,
+# from the committed tables), the training trace (bench logic, model); the lane's eye beside the
+# AMI model's comes from a lane run: python3 -m nattap.plot_eye RUN_DIR doc/eye_tt.png
+TABLES := $(CORNERS:%=model/params/%.json)
+plots: setup model logic
 	$(PY) channel/plot_loss.py
+	@mkdir -p build/plots
+	for c in tt ss_hot; do $(PY) -m budget model/params/$$c.json --tables $(TABLES) \
+	  --bathtub doc/bathtub_$$c.png --workdir build/plots/$$c || exit 1; done
+	$(MAKE) -s -C tb bench > build/plots/logic_bench.log
+	$(MAKE) -s -C tb plot
 
 clean:
 	rm -rf build $(VENV)

@@ -37,8 +37,8 @@ def main(argv=None):
     ap.add_argument("params", help="the corner's parameter table (model/params/CORNER.json)")
     ap.add_argument("--tables", nargs="+", metavar="JSON",
                     help="the four corners' tables, for the step ratio R (their mean)")
-    ap.add_argument("--h0max-mv", type=float, default=340.0,
-                    help="the plan's largest main cursor (revision 4, section 2: about 340 mV)")
+    ap.add_argument("--h0max-mv", type=float, default=335.0,
+                    help="the plan's largest main cursor (revision 4, sections 2 and 11: 335 mV)")
     ap.add_argument("--ber", type=float, default=1e-12)
     ap.add_argument("--offset-mv", type=float, default=12.0,
                     help="residual slicer offset (the specification's limit until the offset bench)")

@@ -369,3 +369,17 @@ specification and this plan (``doc/design_review.rst``, cases X..).
   sky130_fd_pr__nfet_01v8_esd and sky130_fd_pr__esd_pfet_g5v0d10v5.
 - **Threshold characterisation** through the lane's own clkbuf: ck_e's edges are 90..127 ps
   (20-80 %), not 40 ps, and a data threshold read about 6 % lower with an ideal 40 ps clock.
+
+12. Block changes inside the plan's ports and budgets
+-----------------------------------------------------
+
+These change no port, no interface timing and no budget of the plan, so no fresh review was
+asked for; each has its failure note and its block note.
+
+- **ck_d and rank 1 (clkbuf, deser).** Bench dfe found 15 errors in 128 bits at ss_cold: rank 1
+  needed about 268 ps of setup behind the real slicers (``doc/failures.rst`` D7). ck_d's chain
+  is now nine inverters (six equal rise-limited stages, two sized to the load; ck_d rises in
+  63..77 ps), rank 1 is a flop of its own (``deser_r1``) on its own clock pair behind a
+  2.4 kohm poly resistor, and clkbuf_timing measures rank 1's own setup and hold
+  (``doc/notes/clkbuf.md``, ``doc/notes/deser.md``). The capture windows stay held to 100 ps
+  (project rows); the clock-path delay the model reads is re-measured (``make params``).

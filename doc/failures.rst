@@ -36,6 +36,13 @@ L7. The first measure of the pads' baseline averaged an arbitrary window of the 
     Fix: one whole PRBS7 period (127 UI), less the pattern's one-in-127 share
     (``nattap/words.py``, with a known-answer test).
 
+L8. The lane's check of err_s against the sign of y at its bit's sampling instant counted 3 of
+    12 checked words wrong at tt. Cause: those bits followed a transition; y was still moving,
+    and the StrongARM decides on y over its aperture after ck_e's crossing (not yet in the
+    clock path's delay), not at the instant. Fix: err_check takes the bits sent and checks only
+    words whose bit equals the one before it (nattap/words.py, with a test); the aperture stays
+    a pending item of the model (aperture).
+
 Channel (doc/notes/channel.md)
 ------------------------------
 
@@ -106,6 +113,16 @@ D5. Long-L delay stages lost their swing at the slow corners; five L = 0.42 um s
 D6. Alternating stage kinds in the ck_d chain (long L, capacitor, long L, ...): the uneven
     rise and fall added up on one edge and ck_d's pulse vanished at ss_cold. Fix: the two
     capacitor stages adjacent, so their errors cancel.
+D7. Rank 1 missed odd captures at ss_cold behind the real slicers (bench dfe 15 errors in 128
+    bits, capture.rank1_errors 8; E7). Causes: ck_d's 236 ps edge from a 1/2 um driver after a
+    long-L stage, a master TG whose PMOS (gate ck_d) turned off before its NMOS (gate ckdb),
+    passing rising data weakly (170 ps of setup for rising data against 70 for falling with a
+    sharp clock), and sampling 12..48 ps before ck_d's 50 % point. Fix: ck_d's chain rebuilt as
+    six equal rise-limited stages plus two stages sized to the load (63..77 ps rise); rank 1 a
+    flop of its own (deser_r1: TG PMOS twice the NMOS, long-L master feedback, ckdp one
+    inverter after ckdb) and a 2.4 kohm poly resistor before its clock pair. Rank 1's own setup
+    and hold are now measured (clkbuf_timing: rank1_tsu_ps, rank1_th_ps); capture windows at
+    least 115.7 ps and rank1_errors 0 at the four corners (doc/notes/deser.md).
 
 Model (doc/notes/model.md)
 --------------------------
@@ -182,6 +199,19 @@ K7. The first thdac fault (bit 5) made the DAC non-monotonic and stopped the ben
     error.
 K8. At ss_cold the decision time is not log-linear over 1..300 mV (residuals 39 ps, 79 ps for
     E). Fix: the fit over 1..8 mV, where late decisions happen (t0 13 ps at ss_cold).
+K9. Thresholds through clkbuf read off with the step window of the ideal clock: at ss_cold a
+    decision 0.05 mV from the threshold crosses vdd/2 up to 0.80 ns after the slicer's edge, and
+    a window from 0.68 ns moved a threshold by 0.27 mV. Fix: the window at 0.82..0.92 ns after
+    each sampling instant, placed on clkbuf's measured delay (clock_deck).
+K10. The time-step grid around the sampling instant: from -5 ps it read 0.57 mV high at tt
+    (clkbuf's 99 ps edge turns the tail on before the midpoint); to +70 ps it read 0.57 mV low
+    at ss_cold; without the grid on the first three steps a search went 33 mV wrong. Fix: a
+    5 ps grid over -60..+100 ps, within 0.01 mV of a 2.5 ps run at 40 % of its CPU time.
+K11. A search that started before its DAC had settled from the operating point (the ladders'
+    slow mode, 37..76 ns to 0.1 mV) could end on a wrong threshold and pass. Fix: the wait from
+    the measured step response, the followed DAC's drift read before the first step, and a
+    threshold refused when the DAC still moved or the search ended at the edge of its reach
+    (not bracketed).
 
 DFE bench (doc/notes/dfe.md)
 ----------------------------
@@ -201,6 +231,10 @@ E6. capture.sp printed 0 for a figure that measured nothing: ``>`` in a control-
 E7. At ss_cold rank 1 missed 13 of 280 captures of odd outputs rising 251..269 ps before ck_d:
     ck_d's edge is 236 ps 20-80 % there and the flop's setup about 268 ps, not 147 ps.
     The capture bench's window rows passed while its captures failed (capture.rank1_errors 8).
+    Fix: D7.
+E8. The data thresholds of the two phases differ by about 6 % at tt (ck_e's and ck_o's edges
+    are not alike at the slicers). A bench that used the even table for both phases would
+    place the odd thresholds wrong. Fix: each phase measured through clkbuf with its own table.
 
 Logic (doc/notes/logic.md)
 --------------------------

@@ -2,12 +2,16 @@
 * clocks ckp/ckn (through 50 ohm, 40 ps edges).
 *   ck_e = ckp after two inverters: the even slicer_pair and slicer_err (three StrongARMs)
 *   ck_o = ckn after two inverters: the odd slicer_pair (two StrongARMs); ck_e's complement
-*   ck_d = ck_o delayed by a seven-inverter chain: rank 1 of deser and its first divider.
+*   ck_d = ck_o delayed by a nine-inverter chain: rank 1 of deser and its first divider.
 *          Its rising edge falls inside the common valid window of the even SR outputs of
-*          one ck_e edge and the odd SR outputs of the next ck_o edge (from ck_o + D to
-*          ck_e + 1 ns + D, D the slicer + SR delay, 231..492 ps ff_cold..ss); a CMOS
+*          one ck_e edge and the odd SR outputs of the next ck_o edge (from ck_o + D(1 mV)
+*          to ck_e + 1 ns + D(300 mV), D the slicer + SR delay at that overdrive); a CMOS
 *          chain tracks D over the corners, which a fixed phase could not (the window
-*          moves by about 200 ps).
+*          moves by about 300 ps from ff_cold to ss).
+* Edges, 20-80 % rise / 80-20 % fall (benches/clkbuf_timing.sp, schematic, real loads):
+*   ck_e  100/69 ps tt, 115/91 ss_hot, 127/74 ss_cold, 90/54 ff_cold
+*   ck_o  102/71 ps tt, 119/94 ss_hot, 131/76 ss_cold, 92/54 ff_cold
+*   ck_d   63/49 ps tt,  76/61 ss_hot,  77/52 ss_cold, 54/42 ff_cold
 * The e and o chains are equal up to their last stage, which is scaled to its load (3:2)
 * so both run at the same fanout; weak cross-coupled inverters between the first stages
 * hold the two phases complementary (duty cycle and even-odd skew).
@@ -23,7 +27,9 @@ xpx1 o1 e1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 xnx2 e1 o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpx2 e1 o1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * ---- last stages. ck_e: 3 StrongARM ck inputs (about 15..20 fF each) + 3 x 100 um of wire
-* + slicer-internal wire, about 130 fF: 4/8 um in four fingers, edges about 40 ps tt
+* + slicer-internal wire, about 130 fF: 4/8 um in four fingers (edges above: the StrongARMs'
+* clock input is larger than first estimated; kept, as the slicers' thresholds and the
+* model's tables are measured with these edges)
 xne2 ck_e e1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 xpe2 ck_e e1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 cw_cke ck_e vss 60f ; wire, 3 x 100 um to the even slicers
@@ -31,35 +37,45 @@ cw_cke ck_e vss 60f ; wire, 3 x 100 um to the even slicers
 xno2 ck_o o1 vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 nf=3 ad=0.522 as=0.522 pd=4.38 ps=4.38
 xpo2 ck_o o1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=3 ad=1.044 as=1.044 pd=7.98 ps=7.98
 cw_cko ck_o vss 40f ; wire, 2 x 100 um to the odd slicers
-* ---- ck_d delay chain from o1 (seven inversions: ck_o's phase, later). Its first inverter
+* ---- ck_d delay chain from o1 (nine inversions: ck_o's phase, later). Its first inverter
 * (1.3/2.6 um) brings o1's load up to e1's, so the e and o chains stay matched.
-* Stages 2..6 (about 80 ps each at tt, 125 ps at ss) make ck_d follow the slicers' SR delay
-* over the corners (231..295 ps ff_cold, 315..369 tt, 420..492 ss_cold and ss_hot):
-*   stages 2, 3: minimum inverters, each loaded by a 1.6/1 um NMOS gate capacitor: delay
-*     equal at ss_hot and ss_cold (as the StrongARM + SR latch), short at ff_cold and tt;
-*   stages 4..6: L = 0.38 um inverters: about 10 % slower at ss_hot than at ss_cold, and
-*     follow the slicers from ff_cold to ss.
-* Neither kind alone keeps rank 1's setup and hold margins >= 100 ps at all four corners.
-* The two capacitor stages sit next to each other so that their unequal rise and fall
-* cancel (alternating kinds added them up and lost ck_d at ss_cold). Every edge stays well
-* under 500 ps, so the 1 GHz swing is full at ss_cold.
+* ck_o -> ck_d rise, 50 % points: 618 ps tt, 786 ss_hot, 791 ss_cold, 462 ff_cold, that is
+* 1 : 1.27 : 1.28 : 0.75; the centre of rank 1's window (capture.sp) moves from ck_o as
+* 1 : 1.21 : 1.25 : 0.85. The difference stays inside rank 1's margins (at least 110 ps
+* on either side at every corner, doc/notes/deser.md).
+* Stages 2..7: six equal inverters, NMOS 0.42/0.18 um, PMOS 0.64/0.45 um. Each stage's rise
+* (its long PMOS) takes about 125 ps at tt and its fall about 57 ps; from tt the rises slow
+* x1.16 at ss_hot and x1.28 at ss_cold, the falls x1.49 and x1.31. ck_d's rising edge
+* passes three rises and three falls, so the chain slows about as much at ss_hot as at
+* ss_cold, as the StrongARMs do (the former chain of capacitor-loaded and L = 0.38 um
+* stages slowed x1.31 to ss_hot against x1.24 to ss_cold and left rank 1 late at ss_hot).
+* An even number of equal stages: each stage's unequal rise and fall is undone by the
+* next, so ck_d's duty stays 52..56 %, and every node swings fully at ss_cold (stage edges
+* 20-80 % under 145 ps). Stage 7's PMOS at L = 0.43 um shortens the chain by about 7 ps
+* at tt (1 %), which centres rank 1 between ss_hot's hold and ff_cold's setup.
 xnd1 d1 o1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xpd1 d1 o1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xnd2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd2 d2 d1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcd2 vss d2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xnd3 d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd3 d3 d2 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcd3 vss d3 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xnd4 d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd4 d4 d3 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.38 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnd5 d5 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd5 d5 d4 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.38 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnd6 d6 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd6 d6 d5 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.84 l=0.38 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* last stage: deser's five rank-1 flops, ckdb inverter and first divider (about 35 fF)
-* + 100 um of wire (20 fF)
-xnd7 ck_d d6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd7 ck_d d6 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd2 d2 d1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.45 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xnd3 d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd3 d3 d2 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.45 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xnd4 d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd4 d4 d3 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.45 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xnd5 d5 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd5 d5 d4 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.45 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xnd6 d6 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd6 d6 d5 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.45 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xnd7 d7 d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd7 d7 d6 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.43 ad=0.186 as=0.186 pd=1.86 ps=1.86
+* ---- last two stages, sized to the load: deser's rank-1 clock buffer (ckdb's inverter,
+* 5 um of gate behind 2.4 kohm of poly), the first divider's clock inverter, 8 fF of wire
+* inside deser and 100 um (20 fF) to it, about 45 fF. 0.64/1.28 um (fanout 2.6 from the
+* long-L stage 7) then 3/6 um in two fingers (fanout 4.7): ck_d's rise 63..77 ps. The
+* former 1/2 um driver after a long-L stage gave 236 ps at ss_cold, and rank 1 then needed
+* 268 ps of setup there (doc/notes/deser.md).
+xnd8 d8 d7 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xpd8 d8 d7 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.371 as=0.371 pd=3.14 ps=3.14
+xnd9 ck_d d8 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xpd9 ck_d d8 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 cw_ckd ck_d vss 20f ; wire, 100 um to deser
 .ends clkbuf

@@ -1,11 +1,13 @@
 * deser: the deserialiser of the half-rate speculative DFE, 1:8 to q[7:0] at 250 MHz.
 * Static CMOS: master-slave transmission-gate flops with clocked (C2MOS) feedback in both
-* latches, so no node is ever left floating; the kit's transistors only.
+* latches, so no node is ever left floating; the kit's transistors and one kit poly resistor.
 *
 * Inputs: SR-latch outputs of the even slicer pair (qa_e: bit k decided with d(k-1) = 1,
 * qb_e: with d(k-1) = 0), of the odd pair (qa_o, qb_o) and of the even error slicer (e).
 * ck_d: 1 GHz from clkbuf, its rising edge inside the common valid window of the even
-* outputs of one ck_e edge and the odd outputs of the ck_o edge after it.
+* outputs of one ck_e edge and the odd outputs of the ck_o edge after it. Rank 1 samples
+* within about 30 ps of ck_d's 50 % point at every corner (its own clock pair ckdp/ckdb,
+* below), so the windows at deser's pins are its setup and hold margins.
 *
 * Clocks (dividers without reset: toggle flops run from any start state; only the word
 * alignment is arbitrary):
@@ -14,7 +16,7 @@
 *   c250x  = c250 retimed on c500 rising: the same 250 MHz clock 1 ns later
 *   clk125 toggles on c250 falling: both its edges are 2 ns from a q change
 * Datapath, per stream (qa_e qb_e qa_o qb_o):
-*   rank 1  x  = ck_d rising: one even bit and the odd bit after it
+*   rank 1  x  = ck_d rising (deser_r1 on ckdp/ckdb): one even bit and the odd bit after it
 *   1:4     four slot flops sample x on the four 250 MHz phases, each 1 ns apart and near
 *           the middle of x's 1 ns window:
 *           s0 = c250 rise, s1 = c250x rise, s2 = c250 fall, s3 = c250x fall
@@ -32,7 +34,7 @@
 * edge; clk125 toggles a flop delay after the c250 falling edge.
 *
 * Sizes: 0.42/0.15 um NMOS and 0.64/0.15 um PMOS in flops and muxes (250 MHz and 1 GHz
-* loads of a few fF need no more); clock buffers sized for their fanout (below).
+* loads of a few fF need no more); rank 1's flop and the clock buffers as given below.
 
 * ---- master-slave core. Captures d on the rising edge of ckp (ckn its complement).
 * Master: TG + inverter + C2MOS feedback; slave the same. Each storage node is driven by
@@ -107,13 +109,61 @@ xni2 y yn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.4
 xpi2 y yn vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.35 ad=0.186 as=0.186 pd=1.86 ps=1.86
 .ends deser_muxs
 
+* ---- rank-1 flop: deser_ms with its master sized for the SR latches' slow edges. The SR
+* output reaches deser through 12 fF of wire with a 20-80 % edge of 100..200 ps; deser_ms
+* (TG 0.42/0.64 um, inverter 0.42/0.64 um) on ck_d/ckdb needed 170 ps of setup for rising
+* data at ss_cold against 70 for falling: the PMOS of a TG passes a rising level weakly in
+* mid swing, and its gate (ck_d) turned it off before ckdb turned off the NMOS.
+*   master TG 0.42/0.84 um: P twice N, rising and falling data pass alike; larger TGs load
+*     the SR output and moved its 50 % point later by up to 40 ps at ss_cold
+*   master inverter 0.42/0.84 um: threshold near vdd/2 for the slow input edge
+*   master feedback clocked devices at L = 0.5 um: while ckp rises they turn on weakly, so
+*     the TG, not the feedback, settles m; still static (holds m at every clock level)
+*   ckp = ckdp lags ckn = ckdb by one inverter, so the TG's NMOS and PMOS turn off together
+* Slave and its feedback as in deser_ms; x = d after ckp rises.
+.subckt deser_r1 d ckp ckn x vdd vss
+* master: transparent while ckp is low
+xnt1 d ckn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpt1 d ckp m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xni1 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpi1 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* master feedback, on while ckp is high; the clocked pair long (L = 0.5 um)
+xpf1 x1 mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xpf2 m ckn x1 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.5 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xnf2 m ckp y1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnf1 y1 mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* slave: transparent while ckp is high
+xnt2 mb ckp qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpt2 mb ckn qn vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xni2 x qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpi2 x qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+* slave feedback, on while ckp is low
+xpf3 x2 x vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xpf4 qn ckp x2 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xnf4 qn ckn y2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnf3 y2 x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends deser_r1
+
 .subckt deser qa_e qb_e qa_o qb_o e ck_d q0 q1 q2 q3 q4 q5 q6 q7 err_s clk125 vdd_des vss
 * ---- clocks. A flop on a global pair loads each phase with four gates (about 4 fF).
-* ck_d: rank 1 (5 flops) and the first divider; ckdb from one 0.84/1.68 um inverter
+* ck_d: rank 1's clock pair and the first divider
 cw_ck_d ck_d vss 8f ; wire, 40 um across rank 1
-* ckdb: 0.84/1.68 um, the five rank-1 flops (24 fF): 20 ps behind ck_d
-xnckdb ckdb ck_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpckdb ckdb ck_d vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* rank 1's pair: ck_d -> R -> ckdb -> ckdp, each inverter 1.68/3.36 um in two fingers for
+* the five rank-1 flops (about 12 fF a phase with wire): 20-80 % edges of 36..87 ps, so the
+* flops' TGs turn off within a few ps of each other. ckp (ckdp) lags ckn (ckdb) by one
+* inverter: the TG's NMOS (falling data) and PMOS (rising data) then stop passing together.
+* R, kit high_po poly 0.69 x 4 um (about 2.4 kohm at tt, +-15 % over the corners) with
+* ckdb's input (about 8 fF), delays rank 1's sampling by 11..20 ps at every corner: the
+* flop then samples within 30 ps of ck_d's 50 % point (without it, 12..48 ps before it),
+* so the data windows at deser's pins and rank 1's margins agree. A resistor, not two more
+* inverters: two inverters added 50..110 ps and overshot.
+xrckd ck_d ckdr vss sky130_fd_pr__res_high_po_0p69 l=4
+xnckdb ckdb ckdr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26 ps=4.52
+xpckdb ckdb ckdr vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94 ps=7.88
+xnckdp ckdp ckdb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26 ps=4.52
+xpckdp ckdp ckdb vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.487 as=0.974 pd=3.94 ps=7.88
+cw_ckdb ckdb vss 4f ; wire, 20 um across rank 1
+cw_ckdp ckdp vss 4f ; wire, 20 um across rank 1
 * dividers and the c250x retimer: local clock inverters (deser_tff, deser_dff), so the two
 * phases inside a toggle loop overlap by one small inverter (15 ps), well under the loop delay
 * c500 toggles on ck_d rising (a deser_dff with d = qn): the slot clocks then land near
@@ -159,12 +209,12 @@ xpc1a c125a c125_qn vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1
 * clk125 driver
 xnc1b clk125 c125a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpc1b clk125 c125a vdd_des vdd_des sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* ---- rank 1: one ck_d rising edge captures all five SR outputs
-xr_ae qa_e ck_d ckdb x_ae r_ae_qn vdd_des vss deser_ms
-xr_be qb_e ck_d ckdb x_be r_be_qn vdd_des vss deser_ms
-xr_ao qa_o ck_d ckdb x_ao r_ao_qn vdd_des vss deser_ms
-xr_bo qb_o ck_d ckdb x_bo r_bo_qn vdd_des vss deser_ms
-xr_e e ck_d ckdb x_e r_e_qn vdd_des vss deser_ms
+* ---- rank 1: one ck_d rising edge (through ckdp/ckdb) captures all five SR outputs
+xr_ae qa_e ckdp ckdb x_ae vdd_des vss deser_r1
+xr_be qb_e ckdp ckdb x_be vdd_des vss deser_r1
+xr_ao qa_o ckdp ckdb x_ao vdd_des vss deser_r1
+xr_bo qb_o ckdp ckdb x_bo vdd_des vss deser_r1
+xr_e e ckdp ckdb x_e vdd_des vss deser_r1
 cw_x x_ae vss 4f ; wire, 20 um (each rank-1 output fans out to four slot flops)
 * ---- 1:4 slots (s0 c250 rise, s1 c250x rise, s2 c250 fall, s3 c250x fall)
 xs0_ae x_ae c250 c250b s0_ae s0_ae_qn vdd_des vss deser_ms

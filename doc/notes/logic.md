@@ -38,7 +38,7 @@ flops; the reset test shows none of them unknown after reset.
 | 2 | cause | ro | 0 | 0 none, 1 time-out, 2 trim range, 3 saturated, 4 h0 floor, 5 bit errors, 6 forced, 7 err_s alignment |
 | 3 | flags | ro | 0 | bit 0 trim range, 1 saturated or a data code clipped, 2 h0 floor, 3 PRBS lock lost, 4 CAL passed, 5 ADAPT passed, 6 CHECK passed, 7 err_s alignment |
 | 4 | ctle_code | rw | 7 | bits 2:0, straight to the CTLE |
-| 5 | R | rw | 168 | error step / data step x 64; one value for every corner (W3): 64 x 2.6216, the mean of the four committed tables' step_ratio (bench case r_default holds it to them) |
+| 5 | R | rw | 162 | error step / data step x 64; one value for every corner (W3): 64 x 2.5384, the mean of the four committed tables' step_ratio (bench case r_default holds it to them) |
 | 6 | N | rw | 6 | log2 of the samples a trim count takes (3..12) |
 | 7 | settle | rw | 10 | cycles after a DAC code change before words are used (80 ns against thdac's 37..76 ns) |
 | 8 | M | rw | 11 | log2 of the updates an LMS block takes (2..11) |
@@ -124,20 +124,25 @@ is within one code of the logic's aim and equals round((L++ - L-+) R / 2048) fro
 reads back, and the data codes are within one code plus the W3 term (what the one R leaves,
 |aim - true h1|) of the ideal.
 
+Figures from `make logic-bench` on the committed tables of 2026-12-21 (after clkbuf's ck_d chain
+and deser's rank 1 were rebuilt, doc/failures.rst D7): 29 cases, 0 failures, 110 CPU s.
+
 | case | what | committed tables |
 |---|---|---|
-| r_default | reset R = round(64 x mean step_ratio of the four tables) | pass (168) |
-| converge_tt, _ss_hot, _ss_cold, _ff_cold | reference pulse (h0 250, h1 100 mV, a precursor, a tail of 4 cursors), DONE with the ideal codes | pass (h1 31, 34, 32, 28 against aims 31.17, 34.10, 31.06, 27.91; error at y -1.1, -0.3, -1.0, -3.7 mV; W3 term 0.6, 0.0, 3.9, 4.1 mV) |
-| cal_trim_range | B_O's offset beyond its DAC's range | pass: FAIL "CAL, trim range", slicer 3, 262,690 cycles (no hang) |
+| r_default | reset R = round(64 x mean step_ratio of the four tables) | pass (162: mean 2.5384) |
+| converge_tt, _ss_hot, _ss_cold, _ff_cold | reference pulse (h0 250, h1 100 mV, a precursor, a tail of 4 cursors), DONE with the ideal codes | pass (h1 26, 31, 28, 22 against aims 26.35, 30.39, 27.04, 22.09; error at y -8.0, -0.6, -1.9, -13.2 mV; W3 term 6.7, 2.6, 5.4, 12.8 mV) |
+| cal_trim_range | B_O's offset beyond its DAC's range | pass: FAIL "CAL, trim range", slicer 3, 264,250 cycles (no hang) |
 | timeout_cal | N = 4096, CAL time-out 16,384 cycles | pass: FAIL "CAL, time-out" |
 | timeout_adapt | the far end never sends | pass: FAIL "ADAPT, time-out" |
 | timeout_check | checker PRBS31, far end PRBS7 | pass: FAIL "CHECK, time-out" |
-| h1_085_ss_hot | h0 300, h1 255 mV at the smallest step | pass (h1 88, aim 87.50; +9.4 mV, W3 term 7.9 mV) |
-| ratio_measured_ff_cold | R written from ff_cold's own ratio (170) | pass (h1 28, aim 28.24, -3.7 mV); with R 128 (ratio 2) the aim would be 21.26 codes, -27.0 mV |
+| h1_085_ss_hot | h0 300, h1 255 mV at the smallest step | pass (h1 81, aim 80.51; +13.8 mV, W3 term 12.2 mV) |
+| ratio_measured_ff_cold | R written from ff_cold's own ratio (164) | pass (h1 22, aim 22.36, -13.2 mV); with R 128 (ratio 2) the aim would be 17.45 codes, -32.0 mV |
 | err_s_late | err_s one 8-bit word late | pass: FAIL "ADAPT, err_s alignment" |
+| align_h1_zero, align_h1_small_negative, align_h1_085_tt (each aligned, one word late, one word early) | err_s alignment where the h0 floor can't tell (review X1) | pass: aligned DONE (h1 0, -3, 57); late and early FAIL "ADAPT, err_s alignment" |
+| clip_ss_hot | h1 past the DAC's range: the data code saturates | pass: DONE, flags 0x72, cae 127 |
 | cal_held_off | start written at once after reset | pass: cal_en rose 262,148 cycles (2.10 ms) after the release; 0.53 % of the pads' common-mode step left |
 | prbs7_errors, prbs31_errors | 5 and 7 bits of q flipped after the lock | pass: 5 and 7 counted, FAIL "CHECK, bit errors" |
-| h1_negative | h1 = -0.4 h0 at ss_cold | pass (h1 -31, aim -31.06, +4.0 mV) |
+| h1_negative | h1 = -0.4 h0 at ss_cold | pass (h1 -27, aim -27.04, +5.5 mV) |
 | check_stuck0, check_inverted, check_reversed | the stream in CHECK dead, inverted, bit-reversed | pass: FAIL "CHECK, time-out", never locked |
 
 **Training run** (the lane bench's; `build/logic/rx_ctrl_tb train --params FILE --ctle-code N
@@ -183,11 +188,12 @@ With PRBS31 the spread of h1 is the budget's LMS term: sd 1.15 mV at most (ss_co
 
 ### The one ratio R (W3)
 
-R = 168 (2.625) on every corner; the tables' ratios are 2.5895 (ss_hot) to 2.6570 (ff_cold). The
-h1 error it leaves, |aim - true h1| of the bench's cases: tt 0.6 mV, ss_hot 0.0 mV, ss_cold
-3.9 mV, ff_cold 4.1 mV at h1 = 100 mV; 7.9 mV at h1 = 255 mV (ss_hot). Most of it is not the
-ratio's spread (1.4 %) but the DAC's steps at the codes in use against the tables' mean over
-codes -64..63.
+R = 162 (2.531) on every corner; the tables' ratios are 2.4225 (ss_cold) to 2.6134 (tt). The
+h1 error it leaves, |aim - true h1| of the bench's cases (the W3 term above): tt 6.7 mV, ss_hot
+2.6 mV, ss_cold 5.4 mV, ff_cold 12.8 mV at h1 = 100 mV; 12.2 mV at h1 = 255 mV (ss_hot). Part of
+it is the ratios' spread (7.5 % since the clock path was rebuilt, 1.4 % before), the rest the
+DAC's steps at the codes in use against the tables' mean over codes -64..63. The budget carries
+the term at each corner (budget/choose.py, r_design).
 
 ### err_s one word late
 
