@@ -278,6 +278,35 @@ later item; if it costs more than 1 CPU minute a sample it is cut before anythin
 Every bench's CPU is printed (getrusage of the process and its finished children, G9), and
 CI prints its own time.
 
+Measured in the CI run of commit 3812942 (``.ci/run`` on a clean clone with an empty HOME,
+8 cores, 2026-12-21): 1,423 s wall, 151 CPU minutes (user and system of the script and its
+children, bash ``times``). Each bench's own getrusage figure, CPU seconds a run:
+
+====================================================  ==============  =======  ==========
+Item                                                  per run (s)     runs     CPU min
+====================================================  ==============  =======  ==========
+lane (characterisation, budget, training, PRBS run,   841..887        4        57
+agreement)
+model                                                 476..513        4        33
+dfe                                                   167..203        4        12
+capture                                               about 60        4        4
+ctle, channel                                         about 20        3        1
+logic (29 cases), reset                               116             1        2
+fault: deser mux select (reruns dfe)                  about 180       4        12
+fault: thdac bit weight (reruns model)                about 490       4        33
+fault: LMS sign (reruns logic)                        about 115       1        2
+build (pip, Verilator, Icarus, g++) and pytest        (the rest)      1        about 5
+total                                                                          151
+====================================================  ==============  =======  ==========
+
+The model bench costs about 8 CPU minutes a corner against the 4.5 planned (the threshold
+searches through clkbuf, doc/failures.rst K9..K11), and the lane about 14 against the 10
+planned; the sum still packs into 24 minutes on 8 cores. On 2 cores it is about 76 minutes
+plus the longest bench (a lane corner, about 15 minutes), inside 120. The items of the layout
+and the flow (about 57 CPU minutes planned above) would bring 8 cores to about 31 minutes: the
+lane's own cost comes down first before anything leaves CI (the lane repeats bench model's
+characterisation at its corner, about 8 CPU minutes; sharing it is the first saving).
+
 10. Fixes after the review of revision 4 (W1..W14, ``doc/design_review.rst``)
 ----------------------------------------------------------------------------
 

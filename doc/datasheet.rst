@@ -1,15 +1,16 @@
 nattap datasheet
 ================
 
-nattap is a 2 GBd NRZ backplane receiver lane for SKY130 (1.8 V +-5 %, -40 to 100 C): pads,
-on-die termination, one CTLE stage, a half-rate one-tap loop-unrolled DFE of four StrongARM
-slicers at +-h1 and an error slicer, and a deserialiser to eight bits at 250 MHz (the last 8:16
-step, in the logic, is not built yet).
+nattap is a 2 GBd NRZ backplane receiver lane for SKY130 (1.8 V +-5 %, -40 to 100 C). It has
+pads, on-die termination and one CTLE stage, then a half-rate one-tap loop-unrolled DFE: four
+StrongARM slicers at +-h1 and an error slicer. A deserialiser takes the bits to eight at
+250 MHz, and the logic (rx_ctrl) takes them to a 16-bit word at 125 MHz and trains the lane. An
+IBIS-AMI model (``model/``) comes with it.
 
-Every figure names the run that made it and says whether it comes from the model, the schematic
-or an extracted layout. No layout exists yet, so no figure here is extracted; the model is not
-built yet. A transient shows no device noise: error counts give the bits simulated and prove no
-low error rate.
+Every figure names the run that made it and says whether it comes from the model, the
+schematic or an extracted layout. No layout exists yet, so no figure here is extracted. A
+transient shows no device noise: error counts give the bits simulated and prove no low error
+rate. An error rate from the model is an estimate under its stated noise and jitter.
 
 Interfaces
 ----------
@@ -20,79 +21,126 @@ Port                        Definition
 padp, padn                  100 nF AC coupled from the channel; 2 x 50 ohm to vcm = 25/36 vdd_pad
 ckp, ckn                    1 GHz complementary CMOS clocks (40 ps edges, 50 ohm source)
 ibias                       100 uA into the CTLE's diode NMOS
-ctle_c[2:0], cal_en         CTLE peaking code (7 = most), input short for calibration
-cae, cbe, cao, cbo, ce      five 8-bit two's complement DAC codes: even A (+h1), even B (-h1), odd A,
-                            odd B, error slicer (m = 2, step about 2.1..2.4 times the data step)
-q[7:0]                      eight bits at 250 MHz; q0 the earliest, even-phase bits on q0 q2 q4 q6
-err_s                       error decision of the bit on q2, same word
-clk125                      250 MHz / 2, toggling on the internal 250 MHz falling edge: q changes
-                            1.5..1.9 ns after a clk125 edge and 2.1..2.3 ns before the next
+ctle_c[2:0], cal_en         CTLE peaking code (7 = most), input short for calibration (from rx_ctrl)
+cae, cbe, cao, cbo, ce      five 8-bit two's complement DAC codes (from rx_ctrl): even A (+h1), even
+                            B (-h1), odd A, odd B, error slicer (its step 2.42..2.61 times the data
+                            step over the corners)
+q[7:0], err_s, clk125       deser to rx_ctrl: eight bits at 250 MHz (q0 the earliest, even-phase bits
+                            on q0 q2 q4 q6), the error decision of q2's bit, 250 MHz / 2; q changes
+                            1.53..1.87 ns after a clk125 edge and 2.14..2.28 ns before the next
+                            (bench deser_timing, schematic, the four corners)
+word[15:0], word_valid      rx_ctrl's output at 125 MHz, bit 0 the earliest
+addr[4:0], wdata, we, rdata rx_ctrl's register bus (32 x 8, doc/notes/logic.md)
+done, fail, tx_idle_req     training ended (fail: which state timed out, in the status register);
+                            the request that the far end send nothing (offset calibration)
 vdd_pad, vdd_ctle, vdd_clk, one supply a block, 1.8 V +-5 %
 vdd_slc, vdd_dac, vdd_des
 =========================  ===========================================================================
 
-Common-mode start-up: rx_term's divider (about 2 kohm Thevenin) charges the 2 x 100 nF
-coupling capacitors with tau = 0.4 ms; the training sequence must wait 2 ms before CAL.
+Common-mode start-up: rx_term's divider (1.44..2.00 kohm Thevenin over the corners) charges the
+2 x 100 nF coupling capacitors with tau <= 0.41 ms. rx_ctrl's WAIT_CM holds calibration off for
+262,144 cycles (2.10 ms) after reset (bench logic, case cal_held_off).
 
-Block figures (schematic, development runs)
--------------------------------------------
+Training
+--------
+
+train_seq runs IDLE, WAIT_CM, CAL, ADAPT, CHECK, then DONE or FAIL. Each state has a time-out
+register, and FAIL says which state timed out. CAL finds each slicer's 50 % point of the ones
+count with the input shorted. ADAPT runs pattern-filtered sign-sign LMS of the error slicer to
+L(+1,+1) and L(-1,+1), on PRBS31 from the far end. It sets h1 in data codes from the error-code
+difference times the register-set ratio R; the reset R is 162, 64 times the mean of the four
+corners' measured ratios. CHECK counts PRBS7 or PRBS31 errors. The lane bench trains rx_ctrl
+(Verilator) on the model of its corner, then runs the transistor lane on the codes it found
+(``doc/training_trace.png``: bench logic at tt, RTL on the model).
+
+Block figures (schematic)
+-------------------------
 
 From the block notes in ``doc/notes/`` (each names its deck; all schematic, ngspice 45 with
-the sign-off tool's model header for the corner).
+the sign-off tool's model header for the corner). Thresholds, steps, decision-time fits and the
+clock path come from bench ``model`` (the committed tables ``model/params/CORNER.json``,
+``make params`` of 2026-12-21).
 
 =====================================  =========  =========  =========  =========
 Figure                                 tt         ss_hot     ss_cold    ff_cold
 =====================================  =========  =========  =========  =========
-CTLE peaking at 1 GHz, code 7, dB      10.76      11.25      11.87      9.60
-CTLE DC gain, dB                       -2.97      -2.93      -2.66      -3.01
-CTLE bandwidth, GHz                    5.39       4.04       4.76       7.35
+CTLE peaking at 1 GHz, code 7, dB      10.96      11.49      12.11      9.79
+CTLE DC gain, dB                       -2.97      -2.93      -2.66      -3.02
+CTLE bandwidth, GHz                    6.36       4.82       5.62       8.60
 CTLE output common mode, V             1.326      1.257      1.257      1.396
-CTLE supply current, mA                2.08       1.70       1.81       2.57
-data threshold step, mV                3.16       2.71       3.13       3.57
-data threshold range, mV               +-403      +-345      +-399      +-455
-error threshold step, mV               7.36       6.73       6.88       7.73
+CTLE supply current, mA                2.08       1.70       1.81       2.56
+CTLE input noise at code 7, nV/rtHz    4.20       4.70       3.44       4.05
+data threshold, mean step, mV          3.96       3.46       3.97       4.60
+data threshold range, mV               +-505      +-441      +-506      +-586
+error threshold, mean step, mV         7.19       6.53       6.51       7.72
 decision time at 2 mV, ps              160        208        244        123
-slicer energy a decision, fJ           149        140        129        157
-clock path ckp to ck_e, ps             133        164        163        113
-ck_e duty cycle, %                     50.41      50.82      49.94      50.04
-rank-1 setup / hold margin, ps         155/180    229/109    123/115    118/244
-deser power, mW                        0.585      0.541      0.513      0.638
-clkbuf power, mW                       0.99       0.89       0.86       1.09
+clock path ckp to ck_e, ps             139.3      170.2      170.5      118.5
+ck_e duty cycle, %                     50.47      50.88      50.03      50.08
+rank-1 window before / after ck_d, ps  165/179    190/133    138/116    119/253
+deser power, mW                        0.695      0.642      0.611      0.759
+clkbuf power, mW                       0.97       0.88       0.84       1.06
 =====================================  =========  =========  =========  =========
 
-Raw slicer offset at tt, 32 mismatch samples: 15.8 mV sigma (data), 22.2 mV (error).
+Sources: CTLE, bench ``ctle`` and doc/notes/ctle.md; thresholds, noise and clock path, bench
+``model``; decision time, bench ``slicer_dyn`` (doc/notes/slicer.md); rank-1 windows, bench
+``capture`` in the CI run of commit 3812942; deser and clkbuf power, benches ``deser_timing``
+and ``clkbuf_timing`` (doc/notes/deser.md, doc/notes/clkbuf.md). Raw slicer offset at tt, 32
+mismatch samples: 15.8 mV sigma (data), 22.2 mV (error) (doc/notes/slicer.md).
 
 Lane figures (schematic, sign-off runs)
 ---------------------------------------
 
-Bench ``lane`` (``python3 -m nattap.lane``), run by ``signoff run signoff/nattap.toml`` in CI at
-each corner: PRBS7 from the bench transmitter (1.0 Vppd, 80 ps edges, FIR on the 2 % grid)
-through the 16 dB channel, 100 nF coupling and the whole transistor lane; 121 ns simulated, 136
-bits compared. No device noise in transient: no error rate is claimed.
+Bench ``lane`` (``python3 -m nattap.lane``), run at each corner by ``signoff run
+signoff/nattap.toml`` in the CI run of commit 3812942. The bench transmitter sends PRBS7
+(1.0 Vppd, 80 ps edges, the FIR the budget chose) through the 16 dB channel and 100 nF coupling
+into the whole transistor lane, on the codes rx_ctrl trained on the model. 128 bits are compared.
+There is no device noise in the transient, so no error rate is claimed from it.
 
 =====================================  =========  =========  =========  =========
 Figure                                 tt         ss_hot     ss_cold    ff_cold
 =====================================  =========  =========  =========  =========
-bit errors / bits compared             0 / 136    0 / 136    0 / 136    0 / 136
-eye height at the slicer input, mV     458.5      460.8      465.3      349.4
-eye width, UI                          0.927      0.925      0.932      0.924
-CTLE code chosen                       7          5          5          7
-h0 / h1, mV                            261 / 6.9  263 / 12.5 263 / 0.1  207 / 14.2
-clock path ckp to ck_e, ps             139        170        171        119
-phase error, UI                        -0.000     -0.027     +0.013     +0.003
-pad baseline, mV                       1.3        1.4        1.3        1.1
-energy, pJ/bit                         3.42       2.84       2.86       4.17
+bit errors / bits compared             0 / 128    0 / 128    0 / 128    0 / 128
+eye height at the slicer input, mV     453.7      518.8      547.9      347.0
+eye width, UI                          0.926      0.879      0.894      0.923
+AMI model's eye against it, height %   1.60       0.74       0.70       1.71
+AMI model's eye against it, width %    0.33       0.96       0.36       0.03
+CTLE code / FIR (budget)               7 / 010    7 / 010    7 / 010    7 / 010
+data codes / error code (logic)        +-2 / 27   +-4 / 38   -+1 / 32   +-3 / 18
+h0 / h1 at y, mV                       256 / 9.4  308 / 13.8 318 / -0.2 202 / 14.2
+h1 applied by the trained codes, mV    6.6        12.2       -3.3       11.1
+budget's vertical margin, mV (model)   143        168        181        94
+DFE check mismatches (slicers, chain)  0          0          0          0
+energy, pJ/bit                         3.58       2.98       2.98       4.38
 =====================================  =========  =========  =========  =========
 
-Energy at tt by block (pJ/bit): CTLE 1.87, clock buffer 0.50, slicers 0.37, deserialiser
-0.27, pads and termination divider 0.17, DACs 0.15, bias 0.09. CTLE peaking in the sign-off
-bench ``ctle`` (code 7, loaded by its five slicers): 11.68 dB at ss_hot, 12.28 dB at ss_cold.
-Channel loss (bench ``channel``, bench model): 16.00 dB at 1 GHz, delay 9.61 ns.
+Energy at tt by block (pJ/bit): CTLE 1.87, clock buffer 0.48, slicers 0.38, deserialiser 0.32,
+DACs 0.24, pads and termination divider 0.20, bias 0.09. Channel loss (bench ``channel``, the
+channel's own model): 16.00 dB at 1 GHz.
 
-The first-cut settings (``nattap/firstcut.py``) keep the main cursor within h0max = 264 mV,
-so at the slow corners the bench chose code 5 over 7. h1 is small at every corner: the CTLE's
-peaking leaves little first post-cursor on this channel.
+The budget's error-rate estimate at the chosen codes is below 1e-4000 at every corner. That is
+a model estimate, with the CTLE's noise from .noise (0.71..0.91 mV rms at y), RJ sigma
+0.01 UI, DJ 0.02 UI plus the even-odd spacing error, and the specification's 12 mV offset limit in place of a measured residual (the offset
+bench is not built yet). ``doc/bathtub_tt.png`` and ``doc/bathtub_ss_hot.png`` show its bathtub
+on the committed tables.
 
+The DFE at work (bench dfe, schematic)
+--------------------------------------
+
+On this channel the CTLE at code 7 leaves little h1, so the lane's DFE corrects only a few mV.
+Bench ``dfe`` holds both slicer pairs, clkbuf and deser on a seeded PRBS7 through a pulse with
+h1 = 0.50 h0, whose eye is closed without the DFE. It gives 0 errors in 128 bits at each corner,
+with a DFE eye of 94.5..97.7 mV against -74.0..-76.5 mV without it, and 12 bits that a slicer at
+zero would decide wrong. With the decision-mux select inverted (a deliberate fault) it gives
+24..25 errors (doc/notes/dfe.md).
+
+Model kit
+---------
+
+``make -C model`` builds ``build/model/librx_ami.so`` with ``nattap_rx.ami``, ``nattap_rx.ibs``
+and ``params/CORNER.json``. The .ibs holds the pad and the termination (C_comp and the
+termination's clamp tables, typ / min / max from tt / ss_hot / ff_cold); the AMI model starts at
+the CTLE. Bench ``model`` checks the shipped .ibs against a fresh .ac and .op at every corner,
+and its fresh table against the committed one (worst drift 0 % in the CI run above).
 
 Area
 ----

@@ -41,15 +41,18 @@ h5 6.9..7.0, h6 2.9..3.0 and h7, h8 0.0 mV.
 
 ## Figures (schematic)
 
-Run: `signoff sim signoff/nattap.toml dfe --corner CORNER` on the working tree after commit
-e0b8070, with spice/thdac.sp as resized at the time of the runs (4.13..4.56 mV a code at code 0).
+Run: `signoff sim signoff/nattap.toml dfe --corner CORNER` on the tree of commit 3812942
+(clkbuf's rebuilt ck_d chain and deser's rank-1 flop, doc/failures.rst D7).
 
 | corner | errors / bits | eye_dfe_mv | eye_nodfe_mv | nodfe_wrong | h1_ratio | h0 (mV) | thresholds A / B (mV) | codes A / B | searches | clock path (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 128 | 97.8 | -76.0 | 12 | 0.501 | 178.1 | 89.54 / -89.88 | 26 / -27 | 2 | 140.9 | 218.5 |
-| ss_hot | 0 / 128 | 96.9 | -76.5 | 12 | 0.501 | 178.9 | 90.62 / -90.97 | 30 / -31 | 2 | 172.1 | 219.6 |
-| ss_cold | **15** / 128 | 97.4 | -75.3 | 12 | 0.500 | 179.4 | 88.38 / -88.76 | 26 / -27 | 1 | 172.5 | 214.2 |
-| ff_cold | 0 / 128 | 94.5 | -74.0 | 12 | 0.501 | 176.0 | 89.44 / -89.58 | 26 / -27 | 2 | 119.9 | 220.9 |
+| tt | 0 / 128 | 97.7 | -76.0 | 12 | 0.501 | 178.1 | 89.54 / -89.88 | 26 / -27 | 2 | 140.8 | 205.8 |
+| ss_hot | 0 / 128 | 96.9 | -76.5 | 12 | 0.500 | 178.9 | 90.62 / -90.96 | 30 / -31 | 2 | 172.0 | 184.6 |
+| ss_cold | 0 / 128 | 97.4 | -75.3 | 12 | 0.500 | 179.4 | 88.37 / -88.76 | 26 / -27 | 1 | 172.4 | 189.3 |
+| ff_cold | 0 / 128 | 94.5 | -74.0 | 12 | 0.501 | 176.0 | 89.44 / -89.58 | 26 / -27 | 2 | 119.9 | 213.2 |
+
+Before rank 1 was mended (the tree after commit e0b8070) ss_cold gave 15 errors in 128 bits, the
+other corners the same figures within 0.1 mV; the paragraph below records that failure.
 
 - eye_dfe_mv is the DFE-corrected eye of the run's own y at the slicers' sampling instant and
   at their measured thresholds (nattap.eye.dfe_eye, h1 = (thr_a - thr_b)/2, y less the
@@ -61,7 +64,7 @@ e0b8070, with spice/thdac.sp as resized at the time of the runs (4.13..4.56 mV a
   The PRBS run (74.5 ns at a 20 ps largest step) is about 85 % of it (185 s at tt); the DAC's
   transfer 11 s; each search 8..12 s.
 
-**ss_cold fails: 15 of 128 bits wrong.** Every slicer decision is right (each SR output against
+**ss_cold failed (before the mend): 15 of 128 bits wrong.** Every slicer decision is right (each SR output against
 y and its threshold at the sampling instant, 0 mismatches). Rank 1 of deser misses 13 of 280
 captures (a rerun of the ss_cold PRBS deck saving deser's nodes): all are odd outputs (qa_o 10,
 qb_o 3) rising 251..269 ps before ck_d's vdd/2 crossing, from decisions at 25..141 mV of
@@ -70,22 +73,22 @@ edge are captured. At ss_cold every odd output changes about 250..300 ps before 
 overdrive, so the capture is on the edge: ck_d's rising edge there is 236 ps (20-80 %), and the
 rank-1 flop's setup time with that clock is about 268 ps, against the 147 ps characterised in
 doc/notes/deser.md. The capture bench below shows the same at ss_cold (rank1_errors 8). The
-fix belongs to deser and clkbuf (ck_d's edge or its placement, or rank 1's flop); the figure
-stays failing until then.
+fix went into deser and clkbuf: ck_d's chain rebuilt and sized to its load, rank 1 a flop of
+its own (deser_r1) on its own clock pair (doc/failures.rst D7, doc/notes/deser.md).
 
 ## Fault: the decision-mux select inverted
 
 `tests/faults/deser_mux_select.patch` swaps the two data ports in the header of the subcircuit
-deser_mux, so muxes 2..7 pass qb when the previous decided bit is 1 and qa when it is 0. Run on
-a patched copy of the tree (`patch -p1`, then `signoff sim signoff/nattap.toml dfe --corner
-CORNER` in the copy):
+deser_mux, so muxes 2..7 pass qb when the previous decided bit is 1 and qa when it is 0. The
+sign-off tool applies it to a copy of the tree and reruns bench dfe at every corner (CI run of
+commit 3812942, `signoff run signoff/nattap.toml`, faults section):
 
-| corner | errors / bits (fault) | errors / bits (clean) | CPU (s) |
-|---|---|---|---|
-| tt | 24 / 128 | 0 / 128 | 232.0 |
-| ss_hot | 24 / 128 | 0 / 128 | 223.5 |
-| ss_cold | 30 / 128 | 15 / 128 | 216.5 |
-| ff_cold | 25 / 128 | 0 / 128 | 252.4 |
+| corner | errors / bits (fault) | errors / bits (clean) |
+|---|---|---|
+| tt | 25 / 128 | 0 / 128 |
+| ss_hot | 24 / 128 | 0 / 128 |
+| ss_cold | 24 / 128 | 0 / 128 |
+| ff_cold | 25 / 128 | 0 / 128 |
 
 Every other figure is unchanged under the fault (the stimulus and the thresholds are the same).
 
@@ -120,17 +123,11 @@ output's change to the next ck_d rise, hold_ps the worst from the ck_d rise befo
 output's change to it; rank1_errors counts rank-1 captures that differ from the SR output at the
 capturing edge. Run: `signoff sim signoff/nattap.toml capture --corner CORNER` (schematic).
 
-| corner | threshold (mV), G | setup_ps at od 1 / 3 / 10 / 30 / 100 / 300 mV | hold_ps at 30 / 100 / 300 mV | setup_ps | hold_ps | rank1_errors | flop t_su / t_h (deser.md) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 54.63, 0.762 | 161 / 184 / 209 / 225 / 239 / 248 | 205 / 191 / 183 | 161 | 183 | 0 | 88 / 21 | 83 |
-| ss_hot | 49.09, 0.723 | 219 / 258 / 285 / 305 / 323 / 330 | 134 / 115 / 108 | 219 | 108 | 0 | 94 / 25 | 73 |
-| ss_cold | 54.88, 0.808 | 129 / 191 / 235 / 259 / 270 / 276 | 158 / 144 / 138 | 129 | 138 | **8** | 147 / 42 | 86 |
-| ff_cold | 54.35, 0.721 | 125 / 139 / 156 / 165 / 175 / 182 | 262 / 251 / 245 | 125 | 245 | 0 | 54 / 15 | 98 |
-
-The worst setup is at 1 mV and the worst hold at 300 mV at every corner. Both windows meet the
-project's 100 ps rows, but at ss_cold rank 1 misses the qa_o changes at 1..30 mV of overdrive
-(setup windows 129..259 ps): the flop's setup time with ck_d's slow edge there is about 268 ps
-(above), not the 147 ps that the margin assumed. CPU: /usr/bin/time of the signoff sim command.
+The figures after rank 1 was mended are in doc/notes/deser.md (windows at least 115.7 ps,
+rank1_errors 0 at every corner). Before it (commit e0b8070), at ss_cold rank 1 missed the qa_o
+changes at 1..30 mV of overdrive (rank1_errors 8) while both windows (129 / 138 ps) met the
+project's 100 ps rows: the flop's setup time with ck_d's 236 ps edge was about 268 ps, not the
+147 ps that the margin assumed.
 
 ## Not run
 

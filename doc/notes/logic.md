@@ -159,8 +159,10 @@ cycles, every output bit checked at both edges; then released with defined input
 both edges of eight cycles. `unknown_outputs = 0`, `outputs_checked = 72`. A copy with
 ctle_code's reset removed gave unknown_outputs = 3 (run folder, not kept).
 
-**Fault** `tests/faults/lms_sign.patch`: the LMS update's sign reversed. On a patched copy with the
-committed tables: failures = 14 of 19 (every training case ends "ADAPT, saturated").
+**Fault** `tests/faults/lms_sign.patch`: the LMS update's sign reversed. The sign-off tool applies
+it to a copy and reruns bench logic (CI run of commit 3812942): failures = 24 of 29. The five
+that still pass are r_default, cal_trim_range, timeout_cal, timeout_adapt (none reaches the LMS
+update) and err_s_late, which expects a FAIL in ADAPT and gets one ("ADAPT, saturated").
 
 ## Figures
 
