@@ -302,7 +302,10 @@ total                                                                          1
 The model bench costs about 8 CPU minutes a corner against the 4.5 planned (the threshold
 searches through clkbuf, doc/failures.rst K9..K11), and the lane about 14 against the 10
 planned; the sum still packs into 24 minutes on 8 cores. On 2 cores it is about 76 minutes
-plus the longest bench (a lane corner, about 15 minutes), inside 120. The items of the layout
+plus the longest bench (a lane corner, about 15 minutes), inside 120. A second CI run on the
+same machine (commit b8bdb5e, docs only) cost 192 CPU minutes and 1,806 s: every bench about
+28 % more CPU, the host's speed. On 2 cores that is about 96 minutes plus 19, still inside 120
+with little to spare. The items of the layout
 and the flow (about 57 CPU minutes planned above) would bring 8 cores to about 31 minutes: the
 lane's own cost comes down first before anything leaves CI (the lane repeats bench model's
 characterisation at its corner, about 8 CPU minutes; sharing it is the first saving).

@@ -94,9 +94,13 @@ fast passives and the reverse): each block's shortest bench ran once, outside CI
 corners`, doc/notes/corners.md). Every block works there. The one figure not made is bench
 model at ss_cold_hv, where the CTLE shows no compression to fit (pending `corners_model_ysat`).
 
-CPU: the CI run took 1,423 s wall on 8 cores and 151 CPU minutes (user and system of `.ci/run`
-and its children; on 2 cores about 76 minutes plus the longest bench). The lane bench costs
-841..887 CPU s a corner (its getrusage figure).
+CPU: the CI run of 3812942 took 1,423 s wall on 8 cores and 151 CPU minutes (user and system of
+`.ci/run` and its children). A second run, of b8bdb5e (docs only changed), took 1,806 s and
+192 CPU minutes on the same machine: each bench cost about 28 % more CPU (the lane
+1,093..1,151 CPU s a corner against 841..887), which is the host's speed, not the project's.
+On 2 cores that is 76..96 minutes plus the longest bench (a lane corner, 15..19 minutes),
+inside 120 but with little to spare: the lane's own cost comes down before the layout's and the
+flow's benches join CI (doc/architecture_changes.rst, section 9).
 
 Plots (each names its run): `doc/channel_loss.png` (the channel's model),
 `doc/eye_tt.png` and `doc/eye_ss_hot.png` (the transistor eye beside the AMI model's, from the CI

@@ -127,6 +127,11 @@ those two corners' values. [Diff Pin] vdiff is the specification's 12 mV residua
   are not modelled. A late decision is a fair coin, not one biased by the previous state.
 - Thresholds are static (the DAC's settling after a code change is not modelled: the logic waits
   for it).
+- t_avail takes the rank-1 setup of deser_ms on an ideal clock pair (nattap/char/decision.py:
+  70.3 ps at tt in the CI run of commit 3812942). Rank 1 is now deser_r1 on its own clock pair,
+  whose setup in place is -4..20 ps (benches/clkbuf_timing.sp, doc/notes/deser.md), so the
+  model's t_avail is short by about 50..70 ps: conservative. At tt a decision is late in the
+  model only below about 0.03 mV of overdrive. Pending (rank1_setup_model).
 - The SymbolLane takes the pulse at one instant a phase (the table's cursors, and the odd ones
   when given). The AMI model samples the wave itself.
 - The eye-centre search uses the DFE's own decisions: where the eye is closed it still returns
