@@ -57,7 +57,7 @@ check-generated: setup
 # the model's tables: bench model at each corner writes its table into its run folder
 params: setup model
 	@mkdir -p build/params model/params
-	@for c in $(CORNERS); do \
+	@for c in $(CORNERS); do rm -rf build/params/$$c; \
 	  signoff sim signoff/nattap.toml model --corner $$c --out build/params/$$c \
 	    > build/params/$$c.log 2>&1 & \
 	done; wait
@@ -71,8 +71,8 @@ params: setup model
 # the main job: exits 0 when the lane ran; the tool's lines say which rows are met or missed
 lane: setup model logic
 	@mkdir -p build
-	@signoff sim signoff/nattap.toml lane --corner tt 2>&1 | tee build/lane_tt.log; \
-	s=build/signoff/nattap.sim.lane/spec/lane/tt/lane_summary.json; \
+	@s=build/signoff/nattap.sim.lane/spec/lane/tt/lane_summary.json; rm -f $$s; \
+	signoff sim signoff/nattap.toml lane --corner tt 2>&1 | tee build/lane_tt.log; \
 	if test -s $$s; then echo "the lane ran at tt (summary in $$s); the rows above say met or missed;" \
 	  "rows not built yet are listed in signoff/pending"; \
 	else echo "the lane did not complete: see build/lane_tt.log"; exit 1; fi

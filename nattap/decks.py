@@ -31,10 +31,10 @@ T2080_CK = 40e-12
 TMAX_STEP = 20e-12
 
 
-def _pwl(name, node, pts):
-    """A PWL voltage source, four points a line."""
-    items = [f"{t:.6e} {v:.6f}" for t, v in pts]
-    lines = [f"{name} {node} 0 pwl("]
+def pwl_source(name, plus, pts, minus="0", scale=1.0, digits=6):
+    """A PWL voltage source from plus to minus, the points' values times scale, four a line."""
+    items = [f"{t:.6e} {scale * v:.{digits}f}" for t, v in pts]
+    lines = [f"{name} {plus} {minus} pwl("]
     for i in range(0, len(items), 4):
         lines.append("+ " + " ".join(items[i:i + 4]))
     lines.append("+ )")
@@ -79,7 +79,7 @@ def bench(pts_p, pts_n, settings, t_ck0, tstop, save_extra=(), cal_en=0, clock=T
          "vvdd_bias vdd_bias 0 dc {vdd}",
          "iibias vdd_bias ibias dc 100u",
          "* transmitter: open-circuit legs behind 50 ohm, 200 fF per leg",
-         _pwl("vtxp", "txop", pts_p), _pwl("vtxn", "txon", pts_n),
+         pwl_source("vtxp", "txop", pts_p), pwl_source("vtxn", "txon", pts_n),
          "rtxp txop txp 50", "rtxn txon txn 50", "ctxp txp 0 200f", "ctxn txn 0 200f",
          "xch txp txn rxp rxn channel",
          "* AC coupling, 100 nF a leg",

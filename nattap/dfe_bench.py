@@ -159,15 +159,6 @@ def staircase_pwl(levels, t_first, ui, t2080):
     return pts
 
 
-def _pwl_source(name, plus, minus, pts, scale):
-    items = [f"{t:.6e} {scale * v:.7f}" for t, v in pts]
-    lines = [f"{name} {plus} {minus} pwl("]
-    for i in range(0, len(items), 4):
-        lines.append("+ " + " ".join(items[i:i + 4]))
-    lines.append("+ )")
-    return "\n".join(lines)
-
-
 # ---- measurements -----------------------------------------------------------------------------
 def sampling_instants(t_nominal, edges_even, edges_odd, ui):
     """The sampling instant of each symbol: symbol j (even j on ck_e, odd j on ck_o) takes the
@@ -400,8 +391,8 @@ def main_deck(pts, code_a, code_b, tstop):
          "* y: PRBS7 convolved with the pulse, at the CTLE's output common mode behind its output",
          "* resistance a side",
          "vycm ycm 0 dc {14/19*vdd}",
-         _pwl_source("vyp", "ysp", "ycm", pts, 0.5e-3),
-         _pwl_source("vyn", "ysn", "ycm", pts, -0.5e-3),
+         decks.pwl_source("vyp", "ysp", pts, "ycm", 0.5e-3, digits=7),
+         decks.pwl_source("vyn", "ysn", pts, "ycm", -0.5e-3, digits=7),
          f"ryp ysp yp {RS_OHM:g}", f"ryn ysn yn {RS_OHM:g}",
          f"cw_yp yp 0 {C_WIRE_Y} ; wire, 100 um past the five slicers",
          f"cw_yn yn 0 {C_WIRE_Y} ; wire, 100 um past the five slicers",

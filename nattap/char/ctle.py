@@ -15,6 +15,8 @@ import re
 
 import numpy as np
 
+from .runner import echoed
+
 CODES = tuple(range(8))
 AC_DEC = 20                 # points a decade, 1 MHz .. 40 GHz
 NOISE_BAND = (1e6, 20e9)    # integrated output noise at y
@@ -78,16 +80,7 @@ def ctle_deck(vdd, codes=CODES):
 
 
 def _num(text, name):
-    m = re.search(r"^\s*%s\s*=\s*(\S+)" % re.escape(name), text, re.M)
-    if not m:
-        raise ValueError("CTLE: %s missing from the ngspice output" % name)
-    try:
-        v = float(m.group(1))
-    except ValueError:
-        raise ValueError("CTLE: %s is not a number: %r" % (name, m.group(1))) from None
-    if not math.isfinite(v):
-        raise ValueError("CTLE: %s is not finite" % name)
-    return v
+    return echoed(text, name, "CTLE")
 
 
 def parse_ctle(text, codes=CODES):

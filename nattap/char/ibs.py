@@ -15,6 +15,8 @@ import re
 
 import numpy as np
 
+from .runner import echoed
+
 I_DC_A = 100e-6
 C_BAND = (1e8, 5e9)
 IBS_COLUMN = {"tt": "typ", "ss_hot": "min", "ff_cold": "max"}   # typ/min/max from tt, ss_hot, ff_cold
@@ -50,16 +52,7 @@ def ibs_deck(vdd):
 
 
 def _num(text, name):
-    m = re.search(r"^\s*%s\s*=\s*(\S+)" % re.escape(name), text, re.M)
-    if not m:
-        raise ValueError("ibs: %s missing from the ngspice output" % name)
-    try:
-        v = float(m.group(1))
-    except ValueError:
-        raise ValueError("ibs: %s is not a number: %r" % (name, m.group(1))) from None
-    if not math.isfinite(v):
-        raise ValueError("ibs: %s is not finite" % name)
-    return v
+    return echoed(text, name, "ibs")
 
 
 def parse_ibs(text):

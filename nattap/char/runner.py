@@ -4,10 +4,32 @@ Every deck is the corner's model header and the cells' netlist (from the sign-of
 body written by one of the nattap.char modules. ngspice runs one thread a run (nattap.spice);
 at most `jobs` runs go at once.
 """
+import math
+import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import spice
+
+
+def number(raw, name, what):
+    """float(raw) for the figure name; ValueError naming what when raw is None (the figure is
+    missing), not a number, or not finite."""
+    if raw is None:
+        raise ValueError("%s: %s missing from the ngspice output" % (what, name))
+    try:
+        v = float(raw)
+    except ValueError:
+        raise ValueError("%s: %s is not a number: %r" % (what, name, raw)) from None
+    if not math.isfinite(v):
+        raise ValueError("%s: %s is not finite" % (what, name))
+    return v
+
+
+def echoed(text, name, what):
+    """The figure of a `name = value` line of an ngspice run's output (see number)."""
+    m = re.search(r"^\s*%s\s*=\s*(\S+)" % re.escape(name), text, re.M)
+    return number(m.group(1) if m else None, name, what)
 
 
 def cpu_seconds():

@@ -68,6 +68,7 @@ import numpy as np
 
 from ..slicer_char import code_bits
 from . import dac as dacmod
+from .runner import number
 
 T_CK_NS = 1.0          # 1 GHz slicer clock
 T_RISE_NS = 0.5        # first rising midpoint of ckp at its source
@@ -308,15 +309,7 @@ _LINE = re.compile(r"^\s*((?:thr|driftp|driftn)_g\d+_mv)\s*=\s*(\S+)", re.M)
 
 
 def _number(found, name, what):
-    if name not in found:
-        raise ValueError("%s: %s missing from the ngspice output" % (what, name))
-    try:
-        v = float(found[name])
-    except ValueError:
-        raise ValueError("%s: %s is not a number: %r" % (what, name, found[name])) from None
-    if not math.isfinite(v):
-        raise ValueError("%s: %s is not finite" % (what, name))
-    return v
+    return number(found.get(name), name, what)
 
 
 def parse_search(text, n):
