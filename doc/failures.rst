@@ -43,6 +43,10 @@ L8. The lane's check of err_s against the sign of y at its bit's sampling instan
     words whose bit equals the one before it (nattap/words.py, with a test); the aperture stays
     a pending item of the model (aperture).
 
+L9. ``make lane`` judged "the lane ran" by the summary file's presence, and ``make params`` copied
+    the table it found in its run folder: a crashed run would have passed on a previous run's
+    file. Fix: both clear the previous run's file first.
+
 Channel (doc/notes/channel.md)
 ------------------------------
 
@@ -212,6 +216,11 @@ K11. A search that started before its DAC had settled from the operating point (
     the measured step response, the followed DAC's drift read before the first step, and a
     threshold refused when the DAC still moved or the search ended at the edge of its reach
     (not bracketed).
+K12. At the crossed corner ss_cold_hv (make corners) the characterisation refused the CTLE's
+    compression fit: y/x stays within -2.2..+1.2 % of the small-signal gain over the whole
+    +-1.2 V sweep, so the tanh fit ends at its 10 V bound ("no compression in the sweep"), and
+    bench model made no other figure there. Not mended: the block works there and no table is
+    kept for a crossing; pending corners_model_ysat (doc/notes/corners.md).
 
 DFE bench (doc/notes/dfe.md)
 ----------------------------
