@@ -13,13 +13,13 @@ vinn inn 0 {14/19*vdd}
 * ck through 1 kohm from a source at 0 (precharge) or vdd (evaluation)
 vck b 0 dc 0 ac 1
 rb b ck 1k
-xs inp inn tp tp ck outp outn vdd 0 strongarm m=1
+xs inp inn tp tp ck outp outn vdd 0 strongarm tmul=1
 * second copy with ck high and the inputs driven by a separate ac source
 vinp2 a2 0 dc {14/19*vdd} ac 1
 ra2 a2 inp2 1k
 vck2 b2 0 dc {vdd} ac 1
 rb2 b2 ck2 1k
-xs2 inp2 inn tp tp ck2 outp2 outn2 vdd 0 strongarm m=1
+xs2 inp2 inn tp tp ck2 outp2 outn2 vdd 0 strongarm tmul=1
 * equal loads to the SR latch's input buffers
 xl outn outp q qb vdd 0 srlatch
 xl2 outn2 outp2 q2 qb2 vdd 0 srlatch

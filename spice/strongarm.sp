@@ -3,25 +3,26 @@
 * the rising edge), ck low = precharge (outp, outn, xp, xn reset to vdd).
 * Polarity: v(inp)-v(inn) > G*(v(tp)-v(tn)) -> outn falls, outp stays high.
 *   The threshold pair is cross-wired (tp on the inn side, tn on the inp side)
-*   so it subtracts from the data input. G = 0.71..0.88 at m = 1 over the
+*   so it subtracts from the data input. G = 0.71..0.88 at tmul = 1 over the
 *   corners (data pair at 14/19 vdd from the CTLE, threshold pair at 0.78 vdd
-*   from the DAC): m*Wt/Wd = 0.5 raised by the threshold pair's higher gate
+*   from the DAC): tmul*Wt/Wd = 0.5 raised by the threshold pair's higher gate
 *   common mode. G follows the ratio of the two pairs' overdrives, so both
 *   common modes are fractions of vdd; with the data input held at 1.30 V the
 *   step spread 2.2..3.8 mV over the corners.
 * Both outputs are active low (both first droop together to about 0.45*vdd,
 * then one returns to vdd); the SR latch turns them into a held level.
-.subckt strongarm inp inn tp tn ck outp outn vdd vss params: m=1
+.subckt strongarm inp inn tp tn ck outp outn vdd vss params: tmul=1
 * data pair: 4 / 0.2 um in two fingers. L = 0.2 rather than 0.15 cuts the
 * pair's share of the offset by 1.15 for 33 % more gate; 9 fF a side at most
 * (<= 12 fF); at L = 0.25 the 2 mV decision took 330 ps at tt
 xmdp xp inp s vss sky130_fd_pr__nfet_01v8 w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmdn xn inn s vss sky130_fd_pr__nfet_01v8 w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * threshold pair: base width 2 um (half the data pair), so its mismatch,
-* referred to the input through G, adds less than the data pair's; m = 2 in
-* the error slicer doubles the step; same L as the data pair so G tracks
-xmtp xn tp s vss sky130_fd_pr__nfet_01v8 w={2*m} l=0.2 nf=1 ad={0.58*m} as={0.58*m} pd={2*(2*m+0.29)} ps={2*(2*m+0.29)}
-xmtn xp tn s vss sky130_fd_pr__nfet_01v8 w={2*m} l=0.2 nf=1 ad={0.58*m} as={0.58*m} pd={2*(2*m+0.29)} ps={2*(2*m+0.29)}
+* referred to the input through G, adds less than the data pair's; tmul = 2
+* in the error slicer doubles the step (tmul widens the devices: it is no
+* instance multiplier, which ngspice and LVS read from a parameter named m); same L as the data pair so G tracks
+xmtp xn tp s vss sky130_fd_pr__nfet_01v8 w={2*tmul} l=0.2 nf=1 ad={0.58*tmul} as={0.58*tmul} pd={2*(2*tmul+0.29)} ps={2*(2*tmul+0.29)}
+xmtn xp tn s vss sky130_fd_pr__nfet_01v8 w={2*tmul} l=0.2 nf=1 ad={0.58*tmul} as={0.58*tmul} pd={2*(2*tmul+0.29)} ps={2*(2*tmul+0.29)}
 * clocked tail: 4 um, s drops in about 20 ps so the pairs integrate at full
 * current; its gate is most of the ck load (3 um changed the kickback by 2 %)
 xmt s ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

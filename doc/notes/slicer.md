@@ -8,21 +8,21 @@ Characterisation for the lane: `nattap/slicer_char.py` (tests in
 
 ## Topology
 
-- **strongarm** (`inp inn tp tn ck outp outn vdd vss params: m=1`): NMOS data
+- **strongarm** (`inp inn tp tn ck outp outn vdd vss params: tmul=1`): NMOS data
   pair and threshold pair on shared drains xp/xn and one tail node s; clocked
   tail NMOS; cross-coupled NMOS (sources on xp/xn) and PMOS; four precharge
   PMOS and one PMOS equaliser between outp and outn. ck high evaluates (the
   decision is taken on the rising edge), ck low precharges all four nodes to
   vdd. The threshold pair is cross-wired (tp on the inn side), so the decision
   is v(inp)-v(inn) > G*(v(tp)-v(tn)); outn falls for "above". Threshold pair
-  width is m x 2 um: m = 1 in slicer_pair, m = 2 in slicer_err.
+  width is tmul x 2 um: tmul = 1 in slicer_pair, tmul = 2 in slicer_err (a width factor, not the instance multiplier m).
 - **srlatch**: each StrongARM output drives a 0.42/0.42 um inverter and a
   0.42/0.84 um inverter, then a NAND SR latch, then one output inverter on
   each latch node (q and qb). s_n = the StrongARM's outn, r_n = outp. q holds
   through the precharge (both inputs high) until the next decision 1 ns later.
-- **slicer_pair**: two StrongARMs (m = 1), A on (tap, tan), B on (tbp, tbn),
+- **slicer_pair**: two StrongARMs (tmul = 1), A on (tap, tan), B on (tbp, tbn),
   each with its srlatch; 5 fF on ck for 25 um of wire between them.
-- **slicer_err**: one StrongARM with m = 2 and its srlatch.
+- **slicer_err**: one StrongARM with tmul = 2 and its srlatch.
 - **thdac**: two R-2R ladders of res_high_po (unit R res_high_po_1p41,
   l = 237 um, 54.9 kohm at tt; 2R = two units in series). The outp ladder
   takes u = code + 128 (sign bit inverted), the outn ladder 255 - u, each bit
@@ -132,7 +132,7 @@ Reading the table:
   times G, plus a small systematic part. A and B differ by 3..5 % in step:
   the three slicers share y, and the states of the other two (their
   kickback) differ between A's and B's searches.
-- Error slicer (m = 2): step 1.89..2.35 times the data step, not exactly 2
+- Error slicer (tmul = 2): step 1.89..2.35 times the data step, not exactly 2
   (the wider threshold pair takes more of the tail's current). Its top is
   890 mV or more (ss_hot; 971 / 900 / 948 mV at tt / ss_cold / ff_cold)
   against 1.85 h0max + 80 mV = 699.75 mV; its local steps measured (sign
@@ -228,7 +228,7 @@ is +1.4 mV (A, B) and +3.2 mV (E).
 | A (data) | 3.3 | 16.3 | -19.5 / 41.9 |
 | B (data) | 6.7 | 15.4 | -27.2 / 36.4 |
 | data, A and B pooled (64) | 5.0 | 15.8 | largest 41.9 |
-| E (error, m = 2) | 8.3 | 22.2 | -33.6 / 60.1 |
+| E (error, tmul = 2) | 8.3 | 22.2 | -33.6 / 60.1 |
 
 The data slicers' sigma, 15.8 mV, is over the 15 mV budget by 5 %, inside the
 sampling error of 32 samples (about +-13 %), so not shown met. The next step
