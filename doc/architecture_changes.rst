@@ -415,3 +415,46 @@ asked for; each has its failure note and its block note.
   2.4 kohm poly resistor, and clkbuf_timing measures rank 1's own setup and hold
   (``doc/notes/clkbuf.md``, ``doc/notes/deser.md``). The capture windows stay held to 100 ps
   (project rows); the clock-path delay the model reads is re-measured (``make params``).
+
+13. Plan revision 5: the drawn slicer pair, the offset bench and the lane's cost
+-------------------------------------------------------------------------------
+
+Revision 4 with sections 10 to 12 stands except for the points below. One fresh reviewer, given
+the specification and this plan only, hunts this revision's faults before it is signed off; its
+cases go into ``doc/design_review.rst`` (cases Y..) with the test or run that covers each.
+
+- **The StrongARM's width factor.** The subcircuit parameter that widens the threshold pair is
+  ``tmul`` (1 in slicer_pair, 2 in slicer_err); ``m`` is ngspice's instance multiplier and LVS's
+  device multiplier, and a subcircuit parameter of that name was read as both.
+- **The slicer pair drawn.** layout/slicer_pair.tcl places the kit's Magic device generators for
+  both StrongARMs and both SR latches (common-centroid input and threshold pairs with dummies, the
+  two slicers mirrored about the shared input and clock, guard rings, every port labelled in the
+  top cell); ``make layout`` builds it, signoff/slicer_pair.toml (kind analog) holds it to DRC,
+  LVS, a C extraction and the locked row pair_decide_2mv (bench pair_dyn: the pair alone as in
+  the lane, at every corner). In signoff/nattap.toml slicer_pair gets its layout key, so every
+  bench that instantiates it (lane, model, dfe, capture, offset, the slicer benches) simulates the
+  extraction; slicer_pair's schematic loses its estimated wire load (5 fF on ck), which the
+  extraction replaces. slicer_err stays schematic with its estimated loads. The committed tables
+  are regenerated on the extraction (``make params``).
+- **The lane reads its corner's committed table.** The lane no longer repeats bench model's
+  characterisation (about 12 CPU minutes a corner, two thirds of its cost): it reads
+  model/params/CORNER.json, which bench model writes from the same netlists and holds to a fresh
+  characterisation within 5 % (row model_param_drift, every corner, in the same sign-off run).
+  The lane still measures each slicer's threshold at the trained codes on its own netlist and
+  prints its error against the table (lane.thr_err_*; review R5), and the AMI agreement rows use
+  the same table. lane.param_drift_pct goes (the model's row is the drift check).
+- **Bench offset (row offset_after_trim; reviews S4, P2, P4, W6, W7).** One run a mismatch sample
+  (32 at tt, seeds set by the tool): the five slicers with their five DACs as in calibration (y
+  at the CTLE's output common mode through its output impedance); each slicer trimmed by the
+  logic's own search (offset_cal's seven halvings, last step, end test and walk), run on the
+  transistors, where a noiseless transient makes a count over N samples one decision's sign; then
+  each slicer's threshold (a successive approximation on y) at its trim (h1 = 0) and at the trim
+  plus the code of 0.85 h0max, each against the nominal transfer; offset.residual_mv is the worst
+  magnitude. Each data slicer's largest adjacent-code step over its trimmed range is printed in
+  every sample and held at 5 mV (project row offset_dac_step). ``make offset-corners`` runs the
+  bench at the other corners (outside CI, recorded); model/params/offset_residual.json (generated)
+  holds each corner's worst residual, which the budget takes in place of the 12 mV limit and the
+  model applies as each slicer's untrimmable offset.
+- **CPU (P1).** Lane about 5 CPU minutes a corner (was 14..19); offset bench aimed at 0.5 CPU min a
+  sample (16 for 32); layout checks, pair_dyn and the layout fault about 5. CI's own time is
+  printed by ``.ci/run``.

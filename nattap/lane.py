@@ -4,8 +4,9 @@ Run by the sign-off tool as a command bench at one corner (it sets SIGNOFF_HEADE
 SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD), or by hand:
     python3 -m nattap.lane --header H --netlist N --dir D --corner C
 Steps, all at the corner given (doc/architecture_changes.rst, revision 4, section 7):
- 1. characterise the blocks (nattap.model_bench: CTLE, DAC, slicers, decision time, clock path,
-    .ibs analog) and write this corner's parameter table into the run folder;
+ 1. read this corner's committed parameter table (model/params/CORNER.json, written by bench
+    model's characterisation of these netlists; bench model's row model_param_drift holds it to a
+    fresh characterisation within 5 %, so the lane does not repeat it: plan revision 5);
  2. the budget (budget/) on that table: the CTLE code, the transmitter FIR and the sampling phase
     from the model's pulse through the channel and the .ibs analog;
  3. the logic (rtl/, built by Verilator with the model's core: build/logic/rx_ctrl_tb train)
@@ -19,12 +20,11 @@ Steps, all at the corner given (doc/architecture_changes.rst, revision 4, sectio
     threshold pair, reviews G1 and W9); energy by block; phase error; mean pad differential;
     each slicer's threshold error against the model's table; err_s against its bit (q2); the AMI
     model's eye for the same bits, FIR and codes against the transistors' (rows ami_height and
-    ami_width); the fresh table's drift from the committed one; CPU seconds by getrusage (G9).
+    ami_width); CPU seconds by getrusage (G9).
 Figures are printed as `name = value` lines; the tool prefixes them with the bench's name (lane.).
 Any failed simulation, training run or measurement exits non-zero.
 """
 import argparse
-import contextlib
 import json
 import os
 import subprocess
@@ -143,22 +143,16 @@ def main(argv=None):
     wd = Path(a.dir)
     lane = Lane(a.header, a.netlist, wd, a.vdd)
 
-    # 1. characterisation and this corner's table (bench model's own steps; its printed lines go
-    #    to char.log, so that only the lane's figures reach the tool)
-    from . import model_bench
-    from .char import table
-    (wd / "char").mkdir(parents=True, exist_ok=True)
-    ns = argparse.Namespace(header=a.header, netlist=a.netlist, dir=str(wd / "char"), corner=a.corner,
-                            vdd=a.vdd, temp=a.temp, jobs=2, ibs=None, write=None, committed=None)
-    with open(wd / "char.log", "w") as f, contextlib.redirect_stdout(f):
-        fresh, _rows = model_bench.characterise(model_bench.Bench(ns))
-    params_path = wd / "params.json"
-    params_path.write_text(json.dumps(fresh, indent=1))
-    drift_pct, drift_where = table.drift(fresh, table.load(ROOT / "model" / "params" / f"{a.corner}.json"))
-    log(f"parameter drift from the committed table: {drift_pct:.2f} % at {drift_where}")
-    d_ck = fresh["clock"]["delay_s"]
+    # 1. this corner's committed table (bench model characterises the same netlists and holds the
+    #    table to its fresh one: row model_param_drift)
+    params_path = ROOT / "model" / "params" / f"{a.corner}.json"
+    if not params_path.is_file():
+        raise LaneError(f"no committed parameter table for corner {a.corner}: {params_path} (make params)")
+    table = json.loads(params_path.read_text())
+    log(f"parameter table: {params_path.relative_to(ROOT)} (committed; row model_param_drift checks it)")
+    d_ck = table["clock"]["delay_s"]
     log(f"clock path ckp -> even sampling instant {d_ck * 1e12:.1f} ps, odd "
-        f"{fresh['clock']['delay_odd_s'] * 1e12:.1f} ps")
+        f"{table['clock']['delay_odd_s'] * 1e12:.1f} ps")
 
     # 2. the budget
     from budget.choose import Settings, design_ratio, run_budget
@@ -179,11 +173,11 @@ def main(argv=None):
 
     # 4. the slicers' thresholds at the trained codes
     thr = lane.thresholds(codes)
-    model_thr = {"e": (fresh["slicers"]["thr_v"][0][codes["cae"] + 128],
-                       fresh["slicers"]["thr_v"][1][codes["cbe"] + 128]),
-                 "o": (fresh["slicers"]["thr_v"][2][codes["cao"] + 128],
-                       fresh["slicers"]["thr_v"][3][codes["cbo"] + 128]),
-                 "E": fresh["slicers"]["thr_v"][4][codes["ce"] + 128]}
+    model_thr = {"e": (table["slicers"]["thr_v"][0][codes["cae"] + 128],
+                       table["slicers"]["thr_v"][1][codes["cbe"] + 128]),
+                 "o": (table["slicers"]["thr_v"][2][codes["cao"] + 128],
+                       table["slicers"]["thr_v"][3][codes["cbo"] + 128]),
+                 "E": table["slicers"]["thr_v"][4][codes["ce"] + 128]}
 
     # 5. the transistor lane
     t_main = T_HOLD + choice.phase_s            # main cursor of bit 0 at the slicer input
@@ -237,7 +231,7 @@ def main(argv=None):
                       for te, p in zip(t_edge[sel], phase)])
     qb_at = np.array([np.interp(te + T_QA, t, r.get(f"v(xlane.qb_{p})")) > half
                       for te, p in zip(t_edge[sel], phase)])
-    steps = [np.mean(np.diff(fresh["slicers"]["thr_v"][i][100:156])) for i in range(4)]
+    steps = [np.mean(np.diff(table["slicers"]["thr_v"][i][100:156])) for i in range(4)]
     chk = dfe_check(y_at[sel], qa_at, qb_at, phase, rx[:kk.size], thr, cur.h1, float(np.mean(steps)))
     figure("dfe_mismatch", chk.slicer_mismatch + chk.chain_mismatch + chk.pair_mismatch, "{:d}")
     figure("dfe_slicer_checked", chk.slicer_checked, "{:d}")
@@ -273,7 +267,6 @@ def main(argv=None):
     figure("ami_eye_width_ui", ami.eye.width_ui)
     figure("ami_height_err_pct", agr["height_pct"])
     figure("ami_width_err_pct", agr["width_pct"])
-    figure("param_drift_pct", drift_pct)
     figure("ctle_code", choice.code, "{:d}")
     figure("clock_delay_ps", d_ck * 1e12)
     cpu = cpu_seconds()
@@ -284,7 +277,7 @@ def main(argv=None):
                "training": tr, "codes": codes, "thr_v": thr, "model_thr_v": model_thr,
                "errors": cmp.errors, "bits": cmp.bits, "lag": cmp.lag, "eye": [eye.height, eye.width_ui],
                "ami_eye": [ami.eye.height, ami.eye.width_ui], "cursors": cur._asdict(),
-               "dfe": chk._asdict(), "energy": en, "drift": [drift_pct, drift_where], "cpu_s": cpu,
+               "dfe": chk._asdict(), "energy": en, "params": str(params_path.relative_to(ROOT)), "cpu_s": cpu,
                "t_main_s": t_main, "k1": int(k1), "k2": int(k2), "h1_applied_v": h1_mean,
                "bits_sent": bits.tolist(), "wall_s": time.time() - wall0}
     (wd / "lane_summary.json").write_text(json.dumps(summary, indent=1, default=_jsonable))

@@ -1,0 +1,146 @@
+"""The decision-time measurement of benches/pair_dyn.sp (benches/pair_dyn_meas.inc), run in
+ngspice on waveform sources with known crossings (tests/cases/pair_dyn_*.sp), and the bench's
+schedule, which those lines assume."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PARTS = ("t_dec_2mv_a_pos_ps", "t_dec_2mv_a_neg_ps", "t_dec_2mv_b_pos_ps", "t_dec_2mv_b_neg_ps")
+FIGURE = "t_dec_2mv_ps"
+
+
+def run_case(name, tmp_path):
+    """Run tests/cases/pair_dyn_NAME.sp as the sign-off runs a deck: from its own folder, one
+    thread, HSPICE-compatible parsing, relative .include found through the project's root."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH: this test needs it and fails without it"
+    (tmp_path / ".spiceinit").write_text(
+        "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
+        "setcs sourcepath = ( $sourcepath '%s' )\n" % ROOT)
+    r = subprocess.run(["ngspice", "-b", str(CASES / ("pair_dyn_%s.sp" % name))],
+                       capture_output=True, text=True, timeout=60, cwd=tmp_path)
+    return r.stdout + r.stderr
+
+
+def printed(out):
+    """name -> the text printed after 'name =' (a number, or 'failed')."""
+    got = {}
+    for line in out.splitlines():
+        m = re.match(r"^(\w+)\s*=\s*(\S+)", line)
+        if m:
+            got[m.group(1)] = m.group(2)
+    return got
+
+
+def number(got, name):
+    assert name in got, "%s not printed" % name
+    return float(got[name])       # raises on 'failed'
+
+
+def not_a_number(got, name):
+    if name not in got:
+        return True
+    try:
+        float(got[name])
+    except ValueError:
+        return True
+    return False
+
+
+def test_known_answer(tmp_path):
+    # ck passes vdd/2 at 6.47 and 8.57 ns (not the bench's 6.52 and 8.52); each StrongARM's
+    # outputs come apart by vdd/2 at 150 / 180 (A) and 120 / 210 ps (B) after it. One output
+    # alone passes vdd/2 in the common droop, 91 ps after ck, so timing one output, a factor
+    # of 2, ck's falling edge or a swapped sign all miss these values by far more than 1 ps.
+    got = printed(run_case("worst_b_neg", tmp_path))
+    want = dict(zip(PARTS, (150.0, 180.0, 120.0, 210.0)))
+    for k, v in want.items():
+        assert number(got, k) == pytest.approx(v, abs=1.0), k
+    assert number(got, FIGURE) == pytest.approx(210.0, abs=1.0)
+
+
+@pytest.mark.parametrize("case, parts, worst", [
+    ("worst_a_pos", (230, 140, 170, 110), 230),    # slicer A slower, positive slower
+    ("worst_a_neg", (120, 260, 200, 140), 260),    # slicer A slower, negative slower
+    ("worst_b_pos", (110, 190, 280, 130), 280),    # slicer B slower, positive slower
+    ("worst_b_neg", (150, 180, 120, 210), 210),    # slicer B slower, negative slower
+])
+def test_worst_of_four(tmp_path, case, parts, worst):
+    got = printed(run_case(case, tmp_path))
+    for k, v in zip(PARTS, parts):
+        assert number(got, k) == pytest.approx(v, abs=1.0), k
+    assert number(got, FIGURE) == pytest.approx(worst, abs=1.0)
+
+
+@pytest.mark.parametrize("case, part", [
+    ("garbled_split", "t_dec_2mv_b_neg_ps"),      # B's outputs part by 0.4 vdd only
+    ("garbled_sign", "t_dec_2mv_a_pos_ps"),       # A decides the wrong sign
+])
+def test_garbled_outputs_fail(tmp_path, case, part):
+    got = printed(run_case(case, tmp_path))
+    assert got.get(part) == "failed", "%s: %s" % (part, got.get(part))
+    # the figure fails with its part: never the worst of the other three, never a zero
+    assert got.get(FIGURE) == "failed", "%s: %s" % (FIGURE, got.get(FIGURE))
+    others = [p for p in PARTS if p != part]
+    assert all(number(got, p) > 100 for p in others)     # the rest still measured
+
+
+def test_missing_node_fails(tmp_path):
+    out = run_case("garbled_node", tmp_path)
+    got = printed(out)
+    assert "rror" in out                                  # ngspice reports the failed run
+    assert not_a_number(got, FIGURE)
+    assert all(not_a_number(got, p) for p in PARTS)
+
+
+def _pwl_points(deck, source):
+    """(t, v) pairs of a PWL source of the deck, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", deck)
+    m = re.search(r"^%s\s+\S+\s+\S+\s+pwl\(([^)]*)\)" % source, text, re.M | re.I)
+    assert m, "no pwl source %s" % source
+    scale = {"n": 1e-9, "p": 1e-12, "m": 1e-3, "": 1.0}
+    vals = []
+    for tok in m.group(1).split():
+        mm = re.fullmatch(r"(-?[\d.]+(?:e-?\d+)?)([npm]?)", tok, re.I)
+        assert mm, "unparsed pwl value %r" % tok
+        vals.append(float(mm.group(1)) * scale[mm.group(2).lower()])
+    assert len(vals) % 2 == 0
+    return list(zip(vals[0::2], vals[1::2]))
+
+
+def _at(points, t):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def test_bench_schedule_matches_the_measure():
+    deck = (ROOT / "benches" / "pair_dyn.sp").read_text()
+    inc = (ROOT / "benches" / "pair_dyn_meas.inc").read_text()
+    assert re.search(r"^\.include benches/pair_dyn_meas\.inc$", deck, re.M)
+    # ck: 1 GHz, first rise at 0.5 ns, 40 ps edges, through 50 ohm
+    assert "vck ck_src 0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)" in deck
+    assert re.search(r"^rck ck_src ck 50$", deck, re.M)
+    # input at each ck edge (k + 0.5 ns): the timed +2 mV at cycle 6 after -8 mV, the timed
+    # -2 mV at cycle 8 after +8 mV, the levels settled 250 ps before the edge
+    vd = _pwl_points(deck, "vd")
+    want = {0: 50e-3, 1: -50e-3, 2: 50e-3, 3: -50e-3, 4: 8e-3, 5: -8e-3, 6: 2e-3, 7: 8e-3, 8: -2e-3}
+    for k, v in want.items():
+        for dt in (-0.25e-9, 0.0, 0.45e-9):
+            assert _at(vd, k * 1e-9 + 0.5e-9 + dt) == pytest.approx(v, abs=1e-9), (k, dt)
+    assert re.search(r"^\.tran \S+ 9\.2n$", deck, re.M)
+    # the windows of the measure are those cycles
+    assert "rise=1 from=6.4n to=6.7n" in inc and "rise=1 from=8.4n to=8.7n" in inc
+    assert "when v(da)='vdd/2' rise=1 from=6.5n to=7.0n" in inc
+    assert "when v(da)='-vdd/2' fall=1 from=8.5n to=9.0n" in inc
+    # the probed nets are the StrongARM outputs of slicer_pair
+    pair = (ROOT / "spice" / "slicer_pair.sp").read_text()
+    assert "xsa inp inn tap tan ck oap oan " in pair and "xsb inp inn tbp tbn ck obp obn " in pair
+    assert "v(xdut.oap)-v(xdut.oan)" in inc and "v(xdut.obp)-v(xdut.obn)" in inc
+    assert re.search(r"^xdut yp yn tap tan tbp tbn ck qa qb vdd_slc 0 slicer_pair$", deck, re.M)
