@@ -37,6 +37,14 @@ model:
 logic: model
 	$(MAKE) -s -C tb build
 
+# the slicer pair's layout: build/layout/slicer_pair.gds (Magic); its plot doc/layout_slicer_pair.png
+.PHONY: layout layout-png
+layout:
+	$(MAKE) -s -C layout
+
+layout-png:
+	$(MAKE) -s -C layout png
+
 logic-bench: logic
 	$(MAKE) -s -C tb bench
 
