@@ -268,3 +268,29 @@ R8. Case ratio_measured_ff_cold failed a first criterion (|h1 - true| <= 1 code)
     step_ratio is a mean over codes -64..63, which leaves 0.85 code at the codes in use. The
     case takes the same W3 tolerance as the other training cases; the criterion was changed
     after it failed, and tb/bench.cpp and the notes say so.
+
+Slicer pair layout (layout/slicer_pair.tcl)
+-------------------------------------------
+
+P1. Devices off their intended place: with one gate contact the kit's generator centres the
+    device's extent, not its diffusion (0.155 um off for the NMOS, 0.18 um for the PMOS). Fix:
+    the script's device procedure adds that offset.
+P2. About 140 DRC errors in the first build: the equaliser's two contacts 0.44 um apart, a via
+    pad 0.115 um from the straps, tap contacts near band ends (licon.7) and near poly contacts
+    (licon.9), notches between vias and between A's and B's vss pads on the axis. Fix: geometry
+    in the script.
+P3. LVS failed with netgen's match: the latch's substrate ring reached vss only through the
+    substrate. Fix: metal-3 ties at its outer edges.
+P4. The layout fault was not caught at first: lvs already failed (P3), so the fault had no pass
+    to turn into a fail. Fix: P3.
+P5. The first cut's systematic offset, about -12 mV on its extraction (a staircase input at tt
+    flips it between -14 and -10 mV; the schematic between -1 and +1 mV), so bench pair_dyn's
+    -2 mV decision is never made (row pair_decide_2mv). Cause, found by removing groups of
+    extracted capacitors: the halves of each StrongARM are not mirror images; outn couples
+    0.38 fF to xn against 0.13 fF from outp to xp, and ck 0.07 fF more to oap than to oan and
+    0.11 fF more to xn than to xp; the StrongARM's pre-gain of about 2 turns hundredths of a fF
+    into mV. Balancing only the inputs made it worse (their imbalance had masked this one). The
+    first cut's +2 mV decisions are also 27..30 % slower than the schematic's (201 against
+    158 ps at tt): every finger is its own device with its own drain (twice the schematic's
+    drain area on xp and xn) plus 5..7 fF of wiring on each comparator node. Fix: the second
+    cut (P6).
