@@ -5,24 +5,28 @@
 # writes $SLICER_GDS (default slicer_pair.gds in the working folder). Schematic:
 # spice/slicer_pair.sp, spice/strongarm.sp, spice/srlatch.sp. All coordinates in um.
 #
-# Floorplan (A mirrored into B about x = 0, so y, ck and the thresholds reach both alike):
+# Floorplan (A mirrored into B about x = 0, so y, ck and the thresholds reach both alike; each
+# StrongARM is also its own mirror image about its centre line, twin nets exchanged):
 #
-#   +---------------------------+---------------------------+  16.5
+#   +---------------------------+---------------------------+  18.2
 #   | latch A: NMOS row (vss)   | latch B (mirror)          |
 #   | gate channel (3 tracks)   |                           |
 #   | latch A: PMOS row (vdd)   |                           |
-#   +---------------------------+---------------------------+  10.7  shared n-tap band
-#   | StrongARM A: PMOS row     | StrongARM B (mirror)      |
-#   | C2: outp|outn ck tn tp ck |                           |
-#   | row 2: tn tp mn1 mn2 tp tn|                           |
-#   | row 1: dp dn mt mt dn dp  |                           |
+#   +---------------------------+---------------------------+  12.4  shared n-tap band
+#   | C3: outn | outp           | StrongARM B (mirror)      |
+#   | P: mp1 xp..ck..xn mp2     |                           |
+#   | T0 outp | outn, ck        |                           |
+#   | N3: mn1 mn2, yon/yop      |                           |
+#   | C2: tn tp (to the left)   |                           |
+#   | N2: tn tn | tp tp         |                           |
+#   | N1: dp dp mt mt dn dn     |                           |
 #   | C0: inp ck inn            |                           |
 #   +-------------+-------------+-------------+-------------+  0
 #                 inp(-0.8) ck(0) inn(+0.8) on the axis, m3
 #
-# Wiring layers: m1 for device straps and short stubs, m2 for horizontal tracks (pitch 0.5),
-# m3 for verticals. Tap rings are li + m1 where nothing crosses them and li only where gate
-# stubs (m1) cross between the NMOS and PMOS rows.
+# Wiring layers: m1 for device straps, gate bars and short stubs, m2 for horizontal tracks, m3
+# for verticals. Substrate taps below and beside the NMOS rows, n-well taps above and beside
+# the PMOS row (li + m1).
 
 set GDS [expr {[info exists env(SLICER_GDS)] ? $env(SLICER_GDS) : "slicer_pair.gds"}]
 
@@ -110,6 +114,7 @@ proc dev {name model w l x yb gate} {
     set T($name,W) [list [expr {$x-$cx}] $yb [expr {$yb+$w}]]
     set T($name,E) [list [expr {$x+$cx}] $yb [expr {$yb+$w}]]
     set T($name,G) [list $x [expr {$gate eq "bot" ? $yb-$g : $yb+$w+$g}]]
+    set T($name,M) $model
 }
 # sd NAME SIDE Y: via1 from a source/drain strap to the m2 track at Y, stretching the strap
 # (m1, 0.23 wide) when Y lies beyond it
@@ -140,153 +145,182 @@ set N sky130_fd_pr__nfet_01v8
 set P sky130_fd_pr__pfet_01v8
 
 # ================================================================ StrongARM (one of the pair)
-# Local x = 0 on its own centre line; the axis of the pair is at x = +6.3 (A) after placement.
-# xp side (mn1, mp1, pr1, pr3, outn) on the left, xn side on the right, mirror images.
+# Local x = 0 on its own axis; the pair's axis is at x = +6.3 (A) after placement. The cell is
+# its own mirror image about x = 0 with the twin nets exchanged (inp<->inn, tn<->tp, xp<->xn,
+# outn<->outp; s, ck, vdd_slc, vss onto themselves): every device and wire of the left (xp)
+# half below is drawn with its twin at -x by the m* procedures, so the extracted capacitances
+# of twin nets are equal by construction. The only wires that cross the axis are the s, ck,
+# vss, vdd ones (their own images), the input, threshold and C0 ck tracks (equal spans, one
+# track pitch apart) and the two cross-coupling tracks outn/outp (equal spans, mirrored in x,
+# one pitch apart, between the xp and xn pads so that each sees both alike).
+#
+#  y 12.4..12.8  n-tap band (shared with the latch above)
+#  C3    11.95   outn (left) and outp (right) to the latch inputs at x = -+5.67
+#  P     10.6    PMOS: mp1 | xp pr3 vdd pr1 outn eq1 outp pr2 vdd pr4 xn | mp2
+#                (one diffusion, five ck fingers on one gate bar), gates below
+#  G3P    9.675  T0: mn1, mp1 gates (outp, left) / mn2, mp2 gates (outn, right); 10.28 ck
+#  N3     7.4    mn1 (xp | outp | outn)  mn2 (outp | outn | xn): yon 7.9, xp/xn pads 8.4, yop 8.9
+#  C2     6.55 / 7.05  tn / tp tracks (both span -6.3..1.8, out to the left edge)
+#  N2     4.75   thresholds: S tn Dxp tn S | S tp Dxn tp S, gates above, dummies at the ends
+#  G12    4.4    tail's gate bar (ck from below on m3 at x = 0); column straps pass
+#  N1     2.075  data + tail: S dp Dxp dp S | S mt V mt S | S dn Dxn dn S, data gates below
+#  C0     1.7 / 1.2 / 0.7  inp / ck / inn (equal spans; every gate stub reaches 0.54)
+#  y 0..0.4      substrate band (vss)
 cellname create sp_strongarm
 load sp_strongarm
 box values 0 0 0 0
 
-# Row 1, y 2.075..4.075, gates below: data pair interdigitated A-B-B-A (dp outer, dn inner,
-# common centroid on x = 0; drains xp, xn on the two middle contacts of each half, -2.505 and
-# -1.895, so each drain strap has one s strap (0.49) and the other drain (0.61) beside it), the
-# clocked tail split in two 2 um fingers in the middle (one 4 um device, nf = 2), dummies at
-# both ends (gate, source, drain on vss) so that both data fingers of each side see the same
-# neighbours. Four 2 um fingers = the 4/0.2 nf = 2 devices.
-set yb1 2.075
-dev d1L $N 2 0.2 -3.85 $yb1 bot
-dev dpL $N 2 0.2 -2.75 $yb1 bot
-dev dnL $N 2 0.2 -1.65 $yb1 bot
-dev mtL $N 2 0.15 -0.55 $yb1 bot
-dev mtR $N 2 0.15 0.55 $yb1 bot
-dev dnR $N 2 0.2 1.65 $yb1 bot
-dev dpR $N 2 0.2 2.75 $yb1 bot
-dev d1R $N 2 0.2 3.85 $yb1 bot
-# Row 2, y 4.575.., gates above: threshold pair as two 1 um fingers a side (parallel fingers
-# merge to the 2 um device), in the same columns as the data pair with the same drain nets
-# (tn under dp on xp, tp under dn on xn), so each column's strap runs through both rows;
-# cross-coupled NMOS (2/0.15) in the middle, dummies at the ends.
-set yb2 4.575
-dev d2L $N 1 0.2 -3.85 $yb2 top
-dev tnL $N 1 0.2 -2.75 $yb2 top
-dev tpL $N 1 0.2 -1.65 $yb2 top
-dev mn1 $N 2 0.15 -0.55 $yb2 top
-dev mn2 $N 2 0.15 0.55 $yb2 top
-dev tpR $N 1 0.2 1.65 $yb2 top
-dev tnR $N 1 0.2 2.75 $yb2 top
-dev d2R $N 1 0.2 3.85 $yb2 top
-# Row 3, PMOS, y 9.27.., gates below: precharge of xp, latch PMOS, precharge of outn, the
-# equaliser on the centre line, then the mirror images (columns offset half a pitch from the
-# NMOS rows so that the gate stubs of rows 2 and 3 never share an x).
-set yb3 9.27
-dev pr3 $P 0.6 0.15 -3.3 $yb3 bot
-dev mp1 $P 1 0.15 -2.2 $yb3 bot
-dev pr1 $P 0.6 0.15 -1.1 $yb3 bot
-dev eq1 $P 0.6 0.15 0 $yb3 bot
-dev pr2 $P 0.6 0.15 1.1 $yb3 bot
-dev mp2 $P 1 0.15 2.2 $yb3 bot
-dev pr4 $P 0.6 0.15 3.3 $yb3 bot
-
-# straps shared by rows 1 and 2 (same column, same net): dummies, dp/tn, dn/tp
-foreach {a b} {d1L d2L dpL tnL dnL tpL d1R d2R dpR tnR dnR tpR} {
-    foreach s {W E} { vw m1 [tx $a $s] [expr {$yb1+2}] $yb2 }
+# mirror-pair drawing: each call draws the shape at x and its image at -x
+proc mrect {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
 }
-# row 1 tracks over the devices: vss (tail sources, dummies; to the ring sides), s (tail
-# drains and every pair source)
-set yvss 2.375; set ys 3.075
-foreach {d s} {d1L W d1L E mtL E mtR W d1R W d1R E} { sd $d $s $yvss }
-track $yvss -6.3 6.3
-via1 -6.14 $yvss; via1 6.14 $yvss
-foreach {d s} {dpL W dnL E mtL W mtR E dnR W dpR E} { sd $d $s $ys }
-track $ys [expr {[tx dpL W]-0.16}] [expr {[tx dpR E]+0.16}]
-# row 2 tracks: xp, xn (mirror images, equal length), outn, outp over the middle (the same).
-# The pads on the 1 um threshold straps leave xp and xn the two lowest tracks; outn's track then
-# lies next to xn's while outp's is a pitch further from xp's: the one imbalance between the
-# halves that the extraction shows (outn to xn 0.38 fF, outp to xp 0.13 fF)
-set yxp 4.825; set yxn 5.325; set yon 5.825; set yop 6.325
-foreach {d s} {tnL E tnR W mn1 W} { sd $d $s $yxp }
-foreach {d s} {tpL W tpR E mn2 E} { sd $d $s $yxn }
-track $yxp -3.71 2.665
-track $yxn -2.665 3.71
-sd mn1 E $yon
-sd mn2 W $yop
-track $yon -1.51 0.79
-track $yop -0.79 1.51
-# dummies' gates: m1 straight out to the ring's sides
-foreach d {d1L d2L} { lassign $T($d,G) x y; hw m1 $y $x -5.9 }
-foreach d {d1R d2R} { lassign $T($d,G) x y; hw m1 $y $x 5.9 }
+proc mhw {layer y x1 x2 {w 0.23}} { hw $layer $y $x1 $x2 $w; hw $layer $y [expr {-$x1}] [expr {-$x2}] $w }
+proc mvw {layer x y1 y2 {w 0.23}} { vw $layer $x $y1 $y2 $w; vw $layer [expr {-$x}] $y1 $y2 $w }
+proc mvia1 {x y} { via1 $x $y; via1 [expr {-$x}] $y }
+proc mvia2 {x y} { via2 $x $y; via2 [expr {-$x}] $y }
+# via1 with pads 0.26 wide (0.055 past the cut across, 0.085 along): for straps 0.44 apart
+proc via1n {x y} {
+    rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect m2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+# mdev: a device at x (left) named NAME and its image at -x named IMAGE
+proc mdev {name image model w l x yb gate} {
+    dev $name $model $w $l $x $yb $gate
+    dev $image $model $w $l [expr {-$x}] $yb $gate
+}
+# gate bar: abutting fingers of one gate net with their heads on one side are joined by one
+# bar of poly, li and m1 over their heads (two heads 0.16..0.29 apart would break spacing)
+proc gbar {names} {
+    global T
+    set xs {}
+    foreach n $names { lappend xs [lindex $T($n,G) 0] }
+    set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
+    set yh [lindex $T([lindex $names 0],G) 1]
+    set p [string match *pfet* $T([lindex $names 0],M)]
+    # poly head 0.33 tall (pfet) / 0.33 (nfet), li 0.17, m1 0.23 about the head centre
+    rect poly [expr {$xa-0.165}] [expr {$yh-0.165}] [expr {$xb+0.165}] [expr {$yh+0.165}]
+    rect li [expr {$xa-0.165}] [expr {$yh-0.085}] [expr {$xb+0.165}] [expr {$yh+0.085}]
+    rect m1 [expr {$xa-0.145}] [expr {$yh-0.115}] [expr {$xb+0.145}] [expr {$yh+0.115}]
+}
 
-# C0 below row 1: inp just under the data heads (a pad on a head would come within 0.115 of
-# its straps), ck, inn: ck between the inputs couples to both alike. They run on to the axis
-# (x = 6.3) and 0.99 past it, where the mirror image's tracks overlap them and the spines land.
+set yb1 2.075; set yb2 4.75; set yb3 7.4; set ybp 10.6
+# ---- N1: data pair and tail on one diffusion, w = 2 a finger. Each side's two data fingers
+# share their drain (-1.49: xp; ad 0.58 as in the schematic's nf = 2 device), the tail's two
+# fingers (l = 0.15) share vss at x = 0 and their drains (s) with the pairs' inner sources.
+mdev dp1 dn1 $N 2 0.2 -1.735 $yb1 bot
+mdev dp2 dn2 $N 2 0.2 -1.245 $yb1 bot
+mdev mtL mtR $N 2 0.15 -0.22 $yb1 top
+mdev d1L d1R $N 2 0.2 -2.8 $yb1 bot
+gbar {dp1 dp2}; gbar {dn2 dn1}; gbar {mtL mtR}
+# ---- N2: threshold pairs in the same columns (tn drains on xp, tp on xn), w = 1 a finger
+mdev tn1 tp1 $N 1 0.2 -1.735 $yb2 top
+mdev tn2 tp2 $N 1 0.2 -1.245 $yb2 top
+mdev d2L d2R $N 1 0.2 -2.8 $yb2 top
+gbar {tn1 tn2}; gbar {tp2 tp1}
+# ---- N3: cross-coupled NMOS, 2 / 0.15, source on the xp column (x = -1.49)
+mdev mn1 mn2 $N 2 0.15 -1.27 $yb3 top
+# ---- P: the precharge and equaliser fingers on one diffusion (all gates ck, one bar), the
+# latch PMOS apart, their drain (outn) at -2.2 under its riser
+mdev pr3 pr4 $P 0.6 0.15 -0.88 $ybp bot
+mdev pr1 pr2 $P 0.6 0.15 -0.44 $ybp bot
+dev eq1 $P 0.6 0.15 0 $ybp bot
+mdev mp1 mp2 $P 1 0.15 -1.98 $ybp bot
+gbar {pr3 pr1 eq1 pr2 pr4}
+
+# ---- column straps through G12 (N1 top to N2 bottom): s (-1.98, -1.0), xp (-1.49), dummies
+foreach x {-1.98 -1.49 -1.0 -3.045 -2.555} { mvw m1 $x [expr {$yb1+2}] $yb2 }
+# dummies: their straps to the ring's sides in G12, their gates out to the sides
+set yg12 4.4
+mhw m1 $yg12 -2.555 -5.9
+foreach d {d1L d2L} { lassign $T($d,G) x y; mhw m1 $y $x -5.9 }
+# tail source (vss, x = 0) down into the substrate band
+vw m1 0 0.2 $yb1
+# s: one m2 track over N1 (the N2 sources reach it through the column straps)
+set ys 3.075
+foreach x {-1.98 -1.0 -0.44} { mvia1 $x $ys }
+hw m2 $ys -2.14 2.14 0.14
+# ---- C0: inp (1.7), ck (1.2), inn (0.7), equal spans -1.65..7.29 (inp, inn: 0.99 past the
+# pair's axis, where the other slicer's tracks overlap them); both data gate stubs (x = -+1.49)
+# run down to 0.54 so that each crosses all three
 set yinp 1.7; set yck0 1.2; set yinn 0.7
-gt dpL $yinp; gt dpR $yinp
-gt dnL $yinn; gt dnR $yinn
-gt mtL $yck0; gt mtR $yck0
-track $yinp -2.91 7.29
-track $yinn -2.91 7.29
-track $yck0 -0.71 6.49
+mvw m1 -1.49 0.54 [lindex $T(dp1,G) 1]
+via1 -1.49 $yinp; via1 1.49 $yinn
+hw m2 $yinp -1.65 7.29 0.14
+hw m2 $yinn -1.65 7.29 0.14
+hw m2 $yck0 -1.65 6.49 0.14
+# ck up to the tail's gate bar on m3 at x = 0
+via2 0 $yck0
+via1 0 $yg12; via2 0 $yg12
+vw m3 0 $yck0 $yg12 0.3
+# ---- xp: N1/N2 column strap -> m3 at -1.49 (pad on N2) -> mn1's source (pad at 8.4) -> P
+set yx2 5.45; set yxpad 8.3; set yxp 10.9
+mvia1 -1.49 $yx2; mvia2 -1.49 $yx2
+mvia1 -1.49 $yxpad; mvia2 -1.49 $yxpad
+mvw m3 -1.49 [expr {$yx2-0.19}] [expr {$yxp+0.19}] 0.3
+mvia2 -1.49 $yxp
+mhw m2 $yxp -1.49 -1.1 0.32
+mvia1 -1.1 $yxp
+# ---- C2: tn (6.55), tp (7.05), both spanning -6.3..1.8; both stubs reach 7.21
+set ytn 6.44; set ytp 6.82
+mvw m1 -1.49 [lindex $T(tn1,G) 1] [expr {$ytp+0.16}]
+via1 -1.49 $ytn; via1 1.49 $ytp
+hw m2 $ytn -6.3 1.8 0.14
+hw m2 $ytp -6.3 1.8 0.14
+# ---- N3: yon (7.9) and yop (8.9) either side of the xp/xn pads (8.4), equal spans mirrored:
+# outn from its own riser (-2.2) past mn1's drain (-1.05) to the right gates' riser (+0.5)
+set yon 7.8; set yop 8.8; set yt0 9.8; set yc3 11.95
+via1 [tx mn1 E] $yon; via1 [tx mn2 W] $yop
+hw m2 $yon -2.2 0.5 0.14
+hw m2 $yop -0.5 2.2 0.14
+via2 -2.2 $yon; via2 2.2 $yop
+via2 0.5 $yon; via2 -0.5 $yop
+# gate risers to T0 (outn on the right at 0.5, outp on the left at -0.5). Each riser of outp
+# starts at yon too, a pad pitch below its own track, so that the two nets' m3 are images
+vw m3 0.5 [expr {$yon-0.19}] [expr {$yt0+0.19}] 0.3
+vw m3 -0.5 [expr {$yon-0.19}] [expr {$yt0+0.19}] 0.3
+via2 0.5 $yt0; via2 -0.5 $yt0
+# own risers: outn at -2.2 from yon up to C3, outp at 2.2 from yop
+vw m3 -2.2 [expr {$yon-0.19}] [expr {$yc3+0.19}] 0.3
+vw m3 2.2 [expr {$yon-0.19}] [expr {$yc3+0.19}] 0.3
+via2 -2.2 $yc3; via2 2.2 $yc3
+# vss shields on m2 either side of the cross-coupling tracks (0.58 below yon, above yop),
+# to the ring's sides: yon and yop then see the same neighbours (a shield, the xp/xn pads, each
+# other) instead of the threshold tracks below one and the T0 gate tracks above the other
+foreach y {7.22 9.38} {
+    hw m2 $y -6.14 6.14 0.14
+    mvia1 -6.14 $y
+}
+# ---- G3P: T0 joins mn1's and mp1's gates (outp) on the left, mn2's and mp2's on the right
+mvia1 [lindex $T(mn1,G) 0] $yt0
+lassign $T(mp1,G) x y
+mvw m1 $x $yt0 $y
+mvia1 $x $yt0
+mhw m2 $yt0 -1.98 -0.5 0.14
+# ck to the PMOS gate bar: one track across the cell (to the pair's ck spine at +6.3)
+set yckp [lindex $T(eq1,G) 1]
+via1 0 $yckp
+hw m2 $yckp -6.3 6.49 0.14
+# ---- C3: outn from mp1's drain (-2.2) and the strip's outn column (-0.22) out to the latch
+# riser at -5.67; outp its image
+mvw m1 -2.2 [expr {$ybp+1}] [expr {$yc3+0.16}]
+mvia1 -2.2 $yc3
+mvw m1 -0.22 [expr {$ybp+0.6}] [expr {$yc3+0.16}]
+via1n -0.22 $yc3; via1n 0.22 $yc3
+mhw m2 $yc3 -5.86 -0.22 0.14
+# PMOS sources up into the n-tap band
+foreach x {-1.76 -0.66} { mvw m1 $x [expr {$ybp+0.6}] 12.6 }
 
-# C2 between row 2 and the PMOS row. The threshold lines are driven from the DAC's outputs
-# (about 17 kohm and 100 fF a side), so 0.1 fF more from ck on one of them moves the threshold
-# by about 2 mV: tn and tp get the same neighbours. T0 the cross-coupled gates (outp on the
-# left: mn1, mp1; outn on the right: mn2, mp2), T1 ck, T2 tn, T3 tp, T4 ck again (at the PMOS
-# gate heads: the precharge and equaliser gates land on it directly); tn and tp run out to the
-# outer edge (ports tan/tap for A, tbn/tbp for B) at equal length between the two ck tracks,
-# and every stub or vertical that crosses one of them crosses the other too (T0 reaches past
-# the tn columns for that).
-set yt0 6.95; set yck2 7.45; set ytn 7.95; set ytp 8.45; set yck3 8.95
-gt mn1 $yt0; gt mp1 $yt0
-gt mn2 $yt0; gt mp2 $yt0
-track $yt0 -2.91 -0.39
-track $yt0 0.39 2.91
-foreach d {pr3 pr1 eq1 pr2 pr4} { gt $d $yck3 }
-track $yck2 -6.49 6.49
-track $yck3 -6.49 6.49
-gt tnL $ytn; gt tnR $ytn
-gt tpL $ytp; gt tpR $ytp
-track $ytn -6.49 2.91
-track $ytp -6.49 2.91
-
-# C3 over the PMOS row: xp and xn are single pads (via1 + via2) at the precharge drains;
-# outn / outp at 10.07 run out to +-5.67, where the latch inputs rise.
-set yc3a 9.57; set yc3b 10.07
-sd pr3 W $yc3a; sd pr4 E $yc3a
-foreach {d s} {mp1 E pr1 W eq1 W} { sd $d $s $yc3b }
-foreach {d s} {pr2 E mp2 W} { sd $d $s $yc3b }
-track $yc3b -5.86 -0.06
-track $yc3b 1.13 5.86
-# the equaliser's two contacts are 0.44 apart, too close for two pads at one height: its
-# outp side lands on a short track at 9.57 that meets outp's vertical at 1.32
-sd eq1 E $yc3a
-track $yc3a 0.06 1.51
-vw m2 1.32 $yc3a $yc3b 0.38
-# PMOS sources straight up into the n-tap band
-foreach {d s} {pr3 E mp1 W pr1 E pr2 W mp2 E pr4 W} { sdx $d $s 10.8 }
-
-# m3 verticals: xp, xn from the precharge drains down to row 2; outn from C3 to row 2 (left)
-# and from row 2 to C2's right half (the cross-coupling), outp its mirror image; ck from the
-# block's bottom edge up to C2 on the axis (x = 6.3 is x = 0 of the pair).
-m3v -3.52 [list $yxp $yc3a]
-m3v 3.52 [list $yxn $yc3a]
-m3v -1.32 [list $yon $yc3b]
-m3v 0.6 [list $yon $yt0]
-m3v 1.32 [list $yop $yc3a $yc3b]
-m3v -0.6 [list $yop $yt0]
-m3v 6.3 [list $yck0 $yck2 $yck3]
-vw m3 6.3 0 $yck0 0.3
-
-# rings: substrate taps (vss) around the NMOS, 0.4 wide, its top edge li only (the C2 gate
-# stubs cross it); n-well taps (vdd_slc) around the PMOS, its bottom edge li only. The tracks
-# cross the rings' sides on m2.
+# ---- rings: substrate taps (vss) below and beside the NMOS rows, n-well taps (vdd_slc) above
+# and beside the PMOS; the tracks cross the sides on m2
 band psd -6.3 0 6.3 0.4 1
-band psd -6.3 0 -5.9 7.6 1
-band psd 5.9 0 6.3 7.6 1
-band psd -6.3 7.2 6.3 7.6 0
-rect nwell -6.48 7.75 6.48 11.28
-band nsd -6.3 7.93 6.3 8.33 0
-band nsd -6.3 7.93 -5.9 11.1 1
-band nsd 5.9 7.93 6.3 11.1 1
-band nsd -6.3 10.7 6.3 11.1 1
+band psd -6.3 0 -5.9 9.5 1
+band psd 5.9 0 6.3 9.5 1
+rect nwell -6.48 10.05 6.48 12.98
+band nsd -6.3 10.48 -5.9 12.8 1
+band nsd 5.9 10.48 6.3 12.8 1
+band nsd -6.3 12.4 6.3 12.8 1
 
 # ================================================================ NAND SR latch
 # Ten columns, 1.15 um pitch, each a PMOS (bottom row) and an NMOS (top row) on one gate net,
@@ -369,32 +403,49 @@ band psd -6.3 5.4 6.3 5.8 1
 cellname create slicer_pair
 load slicer_pair
 box values 0 0 0 0
-# A left of the axis, B its mirror image; each latch on its StrongARM's n-tap band (10.7)
+# A left of the axis, B its mirror image; each latch on its StrongARM's n-tap band (12.4)
 getcell sp_strongarm child 0um 0um parent -6.3um 0um
 identify xsa
 getcell sp_strongarm h child 0um 0um parent 6.3um 0um
 identify xsb
-getcell sp_srlatch child 0um 0um parent -6.3um 10.7um
+getcell sp_srlatch child 0um 0um parent -6.3um 12.4um
 identify xla
-getcell sp_srlatch h child 0um 0um parent 6.3um 10.7um
+getcell sp_srlatch h child 0um 0um parent 6.3um 12.4um
 identify xlb
-# inp and inn spines on the axis (ck's is drawn in each StrongARM at x = 0)
+# inp and inn spines on the axis; ck's rises on the axis from the bottom edge to both StrongARMs'
+# ck tracks (C0 at 1.2, the PMOS gates at 10.28)
 m3v -0.8 [list 1.7]
 vw m3 -0.8 0 1.7 0.3
 m3v 0.8 [list 0.7]
 vw m3 0.8 0 0.7 0.3
+m3v 0 [list 1.2 10.28]
+vw m3 0 0 1.2 0.3
 # StrongARM outputs up to the latch inputs: outn -> s_n (outer), outp -> r_n (axis side)
-foreach {x} {-11.97 -0.63 0.63 11.97} { m3v $x [list 10.07 12.82] }
+# (their m3 pads 0.33 wide, so that a shield can run 0.33 beside them)
+proc via2r {x y} {
+    rect m2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+    rect m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+foreach {x} {-11.97 -0.63 0.63 11.97} {
+    vw m3 $x 11.785 14.685 0.3
+    via2r $x 11.95; via2r $x 14.52
+}
+# each StrongARM's outp riser (axis side) would face the other slicer's outp riser, and its
+# outn riser (outer edge) the vss riser of the rings: a vss shield on the axis, 0.48 from both
+# outp risers (to the latches' substrate bands at 15.7), as the ring's riser is 0.5 from outn
+vw m3 0 11.6 15.89 0.3
+via1 0 15.7; via2 0 15.7
 
 # the latches' substrate rings to the StrongARMs' (one vss in metal, not only through the
 # substrate): m3 up the outer edges, 0.73 clear of the latch input risers at +-11.97
-foreach x {-12.7 12.7} {
+foreach x {-12.62 12.62} {
     set xr [expr {$x < 0 ? -12.2 : 12.2}]
-    foreach y {7.0 15.3} {
+    foreach y {3.0 17.0} {
         via1 $x $y
         rect m1 [expr {$x-0.16}] [expr {$y-0.16}] $xr [expr {$y+0.16}]
     }
-    m3v $x {7.0 15.3}
+    m3v $x {3.0 17.0}
 }
 
 # ports, in the schematic's order, labelled on metal in this cell
@@ -405,14 +456,14 @@ proc pin {name idx layer x1 y1 x2 y2} {
 }
 pin inp 1 metal3 -0.95 0 -0.65 0.3
 pin inn 2 metal3 0.65 0 0.95 0.3
-pin tap 3 metal2 -12.78 8.38 -12.5 8.52
-pin tan 4 metal2 -12.78 7.88 -12.5 8.02
-pin tbp 5 metal2 12.5 8.38 12.78 8.52
-pin tbn 6 metal2 12.5 7.88 12.78 8.02
+pin tap 3 metal2 -12.6 6.75 -12.4 6.89
+pin tan 4 metal2 -12.6 6.37 -12.4 6.51
+pin tbp 5 metal2 12.4 6.75 12.6 6.89
+pin tbn 6 metal2 12.4 6.37 12.6 6.51
 pin ck 7 metal3 -0.15 0 0.15 0.3
-pin qa 8 metal3 [expr {-6.3+0.795-0.15}] 16.2 [expr {-6.3+0.795+0.15}] 16.5
-pin qb 9 metal3 [expr {6.3-0.795-0.15}] 16.2 [expr {6.3-0.795+0.15}] 16.5
-pin vdd_slc 10 metal1 -3 10.7 3 11.1
+pin qa 8 metal3 [expr {-6.3+0.795-0.15}] 17.9 [expr {-6.3+0.795+0.15}] 18.2
+pin qb 9 metal3 [expr {6.3-0.795-0.15}] 17.9 [expr {6.3-0.795+0.15}] 18.2
+pin vdd_slc 10 metal1 -3 12.4 3 12.8
 pin vss 11 metal1 -3 0 3 0.4
 
 select top cell
