@@ -294,3 +294,16 @@ P5. The first cut's systematic offset, about -12 mV on its extraction (a stairca
     158 ps at tt): every finger is its own device with its own drain (twice the schematic's
     drain area on xp and xn) plus 5..7 fF of wiring on each comparator node. Fix: the second
     cut (P6).
+P6. Second cut: each StrongARM drawn as its own mirror image (p-side nets onto their n-side
+    twins), each side's two data fingers sharing one drain (0.58 um2, the schematic's). Met on
+    the way: n-well notches under PMOS of unequal widths (nwell.2a: one well rectangle under
+    all), metal-1 spacing at the gate track above the cross-coupled NMOS (track raised), an
+    offset of +3..+4 mV from each outp riser facing the other slicer's outp riser while each
+    outn riser faced the substrate ring (a vss shield on the pair's axis, the ring's riser moved
+    to match, vss shields on metal 2 at equal distances beside the cross-coupling tracks), tap
+    shorted to vss by a port label left on a shield's via pad (labels moved with the tracks),
+    and ck shorted to vss by a copied clock riser on the outer edge (reverted). Result: oap/oan
+    6.686/6.662 fF, xp/xn 3.552/3.541 fF, offset -5..-4 mV at tt (the clock still couples
+    0.05 fF more to oap than to oan and 0.04 fF more to xn than to xp); the -2 mV decision is
+    still not made; the +2 mV decision at ss_cold takes 311 ps with about 6.5 mV of true
+    overdrive.
