@@ -104,6 +104,22 @@ corners: setup model logic
 	  echo "$$b $$c: exit $$? (build/corners/$${b}_$$c.log)"; \
 	done ) & done; wait
 
+# bench offset at tt and the extreme corners, 32 mismatch samples each, the corners side by side
+# (outside CI; runs in build/offset/CORNER/, logs in build/offset/CORNER.log), then the generated
+# table model/params/offset_residual.json (nattap.offset_table: per corner the worst residual
+# offset, its sigma and the worst DAC step)
+.PHONY: offset-corners
+OFFSET_CORNERS := tt ss_hot ss_cold ff_cold
+OFFSET_SAMPLES := 32
+offset-corners: setup
+	@mkdir -p build/offset
+	@for c in $(OFFSET_CORNERS); do rm -rf build/offset/$$c build/offset/$$c.exit; \
+	  ( signoff sim signoff/nattap.toml offset --corner $$c --samples $(OFFSET_SAMPLES) \
+	      --out build/offset/$$c > build/offset/$$c.log 2>&1; echo $$? > build/offset/$$c.exit ) & \
+	done; wait
+	@for c in $(OFFSET_CORNERS); do echo "offset $$c: exit $$(cat build/offset/$$c.exit) (build/offset/$$c.log)"; done
+	$(PY) -m nattap.offset_table $(OFFSET_CORNERS:%=build/offset/%) --out model/params/offset_residual.json
+
 # plots that come from runs: channel loss (model), the budget's bathtub at tt and ss_hot (model,
 # from the committed tables), the training trace (bench logic, model); the lane's eye beside the
 # AMI model's comes from a lane run: python3 -m nattap.plot_eye RUN_DIR doc/eye_tt.png

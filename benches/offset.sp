@@ -1,0 +1,281 @@
+* offset: residual slicer offset after the logic's trim search, and the threshold DAC's step over
+* the trimmed range; one mismatch sample a run (the tool sets the seed), everything on the
+* transistors of this sample.
+*
+* Circuit: the lane's five slicers (rx_lane.sp: slicer_pair A_E/B_E on ck_e, slicer_pair A_O/B_O
+* on ck_o, slicer_err E on ck_e), each threshold pair on its own thdac, so the DACs' resistor and
+* driver mismatch counts. The CTLE's input is shorted as in calibration: y sits at the CTLE's
+* output common mode (14/19 vdd) behind its output resistance (400 ohm a side), with the rest of
+* node y (wire and the CTLE's drains). Clocks through 50 ohm, 40 ps 20-80 % edges; each q loaded
+* as in the lane. The DAC codes are the logic's static CMOS levels.
+*
+* A decision is a transient of 1.9 ns from a fresh operating point: ck_e rises at 0.133 ns (the
+* even slicers decide at y = ye), y moves to yo while ck_e is low, ck_o rises at 1.133 ns (the odd
+* pair decides at y = yo), and each q is read at the end. The DACs settle in the operating point,
+* so no settling time is simulated. With no noise in a transient, the logic's count of N samples
+* reduces to the sign of one decision (N = 1: the count is 0 or 1); so the end test's two counts
+* are always equally far from N/2, and the logic's tie rule (dev <= prev_dev) keeps the later code.
+*
+* The run:
+*  1. nominal pass (mismatch switched off inside the run: alterparam MC_MM_SWITCH=0 and reset; the
+*     sample's DAC outputs are read first and checked to come back exactly after the pass):
+*     n = each slicer's code of 0.85 h0max (h0max = 335 mV: 284.75 mV), found by the logic's search
+*     with y at 284.75 mV; its thresholds T_nom(0) and T_nom(n).
+*  2. the sample: the trim (the logic's search on all five slicers side by side, each on its own
+*     DAC, at y = 0; for a data slicer the other slicer of its pair decides on its own DAC and does
+*     not enter its decision, so none is forced as the logic forces them in the lane); thresholds
+*     at the trim (h1 = 0) and at trim + n; the DAC outputs (operating points) at every code from
+*     the trim to trim + n.
+*  3. figures (nattap.offset_bench, the bench's post): residual at the trim = the threshold itself,
+*     at trim + n = the threshold less T_nom(n) - T_nom(0); offset.residual_mv the worst magnitude;
+*     the data slicers' largest step over the trimmed range: the sample's threshold gain over
+*     that range (its two thresholds against its DAC's differential output there) times the DAC's
+*     own differential step at each code (every code's threshold would cost 85 searches).
+* Printed: of_* lines (name = value) and ofdac lines (code offset, the four data DACs' outputs, mV)
+* for nattap.offset_bench; the search includes are benches/offset_*.inc.
+vdd_slc vdd_slc 0 {vdd}
+vdd_dac vdd_dac 0 {vdd}
+* the mismatch switch in force, read back by the operating points
+vmc mcsw 0 {MC_MM_SWITCH}
+rmc mcsw 0 1meg
+
+* clocks: CMOS through 50 ohm, 40 ps 20-80 % (67 ps 0-100 %); both low at the operating point
+* (the StrongARMs precharged); ck_e evaluates 0.1..0.6 ns, ck_o 1.1..1.6 ns
+vcke cke_s 0 pulse(0 {vdd} 0.1n 66.67p 66.67p 433.3p 2n)
+rcke cke_s ck_e 50
+vcko cko_s 0 pulse(0 {vdd} 1.1n 66.67p 66.67p 433.3p 2n)
+rcko cko_s ck_o 50
+
+* the logic's codes: u = the code's 8-bit pattern as a number 0..255, one source a DAC
+.subckt offset_codebits u b0 b1 b2 b3 b4 b5 b6 b7
+bb0 b0 0 v = '{vdd}*(floor(v(u)+0.5) - 2*floor((v(u)+0.5)/2))'
+bb1 b1 0 v = '{vdd}*(floor((v(u)+0.5)/2) - 2*floor((v(u)+0.5)/4))'
+bb2 b2 0 v = '{vdd}*(floor((v(u)+0.5)/4) - 2*floor((v(u)+0.5)/8))'
+bb3 b3 0 v = '{vdd}*(floor((v(u)+0.5)/8) - 2*floor((v(u)+0.5)/16))'
+bb4 b4 0 v = '{vdd}*(floor((v(u)+0.5)/16) - 2*floor((v(u)+0.5)/32))'
+bb5 b5 0 v = '{vdd}*(floor((v(u)+0.5)/32) - 2*floor((v(u)+0.5)/64))'
+bb6 b6 0 v = '{vdd}*(floor((v(u)+0.5)/64) - 2*floor((v(u)+0.5)/128))'
+bb7 b7 0 v = '{vdd}*(floor((v(u)+0.5)/128) - 2*floor((v(u)+0.5)/256))'
+.ends offset_codebits
+vu_ae u_ae 0 0
+vu_be u_be 0 0
+vu_ao u_ao 0 0
+vu_bo u_bo 0 0
+vu_e u_e 0 0
+xcae u_ae cae0 cae1 cae2 cae3 cae4 cae5 cae6 cae7 offset_codebits
+xcbe u_be cbe0 cbe1 cbe2 cbe3 cbe4 cbe5 cbe6 cbe7 offset_codebits
+xcao u_ao cao0 cao1 cao2 cao3 cao4 cao5 cao6 cao7 offset_codebits
+xcbo u_bo cbo0 cbo1 cbo2 cbo3 cbo4 cbo5 cbo6 cbo7 offset_codebits
+xce u_e ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce7 offset_codebits
+
+* the five DACs and slicers as in rx_front (rx_lane.sp)
+xdae cae0 cae1 cae2 cae3 cae4 cae5 cae6 cae7 tap_e tan_e vdd_dac 0 thdac
+xdbe cbe0 cbe1 cbe2 cbe3 cbe4 cbe5 cbe6 cbe7 tbp_e tbn_e vdd_dac 0 thdac
+xdao cao0 cao1 cao2 cao3 cao4 cao5 cao6 cao7 tap_o tan_o vdd_dac 0 thdac
+xdbo cbo0 cbo1 cbo2 cbo3 cbo4 cbo5 cbo6 cbo7 tbp_o tbn_o vdd_dac 0 thdac
+xde ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce7 tp_e tn_e vdd_dac 0 thdac
+xspe yp yn tap_e tan_e tbp_e tbn_e ck_e qa_e qb_e vdd_slc 0 slicer_pair
+xspo yp yn tap_o tan_o tbp_o tbn_o ck_o qa_o qb_o vdd_slc 0 slicer_pair
+xse yp yn tp_e tn_e ck_e e vdd_slc 0 slicer_err
+* each q: 12 fF of wire to deser (rx_lane.sp, 60 um) and a rank-1 flop's input (2 fF)
+cqae qa_e 0 14f
+cqbe qb_e 0 14f
+cqao qa_o 0 14f
+cqbo qb_o 0 14f
+cqe e 0 14f
+
+* input: y = vcm +- vd/2 behind the CTLE's output resistance; vd = ye until 0.75 ns, then yo
+* (ramped over 40 ps while ck_e is low; y settles in about 12 time constants before ck_o rises)
+vye ye 0 0
+vyo yo 0 0
+vsw sw 0 pwl(0 0 0.75n 0 0.79n 1)
+bvd vd 0 v = 'v(ye) + (v(yo) - v(ye))*v(sw)'
+.param vcm_y = {14/19*vdd}
+bsp ysp 0 v = '{vcm_y} + v(vd)/2'
+bsn ysn 0 v = '{vcm_y} - v(vd)/2'
+rsp ysp yp 400
+rsn ysn yn 400
+* the rest of node y a side: 20 fF of wire past the slicers (rx_lane.sp, 100 um) and about
+* 5 fF of the CTLE's drains (nattap.char.thresholds' 40 fF less the odd pair, a cell here)
+cyp yp 0 25f
+cyn yn 0 25f
+
+* time-step grid: a breakpoint every 5 ps from 60 ps before to 100 ps after each clock's rising
+* midpoint (as nattap.char.thresholds; the decision needs it); elsewhere at most 38 ps (tstop/50)
+vgrid tgrid 0 pwl(0 0
++ 73.3p 0 78.3p 1 83.3p 0 88.3p 1 93.3p 0 98.3p 1 103.3p 0 108.3p 1 113.3p 0 118.3p 1 123.3p 0 
++ 128.3p 1 133.3p 0 138.3p 1 143.3p 0 148.3p 1 153.3p 0 158.3p 1 163.3p 0 168.3p 1 173.3p 0 
++ 178.3p 1 183.3p 0 188.3p 1 193.3p 0 198.3p 1 203.3p 0 208.3p 1 213.3p 0 218.3p 1 223.3p 0 
++ 228.3p 1 233.3p 0 1073.3p 1 1078.3p 0 1083.3p 1 1088.3p 0 1093.3p 1 1098.3p 0 1103.3p 1 
++ 1108.3p 0 1113.3p 1 1118.3p 0 1123.3p 1 1128.3p 0 1133.3p 1 1138.3p 0 1143.3p 1 1148.3p 0 
++ 1153.3p 1 1158.3p 0 1163.3p 1 1168.3p 0 1173.3p 1 1178.3p 0 1183.3p 1 1188.3p 0 1193.3p 1 
++ 1198.3p 0 1203.3p 1 1208.3p 0 1213.3p 1 1218.3p 0 1223.3p 1 1228.3p 0 1233.3p 1)
+rgrid tgrid 0 1meg
+
+.control
+save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(mcsw) v(tap_e) v(tan_e) v(tbp_e) v(tbn_e) v(tap_o) v(tan_o) v(tbp_o) v(tbn_o) v(tp_e) v(tn_e)
+* state shared by the includes (const plot); slicer order A_E B_E A_O B_O E
+let of_dec = 0*vector(5)
+let of_vd = 0*vector(5)
+let of_thr = 0*vector(5)
+let of_mc = -1
+let of_unres = 0
+let of_ntran = 0
+let of_ye = 0
+let of_yo = 0
+let of_odd = 1
+let of_sched_e = vector(3)
+let of_sched_e[0] = 0
+let of_sched_e[1] = 1
+let of_sched_e[2] = 4
+let of_sched_o = vector(3)
+let of_sched_o[0] = 2
+let of_sched_o[1] = 3
+let of_sched_o[2] = -1
+let of_e = vector(5) eq 4
+* search ranges (V) where a threshold lies within a step of the centre (at the trim, and the
+* nominal at n): +-8 mV a data slicer, +-16 mV the error slicer (about twice the step), 9
+* decisions: within 0.016 / 0.031 mV of the transition; at trim + n +-16 / +-32 mV, 10 decisions
+let of_half = 0.008 + 0.008*of_e
+let of_nstep = 9
+option bypass=1
+let of_top_mv = 284.75
+
+* ---- the sample as loaded: its DACs at code 0, to be found again after the nominal pass
+let of_codes = 0*vector(5)
+.include benches/offset_dacop.inc
+let of_mc_sample = of_mc
+let of_vd_sample = of_vd
+
+* ---- 1. nominal pass
+alterparam MC_MM_SWITCH=0
+reset
+save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(mcsw) v(tap_e) v(tan_e) v(tbp_e) v(tbn_e) v(tap_o) v(tan_o) v(tbp_o) v(tbn_o) v(tp_e) v(tn_e)
+let of_codes = 0*vector(5)
+.include benches/offset_dacop.inc
+if of_mc ne 0
+  echo "error: offset: the mismatch switch did not turn off"
+  quit 1
+end
+let of_vd_nom = of_vd
+* n: the logic's search with y at 0.85 h0max
+let of_odd = 1
+let tr_ns = 5
+let tr_half = 0.5
+.include benches/offset_trim_init.inc
+while tr_all eq 0
+  let of_codes = tr_c
+  let of_ye = of_top_mv/1000
+  let of_yo = of_top_mv/1000
+  .include benches/offset_decide.inc
+  let tr_ones = of_dec
+  .include benches/offset_trim_step.inc
+end
+if vecmax(tr_fail) gt 0
+  echo "error: offset: the nominal slicers do not reach 0.85 h0max"
+  quit 1
+end
+let of_n = tr_trim
+let of_base = 0*vector(5)
+let of_ctr = 0*vector(5)
+let of_need = 1 + 0*vector(5)
+.include benches/offset_thresholds.inc
+let of_tn0 = of_thr
+let of_base = of_n
+let of_ctr = of_top_mv/1000 + 0*vector(5)
+.include benches/offset_thresholds.inc
+let of_tnt = of_thr
+
+* ---- 2. the sample: mismatch as the run was loaded
+let of_mc0 = of_mc_sample
+alterparam MC_MM_SWITCH=$&of_mc0
+reset
+save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(mcsw) v(tap_e) v(tan_e) v(tbp_e) v(tbn_e) v(tap_o) v(tan_o) v(tbp_o) v(tbn_o) v(tp_e) v(tn_e)
+let of_codes = 0*vector(5)
+.include benches/offset_dacop.inc
+if vecmax(abs(of_vd - of_vd_sample)) gt 1e-6
+  echo "error: offset: the sample's DAC outputs did not come back after the nominal pass"
+  quit 1
+end
+* the trim at y = 0
+let of_odd = 1
+let tr_ns = 5
+let tr_half = 0.5
+.include benches/offset_trim_init.inc
+while tr_all eq 0
+  let of_codes = tr_c
+  let of_ye = 0
+  let of_yo = 0
+  .include benches/offset_decide.inc
+  let tr_ones = of_dec
+  .include benches/offset_trim_step.inc
+end
+let of_trim = tr_trim
+let of_fail = tr_fail
+if vecmax(of_trim + of_n) gt 127
+  echo "error: offset: trim + n lies beyond code 127"
+  quit 1
+end
+* thresholds at the trim, at trim + n and (data slicers) at trim + n/2
+let of_base = of_trim
+let of_ctr = 0*vector(5)
+let of_need = 1 + 0*vector(5)
+.include benches/offset_thresholds.inc
+let of_t0 = of_thr
+let of_base = of_trim + of_n
+let of_ctr = of_t0 + of_tnt - of_tn0
+let of_half = 2*of_half
+let of_nstep = of_nstep + 1
+.include benches/offset_thresholds.inc
+let of_tt = of_thr
+* the data DACs' outputs at every code from the trim to trim + n (E's DAC at its trim)
+let of_j = 0
+let of_nmax = vecmax(of_n*(1 - of_e))
+while of_j le of_nmax
+  let of_codes = of_trim
+  let of_i = 0
+  while of_i lt 4
+    let of_codes[of_i] = of_trim[of_i] + of_j
+    if of_j gt of_n[of_i]
+      let of_codes[of_i] = of_trim[of_i] + of_n[of_i]
+    end
+    let of_i = of_i + 1
+  end
+  .include benches/offset_dacop.inc
+  let of_v0 = of_vd[0]
+  let of_v1 = of_vd[1]
+  let of_v2 = of_vd[2]
+  let of_v3 = of_vd[3]
+  echo "ofdac $&of_j $&of_v0 $&of_v1 $&of_v2 $&of_v3"
+  let of_j = of_j + 1
+end
+
+* ---- 3. the raw figures, for nattap.offset_bench
+let of_i = 0
+while of_i lt 5
+  let of_x = of_trim[of_i]
+  echo "of_trim_$&of_i = $&of_x"
+  let of_x = of_fail[of_i]
+  echo "of_fail_$&of_i = $&of_x"
+  let of_x = of_n[of_i]
+  echo "of_n_$&of_i = $&of_x"
+  let of_x = 1000*of_tn0[of_i]
+  echo "of_tn0_$&of_i = $&of_x"
+  let of_x = 1000*of_tnt[of_i]
+  echo "of_tnt_$&of_i = $&of_x"
+  let of_x = 1000*of_t0[of_i]
+  echo "of_t0_$&of_i = $&of_x"
+  let of_x = 1000*of_tt[of_i]
+  echo "of_tt_$&of_i = $&of_x"
+  let of_x = of_vd_nom[of_i]
+  echo "of_dac0_nom_$&of_i = $&of_x"
+  let of_x = of_vd_sample[of_i]
+  echo "of_dac0_$&of_i = $&of_x"
+  let of_i = of_i + 1
+end
+echo "of_transients = $&of_ntran"
+echo "of_unresolved = $&of_unres"
+echo "of_done = 1"
+rusage
+.endc
+.end

@@ -1,0 +1,69 @@
+"""The trim search and the threshold search of bench offset (benches/offset_trim_*.inc,
+benches/offset_sar_*.inc), run by ngspice on decks of ideal comparators of known thresholds
+(tests/cases/offset_*.sp; no kit models). The expected codes are the hand counts written in
+each case deck."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run_case(name):
+    """ngspice on a case deck from the project's root (the decks include benches/...)."""
+    ng = shutil.which("ngspice")
+    assert ng, "ngspice is not on PATH: the search's tests cannot run"
+    p = subprocess.run([ng, "-b", str(CASES / name)], cwd=ROOT, capture_output=True, text=True,
+                       timeout=120)
+    return p.returncode, p.stdout + p.stderr
+
+
+def figures(text):
+    return {m.group(1): float(m.group(2))
+            for m in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.M)}
+
+
+def test_trim_search_hand_counts():
+    rc, out = run_case("offset_trim.sp")
+    assert rc == 0, out[-2000:]
+    f = figures(out)
+    # (trim, range failure, decisions) of each comparator, from the deck's hand counts
+    want = {0: (4, 0, 9), 1: (-10, 0, 9), 2: (127, 1, 9), 3: (-128, 1, 9), 4: (-128, 0, 9),
+            5: (1, 0, 12)}
+    for k, (trim, fail, ndec) in want.items():
+        assert f["trim_%d" % k] == trim, (k, f)
+        assert f["fail_%d" % k] == fail, (k, f)
+        assert f["decisions_%d" % k] == ndec, (k, f)
+
+
+def test_trim_end_test_keeps_the_count_nearer_half():
+    rc, out = run_case("offset_trim_counts.sp")
+    assert rc == 0, out[-2000:]
+    f = figures(out)
+    assert f["trim_0"] == 5      # the earlier code (count 7 of 16) is nearer N/2 than 11
+    assert f["trim_1"] == 4      # the later code (count 9) is nearer than 5
+
+
+@pytest.mark.parametrize("case", ["offset_trim_badcount.sp", "offset_trim_nocount.sp",
+                                  "offset_sar_baddec.sp"])
+def test_garbled_or_missing_decisions_stop_the_run(case):
+    rc, out = run_case(case)
+    assert rc != 0, out[-2000:]
+    assert "error: offset_" in out
+    assert not re.search(r"^(trim|thr)_0 = ", out, re.M)
+
+
+def test_threshold_search_resolution_and_range():
+    rc, out = run_case("offset_sar.sp")
+    assert rc == 0, out[-2000:]
+    f = figures(out)
+    # 12 decisions over +-32 mV: within 64 mV / 2^13 = 0.0078 mV of the threshold
+    for k, thr in ((0, 1.2345), (1, -17.5), (2, 31.9)):
+        assert abs(f["thr_%d" % k] - thr) <= 0.0079, (k, f)
+        assert f["out_%d" % k] == 0
+    # 40 mV lies outside +-32 mV: flagged, never taken
+    assert f["out_3"] == 1
