@@ -307,3 +307,24 @@ P6. Second cut: each StrongARM drawn as its own mirror image (p-side nets onto t
     0.05 fF more to oap than to oan and 0.04 fF more to xn than to xp); the -2 mV decision is
     still not made; the +2 mV decision at ss_cold takes 311 ps with about 6.5 mV of true
     overdrive.
+
+Offset bench (benches/offset.sp)
+--------------------------------
+
+O1. The deck stopped with "unknown parameter (+)": the time-step grid's last continuation line
+    had lost its newline and merged with "+ )". Fix: the line restored.
+O2. ngspice wrote a file named "0": inside ``let``, ``<`` and ``>`` are output redirections.
+    Fix: every comparison in the control code is gt, lt, ge or le.
+O3. CPU: one decision transient costs about 1.6 CPU s (388 time points, about 2.6 ms an iteration
+    over 320 BSIM4 devices, half of them the DACs' drivers); the first plan (wide ranges, a third
+    threshold at n/2) took about 160 transients, 260 s a sample. Fix so far: narrower search
+    ranges that widen themselves, E-only rounds that stop after the even phase, bypass=1 (18 %),
+    a two-point gain: 130 transients, 214 s a sample at tt, still 7 times the plan's 30 s. KLU
+    gave nothing.
+O4. ss_cold and ff_cold timed out at 20 minutes while the tt run loaded the machine (load 16).
+    Fix: the bench's minutes = 60.
+O5. offset_after_trim missed at tt: 17.28 mV worst over 32 samples against 12. At the trim the
+    data slicers' residual is at most 3.2 mV (E 7.2 mV: with no noise the two end-test counts
+    tie, and the logic's tie rule keeps the later code, up to a step away); at trim + n (0.85
+    h0max) each slicer's threshold gain differs from the nominal by about 2 % sigma, about 6 mV
+    at 285 mV. Attempt 1 of 3 (the schematic as designed); the row stays pending.
