@@ -36,24 +36,6 @@ while n < 256
   destroy op1
   let n = n + 1
 end
-let st = vd[1,255] - vd[0,254]
-let dac_step_mv = 1000*(vd[255]-vd[0])/255
-let dac_step_min_mv = 1000*vecmin(st)
-let dac_step_max_mv = 1000*vecmax(st)
-let dac_fs_lo_mv = 1000*vd[0]
-let dac_fs_hi_mv = 1000*vd[255]
-let dac_code0_mv = 1000*vd[128]
-let dac_cm_min_v = vecmin(cm)
-let dac_cm_max_v = vecmax(cm)
-let dac_idd_max_ua = 1e6*vecmax(idd)
-echo "dac_step_mv = $&dac_step_mv"
-echo "dac_step_min_mv = $&dac_step_min_mv"
-echo "dac_step_max_mv = $&dac_step_max_mv"
-echo "dac_fs_lo_mv = $&dac_fs_lo_mv"
-echo "dac_fs_hi_mv = $&dac_fs_hi_mv"
-echo "dac_code0_mv = $&dac_code0_mv"
-echo "dac_cm_min_v = $&dac_cm_min_v"
-echo "dac_cm_max_v = $&dac_cm_max_v"
-echo "dac_idd_max_ua = $&dac_idd_max_ua"
+.include benches/slicer_dac_figs.inc
 .endc
 .end
