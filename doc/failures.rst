@@ -328,3 +328,14 @@ O5. offset_after_trim missed at tt: 17.28 mV worst over 32 samples against 12. A
     tie, and the logic's tie rule keeps the later code, up to a step away); at trim + n (0.85
     h0max) each slicer's threshold gain differs from the nominal by about 2 % sigma, about 6 mV
     at 285 mV. Attempt 1 of 3 (the schematic as designed); the row stays pending.
+P7. The lane's benches on the second cut's extraction at ss_cold (slicer_pair's layout key in a
+    copy of signoff/nattap.toml; the committed tables still the schematic's): bench lane 16
+    errors in 128 bits with a 544.5 mV eye and 84 DFE-check mismatches (slicer decisions against
+    y and their own thresholds), bench dfe 19 errors, bench capture no window (its 1..30 mV
+    overdrives decided late or wrong; setup 121.9 ps and hold 150.1 ps at 100 mV). Cause: the
+    extraction's wiring on the StrongARM's nodes (6.7 fF on each output, 3.5 fF on xp/xn, 5.1 fF
+    on s) against devices sized for the schematic's loads: on the schematic with +7 fF / +3.5 fF
+    added the 2 mV decision at ss_cold takes 471 ps (240 ps without), and large decisions go
+    wrong once the low phase no longer resets the nodes. Fix: not yet; the lane stays on the
+    schematic (pending row layout) while a third cut cuts the nodes' wiring and a faster
+    sizing is explored.
