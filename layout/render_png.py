@@ -18,6 +18,7 @@ LAYERS = [
     ((68, 20), 0x90CAF9, 0x1565C0, 9),   # metal1
     ((69, 20), 0xFFE082, 0xFF8F00, 13),  # metal2
     ((70, 20), 0xBCAAA4, 0x5D4037, 13),  # metal3
+    ((71, 20), 0x80DEEA, 0x00838F, 5),   # metal4 (the clock's T)
 ]
 CAPTION = ("slicer_pair, drawn layout (layout/slicer_pair.tcl, Magic + kit generators); "
            "make layout-png")

@@ -13,19 +13,21 @@
 #   | gate channel (3 tracks)   |                           |
 #   | latch A: PMOS row (vdd)   |                           |
 #   +---------------------------+---------------------------+  12.4  shared n-tap band
-#   | C3: outn | outp           | StrongARM B (mirror)      |
-#   | P: mp1 xp..ck..xn mp2     |                           |
-#   | T0 outp | outn, ck        |                           |
-#   | N3: mn1 mn2, yon/yop      |                           |
+#   | C3: s1 | outn | outp | r1 | StrongARM B (mirror)      |
+#   | P: pi1 mp1 xp..ck..xn mp2 pi3                         |
+#   | T0 outp | outn            |                           |
+#   | N3: ni1 mn1 mn2 ni3       |                           |
 #   | C2: tn tp (to the left)   |                           |
 #   | N2: tn tn | tp tp         |                           |
 #   | N1: dp dp mt mt dn dn     |                           |
-#   | C0: inp ck inn            |                           |
+#   | C0: inn, ck arm (m4), inp |                           |
 #   +-------------+-------------+-------------+-------------+  0
 #                 inp(-0.8) ck(0) inn(+0.8) on the axis, m3
+# ck reaches each StrongARM by a T on m4 (an arm across the whole cell at y = 0.95 and a spine on
+# the StrongARM's own axis), so that every clock wire is its own mirror image about that axis.
 #
 # Wiring layers: m1 for device straps, gate bars and short stubs, m2 for horizontal tracks, m3
-# for verticals. Substrate taps below and beside the NMOS rows, n-well taps above and beside
+# for verticals, m4 for the clock only. Substrate taps below and beside the NMOS rows, n-well taps above and beside
 # the PMOS row (li + m1).
 
 set GDS [expr {[info exists env(SLICER_GDS)] ? $env(SLICER_GDS) : "slicer_pair.gds"}]
@@ -52,6 +54,17 @@ proc via2 {x y} {
     rect m2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
     rect m3 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
     rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+# via3: 0.32 cut area, both metals 0.38 square
+# via3 on a stack (nothing else on its m3): the m3 pad 0.7 tall for the area rule (0.24 um2)
+proc via3s {x y} {
+    via3 $x $y
+    rect m3 [expr {$x-0.19}] [expr {$y-0.35}] [expr {$x+0.19}] [expr {$y+0.35}]
+}
+proc via3 {x y} {
+    rect m3 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+    rect m4 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 # m2 track at y from x1 to x2 (pads included by the caller's span); minimum width, 0.36 apart
 # at the 0.5 pitch, to keep the internal nodes' capacitance low
@@ -150,21 +163,27 @@ set P sky130_fd_pr__pfet_01v8
 # outn<->outp; s, ck, vdd_slc, vss onto themselves): every device and wire of the left (xp)
 # half below is drawn with its twin at -x by the m* procedures, so the extracted capacitances
 # of twin nets are equal by construction. The only wires that cross the axis are the s, ck,
-# vss, vdd ones (their own images), the input, threshold and C0 ck tracks (equal spans, one
-# track pitch apart) and the two cross-coupling tracks outn/outp (equal spans, mirrored in x,
-# one pitch apart, between the xp and xn pads so that each sees both alike).
+# vss, vdd ones (their own images, spanning the cell symmetrically), the input and threshold
+# tracks (equal spans, one track pitch apart) and the two cross-coupling tracks outn/outp (equal
+# spans, mirrored in x, one pitch apart, between the xp and xn pads so that each sees both
+# alike). The latch's input inverters sit beside mn1/mp1 (and mn2/mp2), so the outputs carry no
+# wire to the latch; the inverters' outputs s1/r1 take the long way.
 #
 #  y 12.4..12.8  n-tap band (shared with the latch above)
-#  C3    11.95   outn (left) and outp (right) to the latch inputs at x = -+5.67
-#  P     10.6    PMOS: mp1 | xp pr3 vdd pr1 outn eq1 outp pr2 vdd pr4 xn | mp2
+#  C3    11.95   outn from mp1's drain to the strip's outn column (outp its image); s1 (r1) from
+#                the input inverter's drains out to the latch riser at x = -+5.67
+#  P     10.6    PMOS: pi1 | mp1 | xp pr3 vdd pr1 outn eq1 outp pr2 vdd pr4 xn | mp2 | pi3
 #                (one diffusion, five ck fingers on one gate bar), gates below
-#  G3P    9.675  T0: mn1, mp1 gates (outp, left) / mn2, mp2 gates (outn, right); 10.28 ck
-#  N3     7.4    mn1 (xp | outp | outn)  mn2 (outp | outn | xn): yon 7.9, xp/xn pads 8.4, yop 8.9
+#  G3P    9.675  T0: mn1, mp1 gates (outp, left) / mn2, mp2 gates (outn, right); 10.28 ck;
+#                the input inverters' gate columns at x = -+3.0
+#  N3     7.4    ni1 | mn1 (xp | outp | outn)  mn2 (outp | outn | xn) | ni3: yon 7.8, xp/xn pads
+#                8.3, jogs to the inverters 8.6, yop 8.8
 #  C2     6.55 / 7.05  tn / tp tracks (both span -6.3..1.8, out to the left edge)
 #  N2     4.75   thresholds: S tn Dxp tn S | S tp Dxn tp S, gates above, dummies at the ends
 #  G12    4.4    tail's gate bar (ck from below on m3 at x = 0); column straps pass
 #  N1     2.075  data + tail: S dp Dxp dp S | S mt V mt S | S dn Dxn dn S, data gates below
-#  C0     1.7 / 1.2 / 0.7  inp / ck / inn (equal spans; every gate stub reaches 0.54)
+#  C0     1.7 / 1.2 / 0.95 / 0.7  vss shield / inn / ck arm (m4) / inp (equal spans; both data
+#                gate stubs reach 0.54, so that each crosses both input tracks)
 #  y 0..0.4      substrate band (vss)
 cellname create sp_strongarm
 load sp_strongarm
@@ -241,19 +260,26 @@ vw m1 0 0.2 $yb1
 set ys 3.075
 foreach x {-1.98 -1.0 -0.44} { mvia1 $x $ys }
 hw m2 $ys -2.14 2.14 0.14
-# ---- C0: inp (1.7), ck (1.2), inn (0.7), equal spans -1.65..7.29 (inp, inn: 0.99 past the
-# pair's axis, where the other slicer's tracks overlap them); both data gate stubs (x = -+1.49)
-# run down to 0.54 so that each crosses all three
-set yinp 1.7; set yck0 1.2; set yinn 0.7
+# ---- C0: inp (0.7), inn (1.2), equal spans -1.65..7.29 (0.99 past the pair's axis, where the
+# other slicer's tracks overlap them); both data gate stubs (x = -+1.49) run down to 0.54 so that
+# each crosses both; the ck arm on m4 between them (0.95), equally far from both
+set yinp 0.7; set yinn 1.2; set ysh0 1.7
 mvw m1 -1.49 0.54 [lindex $T(dp1,G) 1]
 via1 -1.49 $yinp; via1 1.49 $yinn
 hw m2 $yinp -1.65 7.29 0.14
 hw m2 $yinn -1.65 7.29 0.14
-hw m2 $yck0 -1.65 6.49 0.14
-# ck up to the tail's gate bar on m3 at x = 0
-via2 0 $yck0
-via1 0 $yg12; via2 0 $yg12
-vw m3 0 $yck0 $yg12 0.3
+# vss shield between the input tracks and N1's s straps (from 2.075 up), on the tail's source
+# stub at x = 0: without it the upper input track coupled 0.27 fF to s against 0.10 from the
+# lower, a kick of a few mV onto one input only when s falls
+hw m2 $ysh0 -2.3 2.3 0.14
+via1 0 $ysh0
+# ck: a T on m4, its own mirror image: an arm between the input tracks (y = 0.95) across the
+# whole cell, from which a spine on the axis drops onto the tail's gate bar (via stack at yg12)
+# and the PMOS gate bar (at yckv, above the bar's via1); no ck wire on m1..m3 leaves the axis
+set yckv 10.75
+hw m4 0.95 -6.3 6.3 0.3  ;# the arms of A and B meet on the pair's axis
+vw m4 0 0.76 [expr {$yckv+0.19}] 0.38
+via1 0 $yg12; via2 0 $yg12; via3s 0 $yg12
 # ---- xp: N1/N2 column strap -> m3 at -1.49 (pad on N2) -> mn1's source (pad at 8.4) -> P
 set yx2 5.45; set yxpad 8.3; set yxp 10.9
 mvia1 -1.49 $yx2; mvia2 -1.49 $yx2
@@ -301,14 +327,42 @@ mhw m2 $yt0 -1.98 -0.5 0.14
 # ck to the PMOS gate bar: one track across the cell (to the pair's ck spine at +6.3)
 set yckp [lindex $T(eq1,G) 1]
 via1 0 $yckp
-hw m2 $yckp -6.3 6.49 0.14
+vw m2 0 [expr {$yckp-0.16}] [expr {$yckv+0.19}] 0.32
+via2 0 $yckv; via3s 0 $yckv
 # ---- C3: outn from mp1's drain (-2.2) and the strip's outn column (-0.22) out to the latch
 # riser at -5.67; outp its image
 mvw m1 -2.2 [expr {$ybp+1}] [expr {$yc3+0.16}]
 mvia1 -2.2 $yc3
 mvw m1 -0.22 [expr {$ybp+0.6}] [expr {$yc3+0.16}]
 via1n -0.22 $yc3; via1n 0.22 $yc3
-mhw m2 $yc3 -5.86 -0.22 0.14
+mhw m2 $yc3 -2.2 -0.22 0.14
+# ---- the latch's input inverters (xpi1/xni1 on outn, xpi3/xni3 on outp: the only outside gates
+# on the outputs) beside the cross-coupled pair, one gate column at x = -3.0 from the N3 row to
+# the P row: outn reaches it from its riser (-2.2) by one m2 jog at 8.6 between the xp pad and
+# the upper shield. Their output s1 (r1) leaves on m3 at -3.22 (its P and N drains) and on the
+# C3 track at 11.95 to the latch riser at -5.67, so that the long way to the latch is on s1, not
+# on outn
+set xin -3.0; set yjog 8.6
+mdev ni1 ni3 $N 0.42 0.15 $xin $yb3 top
+mdev pi1 pi3 $P 0.42 0.15 $xin $ybp bot
+mvw m1 $xin [lindex $T(ni1,G) 1] [lindex $T(pi1,G) 1]
+mhw m2 $yjog $xin -2.2 0.14
+mvia1 $xin $yjog; mvia2 -2.2 $yjog
+# sources: the NMOS onto the lower vss shield (7.22), the PMOS up into the n-tap band
+lassign $T(ni1,E) x y0 y1
+mvw m1 $x [expr {7.22-0.16}] $y0
+via1n $x 7.22; via1n [expr {-$x}] 7.22  ;# narrow pads: 0.15 clear of the drain's via2 pad
+lassign $T(pi1,E) x y0 y1
+mvw m1 $x $y1 12.6
+# s1 (r1): both drains (W) onto m3, up to C3 and out to the latch riser
+lassign $T(ni1,W) x y0 y1
+set yd1 [expr {$y1-0.16}]  ;# at the strap's top: 0.18 clear of the shield
+set yd2 [ymid pi1]
+mvia1 $x $yd1; mvia2 $x $yd1
+mvia1 $x $yd2; mvia2 $x $yd2
+mvw m3 $x [expr {$yd1-0.19}] [expr {$yc3+0.19}] 0.3
+mvia2 $x $yc3
+mhw m2 $yc3 -5.86 $x 0.14
 # PMOS sources up into the n-tap band
 foreach x {-1.76 -0.66} { mvw m1 $x [expr {$ybp+0.6}] 12.6 }
 
@@ -323,20 +377,21 @@ band nsd 5.9 10.48 6.3 12.8 1
 band nsd -6.3 12.4 6.3 12.8 1
 
 # ================================================================ NAND SR latch
-# Ten columns, 1.15 um pitch, each a PMOS (bottom row) and an NMOS (top row) on one gate net,
+# Eight columns, 1.15 um pitch, each a PMOS (bottom row) and an NMOS (top row) on one gate net,
 # joined by one m1 stub; s side on the left, r side on the right (mirror images, so both
-# StrongARM outputs see the same load): inv s_n->s1, inv s1->s2, NAND a (lb, s2), inv la->qb,
-# inv lb->q, NAND b (r2, la), inv r1->r2, inv r_n->r1. Each output's P and N drains are in
+# StrongARM outputs see the same load): inv s1->s2, NAND a (lb, s2), inv la->qb, inv lb->q,
+# NAND b (r2, la), inv r1->r2. The input inverters (s_n->s1, r_n->r1) are drawn in the StrongARM
+# cell beside its outputs; s1 and r1 arrive on the middle gate track from the risers at -+5.67. Each output's P and N drains are in
 # one column at one x and joined by an m3 vertical; the gate channel between the rows holds
 # three m2 tracks.
 cellname create sp_srlatch
 load sp_srlatch
 box values 0 0 0 0
 set yP 0.8; set yN 4.175
-set cols {-5.175 -4.025 -2.875 -1.725 -0.575 0.575 1.725 2.875 4.025 5.175}
+set cols {-4.025 -2.875 -1.725 -0.575 0.575 1.725 2.875 4.025}
 # name pmos_w nmos_w (in column order)
-set pl {pi1 0.42 pi2 0.84 pa2 0.84 pa1 0.84 pqb 1.0 pq 1.0 pb1 0.84 pb2 0.84 pi4 0.84 pi3 0.42}
-set nl {ni1 0.42 ni2 0.42 na2 0.84 na1 0.84 nqb 0.5 nq 0.5 nb1 0.84 nb2 0.84 ni4 0.42 ni3 0.42}
+set pl {pi2 0.84 pa2 0.84 pa1 0.84 pqb 1.0 pq 1.0 pb1 0.84 pb2 0.84 pi4 0.84}
+set nl {ni2 0.42 na2 0.84 na1 0.84 nqb 0.5 nq 0.5 nb1 0.84 nb2 0.84 ni4 0.42}
 foreach x $cols {pn pw} $pl {nn nw} $nl {
     dev $pn $P $pw 0.15 $x $yP top
     dev $nn $N $nw 0.15 $x $yN bot
@@ -344,8 +399,8 @@ foreach x $cols {pn pw} $pl {nn nw} $nl {
     vw m1 $x [lindex $T($pn,G) 1] [lindex $T($nn,G) 1]
 }
 # sources to the bands: PMOS down into the n-tap band, NMOS up into the substrate band
-foreach {d s} {pi1 W pi2 W pa2 W pa1 W pqb E pq W pb1 E pb2 E pi4 E pi3 E} { sdx $d $s 0.3 }
-foreach {d s} {ni1 W ni2 W na2 W nqb E nq W nb2 E ni4 E ni3 E} { sdx $d $s 5.5 }
+foreach {d s} {pi2 W pa2 W pa1 W pqb E pq W pb1 E pb2 E pi4 E} { sdx $d $s 0.3 }
+foreach {d s} {ni2 W na2 W nqb E nq W nb2 E ni4 E} { sdx $d $s 5.5 }
 # NAND stacks' middle nodes na, nb: an m1 bar between neighbouring straps
 hw m1 [ymid na2] [tx na2 E] [tx na1 W]
 hw m1 [ymid nb1] [tx nb1 E] [tx nb2 W]
@@ -359,12 +414,10 @@ proc pn_join {pd ps nd ns ytr} {
     via1 $x $yp; via1 $x $yn
     m3v $x [list $yp $yn $ytr]
 }
-pn_join pi1 E ni1 E $yl1 ;# s1
 pn_join pi2 E ni2 E $yl0 ;# s2
 pn_join pa1 E na1 E $yl1 ;# la
 pn_join pb1 W nb1 W $yl2 ;# lb
 pn_join pi4 W ni4 W $yl0 ;# r2
-pn_join pi3 W ni3 W $yl1 ;# r1
 pn_join pqb W nqb W [ymid pqb] ;# qb (no gate to drive)
 # q: P and N drains, and on up to the top edge (port)
 set xq [tx pq E]
@@ -375,17 +428,15 @@ vw m3 $xq [ymid nq] 5.8 0.3
 via1 [tx pa2 E] [ymid pa2]; m3v [tx pa2 E] [list [ymid pa2] $yl1]
 via1 [tx pb2 W] [ymid pb2]; m3v [tx pb2 W] [list [ymid pb2] $yl2]
 # gates onto their tracks (via1 on the column's stub)
-foreach {d y} {pi1 2.12 pi2 2.62 pa2 3.12 pa1 2.12 pqb 2.62 pq 3.12 pb1 2.12 pb2 2.62 pi4 2.62 pi3 2.12} {
+foreach {d y} {pi2 2.62 pa2 3.12 pa1 2.12 pqb 2.62 pq 3.12 pb1 2.12 pb2 2.62 pi4 2.62} {
     via1 [lindex $T($d,G) 0] $y
 }
 # T0: s_n | s2 | r2 | r_n ; T1: s1 | la | r1 ; T2: lb
-track $yl0 -5.86 -5.015
 track $yl0 -3.995 -1.565
 track $yl0 1.565 3.995
-track $yl0 5.015 5.86
-track $yl1 -5.145 -3.865
+track $yl1 -5.86 -3.865
 track $yl1 -2.845 3.035
-track $yl1 3.865 5.145
+track $yl1 3.865 5.86
 track $yl2 -3.035 2.845
 # rings: n-tap (vdd) around the PMOS with its top edge li only, substrate taps (vss) around
 # the NMOS with its bottom edge li only (the column stubs cross both)
@@ -414,37 +465,28 @@ getcell sp_srlatch h child 0um 0um parent 6.3um 12.4um
 identify xlb
 # inp and inn spines on the axis; ck's rises on the axis from the bottom edge to both StrongARMs'
 # ck tracks (C0 at 1.2, the PMOS gates at 10.28)
-m3v -0.8 [list 1.7]
-vw m3 -0.8 0 1.7 0.3
-m3v 0.8 [list 0.7]
-vw m3 0.8 0 0.7 0.3
-m3v 0 [list 1.2 10.28]
-vw m3 0 0 1.2 0.3
-# StrongARM outputs up to the latch inputs: outn -> s_n (outer), outp -> r_n (axis side)
-# (their m3 pads 0.33 wide, so that a shield can run 0.33 beside them)
+m3v -0.8 [list 0.7]
+vw m3 -0.8 0 1.39 0.3
+m3v 0.8 [list 1.2]
+vw m3 0.8 0 1.39 0.3
+via3 0 0.15
+vw m3 0 -0.04 0.66 0.38
+vw m4 0 -0.04 1.1 0.38
+# the input inverters' outputs up to the latches: s1 (outer), r1 (axis side); m3 pads 0.33 wide
 proc via2r {x y} {
     rect m2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
     rect m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
     rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
 foreach {x} {-11.97 -0.63 0.63 11.97} {
-    vw m3 $x 11.785 14.685 0.3
-    via2r $x 11.95; via2r $x 14.52
+    vw m3 $x 11.785 15.185 0.3
+    via2r $x 11.95; via2r $x 15.02
 }
-# each StrongARM's outp riser (axis side) would face the other slicer's outp riser, and its
-# outn riser (outer edge) the vss riser of the rings: a vss shield on the axis, 0.48 from both
-# outp risers (to the latches' substrate bands at 15.7), as the ring's riser is 0.5 from outn
-vw m3 0 11.6 15.89 0.3
-via1 0 15.7; via2 0 15.7
-
 # the latches' substrate rings to the StrongARMs' (one vss in metal, not only through the
-# substrate): m3 up the outer edges, 0.73 clear of the latch input risers at +-11.97
-foreach x {-12.62 12.62} {
-    set xr [expr {$x < 0 ? -12.2 : 12.2}]
-    foreach y {3.0 17.0} {
-        via1 $x $y
-        rect m1 [expr {$x-0.16}] [expr {$y-0.16}] $xr [expr {$y+0.16}]
-    }
+# substrate): m3 up both outer edges and the pair's axis, so that each StrongARM has one at
+# either side (x = -+6.3 about its own axis)
+foreach x {-12.6 0 12.6} {
+    foreach y {3.0 17.0} { via1 $x $y }
     m3v $x {3.0 17.0}
 }
 
