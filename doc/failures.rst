@@ -339,3 +339,14 @@ P7. The lane's benches on the second cut's extraction at ss_cold (slicer_pair's 
     wrong once the low phase no longer resets the nodes. Fix: not yet; the lane stays on the
     schematic (pending row layout) while a third cut cuts the nodes' wiring and a faster
     sizing is explored.
+P8. Third cut: with the clock made symmetric the offset swung to +2..+3 mV (the upper input
+    track lay beside the tail's s straps: 0.267 fF to s against 0.103 from the other input;
+    fix: tracks swapped and a vss shield on the tail's source stub), then the clock arm coupled
+    unequally to the inputs (0.151/0.118 fF; fix: the arm between the two input tracks, ck
+    straight up to metal 4, input risers of equal length), then via3 pads broke metal-3's
+    minimum area and an inverter's vias broke metal-1/2 spacing (taller pads, a via moved).
+    Result: offset +1.0..+1.5 mV at tt (oan carries 0.04 fF more than oap, mostly to vss), clock
+    coupling balanced (oap/oan 0.280/0.278 fF), outputs 5.8 fF, xp/xn 3.6 fF. The +2 mV decision
+    at ss_cold now sees about 0.7 mV of true overdrive and is not made within 500 ps; -2 mV
+    takes 399 ps there. The layout alone does not bring the devices' loads back to the
+    schematic's: attempt 3 of the layout at these sizes.
