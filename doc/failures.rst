@@ -350,3 +350,75 @@ P8. Third cut: with the clock made symmetric the offset swung to +2..+3 mV (the 
     at ss_cold now sees about 0.7 mV of true overdrive and is not made within 500 ps; -2 mV
     takes 399 ps there. The layout alone does not bring the devices' loads back to the
     schematic's: attempt 3 of the layout at these sizes.
+
+Slicer budgets: raw offset and kickback (attempts on the StrongARM, on copies)
+---------------------------------------------------------------------------------
+
+Figures: schematic, sign-off tool's headers. Offset: 32 mismatch samples at tt (the tool's seeds),
+bench offs (nattap.slicer_char.threshold_deck at code 0 of A, B and E, loop shortened: 12 settling
+cycles, D0 64 mV, 11 steps, 4 dither cycles; against the full loop the thresholds agree within
+0.2 mV on two samples). Reference a0 (spice/strongarm.sp as committed) on the same samples:
+A 15.1, B 15.7, pooled 15.4, E 25.2 mV. Kickback, t_dec and energy: benches/slicer_dyn.sp;
+input capacitance: benches/slicer_cin.sp; step and G: full-scale codes (thr, thr2 decks, 12
+cycles from the operating point). Budgets: raw offset sigma <= 15 mV, kickback <= 5 mV at y,
+t_dec 2 mV <= 300 ps at every corner, input <= 12 fF a side, <= 150 fJ a decision at tt.
+Reference a0: kickback +-50 mV 6.17 / 7.43 / 5.98 mV (tt / ff_cold / ss_cold), t_dec 2 mV
+160 / 123 / 244 ps, 7.58 fF, 148.7 fJ.
+
+Q1. Raw offset, attempt 1 (a1): cross-coupled NMOS 2/0.15 -> 4/0.15 um (two fingers), to halve
+    the latch's Vt variance, which reaches the input divided by the pairs' pre-gain of about 2.
+    Failed: t_dec 2 mV 334 ps at ss_cold (limit 300; 192 ps at tt) and 169 fJ (limit 150).
+    Cause: the wider latch NMOS loads outp/outn and xp/xn (their drains and gates), and at
+    ss_cold the regeneration does not gain what the load costs. Offset met: A 13.5, B 13.8, pooled 13.7, E 19.8 mV (paired with
+    a0: by the drop the latch NMOS's share was about 9.9 mV of 15.4, 42 % of the variance).
+    Dropped for t_dec and energy; a 3 um latch (1.5 times the area) would sit between.
+Q2. Raw offset, attempt 2 (a2): data pair 4 -> 6 um and threshold pair 2 -> 3 um a tmul (L 0.2,
+    the width ratio kept), to cut both pairs' Vt sigma by 1.22 and lower the pairs' overdrive
+    (more pre-gain against the latch's mismatch). Failed: kickback 7.86 / 9.38 / 7.25 mV, 176.5 fJ,
+    input 11.36 fF (limit 12), data step 4.62 mV at tt (+17 %: the fixed tail leaves s higher, and
+    the threshold pair, whose gates sit higher, keeps more overdrive). Cause: the kick follows
+    the data pair's gate charge, and the energy the charge of xp/xn. Offset met: A 13.2, B 13.8, pooled 13.4, E 24.2 mV
+    (paired with a0). Dropped for kickback and energy.
+Q3. Raw offset, attempt 3 (a3): threshold pair 2/0.2 -> 3/0.3 um a tmul (2.25 times the area,
+    W/L kept). At half the data pair's area its Vt sigma is 1.41 times the data pair's and reaches
+    the input times G (0.8..0.9), the largest single share. Offset met: A 13.7, B 13.8, pooled
+    13.65 mV (paired with a0 sample by sample: the change has a sigma of 3.2..4.0 mV); E refused
+    (sample 19's DAC still moved 0.133 mV after 12 cycles, over the 0.1 mV the search allows; over
+    the other 31 samples E is 21.3 mV against a0's 25.6). By the paired drop the threshold pair's
+    share was about 9.5 mV of 15.4 (38 % of the variance). Kickback 5.77 / 7.02 / 5.38 mV, t_dec
+    161 / 123 / 226 ps, input 7.58 fF (unchanged). Failed: 165.7 fJ a decision (the threshold
+    pair's larger channel is charged from xp/xn each cycle) and the data step 4.32 mV at tt
+    against a0's 3.95 on the same deck (+9.5 %: at L = 0.3 the pair is less velocity-saturated,
+    so G no longer tracks the data pair; the same 4.32 mV after 90 cycles of DAC settling).
+    Kept as the offset fix that leaves t_dec, input capacitance and kickback as they were, for
+    review with the energy budget and the DAC gain; not adopted.
+Q4. Kickback, attempt 1 (k1): neutralising dummies, 2/0.2 um NMOS from each input to the opposite
+    drain node (source and drain tied: the data device's overlap and triode share of Cgd).
+    Failed: kickback 5.80 / 6.86 / 6.12 mV (-6 % at tt), common-mode kick 84 -> 108 mV (tt),
+    input 11.36 fF, 173.5 fJ, step -14 % (G 0.78). Cause: the dummies cancel the drain-swing part
+    (the +-2..8 mV cycles' precharge kick fell to 0.5..1.9 mV in one polarity), but the largest
+    part at +-50 mV is the data pair's channel charge at the clock edge, which follows the input
+    and does not pass through Cgd. Offset not run. Dropped.
+Q5. Kickback, attempt 2 (k2): tail 4 -> 1.5 um, to slow the edge of s and xp/xn against y's RC
+    (400 ohm, about 55 fF: 22 ps). Failed: kickback 5.48 / 6.62 / 6.89 mV (worse at ss_cold:
+    the slower regeneration leaves xp - xn apart longer, and the drain-swing part grows to
+    +6.9 mV). Met the rest: t_dec 185 / 138 / 243 ps, 142.2 fJ, ck load 8.0 -> 4.3 fF, and the raw
+    offset: A 14.0, B 14.5, pooled 14.3, E 22.9 mV (paired with a0: -1.0 mV pooled; the pairs'
+    lower overdrive raises the pre-gain against the latch's mismatch). Data step +9 % (4.31 mV,
+    G 0.99). Kept for review: it misses only the kickback, which no attempt met.
+Q6. Kickback, attempt 3 (k3): tail gate through 6.7 um of 0.35 um high poly (about 7 kohm), so
+    the channel charge is drawn over about 100 ps. Failed: kickback 5.46 / 6.74 / 6.28 mV; t_dec
+    197 / 152 / 272 ps (28 ps left at ss_cold); 151.8 fJ (the tail still conducts as the
+    precharge starts). Cause: the onset part fell (-6.2 -> -5.5 mV at tt) and the drain-swing
+    part grew (+3.3 -> +4.7 mV). Offset: A 15.6, B 16.3, pooled 15.9, E 24.0 mV (one more
+    device: the draws are not paired with a0's; unchanged within the samples' +-13 %). Dropped.
+Q7. Kickback, attempt 4 (k4): charge-cancelling dummies, 2.6/0.2 um MOS capacitors from each input
+    to ck, which empty as ck rises and give each input back the charge the data pair draws.
+    Failed: kickback 7.47 / 7.39 / 7.38 mV, +-2..8 mV 4.4 mV, ck load 8.0 -> 13.2 fF (21 fF in
+    precharge). Cause: the dummies empty when ck passes v(in) - Vt, before s falls, and refill
+    at the falling edge, which is the other phase's sampling instant. Offset not run. Dropped.
+Q8. Bench faults met on the way: the first full-scale deck (D0 420 mV) searched E from B's
+    threshold at the opposite end and could not reach it (E read 552 mV against 907 mV): reach
+    raised to 1748 mV (D0 720 mV). slicer_cin drives the input and ck from two sources with the
+    same ac phase, so a capacitor between an input and ck (k4) reads as nothing; k4's input
+    capacitance in precharge is about 4 fF above the figure the bench prints.
