@@ -481,3 +481,106 @@ had no part in it; it worked each case with scripts of its own.
        corners gives 1.71 / 2.00 / 1.90 / 1.44 kohm (tt / ss_hot / ss_cold / ff_cold); the worst
        tau is 200 nF x (2.00 k + 25) = 0.405 ms, and WAIT_CM (2.10 ms) is 5.2 tau.
      - doc/notes/frontend.md (the four Thevenin figures); bench ``logic``: case cal_held_off.
+
+Review of plan revision 5 (Y1..Y10)
+-----------------------------------
+
+Section 13 of ``doc/architecture_changes.rst`` was given, with the specification and the plan
+only, to a reviewer that had no part in it; it timed cost probes of its own (five slicers with
+their DACs, tt, schematic) and checked with netgen that LVS evaluates ``w={2*tmul}``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Y1
+     - The offset bench as the logic's search in one long transient (DAC settles of 80 ns after
+       each code) costs about 15 CPU min a sample; even one short transient a decision from a
+       fresh operating point costs about 1.2 CPU min a sample, over the plan's 0.5, and CI then
+       passes 120 min on 2 cores.
+     - serious
+     - The bench takes one 1.9 ns transient a decision from a fresh operating point (no settling
+       simulated); its first cut costs 214 CPU s a sample at tt (130 transients), a second cut
+       aims at 100. CPU freed elsewhere: the lane reads its table (402 CPU s at tt, was
+       841..1040), and the DAC bit-weight fault aims at bench slicer_dac's DNL row (about
+       30 s a corner) instead of bench model (about 8 min a corner).
+     - ``.ci/run`` prints its own time; the CPU table in doc/architecture_changes.rst; bench
+       offset's CPU in its runs (doc/failures.rst O3).
+   * - Y2
+     - A residual the model applies from power-up is trimmed away by offset_cal on the model, so
+       the transistor lane gets codes about r off; a residual recorded outside CI outlives a
+       re-layout.
+     - serious
+     - The AMI model applies the residual to its decisions only (adverse direction); the logic's
+       harness lane, which trains on the model, has none, so its trims are the nominal
+       transistors'. The table records the digests of the slicer cells the residual was measured
+       on, and bench model prints whether they equal its own netlist's (project row).
+     - see the row of this case below once built; signoff/pending offset_bench until then.
+   * - Y3
+     - The drift row (5 % of at least 20 mV, 100 ps) lets a threshold move 1 mV and a clock path
+       5 ps; the lane now takes both from the table.
+     - serious
+     - Measured what the lane sees (lane.thr_err_*, the lane's own thresholds at the trained
+       codes against the table): even pair -2.7..-3.0 mV at all four corners, odd pair within
+       0.22 mV, E -9.9..+1.0 mV (CI run of 3812942). The even pair's -3 mV is the error
+       slicer's kickback at its trained code (27..38) against the table's E at code 0
+       (doc/failures.rst E3); E's -9.9 mV at ff_cold is 1.05 of its step. A row of one step
+       would fail E at ff_cold: not added; listed (thr_err_row). Phase: lane.phase_error_ui
+       -0.0098 UI at tt.
+     - signoff/pending thr_err_row.
+   * - Y4
+     - B slicers work at trim - n, E up to 1.85 h0max, and the five slicers searched together
+       see each other's kickback, where CAL trims one at a time.
+     - moderate
+     - B measured at trim - n (second cut of the bench). E at 1.85 h0max and the simultaneous
+       against sequential trims: not run; listed.
+     - signoff/pending offset_bench.
+   * - Y5
+     - The step row at tt only misses ff_cold, where steps are largest.
+     - moderate
+     - make offset-corners prints the step at every corner (2 samples each so far: 3.07, 3.34,
+       3.69 mV at ss_hot, ss_cold, ff_cold); 32 samples there not run yet.
+     - signoff/pending offset_bench.
+   * - Y6
+     - An extraction that writes fingers as one device with m would draw one mismatch for all
+       of them.
+     - moderate
+     - Read the extraction (signoff extract, third cut): no device carries m; every finger is
+       its own instance (the data pair as 2 x w = 2 a side), so each draws its own mismatch and
+       their parallel sum has the schematic device's statistics.
+     - build/extracted/slicer_pair.spice (read, not committed).
+   * - Y7
+     - pair_dyn's 2 mV is against zero; a systematic layout offset of 1.5 mV leaves 0.5 mV of
+       overdrive and fails the row on offset, not regeneration.
+     - moderate
+     - Kept: the row and the plan define the input as 2 mV with the thresholds at zero, so the
+       drawn pair's systematic offset must stay well under 2 mV. The layout cuts measure it
+       with a staircase input (-12, -4.5, +1.0..+1.5 mV: doc/failures.rst P5, P6, P8).
+     - bench pair_dyn; signoff/pending slicer_pair:spec:pair_decide_2mv.
+   * - Y8
+     - If CI regenerated model/params the drift check would compare fresh with fresh.
+     - moderate
+     - Bench model writes its table into its run folder only; .ci/run ends with
+       ``git diff --exit-code -- model/params`` and fails when the tables changed.
+     - ``.ci/run``.
+   * - Y9
+     - The extracted wiring capacitance is Magic's typical at every corner; the kit's cap-high
+       corner is up to 19 % higher.
+     - minor
+     - Seen: the extracted netlist the tool gives pair_dyn is byte-for-byte the same at tt,
+       ss_hot, ss_cold and ff_cold. A corner-scaled extraction is not built; listed.
+     - signoff/pending extracted_cap_corner.
+   * - Y10
+     - If ngspice had read the old ``m=2`` as an instance multiplier, slicer_err would have been
+       double size in every result so far.
+     - minor
+     - Run: a subcircuit with ``params: m=1`` instanced with ``m=2`` and R = 1000*m gave 2 kohm
+       and 0.5 mA at 1 V (a parameter, no multiplication), and slicer_dyn at tt after the rename
+       gave the kickback and t_dec of before (6.17 mV, 160.25 ps): slicer_err was and is the
+       size the schematic states.
+     - the run recorded here; bench slicer_dyn.
