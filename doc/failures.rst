@@ -422,3 +422,30 @@ Q8. Bench faults met on the way: the first full-scale deck (D0 420 mV) searched 
     raised to 1748 mV (D0 720 mV). slicer_cin drives the input and ck from two sources with the
     same ac phase, so a capacitor between an input and ck (k4) reads as nothing; k4's input
     capacitance in precharge is about 4 fF above the figure the bench prints.
+
+StrongARM sizing against the drawn pair's loads (on copies, schematic)
+----------------------------------------------------------------------
+
+Bench pair_dyn on copies of strongarm.sp with the second cut's extracted wiring added as
+capacitors (+7 fF on outp and outn, +3.5 fF on xp and xn), 2 mV of either sign.
+
+N1. Today's sizes with the loads: 471 ps at ss_cold (240 ps without). Precharge and equaliser
+    at 1.5 um alone: 370 ps; the outputs then start each decision within 3 mV of vdd and 0.1 mV
+    of their twin, where at 0.6 um they started up to 5 mV apart, tilted toward the last
+    decision (a memory, as the lane's wrong large decisions at ss_cold on the extraction showed:
+    P7).
+N2. Latch doubled (NMOS 4, PMOS 2 um) with the 0.6 um precharge: the +2 mV decision after -8 mV
+    went negative. Cause: the larger nodes were not reset within the low phase at ss_cold (they
+    started 60..90 mV below vdd and 29 mV apart). Fix: precharge and equaliser at 1.5 um; with
+    them the doubled latch gives 327 ps at ss_cold and 305 ps at ss_hot (232 at tt, 177 at
+    ff_cold), the best of 16 variants (latch ratios, tail 3..8 um, pairs at L = 0.15: 315 ps at
+    ss_cold but the data pair's offset share up 1.15 and G not measured). A wider tail collapses
+    xp/xn within about 60 ps and loses pre-gain; a latch wider than twice loads itself. Energy
+    242 fJ a decision with the loads (149 today without them), ck 13.5 fF a StrongARM (8.0).
+    Not adopted: it misses the row at ss_cold and ss_hot, and it is an architecture change.
+N3. An equaliser of 2.5 um in two fingers gave outp 0.36 um2 of junction and outn 0.73: a
+    systematic offset above 4 mV (+2 and +4 mV decided wrong). Fix: one finger.
+N4. The loads alone cut the threshold gain G by about 17 % at tt (codes 127 / -128 reach +-416 mV
+    with them against +-503 mV without): on the extraction the data slicer's range at ss_hot
+    (372 mV on the schematic, 364.75 mV needed) would fall short. Found, not fixed: the DAC's
+    gain would follow the extraction.
