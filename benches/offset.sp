@@ -20,17 +20,24 @@
 *  1. nominal pass (mismatch switched off inside the run: alterparam MC_MM_SWITCH=0 and reset; the
 *     sample's DAC outputs are read first and checked to come back exactly after the pass):
 *     n = each slicer's code of 0.85 h0max (h0max = 335 mV: 284.75 mV), found by the logic's search
-*     with y at 284.75 mV; its thresholds T_nom(0) and T_nom(n).
+*     with y at 284.75 mV; the thresholds T_nom(0) and T_nom(n) of A and E, T_nom(-n) of B. With
+*     mismatch off the two slicers of a pair are one circuit on one y, clock and load: at code 0
+*     B's threshold is its phase's A's, so only A_E, A_O and E are searched there.
 *  2. the sample: the trim (the logic's search on all five slicers side by side, each on its own
 *     DAC, at y = 0; for a data slicer the other slicer of its pair decides on its own DAC and does
 *     not enter its decision, so none is forced as the logic forces them in the lane); thresholds
-*     at the trim (h1 = 0) and at trim + n; the DAC outputs (operating points) at every code from
-*     the trim to trim + n.
+*     at the trim (h1 = 0) and where the lane uses each slicer (the data codes are trim +- code(h1)):
+*     A at trim + n and B at trim - n side by side, E at trim + n_E; the data DACs' outputs
+*     (operating points) at every code of the range each uses: A from the trim to trim + n, B from
+*     trim - n to the trim.
 *  3. figures (nattap.offset_bench, the bench's post): residual at the trim = the threshold itself,
-*     at trim + n = the threshold less T_nom(n) - T_nom(0); offset.residual_mv the worst magnitude;
-*     the data slicers' largest step over the trimmed range: the sample's threshold gain over
-*     that range (its two thresholds against its DAC's differential output there) times the DAC's
-*     own differential step at each code (every code's threshold would cost 85 searches).
+*     at the top point = the threshold less the nominal's T_nom(+-n) - T_nom(0); offset.residual_mv
+*     the worst magnitude; the data slicers' largest step over the range each uses: the sample's
+*     threshold gain there (its two thresholds against its DAC's differential output) times the
+*     DAC's own step at each code (every code's threshold would cost 85 searches).
+* Cost: about 105 transients a sample (the two code searches about 10 each; a threshold 7
+* decisions, E's 8, one more at the top point); the KLU solver, device bypass off (bypass moves
+* E's threshold by 0.4 mV).
 * Printed: of_* lines (name = value) and ofdac lines (code offset, the four data DACs' outputs, mV)
 * for nattap.offset_bench; the search includes are benches/offset_*.inc.
 vdd_slc vdd_slc 0 {vdd}
@@ -112,7 +119,11 @@ vgrid tgrid 0 pwl(0 0
 + 1198.3p 0 1203.3p 1 1208.3p 0 1213.3p 1 1218.3p 0 1223.3p 1 1228.3p 0 1233.3p 1)
 rgrid tgrid 0 1meg
 
+
 .control
+* solver and device bypass, set again after every reset (reset loads the netlist's defaults)
+option klu
+option bypass=0
 save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(mcsw) v(tap_e) v(tan_e) v(tbp_e) v(tbn_e) v(tap_o) v(tan_o) v(tbp_o) v(tbn_o) v(tp_e) v(tn_e)
 * state shared by the includes (const plot); slicer order A_E B_E A_O B_O E
 let of_dec = 0*vector(5)
@@ -124,6 +135,10 @@ let of_ntran = 0
 let of_ye = 0
 let of_yo = 0
 let of_odd = 1
+let of_e = vector(5) eq 4
+* the side of the trim each slicer is used on: A at trim + n, B at trim - n, E at trim + n_E
+let of_sgn = 1 - 2*((vector(5) eq 1) + (vector(5) eq 3))
+* the rounds (offset_thresholds.inc): an even slicer (A_E B_E E) with an odd one (A_O B_O) or none
 let of_sched_e = vector(3)
 let of_sched_e[0] = 0
 let of_sched_e[1] = 1
@@ -132,13 +147,11 @@ let of_sched_o = vector(3)
 let of_sched_o[0] = 2
 let of_sched_o[1] = 3
 let of_sched_o[2] = -1
-let of_e = vector(5) eq 4
 * search ranges (V) where a threshold lies within a step of the centre (at the trim, and the
-* nominal at n): +-8 mV a data slicer, +-16 mV the error slicer (about twice the step), 9
-* decisions: within 0.016 / 0.031 mV of the transition; at trim + n +-16 / +-32 mV, 10 decisions
+* nominal at 0): +-8 mV a data slicer in 7 decisions, +-16 mV the error slicer (about twice its
+* step) in 8: within 0.0625 mV of the transition; at the top point twice the range, one decision more
 let of_half = 0.008 + 0.008*of_e
-let of_nstep = 9
-option bypass=1
+let of_nstep = 7 + of_e
 let of_top_mv = 284.75
 
 * ---- the sample as loaded: its DACs at code 0, to be found again after the nominal pass
@@ -150,6 +163,8 @@ let of_vd_sample = of_vd
 * ---- 1. nominal pass
 alterparam MC_MM_SWITCH=0
 reset
+option klu
+option bypass=0
 save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(mcsw) v(tap_e) v(tan_e) v(tbp_e) v(tbn_e) v(tap_o) v(tan_o) v(tbp_o) v(tbn_o) v(tp_e) v(tn_e)
 let of_codes = 0*vector(5)
 .include benches/offset_dacop.inc
@@ -176,20 +191,35 @@ if vecmax(tr_fail) gt 0
   quit 1
 end
 let of_n = tr_trim
+if (of_n[0] ne of_n[1]) or (of_n[2] ne of_n[3])
+  echo "error: offset: the nominal pair's two slicers found different codes of 0.85 h0max"
+  quit 1
+end
+* T_nom(0): A_E with A_O, then E; B's is its phase's A's
 let of_base = 0*vector(5)
 let of_ctr = 0*vector(5)
-let of_need = 1 + 0*vector(5)
+let of_need = 1 - (of_sgn lt 0)
 .include benches/offset_thresholds.inc
 let of_tn0 = of_thr
-let of_base = of_n
-let of_ctr = of_top_mv/1000 + 0*vector(5)
+let of_tn0[1] = of_thr[0]
+let of_tn0[3] = of_thr[2]
+* T_nom(n) of A and E, T_nom(-n) of B, each pair's two slicers side by side as in the lane
+let of_base = of_sgn*of_n
+let of_ctr = of_sgn*of_top_mv/1000
+let of_need = 1 + 0*vector(5)
+let of_half = 2*of_half
+let of_nstep = of_nstep + 1
 .include benches/offset_thresholds.inc
 let of_tnt = of_thr
+let of_half = of_half/2
+let of_nstep = of_nstep - 1
 
 * ---- 2. the sample: mismatch as the run was loaded
 let of_mc0 = of_mc_sample
 alterparam MC_MM_SWITCH=$&of_mc0
 reset
+option klu
+option bypass=0
 save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(mcsw) v(tap_e) v(tan_e) v(tbp_e) v(tbn_e) v(tap_o) v(tan_o) v(tbp_o) v(tbn_o) v(tp_e) v(tn_e)
 let of_codes = 0*vector(5)
 .include benches/offset_dacop.inc
@@ -212,32 +242,35 @@ while tr_all eq 0
 end
 let of_trim = tr_trim
 let of_fail = tr_fail
-if vecmax(of_trim + of_n) gt 127
-  echo "error: offset: trim + n lies beyond code 127"
+let of_top = of_trim + of_sgn*of_n
+if (vecmax(of_top) gt 127) or (vecmin(of_top) lt -128)
+  echo "error: offset: a slicer's top point (trim + n, B's trim - n) lies beyond the codes"
   quit 1
 end
-* thresholds at the trim, at trim + n and (data slicers) at trim + n/2
+* thresholds at the trim, and at the top point (A at trim + n beside B at trim - n, E at trim + n_E)
 let of_base = of_trim
 let of_ctr = 0*vector(5)
 let of_need = 1 + 0*vector(5)
 .include benches/offset_thresholds.inc
 let of_t0 = of_thr
-let of_base = of_trim + of_n
+let of_base = of_top
 let of_ctr = of_t0 + of_tnt - of_tn0
 let of_half = 2*of_half
 let of_nstep = of_nstep + 1
 .include benches/offset_thresholds.inc
 let of_tt = of_thr
-* the data DACs' outputs at every code from the trim to trim + n (E's DAC at its trim)
+* the data DACs' outputs at every code of the range each uses (operating points): A at trim + j,
+* B at trim - n + j (j = 0..n, each DAC held at its range's end beyond its n), E's DAC at its trim
+let of_lo = of_trim - (of_sgn lt 0)*of_n
 let of_j = 0
 let of_nmax = vecmax(of_n*(1 - of_e))
 while of_j le of_nmax
   let of_codes = of_trim
   let of_i = 0
   while of_i lt 4
-    let of_codes[of_i] = of_trim[of_i] + of_j
+    let of_codes[of_i] = of_lo[of_i] + of_j
     if of_j gt of_n[of_i]
-      let of_codes[of_i] = of_trim[of_i] + of_n[of_i]
+      let of_codes[of_i] = of_lo[of_i] + of_n[of_i]
     end
     let of_i = of_i + 1
   end
@@ -259,6 +292,8 @@ while of_i lt 5
   echo "of_fail_$&of_i = $&of_x"
   let of_x = of_n[of_i]
   echo "of_n_$&of_i = $&of_x"
+  let of_x = of_sgn[of_i]
+  echo "of_side_$&of_i = $&of_x"
   let of_x = 1000*of_tn0[of_i]
   echo "of_tn0_$&of_i = $&of_x"
   let of_x = 1000*of_tnt[of_i]

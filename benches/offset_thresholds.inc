@@ -1,6 +1,6 @@
 * offset_thresholds: the thresholds of the slicers with of_need = 1, all five slicers at codes
 * of_base: the input differential at which each flips, by successive approximation
-* (offset_sar_*.inc) over of_ctr +- of_half (V) in of_nstep decisions. y is shared as in the lane,
+* (offset_sar_*.inc) over of_ctr +- of_half (V) in of_nstep decisions (each a vector of five). y is shared as in the lane,
 * so one slicer of each phase is followed at a time: the even phase's (A_E, B_E, E) at the first
 * decision of a transient, the odd phase's (A_O, B_O) at the second, on its own y (rounds: A_E
 * with A_O, B_E with B_O, E alone); the other slicers decide too, with their kickback on y.
@@ -31,7 +31,17 @@ while of_r lt 3
       let sar_lo[1] = -0.008
       let sar_hi[1] = 0.008
     end
-    let sar_nstep = of_nstep + 2*of_try
+    * the round's decisions: the larger of its followed slicers' of_nstep
+    let of_ns = 0
+    if of_nev
+      let of_ns = of_nstep[of_ev]
+    end
+    if of_nod
+      if of_nstep[of_od] gt of_ns
+        let of_ns = of_nstep[of_od]
+      end
+    end
+    let sar_nstep = of_ns + 2*of_try
     let of_odd = of_nod
     .include benches/offset_sar_init.inc
     while sar_i lt sar_nstep

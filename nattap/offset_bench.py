@@ -9,16 +9,20 @@ run of the deck, in the project's root with SIGNOFF_DIR set, or by hand:
 It prints `name = value` lines (the tool prefixes offset.):
     residual_mv      the worst magnitude over the five slicers and both points (the row's figure)
     res_S_0_mv       slicer S's threshold at its trim (h1 = 0), signed
-    res_S_top_mv     its threshold at trim + n less the nominal slicer's T_nom(n) - T_nom(0)
+    res_S_top_mv     its threshold at its top point, where the lane uses it (the data codes are
+                     trim +- code(h1)): A and E at trim + n, B at trim - n; less the nominal
+                     slicer's T_nom(+-n) - T_nom(0)
     step_max_mv      the worst over the four data slicers of step_S_mv
-    step_S_mv        the largest step between adjacent codes from the trim to trim + n: the
-                     sample's threshold gain over that range, (T(trim + n) - T(trim)) over the
-                     DAC's differential output's change there, times the DAC's own step at each
-                     code (the DAC's operating point at every code)
+    step_S_mv        the largest step between adjacent codes over the range the slicer uses (A
+                     from the trim to trim + n, B from trim - n to the trim): the sample's
+                     threshold gain there, the threshold's change over the DAC's differential
+                     output's change, times the DAC's own step at each code (the DAC's operating
+                     point at every code)
     gain_S           that threshold gain; trim_S, n_S the codes
-with S in ae be ao bo e (the lane's order: A_E B_E A_O B_O E). A missing, garbled or failed
-input (a trim at the range's end, a DAC profile with a gap) exits non-zero: no figure is printed
-from a run that did not complete.
+with S in ae be ao bo e (the lane's order: A_E B_E A_O B_O E). The deck prints each slicer's side
+(of_side_K: +1 at trim + n, -1 at trim - n); a side that is not the lane's (+1 for A and E, -1 for
+B) fails. A missing, garbled or failed input (a trim at the range's end, a DAC profile with a gap)
+exits non-zero: no figure is printed from a run that did not complete.
 """
 import math
 import os
@@ -30,6 +34,8 @@ from .char.runner import echoed
 
 SLICERS = ("ae", "be", "ao", "bo", "e")
 DATA = SLICERS[:4]
+# the side of the trim where the lane uses each slicer: A (and E) at trim + n, B at trim - n
+SIDE = {"ae": 1, "be": -1, "ao": 1, "bo": -1, "e": 1}
 
 
 class OffsetError(ValueError):
@@ -48,17 +54,18 @@ def residual(res0_mv, restop_mv):
 
 
 def residuals(t0_mv, tt_mv, tn0_mv, tnt_mv):
-    """(res_0, res_top) of one slicer: its threshold at the trim, and its threshold at trim + n
-    less the nominal slicer's T_nom(n) - T_nom(0) (all mV)."""
+    """(res_0, res_top) of one slicer: its threshold at the trim, and its threshold at the top
+    point (trim + n, or trim - n for B) less the nominal slicer's T_nom(+-n) - T_nom(0) (mV)."""
     return t0_mv, tt_mv - (tnt_mv - tn0_mv)
 
 
 def step_max(vd_mv, t0_mv, tt_mv):
     """The largest step between adjacent codes over a trimmed range (mV) and the gain.
 
-    vd_mv: the DAC's differential output at every code from the trim to trim + n (n + 1 values);
-    the threshold gain is (tt - t0) / (vd[-1] - vd[0]); a step is that gain times
-    vd[j + 1] - vd[j]. Returns (largest step, gain)."""
+    vd_mv: the DAC's differential output at every code of the range, lowest code first (n + 1
+    values); t0_mv, tt_mv: the thresholds at the range's lowest and highest code. The threshold
+    gain is (tt - t0) / (vd[-1] - vd[0]); a step is that gain times vd[j + 1] - vd[j].
+    Returns (largest step, gain)."""
     if len(vd_mv) < 2:
         raise OffsetError("a DAC profile needs at least two codes")
     for v in list(vd_mv) + [t0_mv, tt_mv]:
@@ -108,7 +115,11 @@ def figures(text):
     out = {}
     raw = {}
     for i, s in enumerate(SLICERS):
-        raw[s] = {k: get("of_%s_%d" % (k, i)) for k in ("trim", "fail", "n", "tn0", "tnt", "t0", "tt")}
+        raw[s] = {k: get("of_%s_%d" % (k, i))
+                  for k in ("trim", "fail", "n", "side", "tn0", "tnt", "t0", "tt")}
+        if raw[s]["side"] != SIDE[s]:
+            raise OffsetError("slicer %s: measured at trim %+d n, the lane uses it at trim %+d n"
+                              % (s, raw[s]["side"], SIDE[s]))
         if raw[s]["fail"] != 0:
             raise OffsetError("slicer %s: the trim search ended one-sided at code %d (trim range)"
                               % (s, raw[s]["trim"]))
@@ -131,7 +142,9 @@ def figures(text):
     steps = {}
     for s in DATA:
         n = int(raw[s]["n"])
-        steps[s], g = step_max(prof[s][:n + 1], raw[s]["t0"], raw[s]["tt"])
+        # the range from its lowest code: A from the trim (t0) up, B from trim - n (tt) up
+        lo, hi = (raw[s]["t0"], raw[s]["tt"]) if SIDE[s] > 0 else (raw[s]["tt"], raw[s]["t0"])
+        steps[s], g = step_max(prof[s][:n + 1], lo, hi)
         out["step_%s_mv" % s] = steps[s]
         out["gain_%s" % s] = g
     out["step_max_mv"] = max(steps.values())

@@ -33,6 +33,8 @@ def test_residual_refuses_missing_or_garbled_values():
 def test_top_residual_takes_off_the_nominal_transfer():
     # T(trim + n) = 290, nominal T(n) - T(0) = 285 - 1.5: residual 6.5 (not 290 - 285 = 5)
     assert ob.residuals(2.0, 290.0, 1.5, 285.0) == (2.0, 6.5)
+    # B at trim - n: T(trim - n) = -280, nominal T(-n) - T(0) = -284 - 1.5: residual 5.5
+    assert ob.residuals(2.0, -280.0, 1.5, -284.0) == (2.0, 5.5)
 
 
 def test_step_is_gain_times_dac_step_worst_in_both_orders():
@@ -42,6 +44,15 @@ def test_step_is_gain_times_dac_step_worst_in_both_orders():
     s2, _ = ob.step_max([0.0, 6.0, 10.0, 14.0], 0.0, 7.0)
     s3, _ = ob.step_max([0.0, 4.0, 8.0, 14.0], 0.0, 7.0)
     assert s2 == pytest.approx(3.0) and s3 == pytest.approx(3.0)
+
+
+def test_step_of_b_runs_from_trim_minus_n_up():
+    # B's range from trim - n (threshold -10) up to the trim (2): gain 12/24 = 0.5, largest step 4
+    s, g = ob.step_max([0.0, 8.0, 12.0, 16.0, 24.0], -10.0, 2.0)
+    assert g == pytest.approx(0.5) and s == pytest.approx(4.0)
+    # the thresholds taken in A's order (trim first) give a falling gain: refused
+    with pytest.raises(ob.OffsetError):
+        ob.step_max([0.0, 8.0, 12.0, 16.0, 24.0], 2.0, -10.0)
 
 
 def test_step_refuses_a_falling_or_short_profile():
@@ -56,11 +67,13 @@ def test_step_refuses_a_falling_or_short_profile():
 def test_figures_of_the_case_run():
     f = ob.figures(CASE.read_text())
     assert f["res_ae_0_mv"] == -9.0 and f["res_ae_top_mv"] == -9.0
-    assert f["res_be_0_mv"] == 7.0 and f["res_be_top_mv"] == 7.0
+    assert f["res_be_0_mv"] == 7.0 and f["res_be_top_mv"] == 5.0
+    assert f["res_bo_0_mv"] == -1.0 and f["res_bo_top_mv"] == -1.0
     assert f["res_e_top_mv"] == 6.0
     assert f["residual_mv"] == 9.0
     assert f["step_ae_mv"] == pytest.approx(6.0)
-    assert f["step_be_mv"] == pytest.approx(2.5)
+    assert f["step_be_mv"] == pytest.approx(3.0)
+    assert f["gain_be"] == pytest.approx(0.6)
     assert f["step_ao_mv"] == pytest.approx(5.0)
     assert f["step_bo_mv"] == pytest.approx(3.0)
     assert f["step_max_mv"] == pytest.approx(6.0)
@@ -81,6 +94,10 @@ def _edit(old, new):
     ("ofdac 3 ", "ofdac 7 "),                    # the DAC profile out of order
     ("ofdac 4 18 30 8 13\n", ""),                # the DAC profile one code short
     ("ofdac 2 8 20 0 7\n", "ofdac 2 8 20 0\n"),  # a column missing
+    ("of_side_1 = -1\n", "of_side_1 = 1\n"),     # B measured at trim + n, not where the lane uses it
+    ("of_side_0 = 1\n", "of_side_0 = -1\n"),     # A measured at trim - n
+    ("of_side_4 = 1\n", ""),                     # a side missing
+    ("of_tt_1 = -5\n", "of_tt_1 = 17\n"),        # B's top point above its trim: not trim - n
 ])
 def test_missing_or_garbled_input_fails(old, new):
     with pytest.raises(ob.OffsetError):

@@ -67,3 +67,21 @@ def test_threshold_search_resolution_and_range():
         assert f["out_%d" % k] == 0
     # 40 mV lies outside +-32 mV: flagged, never taken
     assert f["out_3"] == 1
+
+
+def test_thresholds_at_the_lanes_sides():
+    rc, out = run_case("offset_thr_sides.sp")
+    assert rc == 0, out[-2000:]
+    f = figures(out)
+    # A_E(4), B_E(-4), A_O(4), B_O(-4), E(2) of the deck's ideal slicers (mV); B at +4 would read
+    # 12.3 / 11.2, a swapped round another slicer's value
+    want = {0: 13.0, 1: -13.3, 2: 11.9, 3: -13.6, 4: 16.0}
+    for k, thr in want.items():
+        assert abs(f["thr_%d" % k] - thr) <= 0.047, (k, f)
+    assert f["ntran"] == 25          # rounds A_E+A_O 8, B_E+B_O 8, E alone 9
+    # B not needed (the nominal pass at code 0): its values stay, its round is not run
+    for k in (1, 3):
+        assert f["thr2_%d" % k] == -99.0
+    for k in (0, 2, 4):
+        assert f["thr2_%d" % k] == f["thr_%d" % k]
+    assert f["ntran2"] == 17
