@@ -40,8 +40,9 @@ def main(argv=None):
     ap.add_argument("--h0max-mv", type=float, default=335.0,
                     help="the plan's largest main cursor (revision 4, sections 2 and 11: 335 mV)")
     ap.add_argument("--ber", type=float, default=1e-12)
-    ap.add_argument("--offset-mv", type=float, default=12.0,
-                    help="residual slicer offset (the specification's limit until the offset bench)")
+    ap.add_argument("--offset-mv", type=float, default=None,
+                    help="residual slicer offset after trim (default: the table's slicers.residual_v, "
+                    "bench offset's worst over its mismatch samples at that corner)")
     ap.add_argument("--lms-spread-mv", type=float, default=3.0,
                     help="the LMS's h1 spread (until the logic bench measures it)")
     ap.add_argument("--trim-headroom-mv", type=float, default=80.0)
@@ -52,7 +53,7 @@ def main(argv=None):
     ap.add_argument("--json", metavar="OUT", help="write the choice as JSON here")
     a = ap.parse_args(argv)
     try:
-        s = Settings(h0max_v=a.h0max_mv / 1e3, ber=a.ber, offset_v=a.offset_mv / 1e3,
+        s = Settings(h0max_v=a.h0max_mv / 1e3, ber=a.ber, offset_v=None if a.offset_mv is None else a.offset_mv / 1e3,
                      lms_spread_v=a.lms_spread_mv / 1e3, trim_headroom_v=a.trim_headroom_mv / 1e3)
 
         def impulse(path, code, dt, n):

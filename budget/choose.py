@@ -35,15 +35,15 @@ TIE_V = 1e-6
 @dataclass
 class Settings:
     """The budget's assumptions. h0max_v is the front end's largest main cursor (315.8 mV, ss_cold,
-    CTLE code 7) plus 5 %, rounded up to 5 mV (doc/notes/frontend.md); offset_v the
-    specification's limit on the residual offset until the offset bench gives the mismatch run's
-    figure; lms_spread_v the LMS's h1 spread until the logic bench measures it; r_design the
+    CTLE code 7) plus 5 %, rounded up to 5 mV (doc/notes/frontend.md); offset_v the residual
+    slicer offset after trim, None for the table's own (slicers.residual_v: bench offset's worst
+    over its mismatch samples at that corner), a number to override it; lms_spread_v the LMS's h1 spread until the logic bench measures it; r_design the
     logic's step ratio R (None: the table's own, which leaves no ratio term)."""
     h0max_v: float = 0.335
     ber: float = 1e-12
     rj_ui: float = 0.01
     dj_ui: float = 0.02
-    offset_v: float = 0.012
+    offset_v: float = None
     lms_spread_v: float = 0.003
     trim_headroom_v: float = 0.080
     r_design: float = None
@@ -52,6 +52,8 @@ class Settings:
     def check(self):
         for k in ("h0max_v", "rj_ui", "dj_ui", "offset_v", "lms_spread_v", "trim_headroom_v", "span_ui"):
             v = getattr(self, k)
+            if k == "offset_v" and v is None:          # the table's residual
+                continue
             if not (isinstance(v, (int, float)) and np.isfinite(v) and v >= 0):
                 raise BudgetError(f"{k} must be a finite number >= 0, got {v!r}")
         if self.h0max_v <= 0 or self.span_ui <= 0:
@@ -104,10 +106,24 @@ class Choice:
     ui_s: float = 500e-12
 
 
+def offset_of(s, prm):
+    """The residual offset term (V): the setting when given, else the table's slicers.residual_v."""
+    return prm["residual_v"] if s.offset_v is None else s.offset_v
+
+
+def offset_note(s, prm):
+    """Which residual offset the budget used, and from how many samples."""
+    tab = (f"{prm['residual_v'] * 1e3:.1f} mV, bench offset's worst over {prm['residual_samples']} "
+           f"mismatch samples at this corner (sigma {prm['residual_sigma_v'] * 1e3:.1f} mV)")
+    if s.offset_v is None:
+        return f"residual offset {tab}: the table's slicers.residual_v"
+    return f"residual offset {s.offset_v * 1e3:.1f} mV: given, in place of the table's {tab}"
+
+
 def _terms(prm, code, s, r):
     dec = prm["decision"]
     return Terms(ysat_v=prm["ysat_v"], noise_v=prm["ctle"][code]["noise_out_vrms"],
-                 q_ber=q_of_ber(s.ber), offset_v=s.offset_v, lms_spread_v=s.lms_spread_v,
+                 q_ber=q_of_ber(s.ber), offset_v=offset_of(s, prm), lms_spread_v=s.lms_spread_v,
                  ratio_err=abs(prm["step_ratio"] / r - 1.0),
                  late_v=late_overdrive(dec["t0_s"], dec["tau_s"], dec["vref_v"], dec["t_avail_s"]))
 
@@ -222,15 +238,14 @@ def run_budget(bp, settings=None, firs=None, codes=None):
                   (s.dj_ui + _eo_ui(prm)) * ui)
     i_pk = int(ev.phases[len(ev.phases) // 2])
     terms = {"place_v": at["place"], "dac_v": at["dac"], "ratio_v": at["ratio"],
-             "lms_spread_v": s.lms_spread_v, "offset_v": s.offset_v, "late_v": tm.late_v,
+             "lms_spread_v": s.lms_spread_v, "offset_v": tm.offset_v, "late_v": tm.late_v,
              "noise_sigma_v": tm.noise_v, "q_ber": tm.q_ber, "noise_v": tm.q_ber * tm.noise_v,
              "rj_ui": s.rj_ui, "dj_ui": s.dj_ui, "eo_ui": _eo_ui(prm), "half_window_ui": a_ui,
              "r_design": r, "step_ratio": prm["step_ratio"], "dac_step_v": float(dac.step_at(at["t"])),
              "data_reach_v": dac.data_reach, "err_reach_v": dac.err_up, "h0max_v": s.h0max_v,
              "trim_headroom_v": s.trim_headroom_v}
     notes = [
-        f"residual offset {s.offset_v * 1e3:.1f} mV: the specification's limit, until the offset "
-        "bench gives the mismatch run's figure",
+        offset_note(s, prm),
         f"LMS h1 spread {s.lms_spread_v * 1e3:.1f} mV: an assumed figure until the logic bench "
         "measures it on the model",
     ]

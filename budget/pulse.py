@@ -140,6 +140,18 @@ def load_params(path):
         s, i = np.argwhere(np.diff(thr, axis=1) <= 0)[0]
         raise BudgetError(f"{w}: slicers.thr_v[{s}] does not rise from code {i - 128} to {i - 127}")
     out["thr_v"] = thr
+    # bench offset's worst residual after the logic's trim, at this corner (model_bench copies it
+    # from model/params/offset_residual.json): the budget's offset term unless one is given
+    out["residual_v"] = _num(sl, "residual_v", f"{w}: slicers")
+    if out["residual_v"] < 0:
+        raise BudgetError(f"{w}: slicers.residual_v must be >= 0, got {out['residual_v']!r}")
+    out["residual_sigma_v"] = _num(sl, "residual_sigma_v", f"{w}: slicers")
+    if out["residual_sigma_v"] < 0:
+        raise BudgetError(f"{w}: slicers.residual_sigma_v must be >= 0, got {out['residual_sigma_v']!r}")
+    n = sl.get("residual_samples")
+    if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+        raise BudgetError(f"{w}: slicers: key 'residual_samples' must be a whole count >= 1, got {n!r}")
+    out["residual_samples"] = n
     out["step_ratio"] = _num(d, "step_ratio", w, positive=True)
     dec = d.get("decision")
     out["decision"] = {k: _num(dec, k, f"{w}: decision", positive=True)

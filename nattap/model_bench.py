@@ -4,7 +4,7 @@ and print the model's rows.
 Run by the sign-off tool as a command bench at one corner (it sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP), or by hand:
     python3 -m nattap.model_bench --header H --netlist N --dir D --corner C --vdd V --temp T
-    [--write PATH]
+    [--write PATH] [--residual PATH]
 Steps (nattap.char, one module a measurement; ngspice one thread a run, two runs at once):
  1. CTLE .ac, .noise, DC sweep and offset at codes 0..7, loaded by its five slicers in
     evaluation; a pole-zero fit a code;
@@ -20,6 +20,13 @@ Steps (nattap.char, one module a measurement; ngspice one thread a run, two runs
  6. the pads' and termination's capacitance, leg resistance and common mode;
  7. the step ratio; 8. the pulse section from the budget (budget.pulse.cursors_for_params) if
     it exists; 9. the rows and their ingredients; the drift from model/params/CORNER.json.
+Before any simulation it reads this corner's residual offset from model/params/offset_residual.json
+(bench offset's mismatch runs, make offset-corners): the worst residual over its samples, their
+sigma and count go into the table's slicers section (residual_v, residual_sigma_v,
+residual_samples), which the budget takes as its offset term and the AMI model applies as each
+slicer's untrimmable offset. The slicer cells' digests recorded with that entry are compared with
+this run's own netlist (nattap.netid.cell_digests): residual_netlist_match is 1 when every digest
+is equal, else 0 with the cells that differ. A missing file, corner or key exits non-zero.
 The table goes to SIGNOFF_DIR/params.json always, and to --write PATH when given. Figures are
 printed as `name = value` (the tool prefixes model.), ingredients as `# ` lines. Any failed
 simulation, measurement or fit exits non-zero.
@@ -35,6 +42,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .netid import cell_digests
 from .char import clock, ctle, dac, decision, ibs, table, thresholds
 from .char.runner import Runner, cpu_seconds
 from .raw import read_raw
@@ -44,6 +52,8 @@ UI_S = 500e-12
 H0MAX_PLAN_V = 0.335     # h0max: the front end's largest main cursor, 315.8 mV (ss_cold, CTLE code
                          # 7, doc/notes/frontend.md), plus 5 %, rounded up to 5 mV
 FIT_RES_MAX_STEPS = 0.25 # a threshold fit's worst residual, in mean steps of its own slicer
+RESIDUAL_PATH = ROOT / "model" / "params" / "offset_residual.json"
+RESIDUAL_KEYS = ("residual_worst_mv", "residual_sigma_mv", "samples", "netlist")
 
 
 def log(msg):
@@ -139,6 +149,65 @@ class Bench:
                                    w.get("v(ck_d)"), self.a.vdd)
 
 
+def residual_entry(path, corner):
+    """This corner's entry of bench offset's table (nattap.offset_table's output): {"residual_v",
+    "residual_sigma_v", "residual_samples", "netlist": {cell: digest}}. ValueError naming the file,
+    the corner or the key when one is missing or not a valid figure."""
+    p = Path(path)
+    try:
+        d = json.loads(p.read_text())
+    except FileNotFoundError:
+        raise ValueError("the residual offset table %s does not exist (make offset-corners"
+                         " writes it)" % p) from None
+    except (OSError, ValueError) as exc:
+        raise ValueError("the residual offset table %s is not readable JSON: %s" % (p, exc)) from None
+    corners = d.get("corners") if isinstance(d, dict) else None
+    if not isinstance(corners, dict):
+        raise ValueError("%s: key 'corners' is missing" % p)
+    e = corners.get(corner)
+    if not isinstance(e, dict):
+        raise ValueError("%s: no entry for corner %s (it holds %s)"
+                         % (p, corner, ", ".join(sorted(corners)) or "none"))
+    missing = [k for k in RESIDUAL_KEYS if k not in e]
+    if missing:
+        raise ValueError("%s: corner %s lacks %s" % (p, corner, ", ".join(missing)))
+
+    def mv(key):
+        v = e[key]
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
+            raise ValueError("%s: corners.%s.%s must be a finite number >= 0, is %r" % (p, corner, key, v))
+        return float(v) * 1e-3
+
+    n = e["samples"]
+    if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+        raise ValueError("%s: corners.%s.samples must be a whole count >= 1, is %r" % (p, corner, n))
+    net = e["netlist"]
+    if (not isinstance(net, dict) or not net
+            or not all(isinstance(k, str) and isinstance(v, str) and v for k, v in net.items())):
+        raise ValueError("%s: corners.%s.netlist must map each slicer cell to its digest, is %r"
+                         % (p, corner, net))
+    return {"residual_v": mv("residual_worst_mv"), "residual_sigma_v": mv("residual_sigma_mv"),
+            "residual_samples": n, "netlist": dict(net)}
+
+
+def netlist_match(recorded, netlist_text):
+    """(1 or 0, [the cells that differ]): each recorded cell's digest against the same cell's in
+    netlist_text (nattap.netid.cell_digests). A cell absent from the netlist differs. ValueError
+    when the netlist holds no subcircuit at all."""
+    if not isinstance(netlist_text, str) or ".subckt" not in netlist_text.lower():
+        raise ValueError("the netlist holds no subcircuit: its slicer cells can't be compared")
+    differ = []
+    for cell in sorted(recorded):
+        try:
+            here = cell_digests(netlist_text, (cell,))[cell]
+        except ValueError:
+            differ.append("%s (absent from this netlist)" % cell)
+            continue
+        if here != recorded[cell]:
+            differ.append("%s (%s here, %s recorded)" % (cell, here, recorded[cell]))
+    return (0 if differ else 1), differ
+
+
 def pulse_section(params_path):
     """The budget's pulse section for this table, or None when the budget has no such function."""
     try:
@@ -164,15 +233,32 @@ def main(argv=None):
     ap.add_argument("--committed", help="the committed table to compare with "
                     "(default model/params/CORNER.json)")
     ap.add_argument("--ibs", help="the shipped .ibs to compare with (default model/nattap_rx.ibs)")
+    ap.add_argument("--residual", help="bench offset's residual table (default "
+                    "model/params/offset_residual.json)")
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     for k in ("header", "netlist", "dir", "corner", "vdd", "temp"):
         if getattr(a, k) is None:
             ap.error("--%s (or SIGNOFF_%s) is required" % (k, k.upper()))
     t_wall = time.time()
+    try:
+        res = residual_entry(a.residual or RESIDUAL_PATH, a.corner)
+        match, differ = netlist_match(res["netlist"], Path(a.netlist).read_text())
+    except (OSError, ValueError) as exc:
+        print("model bench failed: %s" % exc, file=sys.stderr, flush=True)
+        log("failed: %s" % str(exc).splitlines()[0])
+        return 1
+    log("residual offset: %.3f mV, the worst of %d mismatch samples of bench offset (sigma %.3f mV),"
+        " from %s" % (res["residual_v"] * 1e3, res["residual_samples"], res["residual_sigma_v"] * 1e3,
+                      a.residual or RESIDUAL_PATH))
+    if differ:
+        log("residual offset measured on other slicer cells than this netlist's: %s" % "; ".join(differ))
+    else:
+        log("residual offset measured on this netlist's slicer cells (%s)" % ", ".join(sorted(res["netlist"])))
+    figure("residual_netlist_match", match, "{:d}")
     b = Bench(a)
     try:
-        fig = characterise(b)
+        fig = characterise(b, res)
     except (spice.SpiceError, ValueError, KeyError) as exc:
         print("model bench failed: %s" % exc, file=sys.stderr, flush=True)
         log("failed: %s" % str(exc).splitlines()[0])
@@ -200,7 +286,8 @@ def main(argv=None):
     return 0
 
 
-def characterise(b):
+def characterise(b, residual):
+    """The table and the rows; residual: this corner's residual_entry."""
     a = b.a
     first = b.r.run_all({"dac": b.run_dac, "step": b.run_step, "thr_clock": b.run_thr_clock,
                          "ibs": b.run_ibs})
@@ -303,7 +390,11 @@ def characterise(b):
         "corner": a.corner, "vdd_v": a.vdd, "temp_c": a.temp, "ui_s": UI_S,
         "ctle": {"ocm_v": c["ocm_v"], "offset_v": c["offset_v"], "ysat_v": c["ysat_v"], "codes": ctab},
         "ibs": {"c_comp_f": ibs_fig["c_comp_f"], "r_leg_ohm": ibs_fig["r_leg_ohm"], "vcm_v": ibs_fig["vcm_v"]},
-        "slicers": {"order": list(table.ORDER), "thr_v": [[float(v) for v in thr_by[s]] for s in table.ORDER]},
+        "slicers": {"order": list(table.ORDER), "thr_v": [[float(v) for v in thr_by[s]] for s in table.ORDER],
+                    # bench offset's worst residual after the logic's trim (make offset-corners),
+                    # the model's untrimmable offset of every slicer and the budget's offset term
+                    "residual_v": residual["residual_v"], "residual_sigma_v": residual["residual_sigma_v"],
+                    "residual_samples": residual["residual_samples"]},
         "step_ratio": ratio,
         "decision": {"t0_s": t0, "tau_s": tau, "vref_v": decision.VREF_V, "t_avail_s": t_avail_odd},
         "clock": {"delay_s": ck["delay_s"], "delay_odd_s": ck["delay_odd_s"], "duty_pct": ck["duty_pct"],

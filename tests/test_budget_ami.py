@@ -152,10 +152,29 @@ def test_command_line(tmp_path):
                        cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert p.returncode == 0, p.stderr
     assert "choice: CTLE code" in p.stdout and "an estimate" in p.stdout
-    assert "until the offset bench" in p.stdout and "cpu_s = " in p.stdout
+    assert "residual offset 8.0 mV, bench offset's worst over 32 mismatch samples" in p.stdout
+    assert "the table's slicers.residual_v" in p.stdout and "cpu_s = " in p.stdout
     out = json.loads(js.read_text())
     assert 0 <= out["ctle_code"] <= 7 and len(out["fir"]) == 3 and out["vmargin_v"] > 0
+    assert out["terms"]["offset_v"] == pytest.approx(0.008)
     assert png.stat().st_size > 5000
+
+
+def test_command_line_offset_overrides_the_table(tmp_path):
+    """--offset-mv 12 replaces the table's 8 mV: 4 mV less vertical margin at the same choice."""
+    got = {}
+    for args in ([], ["--offset-mv", "12"]):
+        js = tmp_path / f"c{len(args)}.json"
+        p = subprocess.run([sys.executable, "-m", "budget", str(CASE), "--json", str(js), *args],
+                           cwd=ROOT, capture_output=True, text=True, timeout=300)
+        assert p.returncode == 0, p.stderr
+        got[len(args)] = (json.loads(js.read_text()), p.stdout)
+    (tab, tab_out), (given, given_out) = got[0], got[2]
+    assert tab["terms"]["offset_v"] == pytest.approx(0.008) and given["terms"]["offset_v"] == pytest.approx(0.012)
+    assert "residual offset 12.0 mV: given, in place of the table's 8.0 mV" in given_out
+    assert "the table's slicers.residual_v" in tab_out
+    assert (tab["ctle_code"], tab["fir"]) == (given["ctle_code"], given["fir"])
+    assert tab["vmargin_v"] - given["vmargin_v"] == pytest.approx(0.004, abs=0.0006)
 
 
 def test_command_line_fails_on_a_missing_table(tmp_path):

@@ -31,10 +31,18 @@ def board(curves, ysat=1e6):
 TRIANGLE = [0, 0, 0.20, 0.10, 0.05, 0]
 
 
-def test_phase_is_the_eye_centre_not_the_peak():
-    ch = run_budget(board({4: TRIANGLE}), Settings(), firs=[(0, 1, 0)])
-    # terms: offset 12, LMS spread 3, half DAC step 2, Q x 1 mV noise; none from the ratio (R = own)
-    k = 0.15 - (0.012 + 0.003 + 0.002 + Q12 * 0.001)
+@pytest.mark.parametrize("offset_v, used, note", [
+    (None, 0.008, "residual offset 8.0 mV, bench offset's worst over 32 mismatch samples at this corner "
+                  "(sigma 2.5 mV): the table's slicers.residual_v"),
+    (0.012, 0.012, "residual offset 12.0 mV: given, in place of the table's 8.0 mV, bench offset's worst "
+                   "over 32 mismatch samples")])
+def test_phase_is_the_eye_centre_not_the_peak(offset_v, used, note):
+    ch = run_budget(board({4: TRIANGLE}), Settings(offset_v=offset_v), firs=[(0, 1, 0)])
+    # terms: offset (the table's 8 mV, or 12 given), LMS spread 3, half DAC step 2, Q x 1 mV noise;
+    # none from the ratio (R = own)
+    assert ch.terms["offset_v"] == used
+    assert any(n.startswith(note) for n in ch.notes), ch.notes
+    k = 0.15 - (used + 0.003 + 0.002 + Q12 * 0.001)
     # at s UI from the peak (s > 0): h0 = 0.2 - 0.1 s, ISI 0.05 + 0.15 s, h1 = 0.1 - 0.05 s;
     # (s < 0): h0 = 0.2 + 0.2 s, ISI 0.05 - 0.1 s, h1 = 0.1 - 0.1 s. The threshold is held at h1(c)
     # of the centre c, so the margin is k - 0.25 s - 0.05 (s - c) late and k + 0.4 s - 0.05 c
@@ -52,9 +60,11 @@ def test_phase_is_the_eye_centre_not_the_peak():
     assert ch.at_centre["h0"] == pytest.approx(0.2 - 0.1 * s, abs=1e-9)
     assert ch.at_centre["h1"] == pytest.approx(0.1 - 0.05 * s, abs=1e-9)
     assert ch.log10_ber < -12
-    assert eye_centres(board({4: TRIANGLE}))[4] == int(round(T_MAIN / DT)) + int(round(s * SPB))
+    assert eye_centres(board({4: TRIANGLE}), settings=Settings(offset_v=offset_v))[4] == \
+        int(round(T_MAIN / DT)) + int(round(s * SPB))
     text = "\n".join(report(ch))
-    assert "estimate" in text and "RJ sigma 0.010 UI" in text and "12.0 mV" in text
+    assert "estimate" in text and "RJ sigma 0.010 UI" in text
+    assert f"residual offset {used * 1e3:.1f} mV, late decision" in text
 
 
 GOOD = [0, 0, 0.20, 0.10, 0.02, 0.01, 0]
@@ -92,10 +102,12 @@ def test_error_slicer_reach_is_required():
 
 def test_post_cursor_tap_brings_h1_into_the_dacs_reach():
     # h1 = 0.45 V is beyond the 0.428 V that every data slicer reaches from trim (80 mV headroom)
+    # at the specification's 12 mV offset the tap wins by about 1 mV; at the table's 8 mV the
+    # flat FIR's earlier phase wins instead: the offset is held at 12 mV here
     cur = [0, 0, 0.30, 0.45, 0.10, 0]
-    ch = run_budget(board({0: cur}), Settings(h0max_v=0.6))
+    ch = run_budget(board({0: cur}), Settings(h0max_v=0.6, offset_v=0.012))
     assert ch.fir[2] < 0
-    flat = run_budget(board({0: cur}), Settings(h0max_v=0.6), firs=[(0, 1, 0)])
+    flat = run_budget(board({0: cur}), Settings(h0max_v=0.6, offset_v=0.012), firs=[(0, 1, 0)])
     assert ch.vmargin_v > flat.vmargin_v
     assert abs(ch.at_centre["t"]) <= 0.428 and ch.terms["dac_v"] == pytest.approx(0.002)
 

@@ -31,6 +31,7 @@ def test_load_params_reads_the_case():
     assert p["thr_v"].shape == (5, 256) and p["thr_v"][0, 128] == pytest.approx(0.002)
     assert p["ctle"][3]["zeros"][0] == pytest.approx(complex(-2 * math.pi * 0.75e9, 0))
     assert p["ibs"]["r_leg_ohm"] == 50.0 and p["step_ratio"] == 2.0
+    assert p["residual_v"] == 0.008 and p["residual_sigma_v"] == 0.0025 and p["residual_samples"] == 32
 
 
 @pytest.mark.parametrize("edit, key", [
@@ -44,7 +45,14 @@ def test_load_params_reads_the_case():
     (lambda d: d["slicers"]["thr_v"][4].pop(), "thr_v"),
     (lambda d: d["slicers"]["thr_v"][1].__setitem__(10, 5.0), "does not rise"),
     (lambda d: d["slicers"].update(order=["a_e", "a_o", "b_e", "b_o", "e"]), "order"),
-    (lambda d: d["clock"].pop("delay_odd_s"), "delay_odd_s")])
+    (lambda d: d["clock"].pop("delay_odd_s"), "delay_odd_s"),
+    (lambda d: d["slicers"].pop("residual_v"), "residual_v"),
+    (lambda d: d["slicers"].update(residual_v=-0.001), "residual_v must be >= 0"),
+    (lambda d: d["slicers"].update(residual_v="8 mV"), "residual_v"),
+    (lambda d: d["slicers"].pop("residual_sigma_v"), "residual_sigma_v"),
+    (lambda d: d["slicers"].pop("residual_samples"), "residual_samples"),
+    (lambda d: d["slicers"].update(residual_samples=0), "residual_samples"),
+    (lambda d: d["slicers"].update(residual_samples=True), "residual_samples")])
 def test_load_params_names_what_is_wrong(tmp_path, edit, key):
     d = json.loads(CASE.read_text())
     edit(d)

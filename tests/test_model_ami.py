@@ -329,3 +329,77 @@ def test_corner_selects_the_table_beside_the_shared_object(tmp_path):
     init2.channel_response = [1.0 / DT] + [0.0] * 63
     m2.initialize(init2)
     assert "AMI_Init error" in text(m2.msg) and "tt.json" in text(m2.msg)
+
+
+def residual_table(tmp_path, r):
+    """A copy of the flat table with slicers.residual_v = r (V)."""
+    t = flat()
+    t["slicers"]["residual_v"] = r
+    p = tmp_path / f"flat_residual_{r * 1e3:g}mv.json"
+    p.write_text(json.dumps(t))
+    return p, t
+
+
+def chain_reference(t, x, codes, r):
+    """The decisions of the DFE chain in numpy: UI k samples y_k = 10 tanh(x_k / 10) (flat CTLE,
+    ysat 10 V), the slicer of its phase that b(k-1) selects (A after a 1), v = y - thr,
+    v' = v - r sign(v), b(k) = v' > 0 (never late here: |v'| >= 0.5 mV); b(-1) = 0."""
+    y = 10.0 * np.tanh(x / 10.0)
+    names = {0: ("a_e", "b_e"), 1: ("a_o", "b_o")}
+    prev, out = 0, []
+    for k, yk in enumerate(y):
+        a, b = names[k % 2]
+        s = a if prev else b
+        v = yk - thr(t, s, codes[s])
+        prev = int(v - r * np.sign(v) > 0)
+        out.append(prev)
+    return np.array(out)
+
+
+@pytest.mark.parametrize("r,wrong", [(0.0, False), (0.002, False), (0.004, True)])
+def test_getwave_decides_against_the_residual(tmp_path, r, wrong):
+    """AMI_GetWave's slicers decide with the table's residual against them, v' = v - r sign(v):
+    pulse h0 3 mV, h1 0.1 V, codes 49 / -50 (thresholds 100.0 / -100.5 mV even, 99.5 / -99.5 mV
+    odd), so each decision's |v| is 2.5..3.5 mV. A residual of 2 mV leaves every bit right, 4 mV
+    turns each decision on the right slicer wrong; the decisions (read from the DFE correction
+    over the next UI) equal the chain in numpy, which a residual in the favourable direction or
+    none would not."""
+    path, t = residual_table(tmp_path, r)
+    codes = {"a_e": 49, "b_e": -50, "a_o": 49, "b_o": -50}
+    bits = prbs7(127 * 3)
+    x, _p = wave_with_h1(bits, 0.003, 0.1)
+    m = model({"params_file": str(path), "ctle_code": 0, "cae": 49, "cbe": -50, "cao": 49, "cbo": -50,
+               "noise_scale": 0.0, "clock_phase_s": 0.0})
+    assert float(sexpr_value(text(m.ami_params_out), "residual_mv")) == pytest.approx(r * 1e3, abs=1e-9)
+    out, clk, params = m.getWave(x.copy(), bits_per_call=bits.size)
+    inst = clk[:4] + UI / 2
+    assert inst[0] == pytest.approx(139e-12, abs=1e-15) and inst[1] == pytest.approx(640e-12, abs=1e-15)
+    y = 10.0 * np.tanh(x / 10.0)
+    h1 = {0: (thr(t, "a_e", 49) - thr(t, "b_e", -50)) / 2, 1: (thr(t, "a_o", 49) - thr(t, "b_o", -50)) / 2}
+    n = bits.size
+    # over UI k + 1 the wave is y - h1 (2 b(k) - 1): b(k) from the correction's sign
+    got = np.array([int((y[i] - out[i]) / h1[(k + 1) % 2] > 0)
+                    for k, i in ((k, (k + 1) * SPUI + SPUI // 2) for k in range(n - 1))])
+    want = chain_reference(t, x[SPUI // 2::SPUI], codes, r)[:n - 1]
+    assert np.array_equal(got[4:], want[4:])
+    favourable = chain_reference(t, x[SPUI // 2::SPUI], codes, -0.004)[:n - 1]
+    errors = int(np.sum(got[4:] != bits[4:n - 1]))
+    if wrong:
+        assert errors > n / 4, errors
+        assert not np.array_equal(got[4:], favourable[4:])
+        assert not np.array_equal(got[4:], chain_reference(t, x[SPUI // 2::SPUI], codes, 0.0)[:n - 1][4:])
+    else:
+        assert errors == 0
+
+
+@pytest.mark.parametrize("value,needle", [(None, "slicers.residual_v': missing"),
+                                          (-0.001, "slicers.residual_v': must be >= 0")])
+def test_init_refuses_a_missing_or_negative_residual(tmp_path, value, needle):
+    t = flat()
+    t["slicers"].pop("residual_v", None)
+    if value is not None:
+        t["slicers"]["residual_v"] = value
+    path = tmp_path / "bad_residual.json"
+    path.write_text(json.dumps(t))
+    rc, msg = ami_init_raw(f'(nattap_rx (params_file "{path}"))')
+    assert rc == 0 and needle in msg and "bad_residual.json" in msg, msg

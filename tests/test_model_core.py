@@ -98,6 +98,26 @@ def test_bad_tables_refused(name, needle):
     assert needle in r.stdout and name in r.stdout, r.stdout
 
 
+@pytest.mark.parametrize("value,needle", [(None, "slicers.residual_v': missing"),
+                                          (-0.002, "slicers.residual_v': must be >= 0"),
+                                          ("4 mV", "slicers.residual_v': is a string, not a number")])
+def test_a_missing_or_negative_residual_refused(tmp_path, value, needle):
+    """The residual offset (bench offset's, slicers.residual_v) is required and >= 0."""
+    import json
+    t = json.loads(FLAT.read_text())
+    t["slicers"].pop("residual_v", None)
+    if value is not None:
+        t["slicers"]["residual_v"] = value
+    bad = tmp_path / "residual_bad.json"
+    bad.write_text(json.dumps(t))
+    r = run("params", bad, check=False)
+    assert r.returncode == 2 and needle in r.stdout and "residual_bad.json" in r.stdout, r.stdout
+    t["slicers"]["residual_v"] = 0.0035
+    good = tmp_path / "residual_good.json"
+    good.write_text(json.dumps(t))
+    assert run("params", good).stdout.strip() == "ok flat"
+
+
 def test_good_table_loads():
     assert run("params", FLAT).stdout.strip() == "ok flat"
 

@@ -26,7 +26,16 @@
 //           and cursors_odd_v (the odd phase's own cursors, optional in the table);
 //   Ctle::step_linear; SymbolLane::Config::prbs_seed and cursors_odd_v; slicer_decides,
 //   standard_normal, data_step_v, lms_h1_codes (the logic's h1 conversion with one design step
-//   ratio for every corner).
+//   ratio for every corner); Params::residual_v and slicer_decides_residual (the untrimmable
+//   offset, applied in AMI_GetWave's decisions only).
+//
+// The residual offset: after the logic's trim each slicer keeps an offset of either sign that no
+// trim can see (bench offset's worst over its mismatch samples, slicers.residual_v). AMI_GetWave
+// decides against each threshold moved by it in the adverse direction:
+//   v' = v - residual_v sign(v),  d_s = (v' > 0), late when t(v') > t_avail
+// so a decision within residual_v of the threshold goes wrong. The logic's harness lane
+// (SymbolLane, the training on the model) keeps slicer_decides: the trims it finds are the
+// nominal transistors', which carry no residual (review Y2).
 #pragma once
 #include <array>
 #include <complex>
@@ -79,6 +88,8 @@ struct Params {
     double clock_delay_odd_s = 0.0;                    // bench ckp rising edge to the odd slicers' instant
     double clock_duty_pct = 50.0, clock_skew_s = 0.0;  // figures of the clock path (not used in equations)
     std::string generated;                             // the table's "generated" line
+    double residual_v = 0.0;                           // slicers.residual_v: the worst offset left after
+                                                       //   the trim (bench offset), >= 0, V at y
 };
 
 // Reads model/params/CORNER.json. Throws std::runtime_error naming the key (and the file) on a
@@ -94,6 +105,12 @@ inline bool late(const Params& p, double v) { return decision_time(p, v) > p.t_a
 
 // Slicer s at code decides d_s = (y - thr_s(code) > 0), or a fair coin from rng when it is late.
 bool slicer_decides(const Params& p, Slicer s, int code, double y, std::mt19937_64& rng, bool* was_late = nullptr);
+
+// The same slicer with the untrimmable residual offset p.residual_v against it: v = y - thr_s(code),
+// v' = v - residual_v sign(v), d_s = (v' > 0), or a fair coin when t(v') > t_avail. With
+// residual_v = 0 it is slicer_decides.
+bool slicer_decides_residual(const Params& p, Slicer s, int code, double y, std::mt19937_64& rng,
+                             bool* was_late = nullptr);
 
 // A standard normal draw from the seeded generator (Box-Muller on 53-bit uniforms: the same draws
 // on every platform, which std::normal_distribution does not promise).

@@ -5,8 +5,9 @@
 //             (Init_Returns_Impulse True); a first sampling phase from that pulse's eye.
 // AMI_GetWave x(t) -> CTLE -> y(t) (+ CTLE offset); y at the sampling instants (even: clock_phase
 //             + delay_s, odd: clock_phase + delay_odd_s, every 2 UI; the eye centre found on the
-//             wave unless clock_phase_s is given) + noise -> the five slicers at their codes
-//             (late decisions a coin) -> b(k) = b(k-1) ? qa : qb; returns the DFE-corrected
+//             wave unless clock_phase_s is given) + noise -> the five slicers at their codes, each
+//             with the table's residual offset against it (slicer_decides_residual; late
+//             decisions a coin) -> b(k) = b(k-1) ? qa : qb; returns the DFE-corrected
 //             slicer-input wave  y(t) - h1_applied (2 b(k-1) - 1)  over each UI, with
 //             h1_applied = (thr_A(code_A) - thr_B(code_B)) / 2 of that UI's phase, and the clock
 //             times (sampling instant - UI/2, IBIS's convention), ended by -1.
@@ -306,14 +307,16 @@ void schedule_after(Model& m, double t) {
     m.t_next = m.next_even ? e : o;
 }
 
+// Each slicer decides with the untrimmable residual offset against it (the transistors' own after
+// the logic's trim, at the codes given or converted here, never trimmed by the model itself).
 void decide_at(Model& m, double t, double y, double* clock, long& nclock) {
     const double yn = y + m.noise_sigma * standard_normal(m.rng);
     const bool even = m.next_even;
     bool la = false, lb = false, le = false;
     const Slicer a = even ? A_E : A_O, b = even ? B_E : B_O;
-    const bool qa = slicer_decides(m.p, a, m.st.codes[a], yn, m.rng, &la);
-    const bool qb = slicer_decides(m.p, b, m.st.codes[b], yn, m.rng, &lb);
-    if (even) slicer_decides(m.p, E, m.st.codes[E], yn, m.rng, &le);
+    const bool qa = slicer_decides_residual(m.p, a, m.st.codes[a], yn, m.rng, &la);
+    const bool qb = slicer_decides_residual(m.p, b, m.st.codes[b], yn, m.rng, &lb);
+    if (even) slicer_decides_residual(m.p, E, m.st.codes[E], yn, m.rng, &le);
     const int bit = m.prev_bit ? qa : qb;
     m.late_count += (m.prev_bit ? la : lb);
     m.prev_bit = bit;
@@ -369,10 +372,12 @@ void init_model(Model& m, double* impulse, long row_size, long aggressors, doubl
       << ") (cae " << m.st.codes[A_E] << ") (cbe " << m.st.codes[B_E] << ") (cao " << m.st.codes[A_O] << ") (cbo "
       << m.st.codes[B_O] << ") (ce " << m.st.codes[E] << ") (h1_applied_e_mv " << fmt(1e3 * m.h1[0])
       << ") (h1_applied_o_mv " << fmt(1e3 * m.h1[1]) << ") (offset_e_mv " << fmt(1e3 * m.mid[0]) << ") (offset_o_mv "
-      << fmt(1e3 * m.mid[1]) << ") (lms_ratio " << fmt(m.design_ratio) << "))";
+      << fmt(1e3 * m.mid[1]) << ") (lms_ratio " << fmt(m.design_ratio) << ") (residual_mv " << fmt(1e3 * m.p.residual_v)
+      << "))";
     m.out = o.str();
     m.msg = "nattap_rx: table " + m.table + " (corner " + m.p.corner + "), CTLE code " + std::to_string(m.st.ctle_code) +
-            ", h1 applied " + fmt(1e3 * m.h1[0]) + " / " + fmt(1e3 * m.h1[1]) + " mV (even / odd)";
+            ", h1 applied " + fmt(1e3 * m.h1[0]) + " / " + fmt(1e3 * m.h1[1]) + " mV (even / odd), residual offset " +
+            fmt(1e3 * m.p.residual_v) + " mV against every decision";
 }
 
 void getwave(Model& m, double* wave, long n, double* clock) {

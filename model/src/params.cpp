@@ -204,6 +204,7 @@ Params load_params(const std::string& path) {
         std::vector<double> v = t.numbers(row, ks);
         for (int i = 0; i < kCodes; ++i) p.thr_v[s][i] = v[i];
     }
+    p.residual_v = t.nonneg(sl, "slicers", "residual_v");      // bench offset's worst, after the trim
     p.step_ratio = t.positive(doc, "", "step_ratio");
 
     // decision time

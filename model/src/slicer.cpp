@@ -29,6 +29,20 @@ bool slicer_decides(const Params& p, Slicer s, int code, double y, std::mt19937_
     return v > 0.0;
 }
 
+// The untrimmable offset: the logic's trim (offset_cal) nulls each slicer's offset on the nominal
+// transistors, and the offset bench measures what mismatch leaves after it, of either sign and
+// unseen by any trim. Its worst magnitude r moves the threshold against the decision:
+// v' = v - r sign(v). A decision within r of the threshold goes wrong; late on v'.
+bool slicer_decides_residual(const Params& p, Slicer s, int code, double y, std::mt19937_64& rng, bool* was_late) {
+    const double v = y - threshold(p, s, code);
+    const double sgn = v > 0.0 ? 1.0 : (v < 0.0 ? -1.0 : 0.0);
+    const double va = v - p.residual_v * sgn;
+    const bool is_late = late(p, va);
+    if (was_late) *was_late = is_late;
+    if (is_late) return (rng() >> 63) != 0;          // fair coin
+    return va > 0.0;
+}
+
 double standard_normal(std::mt19937_64& rng) {
     constexpr double kTwoPi = 6.283185307179586476925286766559;
     const double u1 = ((rng() >> 11) + 1.0) * (1.0 / 9007199254740993.0);   // (0, 1]

@@ -3,7 +3,8 @@
 //                0 when idle;  q_n = c(-1) p_{n+1} + c(0) p_n + c(1) p_{n-1}
 //   y at UI k    y_lin = sum_j cursor[j] q_{k + main - j};  y = ysat tanh(y_lin / ysat) + offset + n
 //                (cal: y = offset + n); n ~ N(0, noise_out_vrms of the code)
-//   slicers      d_s = (y - thr_s(code_s) > 0), a fair coin when t(v) > t_avail
+//   slicers      d_s = (y - thr_s(code_s) > 0), a fair coin when t(v) > t_avail (no residual
+//                offset: see decide)
 //   chain        b(k) = b(k-1) ? qa(k) : qb(k);  err_s = e of the UI on q2
 #include "nattap_model.h"
 
@@ -116,6 +117,11 @@ double SymbolLane::y_at(std::int64_t k) {
     return y + c_.noise_scale * p_.ctle[c_.ctle_code].noise_out_vrms * standard_normal(rng_);
 }
 
+// No residual offset here (slicer_decides, not slicer_decides_residual): this lane is the logic's
+// training on the model, and offset_cal's trim would cancel a residual applied from power-up,
+// moving every code by about -residual; the transistor lane (nominal devices, no residual) would
+// then sit a residual off those codes (review Y2). The residual acts only where no trim sees it:
+// the AMI model's decisions at the trained codes.
 bool SymbolLane::decide(Slicer s, double y) {
     return slicer_decides(p_, s, codes_[s], y - c_.extra_offset_v[s], rng_);
 }

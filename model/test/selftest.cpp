@@ -8,9 +8,13 @@
 //        fir=cm1,c0,c1, cal=0|1, idle=0|1; prints "q_hex err_s sent_bits(q0 first)" a word
 #include "nattap_model.h"
 
+#include <unistd.h>
+
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <sstream>
 #include <string>
@@ -74,6 +78,105 @@ void test_params(const std::string& dir) {
     check(ok, "a missing CTLE code throws: " + m);
     ok = throws_with([&] { load_params(dir + "/model_params_absent.json"); }, "cannot open", &m);
     check(ok, "a missing file throws: " + m);
+}
+
+// The flat table's text with `from` replaced by `to`, written to a temporary file (removed by the
+// caller); an empty path when `from` is not in the table.
+std::string variant(const std::string& dir, const std::string& from, const std::string& to, const std::string& name) {
+    std::ifstream f(dir + "/model_params_flat.json", std::ios::binary);
+    std::stringstream ss;
+    ss << f.rdbuf();
+    std::string text = ss.str();
+    const std::size_t at = text.find(from);
+    if (at == std::string::npos) return "";
+    text.replace(at, from.size(), to);
+    const auto path = std::filesystem::temp_directory_path() /
+                      ("nattap_selftest_" + std::to_string(::getpid()) + "_" + name);
+    std::ofstream(path, std::ios::binary) << text;
+    return path.string();
+}
+
+void test_residual_loader(const std::string& dir) {
+    const Params p = load_params(dir + "/model_params_flat.json");
+    check(p.residual_v == 0.0, "load_params reads slicers.residual_v (0 in the flat table)");
+    const std::string key = "\"residual_v\": 0.0,";
+    std::string m;
+    const std::string gone = variant(dir, key, "", "noresidual.json");
+    bool ok = !gone.empty() && throws_with([&] { load_params(gone); }, "slicers.residual_v': missing", &m) &&
+              m.find("noresidual.json") != std::string::npos;
+    check(ok, "a table without slicers.residual_v throws, naming the key and the file: " + m);
+    const std::string neg = variant(dir, key, "\"residual_v\": -0.001,", "negresidual.json");
+    ok = !neg.empty() && throws_with([&] { load_params(neg); }, "slicers.residual_v': must be >= 0", &m);
+    check(ok, "a negative slicers.residual_v throws: " + m);
+    const std::string big = variant(dir, key, "\"residual_v\": 0.0045,", "residual45.json");
+    ok = !big.empty() && load_params(big).residual_v == 0.0045;
+    check(ok, "slicers.residual_v 0.0045 reads as 4.5 mV");
+    for (const std::string& f : {gone, neg, big})
+        if (!f.empty()) std::filesystem::remove(f);
+}
+
+// slicer_decides_residual: v' = v - r sign(v) against slicer_decides.
+void test_residual_decision(const Params& flat) {
+    Params p = flat;
+    p.residual_v = 0.004;
+    std::mt19937_64 rng(3);
+    bool lt = true;
+    // A_E at code 0: thr 2.0 mV; B_O at code -20: thr 2 mV x (-19.5) - 0.5 mV = -39.5 mV
+    struct Case { Slicer s; int code; double dv; bool want; const char* what; };
+    const Case cases[] = {
+        {A_E, 0, +0.0039, false, "A_E: 3.9 mV above the threshold, within the 4 mV residual: 0 (wrong)"},
+        {A_E, 0, +0.0041, true, "A_E: 4.1 mV above, outside the residual: 1"},
+        {A_E, 0, -0.0039, true, "A_E: 3.9 mV below, within the residual: 1 (wrong)"},
+        {A_E, 0, -0.0041, false, "A_E: 4.1 mV below, outside the residual: 0"},
+        {B_O, -20, +0.0039, false, "B_O at -39.5 mV: 3.9 mV above: 0 (wrong)"},
+        {B_O, -20, -0.0041, false, "B_O at -39.5 mV: 4.1 mV below: 0"},
+        {E, 10, -0.0039, true, "E at 48.3 mV: 3.9 mV below: 1 (wrong)"},
+    };
+    for (const Case& c : cases) {
+        const double y = threshold(p, c.s, c.code) + c.dv;
+        const bool d = slicer_decides_residual(p, c.s, c.code, y, rng, &lt);
+        check(d == c.want && !lt && slicer_decides(p, c.s, c.code, y, rng) == (c.dv > 0), c.what);
+    }
+    check(near(threshold(p, B_O, -20), -0.0395, 1e-12) && near(threshold(p, E, 10), 0.0483, 1e-12),
+          "the residual cases' thresholds: B_O(-20) -39.5 mV, E(10) 48.3 mV");
+    // late on v': t_avail 150 ps is late below 50 mV exp(-90 / 25) = 1.37 mV of overdrive; 3.9 mV
+    // nominal is in time, 0.1 mV after the residual is late; 10 mV (6 mV after it) is in time
+    Params q = p;
+    q.t_avail_s = 150e-12;
+    const double y39 = threshold(q, A_E, 0) + 0.0039, y10 = threshold(q, A_E, 0) + 0.010;
+    bool l_nom = true, l_res = false, l_10 = true;
+    slicer_decides(q, A_E, 0, y39, rng, &l_nom);
+    slicer_decides_residual(q, A_E, 0, y39, rng, &l_res);
+    const bool d10 = slicer_decides_residual(q, A_E, 0, y10, rng, &l_10);
+    check(!l_nom && l_res && !l_10 && d10, "late on v': 3.9 mV in time without the residual, late with it; 10 mV in time");
+    int ones = 0;
+    const int n = 4000;
+    for (int i = 0; i < n; ++i) ones += slicer_decides_residual(q, A_E, 0, y39, rng);
+    check(std::fabs(ones - n / 2.0) < 5 * std::sqrt(n * 0.25), "late on v': a fair coin (" + std::to_string(ones) +
+                                                                   " ones of " + std::to_string(n) + ")");
+    // residual 0: the same decisions, lateness and coin draws as slicer_decides
+    for (double t_avail : {400e-12, 150e-12}) {
+        Params z = flat;
+        z.residual_v = 0.0;
+        z.t_avail_s = t_avail;
+        std::mt19937_64 r1(9), r2(9);
+        int differ = 0, count = 0;
+        for (int s = 0; s < 5; ++s)
+            for (int code : {-100, -1, 0, 37}) {
+                const double thr = threshold(z, static_cast<Slicer>(s), code);
+                for (double dv = -0.02; dv <= 0.02 + 1e-12; dv += 0.00037) {
+                    for (double y : {thr + dv, thr}) {
+                        bool l1 = false, l2 = false;
+                        const bool d1 = slicer_decides(z, static_cast<Slicer>(s), code, y, r1, &l1);
+                        const bool d2 = slicer_decides_residual(z, static_cast<Slicer>(s), code, y, r2, &l2);
+                        differ += (d1 != d2) || (l1 != l2);
+                        ++count;
+                    }
+                }
+            }
+        check(differ == 0 && count > 2000, "residual 0 decides as slicer_decides (" + std::to_string(count) +
+                                               " decisions, t_avail " + std::to_string(t_avail * 1e12) + " ps)");
+    }
 }
 
 void test_decision_time(const Params& p) {
@@ -303,7 +406,9 @@ void test_lms(const Params& p) {
 int run_tests(const std::string& dir) {
     try {
         test_params(dir);
+        test_residual_loader(dir);
         Params p = load_params(dir + "/model_params_flat.json");
+        test_residual_decision(p);
         test_decision_time(p);
         test_ctle(p);
         test_lane_prbs(p);

@@ -120,6 +120,9 @@ FLOORS = {"threshold": 20e-3, "voltage": 20e-3, "time": 100e-12, "gain": 0.1,
           "noise": 1e-3, "capacitance": 100e-15, "resistance": 5.0, "percent": 10.0}
 F_RESPONSE = (1e8, 5e8, 1e9, 2e9, 5e9, 1e10)    # the CTLE compared through its fitted response
 SKIP = {"fit_rms_db", "noise_in_nv_rthz"}         # figures of the fit, not model inputs
+# copied, not measured, by bench model (from model/params/offset_residual.json): any difference
+# means a stale table, so these are compared exactly
+EXACT = {"residual_v", "residual_sigma_v", "residual_samples"}
 
 
 def _kind(key):
@@ -172,6 +175,13 @@ def drift(fresh, old):
                 raise ValueError("drift: %s holds other keys than the committed table" % path)
             for k in sorted(a):
                 if k in SKIP or k in ("generated", "corner", "order", "fir"):
+                    continue
+                if k in EXACT:
+                    p = "%s.%s" % (path, k) if path else k
+                    if a[k] != b[k] and 100.0 > worst[0]:
+                        worst[0], worst[1] = 100.0, p      # a copied entry that differs: stale
+                    elif worst[1] is None:
+                        worst[1] = p
                     continue
                 walk(a[k], b[k], "%s.%s" % (path, k) if path else k, _kind(k) or kind)
         elif isinstance(a, list):

@@ -5,6 +5,8 @@ budget's tests have known answers (the schema of model/params/CORNER.json).
   low pass at 8 GHz (zero and pole cancel), higher codes peak more; output noise 1 mV rms.
 - data slicers: threshold 4 mV x (code + 0.5), so the trim code is 0 (2 mV, nearest the CTLE's
   0.4 mV offset) and every step 4 mV; error slicer 8 mV x (code + 0.5): step ratio 2.
+- residual offset after trim 8 mV (sigma 2.5 mV, 32 samples): the budget's offset term unless
+  one is given.
 - decision t0 60 ps, tau 25 ps, vref 50 mV, t_avail 400 ps; clock: the odd instant exactly 1 UI
   after the even one.
 Run: python3 tests/cases/budget_params.py
@@ -29,7 +31,8 @@ def table():
         "corner": "tt", "vdd_v": 1.8, "temp_c": 25, "ui_s": 5e-10,
         "ctle": {"ocm_v": 1.326, "offset_v": 0.0004, "ysat_v": 1.0, "codes": codes},
         "ibs": {"c_comp_f": 2.0e-13, "r_leg_ohm": 50.0, "vcm_v": 1.25},
-        "slicers": {"order": ["a_e", "b_e", "a_o", "b_o", "e"], "thr_v": [data, data, data, data, err]},
+        "slicers": {"order": ["a_e", "b_e", "a_o", "b_o", "e"], "thr_v": [data, data, data, data, err],
+                    "residual_v": 0.008, "residual_sigma_v": 0.0025, "residual_samples": 32},
         "step_ratio": 2.0,
         "decision": {"t0_s": 6.0e-11, "tau_s": 2.5e-11, "vref_v": 0.05, "t_avail_s": 4.0e-10},
         "clock": {"delay_s": 1.4e-10, "delay_odd_s": 6.4e-10, "duty_pct": 50.0, "skew_s": 0.0},

@@ -8,6 +8,8 @@ model/params/CORNER.json:
 - thresholds: a linear DAC of 2.0 mV a code (4.6 mV for the error slicer, ratio 2.3),
   thr = step (code + 1/2) + offset, clipped at +-0.24 V (data) and +-0.5 V (error);
   offsets a_e +1.0, b_e -1.5, a_o +0.5, b_o -0.5, e 0 mV.
+- residual offset after trim 0 (slicers.residual_v: every decision is slicer_decides's; the
+  residual's own tests set it in copies), sigma 0, from 32 samples.
 - decision: t0 60 ps, tau 25 ps, vref 50 mV, t_avail 400 ps; clock 139 ps and 640 ps.
 - pulse at code 7: h0 0.20 V, h1 0.17 V, the other cursors 47 mV in all (the eye is
   closed without the DFE, open by about 150 mV with it); at code 6 with odd-phase cursors of their own (main cursor 0.15 V even, 0.10 V odd).
@@ -60,7 +62,8 @@ def flat_table():
         "corner": "flat", "vdd_v": 1.8, "temp_c": 25, "ui_s": 5e-10,
         "ctle": {"ocm_v": 1.326, "offset_v": 0.0, "ysat_v": 10.0, "codes": codes},
         "ibs": {"c_comp_f": 2.1e-13, "r_leg_ohm": 50.0, "vcm_v": 1.25},
-        "slicers": {"order": order, "thr_v": thr},
+        "slicers": {"order": order, "thr_v": thr, "residual_v": 0.0, "residual_sigma_v": 0.0,
+                    "residual_samples": 32},
         "step_ratio": 2.3,
         "decision": {"t0_s": 6.0e-11, "tau_s": 2.5e-11, "vref_v": 0.05, "t_avail_s": 4.0e-10},
         "clock": {"delay_s": 1.39e-10, "delay_odd_s": 6.40e-10, "duty_pct": 50.1, "skew_s": 1e-12},

@@ -38,6 +38,23 @@ holds. It ends at the five slicers' decisions and the 8-bit words at 250 MHz.
 - **Late decision**: t(v) = t0 + tau ln(vref / |v|), with v = y - thr. A decision whose t(v) is
   later than t_avail (what the SR latch and rank 1 allow) is a fair coin from the seeded
   generator. t(0) is infinite.
+- **Residual offset** (`slicer_decides_residual`, review Y2): the offset a slicer keeps after the
+  logic's trim, of either sign, which no trim can see. The table's `slicers.residual_v` is bench
+  offset's worst over its mismatch samples at that corner; bench model copies it, with
+  `residual_sigma_v` and `residual_samples`, from `model/params/offset_residual.json`. The loader
+  requires it, >= 0. AMI_GetWave's five slicers decide against their thresholds moved by it in the
+  adverse direction: v' = v - residual_v sign(v), d = (v' > 0), late when t(v') > t_avail. A
+  decision within residual_v of its threshold therefore goes wrong. The logic's harness lane
+  (`SymbolLane`, the training on the model) keeps `slicer_decides` with no residual. Applied from
+  power-up there, offset_cal would trim it out and move every code by about -residual_v; the
+  transistor lane, with nominal devices, would then sit that far off the trained codes. The eye
+  search on the wave also uses the nominal thresholds. The budget takes the same figure as its
+  offset term (`python3 -m budget`, unless `--offset-mv` is given), and its notes name the sample
+  count. A residual recorded outside CI holds only for the cells it was measured on. Bench model
+  compares the slicer cells' digests recorded with the corner's entry (`nattap.netid`) with those
+  of its own netlist, and prints `model.residual_netlist_match`: 1 when all are equal, else 0, with
+  the cells that differ in the log. Row `model_residual_netlist` (at least 1) holds it. A missing
+  file, corner or key exits the bench non-zero before any simulation.
 - **Decision-mux chain**: b(k) = b(k-1) ? qa(k) : qb(k). qa and qb are the A and B slicers of
   that UI's phase (A_E, B_E even; A_O, B_O odd). The error slicer E decides on even UIs.
 - **Words** (`SymbolLane`): q bit i = b(8w + i + word_offset), bit 0 the earliest, even UIs on
@@ -94,9 +111,12 @@ those two corners' values. [Diff Pin] vdiff is the specification's 12 mV residua
 
 ## Tests
 
-- `model_selftest test tests/cases`: 42 checks. They cover the loader (a good table; a 255-long
-  list, a garbled file, a missing key, a missing CTLE code and a missing file all refused) and
-  the decision time at 10 and 40 mV, both signs. The CTLE checks are an impulse integral of k at
+- `model_selftest test tests/cases`: 58 checks. They cover the loader (a good table; a 255-long
+  list, a garbled file, a missing key, a missing CTLE code and a missing file all refused; the
+  residual read, and refused when missing or negative) and the decision time at 10 and 40 mV,
+  both signs. The residual's decision is checked at 3.9 and 4.1 mV from a 4 mV residual, on
+  either side and on three slicers. It goes late on v' and is then a fair coin. With a residual of
+  0 it matches `slicer_decides` over 2,000 decisions. The CTLE checks are an impulse integral of k at
   three codes, |H| at 1 GHz exact (pre-warped) and at 250 MHz, and the compression. The lane
   checks are PRBS7 returned at two word offsets, err_s on q2, the inverted mux rule and the lane
   without the DFE both failing, PRBS31's recurrence, cal's coin at a zero threshold, the noise's
@@ -110,7 +130,10 @@ those two corners' values. [Diff Pin] vdiff is the specification's 12 mV residua
   ISI doubles. Also tested: (b) Init's impulse integral, linearity, the clock times of the two
   phases (501 / 499 ps), a given phase, late decisions (one in three, or all, with a computed
   share of ones), seeded noise, the h1_mv mode and its default ratio, and (e) AMI_Init's refusals
-  (return 0 and the message).
+  (return 0 and the message). The residual: with h0 3 mV at 0, 2 and 4 mV, GetWave's decisions
+  (read from the next UI's correction) equal the chain in numpy with v' = v - r sign(v). At 4 mV
+  they differ from the favourable sign and from no residual; `residual_mv` is in the settings
+  line.
 - `tests/test_model_ibs.py`: the generator on the test tables. pyibis-ami parses the output: an
   Input with zin 50 ohm; the Thevenin of each column is 50 / 55 / 45 ohm at each corner's vcm;
   C_comp's min and max are taken by value in both orders; a missing, garbled or incomplete table
