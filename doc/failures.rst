@@ -449,3 +449,29 @@ N4. The loads alone cut the threshold gain G by about 17 % at tt (codes 127 / -1
     with them against +-503 mV without): on the extraction the data slicer's range at ss_hot
     (372 mV on the schematic, 364.75 mV needed) would fall short. Found, not fixed: the DAC's
     gain would follow the extraction.
+P9. Fourth cut (the latch as two inverter columns, mn1 under mp1 and mn2 under mp2; the
+    cross-coupling on metal 2 over the NMOS row; li-only straps where no via lands): its first
+    DRC failed on metal 1/2 spacing and width (a notch where the inverter gate heads are wider
+    than their metal-1 column, a thin L-corner where a cross-coupling track meets its drop, the
+    vdd rail's via pad near the C3 pad, a 0.04 um notch between the xp link's via pads). Fix:
+    the column as wide as the heads, both tracks 0.07 um past the corner, C3 moved, the link
+    0.38 um wide.
+P10. Offset -1.5 mV on the first clean fourth cut: outn's upper cross-coupling track ran beside
+    the xn jog (oan-xn 0.251 against oap-xp 0.232 fF) and outp's lower track took 0.036 fF more
+    from vss. Fix: the jogs between the two tracks, the drops outside them, and a 0.42 um stub on
+    outn set by staircase runs (0.50 um +0.4 mV, 0.35 um -0.1 mV): about +0.2 mV at tt.
+P11. Crossing tn/tp over on the axis made the offset worse (below -1.5 mV: tn's metal-1 bridge
+    took 0.04 fF from each output). Fix: no crossover; vss shields at equal distances either side
+    of the tracks (tan-s 0.055 against tap-s 0.054 fF).
+P12. A new shield 0.11 um from a via pad (metal-2 spacing). Fix: the shield moved.
+P13. DRC on the li-only straps: an li step under 0.17 um (li.c1), mcons placed by a mirror call
+    where only one side had metal 1 (met1.4), metal 1 over an mcon by 0.03 um (met1.5). Fix: a
+    full-width li bar, the mcons placed one by one, 0.06 um of cover.
+P14. Moving the gap's li column toward the axis raised the outn-outp coupling (0.666 -> 0.70 fF);
+    stepping the poly link outward changed nothing. Both dropped.
+P15. The latch columns at x = -+0.82 broke metal-2 spacing at the xp jog: kept at -+0.72 (the
+    coupling 0.67 -> 0.57 fF). Result of the fourth cut: outputs 2.89/2.91 fF, xp/xn 2.76 fF,
+    s 4.10 fF, offset about +0.2 mV at tt; pair_dyn 217.9 / 282.6 / 352.6 / 168.5 ps at tt /
+    ss_hot / ss_cold / ff_cold. On the ss_cold extraction with the outn-outp coupling removed:
+    289 ps; with all the outputs' wiring removed: 223 ps. Attempt 4 of the layout at these
+    sizes; ss_cold stays over 300 ps.

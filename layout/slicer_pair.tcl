@@ -8,15 +8,16 @@
 # Floorplan (A mirrored into B about x = 0, so y, ck and the thresholds reach both alike; each
 # StrongARM is also its own mirror image about its centre line, twin nets exchanged):
 #
-#   +---------------------------+---------------------------+  18.2
+#   +---------------------------+---------------------------+  19.65
 #   | latch A: NMOS row (vss)   | latch B (mirror)          |
 #   | gate channel (3 tracks)   |                           |
 #   | latch A: PMOS row (vdd)   |                           |
-#   +---------------------------+---------------------------+  12.4  shared n-tap band
-#   | C3: s1 | outn | outp | r1 | StrongARM B (mirror)      |
-#   | P: pi1 mp1 xp..ck..xn mp2 pi3                         |
-#   | T0 outp | outn            |                           |
-#   | N3: ni1 mn1 mn2 ni3       |                           |
+#   +---------------------------+---------------------------+  13.85  shared n-tap band
+#   | ck gate bar               | StrongARM B (mirror)      |
+#   | P2: xp..pr..eq..pr..xn    |                           |
+#   | P1: pi1 mp1 | mp2 pi3     |                           |
+#   | N3: ni1 mn1 | mn2 ni3     |                           |
+#   | gate heads, vss shield    |                           |
 #   | C2: tn tp (to the left)   |                           |
 #   | N2: tn tn | tp tp         |                           |
 #   | N1: dp dp mt mt dn dn     |                           |
@@ -27,8 +28,8 @@
 # the StrongARM's own axis), so that every clock wire is its own mirror image about that axis.
 #
 # Wiring layers: m1 for device straps, gate bars and short stubs, m2 for horizontal tracks, m3
-# for verticals, m4 for the clock only. Substrate taps below and beside the NMOS rows, n-well taps above and beside
-# the PMOS row (li + m1).
+# for verticals, m4 for the clock only. Substrate taps below and beside the NMOS rows, n-well
+# taps above and beside the PMOS rows (li + m1).
 
 set GDS [expr {[info exists env(SLICER_GDS)] ? $env(SLICER_GDS) : "slicer_pair.gds"}]
 
@@ -103,21 +104,27 @@ proc band {diff x1 y1 x2 y2 m} {
 # dev NAME MODEL W L X YBASE GATE: one finger (nf = 1) from the kit's generator, no guard
 # ring of its own (the block's rings tie the wells), diffusion from YBASE to YBASE+W, its
 # gate contacted only at GATE (bot or top) so that the source/drain straps can run out on
-# the other side. Records the terminals: west/east strap x and y span, gate head x and y.
+# the other side. VW, VE (default 100): 100 puts mcon and metal 1 over the west (east) strap, 0
+# leaves it on li alone; xp, xn and the outputs keep li alone wherever no via lands on them, so
+# that their straps couple less to their neighbours' (measured: xp 3.67 -> 2.77 fF, outputs
+# 3.75 -> 2.96 fF, before the latch columns moved apart). Records the terminals: west/east strap x and y span, gate head x and y.
 array set GC {}
 array set T {}
-proc dev {name model w l x yb gate} {
+proc dev {name model w l x yb gate {vw 100} {ve 100}} {
     global GC T
-    set key "$model $w $l $gate"
+    set key "$model $w $l $gate $vw $ve"
     if {![info exists GC($key)]} {
+        # the generator's "drain" is the west strap, its "source" the east one
         set GC($key) [magic::gencell_makecell sky130::$model w $w l $l nf 1 m 1 \
             guard 0 topc [expr {$gate eq "top"}] botc [expr {$gate eq "bot"}] \
-            full_metal 1 viasrc 100 viadrn 100 viagate 100]
+            full_metal 1 viasrc $ve viadrn $vw viagate 100]
     }
     # the generator centres the device's extent, not its diffusion: with one gate contact the
     # diffusion sits (gate-to-contact + 0.035)/2 away from the cell origin, 0.155 for the
     # NMOS, 0.1775 (on the grid 0.18) for the PMOS, on the side away from the contact
     set s [expr {[string match *pfet* $model] ? 0.18 : 0.155}]
+    # (no gate contact: centred)
+    if {$gate eq "none"} { set s 0 }
     set yc [expr {$yb + $w/2.0 - ($gate eq "bot" ? $s : -$s)}]
     box values [f $x]um [f $yc]um [f $x]um [f $yc]um
     getcell $GC($key) child 0um 0um parent [f $x]um [f $yc]um
@@ -126,7 +133,7 @@ proc dev {name model w l x yb gate} {
     set g [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
     set T($name,W) [list [expr {$x-$cx}] $yb [expr {$yb+$w}]]
     set T($name,E) [list [expr {$x+$cx}] $yb [expr {$yb+$w}]]
-    set T($name,G) [list $x [expr {$gate eq "bot" ? $yb-$g : $yb+$w+$g}]]
+    set T($name,G) [list $x [expr {$gate eq "bot" ? $yb-$g : $yb+$w+$g}]]  ;# (none: unused)
     set T($name,M) $model
 }
 # sd NAME SIDE Y: via1 from a source/drain strap to the m2 track at Y, stretching the strap
@@ -165,20 +172,28 @@ set P sky130_fd_pr__pfet_01v8
 # of twin nets are equal by construction. The only wires that cross the axis are the s, ck,
 # vss, vdd ones (their own images, spanning the cell symmetrically), the input and threshold
 # tracks (equal spans, one track pitch apart) and the two cross-coupling tracks outn/outp (equal
-# spans, mirrored in x, one pitch apart, between the xp and xn pads so that each sees both
-# alike). The latch's input inverters sit beside mn1/mp1 (and mn2/mp2), so the outputs carry no
-# wire to the latch; the inverters' outputs s1/r1 take the long way.
+# spans, mirrored in x, one pitch apart, with the xp and xn jogs between them so that outp
+# passes xp as outn passes xn). The latch is two inverter columns (mn1 under mp1, mn2 under
+# mp2) whose inner drain straps are the outputs; the latch's input inverters sit one column out,
+# so the outputs carry no wire to the latch; the inverters' outputs s1/r1 take the long way.
+# One stub on outn alone (its jog to the inverters, 0.42 um past their gate column) balances
+# the load that outp's lower cross-coupling track takes from the vss below it (measured with a
+# staircase input at tt on the extraction: offset about -1.1 mV without it; with it the
+# decisions turn between 0 and +0.25 mV on a rising staircase).
 #
-#  y 12.4..12.8  n-tap band (shared with the latch above)
-#  C3    11.95   outn from mp1's drain to the strip's outn column (outp its image); s1 (r1) from
-#                the input inverter's drains out to the latch riser at x = -+5.67
-#  P     10.6    PMOS: pi1 | mp1 | xp pr3 vdd pr1 outn eq1 outp pr2 vdd pr4 xn | mp2 | pi3
-#                (one diffusion, five ck fingers on one gate bar), gates below
-#  G3P    9.675  T0: mn1, mp1 gates (outp, left) / mn2, mp2 gates (outn, right); 10.28 ck;
-#                the input inverters' gate columns at x = -+3.0
-#  N3     7.4    ni1 | mn1 (xp | outp | outn)  mn2 (outp | outn | xn) | ni3: yon 7.8, xp/xn pads
-#                8.3, jogs to the inverters 8.6, yop 8.8
-#  C2     6.55 / 7.05  tn / tp tracks (both span -6.3..1.8, out to the left edge)
+#  y 13.85..14.25  n-tap band (shared with the latch above)
+#  G4    13.47   ck gate bar of the strip, the ck spine's via stack on the axis
+#  P2    12.55   precharge and equaliser: xp pr3 vdd pr1 outn eq1 outp pr2 vdd pr4 xn (one
+#                diffusion, five ck fingers, heads above); xp/xn from their m3 risers at 12.85
+#  G23   12.05..12.55  outn (outp) and vdd step from the latch PMOS straps to the strip's
+#  P1    11.05   pi1 | mp1 (vdd | outn)  mp2 (outp | vdd) | pi3, no gate heads; vdd rail 11.8
+#  G13   9.85..11.05  the columns' poly from N3 up into P1, outn's li from mn1 to mp1 and its
+#                m1 jog (10.43) to the input inverters' gate column at x = -+2.7
+#  N3     7.85   ni1 | mn1 (xp | outn)  mn2 (outp | xn) | ni3: yop 8.3, xp/xn jogs 8.8, yon 9.3
+#  G3     7.575  the columns' gate heads with their m1 bars out to the drops at x = -+1.95; the
+#                inverters' vss track; vss shield at 7.2
+#  C2     6.44 / 6.82  tn / tp tracks (both span -6.3..1.8, out to the left edge), between vss
+#                shields at 6.06 and 7.2 (equal distances)
 #  N2     4.75   thresholds: S tn Dxp tn S | S tp Dxn tp S, gates above, dummies at the ends
 #  G12    4.4    tail's gate bar (ck from below on m3 at x = 0); column straps pass
 #  N1     2.075  data + tail: S dp Dxp dp S | S mt V mt S | S dn Dxn dn S, data gates below
@@ -198,16 +213,10 @@ proc mhw {layer y x1 x2 {w 0.23}} { hw $layer $y $x1 $x2 $w; hw $layer $y [expr 
 proc mvw {layer x y1 y2 {w 0.23}} { vw $layer $x $y1 $y2 $w; vw $layer [expr {-$x}] $y1 $y2 $w }
 proc mvia1 {x y} { via1 $x $y; via1 [expr {-$x}] $y }
 proc mvia2 {x y} { via2 $x $y; via2 [expr {-$x}] $y }
-# via1 with pads 0.26 wide (0.055 past the cut across, 0.085 along): for straps 0.44 apart
-proc via1n {x y} {
-    rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect m2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
 # mdev: a device at x (left) named NAME and its image at -x named IMAGE
-proc mdev {name image model w l x yb gate} {
-    dev $name $model $w $l $x $yb $gate
-    dev $image $model $w $l [expr {-$x}] $yb $gate
+proc mdev {name image model w l x yb gate {vw 100} {ve 100}} {
+    dev $name $model $w $l $x $yb $gate $vw $ve
+    dev $image $model $w $l [expr {-$x}] $yb $gate $ve $vw
 }
 # gate bar: abutting fingers of one gate net with their heads on one side are joined by one
 # bar of poly, li and m1 over their heads (two heads 0.16..0.29 apart would break spacing)
@@ -224,32 +233,42 @@ proc gbar {names} {
     rect m1 [expr {$xa-0.145}] [expr {$yh-0.115}] [expr {$xb+0.145}] [expr {$yh+0.115}]
 }
 
-set yb1 2.075; set yb2 4.75; set yb3 7.4; set ybp 10.6
+set yb1 2.075; set yb2 4.75; set yb3 7.85; set ybp1 11.05; set ybp2 12.55; set ytap 13.85
 # ---- N1: data pair and tail on one diffusion, w = 2 a finger. Each side's two data fingers
 # share their drain (-1.49: xp; ad 0.58 as in the schematic's nf = 2 device), the tail's two
 # fingers (l = 0.15) share vss at x = 0 and their drains (s) with the pairs' inner sources.
-mdev dp1 dn1 $N 2 0.2 -1.735 $yb1 bot
-mdev dp2 dn2 $N 2 0.2 -1.245 $yb1 bot
+# xp's strap (and xn's) is li alone here, in G12 and in N2, its mcon only under its via (yx2).
+mdev dp1 dn1 $N 2 0.2 -1.735 $yb1 bot 100 0
+mdev dp2 dn2 $N 2 0.2 -1.245 $yb1 bot 0 100
 mdev mtL mtR $N 2 0.15 -0.22 $yb1 top
 mdev d1L d1R $N 2 0.2 -2.8 $yb1 bot
 gbar {dp1 dp2}; gbar {dn2 dn1}; gbar {mtL mtR}
 # ---- N2: threshold pairs in the same columns (tn drains on xp, tp on xn), w = 1 a finger
-mdev tn1 tp1 $N 1 0.2 -1.735 $yb2 top
-mdev tn2 tp2 $N 1 0.2 -1.245 $yb2 top
+mdev tn1 tp1 $N 1 0.2 -1.735 $yb2 top 100 0
+mdev tn2 tp2 $N 1 0.2 -1.245 $yb2 top 0 100
 mdev d2L d2R $N 1 0.2 -2.8 $yb2 top
 gbar {tn1 tn2}; gbar {tp2 tp1}
-# ---- N3: cross-coupled NMOS, 2 / 0.15, source on the xp column (x = -1.49)
-mdev mn1 mn2 $N 2 0.15 -1.27 $yb3 top
-# ---- P: the precharge and equaliser fingers on one diffusion (all gates ck, one bar), the
-# latch PMOS apart, their drain (outn) at -2.2 under its riser
-mdev pr3 pr4 $P 0.6 0.15 -0.88 $ybp bot
-mdev pr1 pr2 $P 0.6 0.15 -0.44 $ybp bot
-dev eq1 $P 0.6 0.15 0 $ybp bot
-mdev mp1 mp2 $P 1 0.15 -1.98 $ybp bot
+# ---- the latch as two inverter columns (mn1 under mp1 on outn, mn2 under mp2 on outp), each one
+# poly gate from the NMOS through the well edge into the PMOS (no head in between), drains on
+# the inner straps (-0.50, li alone) joined by one li strap through the gap, sources outside
+# (xp on li alone, vdd).
+# The 2 / 0.15 NMOS (N3) carries the column's only gate head, below it; the 1 / 0.15 PMOS (P1)
+# none. x = -0.72: the two drain columns 1.0 apart (measured: outn-outp 0.67 fF at 0.6 apart,
+# 0.57 fF now; that coupling alone costs about 75 ps of the 2 mV decision at ss_cold)
+set xl -0.72
+mdev mn1 mn2 $N 2 0.15 $xl $yb3 bot 0 0
+mdev mp1 mp2 $P 1 0.15 $xl $ybp1 none 100 0
+mrect poly [expr {$xl-0.075}] [expr {$yb3+2}] [expr {$xl+0.075}] $ybp1
+# ---- P2: the precharge and equaliser fingers on one diffusion (all gates ck, one bar above)
+mdev pr3 pr4 $P 0.6 0.15 -0.88 $ybp2 top 0 100
+mdev pr1 pr2 $P 0.6 0.15 -0.44 $ybp2 top 100 0
+dev eq1 $P 0.6 0.15 0 $ybp2 top 0 0
 gbar {pr3 pr1 eq1 pr2 pr4}
 
-# ---- column straps through G12 (N1 top to N2 bottom): s (-1.98, -1.0), xp (-1.49), dummies
-foreach x {-1.98 -1.49 -1.0 -3.045 -2.555} { mvw m1 $x [expr {$yb1+2}] $yb2 }
+# ---- column straps through G12 (N1 top to N2 bottom): s (-1.98, -1.0), dummies; xp (-1.49) on li
+foreach x {-1.98 -1.0 -3.045 -2.555} { mvw m1 $x [expr {$yb1+2}] $yb2 }
+# xp (xn) on li alone, in N1, G12 and N2: without metal 1 on its strap, beside the s straps'
+mvw li -1.49 [expr {$yb1+2}] $yb2 0.17
 # dummies: their straps to the ring's sides in G12, their gates out to the sides
 set yg12 4.4
 mhw m1 $yg12 -2.555 -5.9
@@ -275,106 +294,110 @@ hw m2 $ysh0 -2.3 2.3 0.14
 via1 0 $ysh0
 # ck: a T on m4, its own mirror image: an arm between the input tracks (y = 0.95) across the
 # whole cell, from which a spine on the axis drops onto the tail's gate bar (via stack at yg12)
-# and the PMOS gate bar (at yckv, above the bar's via1); no ck wire on m1..m3 leaves the axis
-set yckv 10.75
+# and the precharge strip's gate bar above P2 (via stack at yckv); no ck wire on m1..m3 leaves
+# the axis
+set yckv [expr {$ybp2+0.6+0.32}]
 hw m4 0.95 -6.3 6.3 0.3  ;# the arms of A and B meet on the pair's axis
 vw m4 0 0.76 [expr {$yckv+0.19}] 0.38
 via1 0 $yg12; via2 0 $yg12; via3s 0 $yg12
-# ---- xp: N1/N2 column strap -> m3 at -1.49 (pad on N2) -> mn1's source (pad at 8.4) -> P
-set yx2 5.45; set yxpad 8.3; set yxp 10.9
+# ---- xp: N1/N2 column strap -> m3 at -1.49 (pad on N2) -> mn1's source (m2 jog at yxj, between
+# the two cross-coupling tracks) -> the strip's xp strap (-1.1) on P2 (m2 at yxs)
+set yx2 5.45; set yxj [expr {$yb3+0.95}]; set yxs [expr {$ybp2+0.3}]
+mrect mcon -1.575 [expr {$yx2-0.085}] -1.405 [expr {$yx2+0.085}]
 mvia1 -1.49 $yx2; mvia2 -1.49 $yx2
-mvia1 -1.49 $yxpad; mvia2 -1.49 $yxpad
-mvw m3 -1.49 [expr {$yx2-0.19}] [expr {$yxp+0.19}] 0.3
-mvia2 -1.49 $yxp
-mhw m2 $yxp -1.49 -1.1 0.32
-mvia1 -1.1 $yxp
-# ---- C2: tn (6.55), tp (7.05), both spanning -6.3..1.8; both stubs reach 7.21
+mvw m3 -1.49 [expr {$yx2-0.19}] [expr {$yxs+0.19}] 0.3
+mvia2 -1.49 $yxj; mvia1 [tx mn1 W] $yxj
+mrect mcon [expr {[tx mn1 W]-0.085}] [expr {$yxj-0.085}] [expr {[tx mn1 W]+0.085}] [expr {$yxj+0.085}]
+mhw m2 $yxj -1.49 [tx mn1 W] 0.14
+mvia2 -1.49 $yxs; mvia1 [tx pr3 W] $yxs
+mrect mcon [expr {[tx pr3 W]-0.085}] [expr {$yxs-0.085}] [expr {[tx pr3 W]+0.085}] [expr {$yxs+0.085}]
+mhw m2 $yxs -1.49 [tx pr3 W] 0.38
+# ---- C2: tn (6.44), tp (6.82), both spanning -6.3..1.8; both gate stubs reach the upper track
 set ytn 6.44; set ytp 6.82
 mvw m1 -1.49 [lindex $T(tn1,G) 1] [expr {$ytp+0.16}]
 via1 -1.49 $ytn; via1 1.49 $ytp
 hw m2 $ytn -6.3 1.8 0.14
 hw m2 $ytp -6.3 1.8 0.14
-# ---- N3: yon (7.9) and yop (8.9) either side of the xp/xn pads (8.4), equal spans mirrored:
-# outn from its own riser (-2.2) past mn1's drain (-1.05) to the right gates' riser (+0.5)
-set yon 7.8; set yop 8.8; set yt0 9.8; set yc3 11.95
+# vss shield below them, as far from tn as the upper shield (7.2) is from tp: each track then
+# sees a shield on one side and its twin on the other (without them tn, nearer N2, took
+# 0.112 fF from s against tp's 0.054)
+hw m2 6.06 -6.14 6.14 0.14
+mvia1 -6.14 6.06
+# vss shield on m2 between the threshold tracks and the latch's gate heads (and their m2 pads),
+# tied to the inverters' vss track at yh at x = -+5.0
+set ysh2 7.2
+hw m2 $ysh2 -6.14 6.14 0.14
+mvw m2 -5.0 $ysh2 [expr {$yb3-0.275}] 0.14
+# ---- cross-coupling on m2 over N3: outn from mn1's drain strap (via at yon) across to x = +1.95,
+# down to mn2's gate head (yh, below N3) on its m1 bar; outp its image one pitch lower (yop). Both
+# drops run from yh up to yon and lie outside the xp/xn jogs (at yxj, between the two tracks), so
+# that outp passes the xp jog as outn passes the xn jog, and neither passes the other's
+set yh [lindex $T(mn1,G) 1]; set yop [expr {$yb3+0.45}]; set yon [expr {$yb3+1.45}]
+set xd 1.95
+mhw m1 $yh $xl [expr {-$xd}]
+mvia1 [expr {-$xd}] $yh
+mvw m2 [expr {-$xd}] $yh [expr {$yon+0.07}] 0.14
 via1 [tx mn1 E] $yon; via1 [tx mn2 W] $yop
-hw m2 $yon -2.2 0.5 0.14
-hw m2 $yop -0.5 2.2 0.14
-via2 -2.2 $yon; via2 2.2 $yop
-via2 0.5 $yon; via2 -0.5 $yop
-# gate risers to T0 (outn on the right at 0.5, outp on the left at -0.5). Each riser of outp
-# starts at yon too, a pad pitch below its own track, so that the two nets' m3 are images
-vw m3 0.5 [expr {$yon-0.19}] [expr {$yt0+0.19}] 0.3
-vw m3 -0.5 [expr {$yon-0.19}] [expr {$yt0+0.19}] 0.3
-via2 0.5 $yt0; via2 -0.5 $yt0
-# own risers: outn at -2.2 from yon up to C3, outp at 2.2 from yop
-vw m3 -2.2 [expr {$yon-0.19}] [expr {$yc3+0.19}] 0.3
-vw m3 2.2 [expr {$yon-0.19}] [expr {$yc3+0.19}] 0.3
-via2 -2.2 $yc3; via2 2.2 $yc3
-# vss shields on m2 either side of the cross-coupling tracks (0.58 below yon, above yop),
-# to the ring's sides: yon and yop then see the same neighbours (a shield, the xp/xn pads, each
-# other) instead of the threshold tracks below one and the T0 gate tracks above the other
-foreach y {7.22 9.38} {
-    hw m2 $y -6.14 6.14 0.14
-    mvia1 -6.14 $y
-}
-# ---- G3P: T0 joins mn1's and mp1's gates (outp) on the left, mn2's and mp2's on the right
-mvia1 [lindex $T(mn1,G) 0] $yt0
-lassign $T(mp1,G) x y
-mvw m1 $x $yt0 $y
-mvia1 $x $yt0
-mhw m2 $yt0 -1.98 -0.5 0.14
-# ck to the PMOS gate bar: one track across the cell (to the pair's ck spine at +6.3)
-set yckp [lindex $T(eq1,G) 1]
-via1 0 $yckp
-vw m2 0 [expr {$yckp-0.16}] [expr {$yckv+0.19}] 0.32
-via2 0 $yckv; via3s 0 $yckv
-# ---- C3: outn from mp1's drain (-2.2) and the strip's outn column (-0.22) out to the latch
-# riser at -5.67; outp its image
-mvw m1 -2.2 [expr {$ybp+1}] [expr {$yc3+0.16}]
-mvia1 -2.2 $yc3
-mvw m1 -0.22 [expr {$ybp+0.6}] [expr {$yc3+0.16}]
-via1n -0.22 $yc3; via1n 0.22 $yc3
-mhw m2 $yc3 -2.2 -0.22 0.14
+rect mcon [expr {[tx mn1 E]-0.085}] [expr {$yon-0.085}] [expr {[tx mn1 E]+0.085}] [expr {$yon+0.085}]
+rect mcon [expr {[tx mn2 W]-0.085}] [expr {$yop-0.085}] [expr {[tx mn2 W]+0.085}] [expr {$yop+0.085}]
+hw m2 $yon [tx mn1 E] [expr {$xd+0.07}] 0.14
+hw m2 $yop [tx mn2 W] [expr {-$xd-0.07}] 0.14
+# balance: outn's jog to the inverters runs on past their gate column (to -3.12)
+hw m1 [expr {$yb3+2+0.58}] -3.12 -2.7
+# ---- drains: mn1's and mp1's inner straps joined through the gap on li (outn at -0.50); from
+# P1 up to the strip, outn (li) steps in to the strip's outn strap (-0.22) low in the gap, vdd
+# (metal 1, -0.94) to the strip's vdd strap (-0.66) high in it
+set xo [tx mn1 E]; set xv [tx mp1 W]
+mvw li $xo [expr {$yb3+2}] $ybp1 0.17
+set yg2 [expr {$ybp1+1}]
+mrect li [expr {$xo-0.085}] [expr {$yg2-0.05}] [expr {$xo+0.085}] [expr {$yg2+0.17}]
+mrect li [expr {$xo-0.085}] $yg2 -0.135 [expr {$yg2+0.17}]
+mrect li -0.305 $yg2 -0.135 [expr {$ybp2+0.05}]
+mrect m1 [expr {$xv-0.115}] [expr {$yg2-0.05}] [expr {$xv+0.115}] [expr {$yg2+0.43}]
+mrect m1 [expr {$xv-0.115}] [expr {$yg2+0.2}] -0.545 [expr {$yg2+0.43}]
+mrect m1 -0.775 [expr {$yg2+0.2}] -0.545 [expr {$ybp2+0.05}]
 # ---- the latch's input inverters (xpi1/xni1 on outn, xpi3/xni3 on outp: the only outside gates
-# on the outputs) beside the cross-coupled pair, one gate column at x = -3.0 from the N3 row to
-# the P row: outn reaches it from its riser (-2.2) by one m2 jog at 8.6 between the xp pad and
-# the upper shield. Their output s1 (r1) leaves on m3 at -3.22 (its P and N drains) and on the
-# C3 track at 11.95 to the latch riser at -5.67, so that the long way to the latch is on s1, not
-# on outn
-set xin -3.0; set yjog 8.6
-mdev ni1 ni3 $N 0.42 0.15 $xin $yb3 top
-mdev pi1 pi3 $P 0.42 0.15 $xin $ybp bot
-mvw m1 $xin [lindex $T(ni1,G) 1] [lindex $T(pi1,G) 1]
-mhw m2 $yjog $xin -2.2 0.14
-mvia1 $xin $yjog; mvia2 -2.2 $yjog
-# sources: the NMOS onto the lower vss shield (7.22), the PMOS up into the n-tap band
+# on the outputs) one column out (x = -2.7): ni1 at the top of N3, pi1 at the bottom of P1, their
+# heads joined in the gap, where one m1 jog (yg1) brings outn from its drain strap. Their output
+# s1 (r1) leaves on m3 at -2.92 (both drains) and on the C3 track (12.5) to the latch riser at -5.67
+set xin -2.7; set yg1 [expr {$yb3+2+0.58}]; set yc3 12.5
+mdev ni1 ni3 $N 0.42 0.15 $xin [expr {$yb3+2-0.42}] top
+mdev pi1 pi3 $P 0.42 0.15 $xin $ybp1 bot
+mrect m1 [expr {$xin-0.145}] [lindex $T(ni1,G) 1] [expr {$xin+0.145}] [lindex $T(pi1,G) 1]
+mhw m1 $yg1 [expr {$xo+0.145}] $xin
+mrect mcon [expr {$xo-0.085}] [expr {$yg1-0.085}] [expr {$xo+0.085}] [expr {$yg1+0.085}]
+# NMOS source down to a vss track at yh (out to the ring's side), PMOS source up to the n-tap band
 lassign $T(ni1,E) x y0 y1
-mvw m1 $x [expr {7.22-0.16}] $y0
-via1n $x 7.22; via1n [expr {-$x}] 7.22  ;# narrow pads: 0.15 clear of the drain's via2 pad
+mvw m1 $x [expr {$yh-0.16}] $y0
+mvia1 $x $yh
+mhw m2 $yh -6.14 $x 0.14
+mvia1 -6.14 $yh
 lassign $T(pi1,E) x y0 y1
-mvw m1 $x $y1 12.6
+mvw m1 $x $y1 [expr {$ytap+0.2}]
+# vdd for the latch PMOS and the strip: one m2 rail across P1 from pi1's source to pi3's
+set yv [expr {$ybp1+0.75}]
+hw m2 $yv $x [expr {-$x}] 0.14
+mvia1 $x $yv; mvia1 $xv $yv
 # s1 (r1): both drains (W) onto m3, up to C3 and out to the latch riser
 lassign $T(ni1,W) x y0 y1
-set yd1 [expr {$y1-0.16}]  ;# at the strap's top: 0.18 clear of the shield
-set yd2 [ymid pi1]
+set yd1 [ymid ni1]; set yd2 [ymid pi1]
 mvia1 $x $yd1; mvia2 $x $yd1
 mvia1 $x $yd2; mvia2 $x $yd2
 mvw m3 $x [expr {$yd1-0.19}] [expr {$yc3+0.19}] 0.3
 mvia2 $x $yc3
 mhw m2 $yc3 -5.86 $x 0.14
-# PMOS sources up into the n-tap band
-foreach x {-1.76 -0.66} { mvw m1 $x [expr {$ybp+0.6}] 12.6 }
+# ---- ck onto the strip's gate bar: the spine's via stack on the axis
+via1 0 $yckv; via2 0 $yckv; via3s 0 $yckv
 
 # ---- rings: substrate taps (vss) below and beside the NMOS rows, n-well taps (vdd_slc) above
 # and beside the PMOS; the tracks cross the sides on m2
 band psd -6.3 0 6.3 0.4 1
-band psd -6.3 0 -5.9 9.5 1
-band psd 5.9 0 6.3 9.5 1
-rect nwell -6.48 10.05 6.48 12.98
-band nsd -6.3 10.48 -5.9 12.8 1
-band nsd 5.9 10.48 6.3 12.8 1
-band nsd -6.3 12.4 6.3 12.8 1
+band psd -6.3 0 -5.9 9.95 1
+band psd 5.9 0 6.3 9.95 1
+rect nwell -6.48 10.4 6.48 [expr {$ytap+0.58}]
+band nsd -6.3 10.73 -5.9 [expr {$ytap+0.4}] 1
+band nsd 5.9 10.73 6.3 [expr {$ytap+0.4}] 1
+band nsd -6.3 $ytap 6.3 [expr {$ytap+0.4}] 1
 
 # ================================================================ NAND SR latch
 # Eight columns, 1.15 um pitch, each a PMOS (bottom row) and an NMOS (top row) on one gate net,
@@ -454,17 +477,17 @@ band psd -6.3 5.4 6.3 5.8 1
 cellname create slicer_pair
 load slicer_pair
 box values 0 0 0 0
-# A left of the axis, B its mirror image; each latch on its StrongARM's n-tap band (12.4)
+# A left of the axis, B its mirror image; each latch on its StrongARM's n-tap band (13.85)
 getcell sp_strongarm child 0um 0um parent -6.3um 0um
 identify xsa
 getcell sp_strongarm h child 0um 0um parent 6.3um 0um
 identify xsb
-getcell sp_srlatch child 0um 0um parent -6.3um 12.4um
+getcell sp_srlatch child 0um 0um parent -6.3um 13.85um
 identify xla
-getcell sp_srlatch h child 0um 0um parent 6.3um 12.4um
+getcell sp_srlatch h child 0um 0um parent 6.3um 13.85um
 identify xlb
 # inp and inn spines on the axis; ck's rises on the axis from the bottom edge to both StrongARMs'
-# ck tracks (C0 at 1.2, the PMOS gates at 10.28)
+# ck spines
 m3v -0.8 [list 0.7]
 vw m3 -0.8 0 1.39 0.3
 m3v 0.8 [list 1.2]
@@ -479,15 +502,15 @@ proc via2r {x y} {
     rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
 foreach {x} {-11.97 -0.63 0.63 11.97} {
-    vw m3 $x 11.785 15.185 0.3
-    via2r $x 11.95; via2r $x 15.02
+    vw m3 $x 12.335 16.635 0.3
+    via2r $x 12.5; via2r $x 16.47
 }
 # the latches' substrate rings to the StrongARMs' (one vss in metal, not only through the
 # substrate): m3 up both outer edges and the pair's axis, so that each StrongARM has one at
 # either side (x = -+6.3 about its own axis)
 foreach x {-12.6 0 12.6} {
-    foreach y {3.0 17.0} { via1 $x $y }
-    m3v $x {3.0 17.0}
+    foreach y {3.0 18.45} { via1 $x $y }
+    m3v $x {3.0 18.45}
 }
 
 # ports, in the schematic's order, labelled on metal in this cell
@@ -503,9 +526,9 @@ pin tan 4 metal2 -12.6 6.37 -12.4 6.51
 pin tbp 5 metal2 12.4 6.75 12.6 6.89
 pin tbn 6 metal2 12.4 6.37 12.6 6.51
 pin ck 7 metal3 -0.15 0 0.15 0.3
-pin qa 8 metal3 [expr {-6.3+0.795-0.15}] 17.9 [expr {-6.3+0.795+0.15}] 18.2
-pin qb 9 metal3 [expr {6.3-0.795-0.15}] 17.9 [expr {6.3-0.795+0.15}] 18.2
-pin vdd_slc 10 metal1 -3 12.4 3 12.8
+pin qa 8 metal3 [expr {-6.3+0.795-0.15}] 19.35 [expr {-6.3+0.795+0.15}] 19.65
+pin qb 9 metal3 [expr {6.3-0.795-0.15}] 19.35 [expr {6.3-0.795+0.15}] 19.65
+pin vdd_slc 10 metal1 -3 13.85 3 14.25
 pin vss 11 metal1 -3 0 3 0.4
 
 select top cell
