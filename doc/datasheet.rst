@@ -8,7 +8,8 @@ StrongARM slicers at +-h1 and an error slicer. A deserialiser takes the bits to 
 IBIS-AMI model (``model/``) comes with it.
 
 Every figure names the run that made it and says whether it comes from the model, the
-schematic or an extracted layout. No layout exists yet, so no figure here is extracted. A
+schematic or an extracted layout. Only the slicer pair is drawn; its own figures below are
+extracted, and the lane still runs on its schematic (section The drawn slicer pair). A
 transient shows no device noise: error counts give the bits simulated and prove no low error
 rate. An error rate from the model is an estimate under its stated noise and jitter.
 
@@ -142,7 +143,62 @@ termination's clamp tables, typ / min / max from tt / ss_hot / ff_cold); the AMI
 the CTLE. Bench ``model`` checks the shipped .ibs against a fresh .ac and .op at every corner,
 and its fresh table against the committed one (worst drift 0 % in the CI run above).
 
+The drawn slicer pair
+---------------------
+
+``layout/slicer_pair.tcl`` (Magic Tcl on the kit's device generators; ``make layout``,
+``doc/layout_slicer_pair.png``) draws both StrongARMs and both SR latches: each StrongARM its
+own mirror image (every p-side net onto its n-side twin), data and threshold fingers in
+shared-drain pairs interdigitated with dummies at the ends, the two slicers mirrored about the
+shared input, the clock a T on metal 4 symmetric about each StrongARM's axis, guard rings, every
+port labelled. ``signoff run signoff/slicer_pair.toml`` (kind analog): DRC 0 (the kit's KLayout
+deck and Magic's full rules), LVS match (68 devices, 11 ports), C extraction (104.6 fF of wiring),
+and the layout fault (one drain strap left off xp) caught by LVS.
+
+Bench ``pair_dyn`` (the pair alone as in the lane: y through the CTLE's output resistance at its
+common mode, the thresholds at 0 through the DAC's top stage, ck through 50 ohm with 40 ps
+edges, qa and qb into deser's rank-1 flops), ck at vdd/2 to the StrongARM's outputs apart by
+vdd/2 for 2 mV of either sign, worst of both slicers (locked row: at most 300 ps, extracted;
+``signoff sim signoff/slicer_pair.toml pair_dyn --schematic`` and the fourth cut's sign-off run):
+
+==========================================  ======  ======  =======  =======
+Figure                                      tt      ss_hot  ss_cold  ff_cold
+==========================================  ======  ======  =======  =======
+schematic (no wiring), ps                   158.2   206.0   240.6    121.2
+fourth cut, extracted, ps                   217.9   282.6   352.6    168.5
+==========================================  ======  ======  =======  =======
+
+The extracted pair misses the row at ss_cold (pending): its devices are sized for the
+schematic's loads, and 2.9 fF of wiring on each StrongARM output (0.57 fF between the two)
+slows the latch there. Four cuts are recorded in doc/failures.rst (P5..P15): the systematic
+offset went -12, -4.5, +1.0..+1.5, +0.2 mV at tt, the output wiring 6.7, 6.7, 5.8, 2.9 fF.
+On the second cut's extraction the lane failed at ss_cold (16 errors in 128 bits, P7), so the
+lane's rows stay on the schematic until the pair meets its row.
+
 Area
 ----
 
-Not reported yet: only the slicer pair is to be drawn, and it is not drawn yet.
+Only the slicer pair is drawn. Its area is the sign-off run's figure (``signoff run
+signoff/slicer_pair.toml``, fourth cut, slicer_pair.area_um2): 509.04 um2. Every
+other block's area is an estimate from its schematic (``python3 -m nattap.area --drawn-um2
+509.04``): each MOS device's footprint W x (L + 0.58 um) summed and scaled by the drawn pair's own
+ratio of drawn area to that footprint (8.77: its guard rings, dummies, routing and spacing),
+each high-poly resistor (W + 0.6) x (l + 2.3) um times 1.3, each MIM capacitor (w + 0.6) x
+(l + 0.6) um times 1.2. The pads are not counted.
+
+==============  ============  ====  ==============  ==========
+Block           um2 each      in    lane, um2       how
+==============  ============  ====  ==============  ==========
+rx_pad          1,041         1     1,041           estimate
+rx_term         4,765         1     4,765           estimate
+ctle            7,521         1     7,521           estimate
+thdac           36,066        5     180,330         estimate
+slicer_pair     509           2     1,018           drawn
+slicer_err      282           1     282             estimate
+clkbuf          337           1     337             estimate
+deser           2,456         1     2,456           estimate
+lane                                197,751         estimate
+==============  ============  ====  ==============  ==========
+
+The five threshold DACs are 91 % of it: their 1.41 x 237 um poly units, sized against resistor
+mismatch (doc/notes/slicer.md). The logic (rx_ctrl, sky130hd) waits for its flow.

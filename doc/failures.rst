@@ -475,3 +475,9 @@ P15. The latch columns at x = -+0.82 broke metal-2 spacing at the xp jog: kept a
     ss_hot / ss_cold / ff_cold. On the ss_cold extraction with the outn-outp coupling removed:
     289 ps; with all the outputs' wiring removed: 223 ps. Attempt 4 of the layout at these
     sizes; ss_cold stays over 300 ps.
+P16. Benches dfe and capture at ss_cold on the fourth cut's extraction (slicer_pair's layout key
+    in a copy of signoff/nattap.toml): dfe 20 errors in 128 bits (its DFE eye 90.6 mV), capture
+    no window: at 100 and 300 mV of overdrive rank 1 has 135/143 and 140/127 ps of setup/hold,
+    but at 1..30 mV the decisions come too late for it; the threshold gain through the extracted
+    pair is 0.664 against 0.761 on the schematic (N4). The drawn pair is not used by the lane
+    until it meets pair_decide_2mv at ss_cold.
