@@ -22,24 +22,33 @@
 *     n = each slicer's code of 0.85 h0max (h0max = 335 mV: 284.75 mV), found by the logic's search
 *     with y at 284.75 mV; the thresholds T_nom(0) and T_nom(n) of A and E, T_nom(-n) of B. With
 *     mismatch off the two slicers of a pair are one circuit on one y, clock and load: at code 0
-*     B's threshold is its phase's A's, so only A_E, A_O and E are searched there.
+*     B's threshold is its phase's A's, so only A_E, A_O and E are searched there. T_nom(n) of A
+*     and E comes first, T_nom(0) is searched around its prediction from it and the DAC's outputs
+*     (operating points), the nominal gains (threshold over DAC output) follow, and B's T_nom(-n)
+*     is searched around its prediction from its phase's A's gain and its DAC's output at -n.
 *  2. the sample: the trim (the logic's search on all five slicers side by side, each on its own
 *     DAC, at y = 0; for a data slicer the other slicer of its pair decides on its own DAC and does
 *     not enter its decision, so none is forced as the logic forces them in the lane); thresholds
-*     at the trim (h1 = 0) and where the lane uses each slicer (the data codes are trim +- code(h1)):
-*     A at trim + n and B at trim - n side by side, E at trim + n_E; the data DACs' outputs
-*     (operating points) at every code of the range each uses: A from the trim to trim + n, B from
-*     trim - n to the trim.
+*     at the trim (h1 = 0), bracketed by the trim's end test between 0 and one step to the side of
+*     its last count, and where the lane uses each slicer (the data codes are trim +- code(h1)):
+*     A at trim + n and B at trim - n side by side, E at trim + n_E, each searched around its
+*     prediction from its threshold at the trim, its own DAC's outputs (operating points at the
+*     trim and the top code) and the nominal gain; the data DACs' outputs (operating points) at
+*     every code of the range each uses: A from the trim to trim + n, B from trim - n to the trim.
 *  3. figures (nattap.offset_bench, the bench's post): residual at the trim = the threshold itself,
 *     at the top point = the threshold less the nominal's T_nom(+-n) - T_nom(0); offset.residual_mv
 *     the worst magnitude; the data slicers' largest step over the range each uses: the sample's
 *     threshold gain there (its two thresholds against its DAC's differential output) times the
 *     DAC's own step at each code (every code's threshold would cost 85 searches).
-* Cost: about 105 transients a sample (the two code searches about 10 each; a threshold 7
-* decisions, E's 8, one more at the top point); the KLU solver, device bypass off (bypass moves
-* E's threshold by 0.4 mV).
-* Printed: of_* lines (name = value) and ofdac lines (code offset, the four data DACs' outputs, mV)
-* for nattap.offset_bench; the search includes are benches/offset_*.inc.
+* Every threshold is the middle of the 0.125 mV bin that holds its transition (within 0.0625 mV),
+* on one lattice of bins whatever its range, so a narrower range finds the same value.
+* Cost (schematic, tt): 91..92 transients a sample (the n search 9, T_nom(n) of A and E 17,
+* T_nom(0) 8, B's T_nom(-n) 8, the trim 9..10, the thresholds at the trim 16, at the top point
+* 24; the deck prints each as of_tran_*) and 106 operating points; the KLU solver, device bypass
+* off (bypass moves E's threshold by 0.4 mV).
+* Printed: of_* lines (name = value; of_gain_nom_K and of_pred_* are the nominal gains and the
+* predictions the searches started from) and ofdac lines (code offset, the four data DACs' outputs,
+* mV) for nattap.offset_bench; the search includes are benches/offset_*.inc.
 vdd_slc vdd_slc 0 {vdd}
 vdd_dac vdd_dac 0 {vdd}
 * the mismatch switch in force, read back by the operating points
@@ -147,11 +156,24 @@ let of_sched_o = vector(3)
 let of_sched_o[0] = 2
 let of_sched_o[1] = 3
 let of_sched_o[2] = -1
-* search ranges (V) where a threshold lies within a step of the centre (at the trim, and the
-* nominal at 0): +-8 mV a data slicer in 7 decisions, +-16 mV the error slicer (about twice its
-* step) in 8: within 0.0625 mV of the transition; at the top point twice the range, one decision more
-let of_half = 0.008 + 0.008*of_e
-let of_nstep = 7 + of_e
+* search ranges (V). Every range spans 2^k bins of 0.125 mV in k decisions, its ends on one
+* lattice of the bin, so the threshold is the middle of the bin that holds the transition, within
+* 0.0625 mV, whatever the range (offset_thresholds.inc); a threshold outside its range is
+* searched again over 4 and 16 times it, 2 decisions more each time. A and E at n (0.85 h0max):
+* +-16 mV (+-32 mV E) around 284.75 mV in 8 (9) decisions. At code 0: +-1 mV around the
+* prediction in 4. B at -n and the sample's top points: +-16 mV around the prediction in 8 (the
+* sample's slicer gain, which no operating point shows, moves its top point up to 10 mV off the
+* prediction at tt). At the sample's trim, which brackets the transition at y = 0: between 0 and
+* one step to the side of the trim's last count, the predicted step (the nominal gain times the
+* sample's DAC output step between the two codes) rounded up to 2^k bins (the threshold lies
+* anywhere in the step, so a step a little larger than predicted seldom puts it outside).
+let of_bin = 0.125e-3
+let of_half0 = 0.008 + 0.008*of_e
+let of_nstep0 = 7 + of_e
+let of_h0 = 0.001
+let of_n0 = 4
+let of_hp = 0.016
+let of_np = 8
 let of_top_mv = 284.75
 
 * ---- the sample as loaded: its DACs at code 0, to be found again after the nominal pass
@@ -195,24 +217,55 @@ if (of_n[0] ne of_n[1]) or (of_n[2] ne of_n[3])
   echo "error: offset: the nominal pair's two slicers found different codes of 0.85 h0max"
   quit 1
 end
-* T_nom(0): A_E with A_O, then E; B's is its phase's A's
+* the nominal DACs (mV) at the top codes (A and E at +n, B at -n)
+let of_codes = of_sgn*of_n
+.include benches/offset_dacop.inc
+let of_vd_nt = of_vd
+let of_nt_n = of_ntran
+* T_nom(n) of A and E, each pair's two slicers side by side as in the lane (B at -n), over twice
+* the range around 0.85 h0max in one decision more: the n search does not bracket it, as B sat at
+* +n there (with B at -n, A's threshold lies 12..17 mV higher at tt)
+let of_base = of_sgn*of_n
+let of_need = 1 - (of_sgn lt 0)
+let of_ctr = of_top_mv/1000 + 0*vector(5)
+let of_half = 2*of_half0
+let of_nstep = of_nstep0 + 1
+.include benches/offset_thresholds.inc
+let of_tnt = of_thr
+let of_nt_tnt = of_ntran
+* T_nom(0) of A and E (B's is its phase's A's): with mismatch off a slicer's threshold at code 0
+* is its DAC's output there times its gain, predicted as T_nom(n) vd(0)/vd(n) and searched +-1 mV
+* around it (16 bins, 4 decisions; 0.04..0.33 mV off at tt)
 let of_base = 0*vector(5)
-let of_ctr = 0*vector(5)
+let of_p = of_tnt*of_vd_nom/of_vd_nt
+let of_ctr = of_bin*floor((of_p - of_h0)/of_bin + 0.5) + of_h0
+let of_half = of_h0 + 0*vector(5)
+let of_nstep = of_n0 + 0*vector(5)
 let of_need = 1 - (of_sgn lt 0)
 .include benches/offset_thresholds.inc
 let of_tn0 = of_thr
 let of_tn0[1] = of_thr[0]
 let of_tn0[3] = of_thr[2]
-* T_nom(n) of A and E, T_nom(-n) of B, each pair's two slicers side by side as in the lane
+let of_pn0 = of_p
+let of_nt_tn0 = of_ntran
+* the nominal gains (threshold over DAC output, V/V): A's and E's from T_nom(0) to T_nom(n); B's
+* T_nom(-n) predicted with its phase's A's (one circuit with mismatch off) and searched +-16 mV
+* around it (256 bins, 8 decisions: the even pair's B lies 7 mV from it at tt)
+let of_gn = (of_tnt - of_tn0)/((of_vd_nt - of_vd_nom)/1000)
+let of_gn[1] = of_gn[0]
+let of_gn[3] = of_gn[2]
 let of_base = of_sgn*of_n
-let of_ctr = of_sgn*of_top_mv/1000
-let of_need = 1 + 0*vector(5)
-let of_half = 2*of_half
-let of_nstep = of_nstep + 1
+let of_p = of_tn0 + of_gn*(of_vd_nt - of_vd_nom)/1000
+let of_ctr = of_bin*floor((of_p - of_hp)/of_bin + 0.5) + of_hp
+let of_half = of_hp + 0*vector(5)
+let of_nstep = of_np + 0*vector(5)
+let of_need = of_sgn lt 0
 .include benches/offset_thresholds.inc
-let of_tnt = of_thr
-let of_half = of_half/2
-let of_nstep = of_nstep - 1
+let of_tnt[1] = of_thr[1]
+let of_tnt[3] = of_thr[3]
+let of_pnt = of_p
+let of_gn = (of_tnt - of_tn0)/((of_vd_nt - of_vd_nom)/1000)
+let of_nt_nom = of_ntran
 
 * ---- 2. the sample: mismatch as the run was loaded
 let of_mc0 = of_mc_sample
@@ -242,23 +295,50 @@ while tr_all eq 0
 end
 let of_trim = tr_trim
 let of_fail = tr_fail
+let of_trim_ta = tr_ta
+let of_trim_nb = tr_nb
+let of_nt_trim = of_ntran
 let of_top = of_trim + of_sgn*of_n
 if (vecmax(of_top) gt 127) or (vecmin(of_top) lt -128)
   echo "error: offset: a slicer's top point (trim + n, B's trim - n) lies beyond the codes"
   quit 1
 end
-* thresholds at the trim, and at the top point (A at trim + n beside B at trim - n, E at trim + n_E)
+* the sample's DACs (mV) at the trim, at the trim search's other code and at the top points
+let of_codes = of_trim
+.include benches/offset_dacop.inc
+let of_vd_tr = of_vd
+let of_codes = of_trim_nb
+.include benches/offset_dacop.inc
+let of_vd_tnb = of_vd
+let of_codes = of_top
+.include benches/offset_dacop.inc
+let of_vd_top = of_vd
+* thresholds at the trim: bracketed by the trim between 0 and one step to its side (a trim that
+* failed: the full range)
 let of_base = of_trim
-let of_ctr = 0*vector(5)
 let of_need = 1 + 0*vector(5)
+let of_s = abs(of_gn)*abs(of_vd_tnb - of_vd_tr)/1000
+let of_s = of_s + (of_s lt of_bin)*(of_bin - of_s)
+let of_nstep = ceil(log(of_s/of_bin)/log(2))
+let of_half = of_bin*2^of_nstep/2
+let of_ctr = (1 - 2*of_trim_ta)*of_half*(1 - of_fail)
+let of_half = of_half*(1 - of_fail) + of_half0*of_fail
+let of_nstep = of_nstep*(1 - of_fail) + of_nstep0*of_fail
 .include benches/offset_thresholds.inc
 let of_t0 = of_thr
+let of_nt_t0 = of_ntran
+* at the top point (A at trim + n beside B at trim - n, E at trim + n_E): predicted from the
+* threshold at the trim, the sample's own DAC outputs and the nominal gain, searched +-16 mV around
+* it on the lattice of the thresholds at the trim (bin ends at odd multiples of 0.0625 mV)
 let of_base = of_top
-let of_ctr = of_t0 + of_tnt - of_tn0
-let of_half = 2*of_half
-let of_nstep = of_nstep + 1
+let of_p = of_t0 + of_gn*(of_vd_top - of_vd_tr)/1000
+let of_ctr = of_bin*floor((of_p - of_hp - of_bin/2)/of_bin + 0.5) + of_bin/2 + of_hp
+let of_half = of_hp + 0*vector(5)
+let of_nstep = of_np + 0*vector(5)
 .include benches/offset_thresholds.inc
 let of_tt = of_thr
+let of_ptt = of_p
+let of_nt_tt = of_ntran
 * the data DACs' outputs at every code of the range each uses (operating points): A at trim + j,
 * B at trim - n + j (j = 0..n, each DAC held at its range's end beyond its n), E's DAC at its trim
 let of_lo = of_trim - (of_sgn lt 0)*of_n
@@ -306,9 +386,33 @@ while of_i lt 5
   echo "of_dac0_nom_$&of_i = $&of_x"
   let of_x = of_vd_sample[of_i]
   echo "of_dac0_$&of_i = $&of_x"
+  let of_x = of_gn[of_i]
+  echo "of_gain_nom_$&of_i = $&of_x"
+  let of_x = 1000*of_pn0[of_i]
+  echo "of_pred_tn0_$&of_i = $&of_x"
+  let of_x = 1000*of_pnt[of_i]
+  echo "of_pred_tnt_$&of_i = $&of_x"
+  let of_x = 1000*of_ptt[of_i]
+  echo "of_pred_tt_$&of_i = $&of_x"
   let of_i = of_i + 1
 end
 echo "of_transients = $&of_ntran"
+* where they went: the n search, T_nom(n), T_nom(0), B's T_nom(-n), the trim, the thresholds at the
+* trim, at the top point
+let of_x = of_nt_n
+echo "of_tran_n = $&of_x"
+let of_x = of_nt_tnt - of_nt_n
+echo "of_tran_tnt = $&of_x"
+let of_x = of_nt_tn0 - of_nt_tnt
+echo "of_tran_tn0 = $&of_x"
+let of_x = of_nt_nom - of_nt_tn0
+echo "of_tran_tnb = $&of_x"
+let of_x = of_nt_trim - of_nt_nom
+echo "of_tran_trim = $&of_x"
+let of_x = of_nt_t0 - of_nt_trim
+echo "of_tran_t0 = $&of_x"
+let of_x = of_nt_tt - of_nt_t0
+echo "of_tran_tt = $&of_x"
 echo "of_unresolved = $&of_unres"
 echo "of_done = 1"
 rusage

@@ -7,7 +7,9 @@
 * opposite sides of N/2; while they do not, the search walks one code further the way the
 * counts point, and fails only at -128 or +127 with a one-sided count (tr_fail = 1, the trim is
 * that end). Of the bracketing pair it keeps the code whose count is nearer N/2, the later code
-* on a tie (the logic's dev <= prev_dev).
+* on a tie (the logic's dev <= prev_dev). Besides the trim, each bracketed search leaves tr_ta (its
+* count at the trim was above N/2: the threshold lies below y there) and tr_nb (the other code of
+* the bracketing pair: the threshold crosses y between tr_trim and tr_nb).
 if tr_ns lt 1
   echo "error: offset_trim_init: tr_ns must be at least 1"
   quit 1
@@ -24,6 +26,8 @@ let tr_pd = 0*vector(tr_ns)
 let tr_done = 0*vector(tr_ns)
 let tr_fail = 0*vector(tr_ns)
 let tr_trim = 0*vector(tr_ns)
+let tr_ta = 0*vector(tr_ns)
+let tr_nb = 0*vector(tr_ns)
 let tr_ones = -1 + 0*vector(tr_ns)
 let tr_all = 0
 let tr_steps = 0

@@ -43,8 +43,12 @@ while tr_i lt tr_ns
           * bracketed: the code whose count is nearer N/2, the later one on a tie
           if tr_d le tr_pd[tr_i]
             let tr_trim[tr_i] = tr_cc
+            let tr_ta[tr_i] = tr_a
+            let tr_nb[tr_i] = tr_pc[tr_i]
           else
             let tr_trim[tr_i] = tr_pc[tr_i]
+            let tr_ta[tr_i] = tr_pa[tr_i]
+            let tr_nb[tr_i] = tr_cc
           end
           let tr_done[tr_i] = 1
         else

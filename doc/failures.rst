@@ -481,3 +481,28 @@ P16. Benches dfe and capture at ss_cold on the fourth cut's extraction (slicer_p
     but at 1..30 mV the decisions come too late for it; the threshold gain through the extracted
     pair is 0.664 against 0.761 on the schematic (N4). The drawn pair is not used by the lane
     until it meets pair_decide_2mv at ss_cold.
+O6. The DAC profile as one .dc sweep did not converge from a fresh start (the code bits jump at
+    each step). Fix: one operating point a code, as before.
+O7. Coarser time grids (10 ps; 5 ps only from the clock's ramp) moved thresholds by
+    0.03..0.05 mV, and a transient ended at 1.35 ns reads a latch that is still regenerating
+    near its threshold. Fix: the 5 ps grid and the 1.9 ns transient stay.
+O8. Narrowed searches that missed: T_nom(n) of A and E searched on one side of 284.75 mV fell
+    outside in every sample (B's own decision at -n moves them 12.5 and 16.5 mV), and the top
+    point searched +-4 mV about a prediction from the sample's DAC outputs fell outside in 6 of
+    15 (the sample's own slicer gain, which no operating point shows, moves it 5..6 mV sigma,
+    14.2 mV worst). Fix: +-16 mV (+-32 mV for E) there, one-sided ranges of one step at the trim
+    and a +-1 mV range for T_nom(0), every range's ends on one 0.125 mV grid so that any range
+    holding the transition finds the same bin: 91..92 transients a sample (115..116 before),
+    every figure equal on the same seeds, 133 CPU s a sample on a quiet core (160 before).
+O9. B's T_nom(-n) searched with the codes still at 0 after the stages were reordered: every
+    range missed and the run stopped ("outside 16 times its search range"). Fix: the codes set
+    back to +-n first; the stop rule caught it before any figure came out.
+O10. At ff_cold every fresh operating point fails gmin stepping and falls back to source
+    stepping (84 warnings a sample, KLU), so a sample costs about 20 CPU min there (make
+    offset-corners ran 4 samples at ff_cold, 8 at ss_hot and ss_cold). Not fixed.
+O11. Attempt 2 of offset_after_trim (the bench as it stands, B at trim - n, 32 samples at tt):
+    17.13 mV worst (E at its top point; mean 10.32, sigma 3.04 mV; 10 of 32 over 12), step
+    worst 3.70 mV. At the other corners (fewer samples): ss_hot 15.62 (8), ss_cold 14.75 (8),
+    ff_cold 17.88 mV (4). The miss is the slicers' threshold gain under mismatch at 0.85 h0max,
+    which an offset trim leaves. The recorded attempts on the StrongARM (Q1..Q3) that cut the raw
+    offset by enlarging the pairs would cut this gain spread too, but each broke another budget.

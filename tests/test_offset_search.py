@@ -38,6 +38,10 @@ def test_trim_search_hand_counts():
         assert f["trim_%d" % k] == trim, (k, f)
         assert f["fail_%d" % k] == fail, (k, f)
         assert f["decisions_%d" % k] == ndec, (k, f)
+    # the bracketing pair of each search that ended bracketed: the count at the trim (above: the
+    # threshold lies below y there) and the pair's other code, which the threshold search starts from
+    for k, (above, other) in {0: (1, 5), 1: (1, -9), 4: (1, -127), 5: (1, 2)}.items():
+        assert (f["above_%d" % k], f["other_%d" % k]) == (above, other), (k, f)
 
 
 def test_trim_end_test_keeps_the_count_nearer_half():
@@ -85,3 +89,27 @@ def test_thresholds_at_the_lanes_sides():
     for k in (0, 2, 4):
         assert f["thr2_%d" % k] == f["thr_%d" % k]
     assert f["ntran2"] == 17
+
+
+def test_threshold_ranges_of_their_own_find_the_same_bin():
+    rc, out = run_case("offset_thr_ranges.sp")
+    assert rc == 0, out[-2000:]
+    f = figures(out)
+    # A_E 13.03, B_E -13.3, A_O 11.9, B_O -13.6, E 16.07 mV: each the middle of its 0.125 mV bin
+    want = {0: 13.0625, 1: -13.3125, 2: 11.9375, 3: -13.5625, 4: 16.0625}
+    for k, thr in want.items():
+        assert abs(f["wide_%d" % k] - thr) <= 1e-6, (k, f)
+        # narrower ranges on the same lattice, each its own decisions: the same bin
+        assert abs(f["narrow_%d" % k] - thr) <= 1e-6, (k, f)
+    assert f["nwide"] == 25
+    # rounds A_E 4 with A_O 5: 5; B_E 4 misses and runs again alone in 6 beside B_O's 6: 12; E 3
+    assert f["nnarrow"] == 20
+    assert out.count("ended at an edge") == 1
+
+
+def test_threshold_outside_sixteen_times_its_range_stops_the_run():
+    rc, out = run_case("offset_thr_outside.sp")
+    assert rc != 0, out[-2000:]
+    assert "error: offset_thresholds: a threshold lies outside 16 times" in out
+    assert out.count("ended at an edge") == 3
+    assert not re.search(r"^thr_\d = ", out, re.M)

@@ -16,6 +16,8 @@
 *  k5 as k0 for decisions 0..7, then its threshold moves 12 mV down (above for c <= 1):
 *     as k0 to the last step (5 n), then 4 n: not bracketed, walk: 3 n, 2 n, 1 a: bracketed
 *     (against the last step's count), trim 1 in 12
+* A bracketed search also leaves its count at the trim (above_k: 1 when y was above the threshold
+* there) and the bracketing pair's other code (other_k): k0 a, 5; k1 a, -9; k4 a, -127; k5 a, 2.
 vy y 0 0
 vi i 0 0
 vc0 c0 0 0
@@ -70,6 +72,10 @@ while k lt 6
   echo "trim_$&k = $&t"
   echo "fail_$&k = $&f"
   echo "decisions_$&k = $&n"
+  let t = tr_ta[k]
+  echo "above_$&k = $&t"
+  let t = tr_nb[k]
+  echo "other_$&k = $&t"
   let k = k + 1
 end
 .endc
