@@ -500,9 +500,11 @@ O9. B's T_nom(-n) searched with the codes still at 0 after the stages were reord
 O10. At ff_cold every fresh operating point fails gmin stepping and falls back to source
     stepping (84 warnings a sample, KLU), so a sample costs about 20 CPU min there (make
     offset-corners ran 4 samples at ff_cold, 8 at ss_hot and ss_cold). Not fixed.
-O11. Attempt 2 of offset_after_trim (the bench as it stands, B at trim - n, 32 samples at tt):
+O11. offset_after_trim on the bench as it stands (B at trim - n, 32 samples at tt; the design of
+    attempt 1, O5, unchanged):
     17.13 mV worst (E at its top point; mean 10.32, sigma 3.04 mV; 10 of 32 over 12), step
     worst 3.70 mV. At the other corners (fewer samples): ss_hot 15.62 (8), ss_cold 14.75 (8),
     ff_cold 17.88 mV (4). The miss is the slicers' threshold gain under mismatch at 0.85 h0max,
-    which an offset trim leaves. The recorded attempts on the StrongARM (Q1..Q3) that cut the raw
-    offset by enlarging the pairs would cut this gain spread too, but each broke another budget.
+    which an offset trim leaves. The StrongARM variants of Q1..Q3 (larger pairs or latch) were
+    run for the raw offset only, not on this bench; each broke another budget. Further design
+    attempts on this row are not run yet.
