@@ -505,8 +505,9 @@ their DACs, tt, schematic) and checked with netgen that LVS evaluates ``w={2*tmu
        passes 120 min on 2 cores.
      - serious
      - The bench takes one 1.9 ns transient a decision from a fresh operating point (no settling
-       simulated); its first cut costs 214 CPU s a sample at tt (130 transients), a second cut
-       aims at 100. CPU freed elsewhere: the lane reads its table (402 CPU s at tt, was
+       simulated); its first cut cost 214 CPU s a sample at tt (130 transients), the third 133 s
+       on a quiet core (91..92 transients: each search starts from what is bracketed), about
+       71 CPU min for the 32 samples. CPU freed elsewhere: the lane reads its table (402 CPU s at tt, was
        841..1040), and the DAC bit-weight fault aims at bench slicer_dac's DNL row (about
        30 s a corner) instead of bench model (about 8 min a corner).
      - ``.ci/run`` prints its own time; the CPU table in doc/architecture_changes.rst; bench
@@ -520,7 +521,8 @@ their DACs, tt, schematic) and checked with netgen that LVS evaluates ``w={2*tmu
        harness lane, which trains on the model, has none, so its trims are the nominal
        transistors'. The table records the digests of the slicer cells the residual was measured
        on, and bench model prints whether they equal its own netlist's (project row).
-     - see the row of this case below once built; signoff/pending offset_bench until then.
+     - project row model_residual_netlist (bench model, every corner); the AMI tests of the
+       adverse decision (tests/test_model_ami.py, model/test/selftest.cpp).
    * - Y3
      - The drift row (5 % of at least 20 mV, 100 ps) lets a threshold move 1 mV and a clock path
        5 ps; the lane now takes both from the table.
@@ -537,14 +539,15 @@ their DACs, tt, schematic) and checked with netgen that LVS evaluates ``w={2*tmu
      - B slicers work at trim - n, E up to 1.85 h0max, and the five slicers searched together
        see each other's kickback, where CAL trims one at a time.
      - moderate
-     - B measured at trim - n (second cut of the bench). E at 1.85 h0max and the simultaneous
-       against sequential trims: not run; listed.
+     - B measured at trim - n (the bench's second pass; tests/cases/offset_thr_sides.sp). E at
+       1.85 h0max and the simultaneous against sequential trims: not run; listed.
      - signoff/pending offset_bench.
    * - Y5
      - The step row at tt only misses ff_cold, where steps are largest.
      - moderate
-     - make offset-corners prints the step at every corner (2 samples each so far: 3.07, 3.34,
-       3.69 mV at ss_hot, ss_cold, ff_cold); 32 samples there not run yet.
+     - make offset-corners prints the step at every corner (3.17, 3.48, 3.87 mV worst at ss_hot,
+       ss_cold, ff_cold over 8, 8 and 4 samples; 3.70 mV at tt over 32); 32 samples at the other
+       corners not run yet.
      - signoff/pending offset_bench.
    * - Y6
      - An extraction that writes fingers as one device with m would draw one mismatch for all
