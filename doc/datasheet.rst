@@ -49,7 +49,7 @@ train_seq runs IDLE, WAIT_CM, CAL, ADAPT, CHECK, then DONE or FAIL. Each state h
 register, and FAIL says which state timed out. CAL finds each slicer's 50 % point of the ones
 count with the input shorted. ADAPT runs pattern-filtered sign-sign LMS of the error slicer to
 L(+1,+1) and L(-1,+1), on PRBS31 from the far end. It sets h1 in data codes from the error-code
-difference times the register-set ratio R; the reset R is 162, 64 times the mean of the four
+difference times the register-set ratio R; the reset R is 164, 64 times the mean of the four
 corners' measured ratios. CHECK counts PRBS7 or PRBS31 errors. The lane bench trains rx_ctrl
 (Verilator) on the model of its corner, then runs the transistor lane on the codes it found
 (``doc/training_trace.png``: bench logic at tt, RTL on the model).
