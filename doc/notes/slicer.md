@@ -239,6 +239,42 @@ the trim range. E's offset is larger (its wider threshold pair weighs more), but
 the lane's h1 = L++ - L-+ is a difference of two E thresholds, so E's own
 offset cancels there.
 
+## The drawn pair (layout/slicer_pair.tcl)
+
+`make layout` runs the Magic script (the kit's device generators, one finger a device, the
+script's own procedures for straight wires and vias) into build/layout/slicer_pair.gds;
+`make layout-png` renders doc/layout_slicer_pair.png with KLayout's Python module.
+signoff/slicer_pair.toml (kind analog) judges it: DRC (the kit's KLayout deck and Magic's full
+rules), LVS against slicer_pair.sp with strongarm.sp and srlatch.sp, a C extraction, bench
+pair_dyn at the four corners, and the layout fault tests/faults/slicer_pair_drain_open.patch
+(one drain strap left off xp), which LVS catches.
+
+Floorplan (fourth cut): StrongARM A on the left, B its mirror image on the right, the shared
+inputs and the clock on the pair's axis; each StrongARM is its own mirror image about its own
+axis (every p-side device and wire onto its n-side twin), with the data and threshold fingers
+in shared-drain pairs (each side's two data fingers share one 0.58 um2 drain, as the schematic's
+nf = 2 device), dummies at the row ends; the NMOS latch and PMOS latch as two inverter columns
+(mn1 under mp1, mn2 under mp2) with the cross-coupling on metal 2 over the NMOS row; the
+precharge and equaliser fingers on one diffusion strip above with their clock bar on top; the
+clock a T on metal 4 whose arms span each StrongARM symmetrically; the SR latches above, their
+input inverters beside the StrongARM outputs; a substrate ring (vss) and an n-well ring
+(vdd_slc); all 11 ports labelled on metal in the top cell.
+
+| cut | offset at tt, extracted | oap/oan wiring | xp/xn | pair_dyn tt / ss_hot / ss_cold / ff_cold (ps) |
+|---|---|---|---|---|
+| 1: halves not mirror images | -12 mV | 6.80 / 7.06 fF | 5.09 / 5.14 fF | +2 mV 201 / 271 / 238 / 155, -2 mV never |
+| 2: each StrongARM its own mirror image | -4.5 mV | 6.69 / 6.66 | 3.55 / 3.54 | +2 mV 223 / 292 / 311 / 172, -2 mV never |
+| 3: clock a symmetric T on metal 4 | +1.0..+1.5 mV | 5.78 / 5.82 | 3.61 / 3.59 | 313 / 383 / none in 500 ps / 259 |
+| 4: the latch as two inverter columns | about +0.2 mV | 2.89 / 2.91 | 2.76 / 2.76 | 217.9 / 282.6 / 352.6 / 168.5 |
+
+Each cut's figures are its own sign-off run's (`signoff run signoff/slicer_pair.toml`) and a
+staircase input on its extraction for the offset; every cut had DRC 0 and LVS match. The
+fourth cut's area is 509.04 um2, its wiring 104.6 fF in all. On the schematic the same bench
+gives 158.2 / 206.0 / 240.6 / 121.2 ps: the devices are sized for the schematic's loads, and on
+the fourth cut's ss_cold extraction the 0.57 fF between outn and outp alone is worth about
+64 ps. The row (300 ps) is missed at ss_cold; the lane stays on the schematic (doc/failures.rst
+P5..P16, N1..N4).
+
 ## Design failures met
 
 1. **Hysteresis from the SR latch load** (tt, first cut): with the NAND inputs
