@@ -508,3 +508,16 @@ O11. offset_after_trim on the bench as it stands (B at trim - n, 32 samples at t
     which an offset trim leaves. The StrongARM variants of Q1..Q3 (larger pairs or latch) were
     run for the raw offset only, not on this bench; each broke another budget. Further design
     attempts on this row are not run yet.
+
+Lane (the CI run of c5705d6)
+----------------------------
+
+L10. Row lane_dfe_mismatch missed at ss_cold by one count: the threshold-pair check of the
+    even phase. The logic trained data codes -1 / +1 (h1 -1 code, -3.2 mV applied) where the
+    transistors' y has h1 = +0.17 mV; the even pair's threshold difference, -6.73 mV, is
+    7.08 mV from 2 h1 against the 7.07 mV the check allows (two mean steps of 3.47 mV plus 20 %
+    of 2 h1). The slicer and decision-chain checks had 0 mismatches and PRBS7 0 errors. The same
+    codes passed by about 0.1 mV on the tables before the pair's ck wire load left the schematic
+    (the mean step 3.49 mV). Cause: the LMS's one-code error at h1 near zero, to which the even
+    pair's -3 mV shift (the error slicer's kickback at its trained code, review Y3) contributes.
+    Not mended: pending, with the check unchanged.
