@@ -458,3 +458,28 @@ cases go into ``doc/design_review.rst`` (cases Y..) with the test or run that co
 - **CPU (P1).** Lane about 5 CPU minutes a corner (was 14..19); offset bench aimed at 0.5 CPU min a
   sample (16 for 32); layout checks, pair_dyn and the layout fault about 5. CI's own time is
   printed by ``.ci/run``.
+
+Measured in the CI run of commit c5705d6 (revision 5 built but the drawn pair not in the lane;
+``.ci/run`` on a clean clone with an empty HOME, 8 cores, 2026-12-21): 2,410 s wall, 237 CPU
+minutes. Each bench's getrusage figure or ngspice's own analysis time:
+
+====================================================  ==============  =======  ==========
+Item                                                  per run (s)     runs     CPU min
+====================================================  ==============  =======  ==========
+lane (table read, budget, training, PRBS run,         427..473        4        30
+thresholds at the trained codes, agreement)
+model                                                 about 504       4        34
+offset (analysis time; 91..92 transients a sample)    about 135       32       72 and more
+dfe                                                   about 211       4        14
+fault: deser mux select (reruns dfe)                  about 211       4        14
+fault: thdac bit weight (reruns slicer_dac)           about 30        4        2
+the rest (capture, ctle, channel, slicer_dac, logic,  (the rest)      1        about 70
+reset, the slicer pair's configuration, the LMS
+fault, build and pytest, the tool's own work)
+total                                                                          237
+====================================================  ==============  =======  ==========
+
+The lane's cut (about 27 CPU minutes) and the DAC fault's new row (about 31) paid for most of
+the offset bench, but not all: 237 CPU minutes is over the 30-minute aim on 8 cores, and on 2
+cores over 120 minutes (pending ci_cpu). The offset bench's nominal pass (about 45 % of its
+transients, the same in every sample) is the next saving.

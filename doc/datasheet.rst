@@ -60,7 +60,8 @@ Block figures (schematic)
 From the block notes in ``doc/notes/`` (each names its deck; all schematic, ngspice 45 with
 the sign-off tool's model header for the corner). Thresholds, steps, decision-time fits and the
 clock path come from bench ``model`` (the committed tables ``model/params/CORNER.json``,
-``make params`` of 2026-12-21).
+``make params`` of 2026-12-21, after the slicer pair's ck wire load left its schematic; the
+clock path from those tables).
 
 =====================================  =========  =========  =========  =========
 Figure                                 tt         ss_hot     ss_cold    ff_cold
@@ -75,16 +76,16 @@ data threshold, mean step, mV          3.96       3.46       3.97       4.60
 data threshold range, mV               +-505      +-441      +-506      +-586
 error threshold, mean step, mV         7.19       6.53       6.51       7.72
 decision time at 2 mV, ps              160        208        244        123
-clock path ckp to ck_e, ps             139.3      170.2      170.5      118.5
+clock path ckp to ck_e, ps             135.9      166.3      165.8      115.4
 ck_e duty cycle, %                     50.47      50.88      50.03      50.08
-rank-1 window before / after ck_d, ps  165/179    190/133    138/116    119/253
+rank-1 window before / after ck_d, ps  179/175    190/128    105/107    118/251
 deser power, mW                        0.695      0.642      0.611      0.759
 clkbuf power, mW                       0.97       0.88       0.84       1.06
 =====================================  =========  =========  =========  =========
 
 Sources: CTLE, bench ``ctle`` and doc/notes/ctle.md; thresholds, noise and clock path, bench
 ``model``; decision time, bench ``slicer_dyn`` (doc/notes/slicer.md); rank-1 windows, bench
-``capture`` in the CI run of commit 3812942; deser and clkbuf power, benches ``deser_timing``
+``capture`` in the CI run of commit c5705d6; deser and clkbuf power, benches ``deser_timing``
 and ``clkbuf_timing`` (doc/notes/deser.md, doc/notes/clkbuf.md). Raw slicer offset at tt, 32
 mismatch samples: 15.8 mV sigma (data), 22.2 mV (error) (doc/notes/slicer.md).
 
@@ -92,7 +93,7 @@ Lane figures (schematic, sign-off runs)
 ---------------------------------------
 
 Bench ``lane`` (``python3 -m nattap.lane``), run at each corner by ``signoff run
-signoff/nattap.toml`` in the CI run of commit 3812942. The bench transmitter sends PRBS7
+signoff/nattap.toml`` in the CI run of commit c5705d6. The bench transmitter sends PRBS7
 (1.0 Vppd, 80 ps edges, the FIR the budget chose) through the 16 dB channel and 100 nF coupling
 into the whole transistor lane, on the codes rx_ctrl trained on the model. 128 bits are compared.
 There is no device noise in the transient, so no error rate is claimed from it.
@@ -101,27 +102,27 @@ There is no device noise in the transient, so no error rate is claimed from it.
 Figure                                 tt         ss_hot     ss_cold    ff_cold
 =====================================  =========  =========  =========  =========
 bit errors / bits compared             0 / 128    0 / 128    0 / 128    0 / 128
-eye height at the slicer input, mV     453.7      518.8      547.9      347.0
-eye width, UI                          0.926      0.879      0.894      0.923
-AMI model's eye against it, height %   1.60       0.74       0.70       1.71
-AMI model's eye against it, width %    0.33       0.96       0.36       0.03
+eye height at the slicer input, mV     455.9      519.3      547.7      348.9
+eye width, UI                          0.927      0.879      0.894      0.923
+AMI model's eye against it, height %   1.10       0.65       0.75       0.03
+AMI model's eye against it, width %    0.30       0.97       0.35       0.03
 CTLE code / FIR (budget)               7 / 010    7 / 010    7 / 010    7 / 010
-data codes / error code (logic)        +-2 / 27   +-4 / 38   -+1 / 32   +-3 / 18
-h0 / h1 at y, mV                       256 / 9.4  308 / 13.8 318 / -0.2 202 / 14.2
-h1 applied by the trained codes, mV    6.6        12.2       -3.3       11.1
-budget's vertical margin, mV (model)   143        168        181        94
-DFE check mismatches (slicers, chain)  0          0          0          0
-energy, pJ/bit                         3.58       2.98       2.98       4.38
+data codes / error code (logic)        +-2 / 28   +-4 / 38   -+1 / 32   +-4 / 19
+h0 / h1 at y, mV                       257 / 8.4  308 / 14.1 318 / 0.2  202 / 14.3
+h1 applied by the trained codes, mV    6.6        12.1       -3.2       14.8
+budget's vertical margin, mV (model)   139        165        178        88
+DFE check mismatches (all three)       0          0          1          0
+energy, pJ/bit                         3.56       2.97       2.97       4.36
 =====================================  =========  =========  =========  =========
 
-Energy at tt by block (pJ/bit): CTLE 1.87, clock buffer 0.48, slicers 0.38, deserialiser 0.32,
+Energy at tt by block (pJ/bit; the CI run of 3812942, total 3.58): CTLE 1.87, clock buffer 0.48, slicers 0.38, deserialiser 0.32,
 DACs 0.24, pads and termination divider 0.20, bias 0.09. Channel loss (bench ``channel``, the
 channel's own model): 16.00 dB at 1 GHz.
 
 The budget's error-rate estimate at the chosen codes is below 1e-4000 at every corner. That is
 a model estimate, with the CTLE's noise from .noise (0.71..0.91 mV rms at y), RJ sigma
-0.01 UI, DJ 0.02 UI plus the even-odd spacing error, and the specification's 12 mV offset limit in place of a measured residual (the offset
-bench is not built yet). ``doc/bathtub_tt.png`` and ``doc/bathtub_ss_hot.png`` show its bathtub
+0.01 UI, DJ 0.02 UI plus the even-odd spacing error, and each corner's measured residual offset
+(bench offset: 17.1 / 15.6 / 14.8 / 17.9 mV, model/params/offset_residual.json). ``doc/bathtub_tt.png`` and ``doc/bathtub_ss_hot.png`` show its bathtub
 on the committed tables.
 
 The DFE at work (bench dfe, schematic)
