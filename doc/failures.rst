@@ -521,3 +521,9 @@ L10. Row lane_dfe_mismatch missed at ss_cold by one count: the threshold-pair ch
     (the mean step 3.49 mV). Cause: the LMS's one-code error at h1 near zero, to which the even
     pair's -3 mV shift (the error slicer's kickback at its trained code, review Y3) contributes.
     Not mended: pending, with the check unchanged.
+P17. The lane on the fourth cut's extraction at ss_cold (with the regenerated tables): 16 errors
+    in 128 bits with a 543.5 mV eye and 83 DFE-check mismatches, as on the second cut (P7)
+    although each output's wiring halved. The wrong decisions are large ones, so the cause is
+    not the 2 mV decision time alone: the 0.6 um precharge leaves the loaded nodes apart at the
+    start of each decision at ss_cold (N1: up to 5 mV, tilted toward the last decision). Not
+    mended: the resize of N2 (precharge 1.5 um) with the fourth cut is the next attempt.
