@@ -2,26 +2,10 @@
 steps (tests/cases/slicer_dac_dnl_*.sp; no kit models): the DNL in LSB against hand figures, the
 worst of a long and a short step in either order, and transfers that must stop the run."""
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-
-
-def run_case(name):
-    ng = shutil.which("ngspice")
-    assert ng, "ngspice is not on PATH: the DAC figures' tests cannot run"
-    p = subprocess.run([ng, "-b", str(CASES / name)], cwd=ROOT, capture_output=True, text=True,
-                       timeout=120)
-    return p.returncode, p.stdout + p.stderr
-
-
-def figures(text):
-    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.M)}
+from test_offset_search import figures, run_case   # the same ngspice case runner
 
 
 def dnl(steps_mv):
