@@ -104,14 +104,25 @@ corners: setup model logic
 	  echo "$$b $$c: exit $$? (build/corners/$${b}_$$c.log)"; \
 	done ) & done; wait
 
+# bench offset's nominal pass (mismatch off) once a corner, into the generated
+# benches/offset_nominal.inc that every mismatch sample of the bench reads (nattap.offset_nominal:
+# a nominal-only run of the same deck, signoff sim ... offset --corner C --samples 0, two corners
+# side by side; runs in build/offset_nominal/CORNER/). Every corner, or one: CORNER=tt. Run it
+# again whenever a slicer cell changes: each sample's post compares the cells' digests.
+.PHONY: offset-nominal
+offset-nominal: setup
+	$(PY) -m nattap.offset_nominal $(if $(CORNER),$(CORNER),$(OFFSET_CORNERS)) -j 2 \
+	  --runs build/offset_nominal --out benches/offset_nominal.inc
+
 # bench offset at tt and the extreme corners, 32 mismatch samples each, the corners side by side
-# (outside CI; runs in build/offset/CORNER/, logs in build/offset/CORNER.log), then the generated
+# (outside CI; first the nominal pass of each corner, make offset-nominal, which every sample
+# reads; runs in build/offset/CORNER/, logs in build/offset/CORNER.log), then the generated
 # table model/params/offset_residual.json (nattap.offset_table: per corner the worst residual
 # offset, its sigma and the worst DAC step)
 .PHONY: offset-corners
 OFFSET_CORNERS := tt ss_hot ss_cold ff_cold
 OFFSET_SAMPLES := 32
-offset-corners: setup
+offset-corners: setup offset-nominal
 	@mkdir -p build/offset
 	@for c in $(OFFSET_CORNERS); do rm -rf build/offset/$$c build/offset/$$c.exit; \
 	  ( signoff sim signoff/nattap.toml offset --corner $$c --samples $(OFFSET_SAMPLES) \

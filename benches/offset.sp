@@ -16,20 +16,23 @@
 * reduces to the sign of one decision (N = 1: the count is 0 or 1); so the end test's two counts
 * are always equally far from N/2, and the logic's tie rule (dev <= prev_dev) keeps the later code.
 *
-* The run:
-*  1. nominal pass (mismatch switched off inside the run: alterparam MC_MM_SWITCH=0 and reset; the
-*     sample's DAC outputs are read first and checked to come back exactly after the pass):
-*     n = each slicer's code of 0.85 h0max (h0max = 335 mV: 284.75 mV), found by the logic's search
-*     with y at 284.75 mV; the thresholds T_nom(0) and T_nom(n) of A and E, T_nom(-n) of B. With
-*     mismatch off the two slicers of a pair are one circuit on one y, clock and load: at code 0
-*     B's threshold is its phase's A's, so only A_E, A_O and E are searched there. T_nom(n) of A
-*     and E comes first, T_nom(0) is searched around its prediction from it and the DAC's outputs
-*     (operating points), the nominal gains (threshold over DAC output) follow, and B's T_nom(-n)
-*     is searched around its prediction from its phase's A's gain and its DAC's output at -n.
-*  2. the sample: the trim (the logic's search on all five slicers side by side, each on its own
-*     DAC, at y = 0; for a data slicer the other slicer of its pair decides on its own DAC and does
-*     not enter its decision, so none is forced as the logic forces them in the lane); thresholds
-*     at the trim (h1 = 0), bracketed by the trim's end test between 0 and one step to the side of
+* The run of a mismatch sample (the tool loads it with mismatch on, MC_MM_SWITCH = 1):
+*  1. the nominal pass of its corner, read from the generated benches/offset_nominal.inc (make
+*     offset-nominal): n = each slicer's code of 0.85 h0max (h0max = 335 mV: 284.75 mV), found
+*     by the logic's search with y at 284.75 mV; the thresholds T_nom(0) and T_nom(n) of A and E,
+*     T_nom(-n) of B; the nominal gains (threshold over DAC output) and the DACs' nominal outputs.
+*     The file holds one block a corner, chosen by the run's supply and temperature (read after the
+*     first operating point, benches/offset_corner.inc); a run whose corner has no block stops
+*     (benches/offset_nominal_check.inc). Each block carries the digests of the slicer cells it
+*     was run on, which the run prints and the post (nattap.offset_bench) compares with the cells
+*     the run included, and with the file: any difference fails the run, naming make
+*     offset-nominal.
+*  2. the sample, as loaded (no alterparam or reset: its figures are those of the run that
+*     switched mismatch off and on again around the pass, to the last printed digit): the trim
+*     (the logic's search on all five slicers side by side, each on its own DAC, at y = 0; for a
+*     data slicer the other slicer of its pair decides on its own DAC and does not enter its
+*     decision, so none is forced as the logic forces them in the lane); thresholds at the trim
+*     (h1 = 0), bracketed by the trim's end test between 0 and one step to the side of
 *     its last count, and where the lane uses each slicer (the data codes are trim +- code(h1)):
 *     A at trim + n and B at trim - n side by side, E at trim + n_E, each searched around its
 *     prediction from its threshold at the trim, its own DAC's outputs (operating points at the
@@ -40,18 +43,31 @@
 *     the worst magnitude; the data slicers' largest step over the range each uses: the sample's
 *     threshold gain there (its two thresholds against its DAC's differential output) times the
 *     DAC's own step at each code (every code's threshold would cost 85 searches).
+* The nominal-only run (the tool loads it with mismatch off: signoff sim ... offset --corner C
+* --samples 0, as make offset-nominal runs it) does the nominal pass on the transistors and prints
+* its values at full precision for nattap.offset_nominal, which writes them into the file:
+* mismatch switched off again with alterparam MC_MM_SWITCH=0 and reset, as the pass ran inside
+* each sample before. With mismatch off the two slicers of a pair are one circuit on one y, clock
+* and load: at code 0 B's threshold is its phase's A's, so only A_E, A_O and E are searched there.
+* T_nom(n) of A and E comes first, T_nom(0) is searched around its prediction from it and the
+* DAC's outputs (operating points), the nominal gains follow, and B's T_nom(-n) is searched
+* around its prediction from its phase's A's gain and its DAC's output at -n.
 * Every threshold is the middle of the 0.125 mV bin that holds its transition (within 0.0625 mV),
 * on one lattice of bins whatever its range, so a narrower range finds the same value.
-* Cost (schematic, tt): 91..92 transients a sample (the n search 9, T_nom(n) of A and E 17,
-* T_nom(0) 8, B's T_nom(-n) 8, the trim 9..10, the thresholds at the trim 16, at the top point
-* 24; the deck prints each as of_tran_*) and 106 operating points; the KLU solver, device bypass
-* off (bypass moves E's threshold by 0.4 mV).
+* Cost (schematic, tt): a sample 49..50 transients (the trim 9..10, the thresholds at the trim
+* 16, at the top point 24; the deck prints each as of_tran_*) and 103 operating points, 210 CPU s
+* (290 s while the pass ran inside each sample: 91..92 transients, 106 operating points, two
+* resets); the nominal-only run 42 transients (the n search 9, T_nom(n) of A and E 17, T_nom(0)
+* 8, B's T_nom(-n) 8) and 3 operating points, 116 CPU s, once a corner. The KLU solver, device
+* bypass off (bypass moves E's threshold by 0.4 mV).
 * Printed: of_* lines (name = value; of_gain_nom_K and of_pred_* are the nominal gains and the
-* predictions the searches started from) and ofdac lines (code offset, the four data DACs' outputs,
-* mV) for nattap.offset_bench; the search includes are benches/offset_*.inc.
+* predictions the searches started from), ofnom lines (the nominal's corner and cell digests) and
+* ofdac lines (code offset, the four data DACs' outputs, mV) for nattap.offset_bench; the
+* nominal-only run prints of_nom_* lines at 18 digits. The search includes are benches/offset_*.inc.
 vdd_slc vdd_slc 0 {vdd}
 vdd_dac vdd_dac 0 {vdd}
-* the mismatch switch in force, read back by the operating points
+* the mismatch switch in force, read back by the operating points; rmc's temperature, the
+* circuit's, is read with the supply's value to name the run's corner (benches/offset_corner.inc)
 vmc mcsw 0 {MC_MM_SWITCH}
 rmc mcsw 0 1meg
 
@@ -176,13 +192,17 @@ let of_hp = 0.016
 let of_np = 8
 let of_top_mv = 284.75
 
-* ---- the sample as loaded: its DACs at code 0, to be found again after the nominal pass
+* ---- the run as loaded: its DACs at code 0, and its corner
 let of_codes = 0*vector(5)
 .include benches/offset_dacop.inc
 let of_mc_sample = of_mc
 let of_vd_sample = of_vd
-
-* ---- 1. nominal pass
+.include benches/offset_corner.inc
+if of_mc_sample eq 0
+* ==== the nominal-only run (loaded with mismatch off: signoff sim ... offset --corner C --samples 0,
+* as make offset-nominal runs it): the nominal pass on the transistors, as it ran inside each sample
+* (mismatch switched off with alterparam and reset, the DACs at code 0 read again), its values
+* printed for nattap.offset_nominal
 alterparam MC_MM_SWITCH=0
 reset
 option klu
@@ -267,19 +287,53 @@ let of_pnt = of_p
 let of_gn = (of_tnt - of_tn0)/((of_vd_nt - of_vd_nom)/1000)
 let of_nt_nom = of_ntran
 
-* ---- 2. the sample: mismatch as the run was loaded
-let of_mc0 = of_mc_sample
-alterparam MC_MM_SWITCH=$&of_mc0
-reset
-option klu
-option bypass=0
-save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(mcsw) v(tap_e) v(tan_e) v(tbp_e) v(tbn_e) v(tap_o) v(tan_o) v(tbp_o) v(tbn_o) v(tp_e) v(tn_e)
-let of_codes = 0*vector(5)
-.include benches/offset_dacop.inc
-if vecmax(abs(of_vd - of_vd_sample)) gt 1e-6
-  echo "error: offset: the sample's DAC outputs did not come back after the nominal pass"
-  quit 1
+* the pass's values at 18 digits (print at numdgt 17: a double read back exactly), the run's
+* supply and temperature that select the corner's block, the transients of each part
+set numdgt=17
+let of_nom_vdd = of_run_vdd
+print of_nom_vdd
+let of_nom_temp = of_run_temp
+print of_nom_temp
+let of_i = 0
+while of_i lt 5
+  let of_nom_n_$&of_i = of_n[of_i]
+  print of_nom_n_$&of_i
+  let of_nom_tn0_$&of_i = of_tn0[of_i]
+  print of_nom_tn0_$&of_i
+  let of_nom_tnt_$&of_i = of_tnt[of_i]
+  print of_nom_tnt_$&of_i
+  let of_nom_gn_$&of_i = of_gn[of_i]
+  print of_nom_gn_$&of_i
+  let of_nom_vd_nom_$&of_i = of_vd_nom[of_i]
+  print of_nom_vd_nom_$&of_i
+  let of_nom_pn0_$&of_i = of_pn0[of_i]
+  print of_nom_pn0_$&of_i
+  let of_nom_pnt_$&of_i = of_pnt[of_i]
+  print of_nom_pnt_$&of_i
+  let of_i = of_i + 1
 end
+set numdgt=10
+echo "of_transients = $&of_ntran"
+* where they went: the n search, T_nom(n), T_nom(0), B's T_nom(-n)
+let of_x = of_nt_n
+echo "of_tran_n = $&of_x"
+let of_x = of_nt_tnt - of_nt_n
+echo "of_tran_tnt = $&of_x"
+let of_x = of_nt_tn0 - of_nt_tnt
+echo "of_tran_tn0 = $&of_x"
+let of_x = of_nt_nom - of_nt_tn0
+echo "of_tran_tnb = $&of_x"
+echo "of_unresolved = $&of_unres"
+echo "of_nominal_only = 1"
+else
+* ==== a mismatch sample
+* ---- 1. the nominal pass of this run's corner, as generated (make offset-nominal): the block of
+* benches/offset_nominal.inc whose supply and temperature are the run's sets of_n, of_tn0, of_tnt,
+* of_gn, of_vd_nom, of_pn0, of_pnt and of_nom_unres and prints its corner and slicer cell digests
+* (ofnom lines)
+.include benches/offset_nominal.inc
+.include benches/offset_nominal_check.inc
+* ---- 2. the sample, mismatch as the run was loaded (its DACs at code 0 read above)
 * the trim at y = 0
 let of_odd = 1
 let tr_ns = 5
@@ -397,24 +451,18 @@ while of_i lt 5
   let of_i = of_i + 1
 end
 echo "of_transients = $&of_ntran"
-* where they went: the n search, T_nom(n), T_nom(0), B's T_nom(-n), the trim, the thresholds at the
-* trim, at the top point
-let of_x = of_nt_n
-echo "of_tran_n = $&of_x"
-let of_x = of_nt_tnt - of_nt_n
-echo "of_tran_tnt = $&of_x"
-let of_x = of_nt_tn0 - of_nt_tnt
-echo "of_tran_tn0 = $&of_x"
-let of_x = of_nt_nom - of_nt_tn0
-echo "of_tran_tnb = $&of_x"
-let of_x = of_nt_trim - of_nt_nom
+* where they went: the trim, the thresholds at the trim, at the top point
+let of_x = of_nt_trim
 echo "of_tran_trim = $&of_x"
 let of_x = of_nt_t0 - of_nt_trim
 echo "of_tran_t0 = $&of_x"
 let of_x = of_nt_tt - of_nt_t0
 echo "of_tran_tt = $&of_x"
-echo "of_unresolved = $&of_unres"
+* the decisions still between 10 and 90 % of vdd at their read: the sample's and the pass's
+let of_x = of_unres + of_nom_unres
+echo "of_unresolved = $&of_x"
 echo "of_done = 1"
+end
 rusage
 .endc
 .end

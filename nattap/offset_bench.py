@@ -5,7 +5,8 @@ benches/offset.sp.
 The deck (see its header) runs the trim search and the threshold searches on the transistors
 and echoes its raw values; this module is the bench's post: the sign-off tool runs it after each
 run of the deck, in the project's root with SIGNOFF_DIR set, or by hand:
-    python3 -m nattap.offset_bench [RUN_LOG]        (default: $SIGNOFF_DIR/run.log)
+    python3 -m nattap.offset_bench [RUN_LOG] [--nominal FILE]   (default: $SIGNOFF_DIR/run.log,
+                                                                  benches/offset_nominal.inc)
 It prints `name = value` lines (the tool prefixes offset.):
     residual_mv      the worst magnitude over the five slicers and both points (the row's figure)
     res_S_0_mv       slicer S's threshold at its trim (h1 = 0), signed
@@ -23,7 +24,18 @@ with S in ae be ao bo e (the lane's order: A_E B_E A_O B_O E). The deck prints e
 (of_side_K: +1 at trim + n, -1 at trim - n); a side that is not the lane's (+1 for A and E, -1 for
 B) fails. A missing, garbled or failed input (a trim at the range's end, a DAC profile with a gap)
 exits non-zero: no figure is printed from a run that did not complete.
+
+The sample reads its nominal pass from the generated benches/offset_nominal.inc (make
+offset-nominal). Before any figure is printed the run is checked against that file
+(nattap.offset_nominal.check_sample): the file reads whole, the corner whose block the run read is
+the run's (SIGNOFF_CORNER; by hand the run's own), the file holds it, the digests of the slicer
+cells in the run's netlist (cells.spice beside its log) are the block's, and the nominal values
+the run printed are the block's. Any difference exits non-zero, naming make offset-nominal.
+A nominal-only run (the deck loaded with mismatch off: --samples 0, as make offset-nominal runs
+it) prints no residual; its values are checked (nattap.offset_nominal.parse_run) and printed as
+nominal_n_S, nominal_tn0_S_mv, nominal_tnt_S_mv and nominal_gain_S.
 """
+import argparse
 import math
 import os
 import re
@@ -31,6 +43,7 @@ import sys
 from pathlib import Path
 
 from .char.runner import echoed
+from .offset_nominal import NOMINAL, NominalError, check_sample, load, parse_run
 
 SLICERS = ("ae", "be", "ao", "bo", "e")
 DATA = SLICERS[:4]
@@ -155,9 +168,13 @@ def figures(text):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = Path(argv[0])
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("run_log", nargs="?", help="the run's log (default: $SIGNOFF_DIR/run.log)")
+    ap.add_argument("--nominal", default=str(NOMINAL),
+                    help="the nominal file (default: benches/offset_nominal.inc)")
+    a = ap.parse_args(sys.argv[1:] if argv is None else argv)
+    if a.run_log:
+        path = Path(a.run_log)
     else:
         d = os.environ.get("SIGNOFF_DIR")
         if not d:
@@ -170,9 +187,27 @@ def main(argv=None):
     except OSError as exc:
         print("offset_bench: cannot read %s: %s" % (path, exc), file=sys.stderr)
         return 1
+    if re.search(r"^of_nominal_only = 1\s*$", text, re.M):
+        try:
+            e = parse_run(text)
+        except NominalError as exc:
+            print("offset_bench: %s: %s" % (path, exc), file=sys.stderr)
+            return 1
+        for k, s in enumerate(SLICERS):
+            print("nominal_n_%s = %d" % (s, e["n"][k]))
+            print("nominal_tn0_%s_mv = %.5f" % (s, 1000 * e["tn0"][k]))
+            print("nominal_tnt_%s_mv = %.5f" % (s, 1000 * e["tnt"][k]))
+            print("nominal_gain_%s = %.5f" % (s, e["gn"][k]))
+        return 0
     try:
         out = figures(text)
-    except OffsetError as exc:
+        cells = path.parent / "cells.spice"
+        try:
+            cells_text = cells.read_text()
+        except OSError as exc:
+            raise OffsetError("cannot read the run's netlist %s: %s" % (cells, exc)) from None
+        check_sample(text, cells_text, os.environ.get("SIGNOFF_CORNER"), load(a.nominal))
+    except (OffsetError, NominalError) as exc:
         print("offset_bench: %s: %s" % (path, exc), file=sys.stderr)
         return 1
     for k, v in out.items():

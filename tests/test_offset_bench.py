@@ -110,6 +110,11 @@ def test_command_exits_nonzero_on_a_garbled_run(tmp_path):
     p = subprocess.run([sys.executable, "-m", "nattap.offset_bench", str(bad)], cwd=ROOT,
                        capture_output=True, text=True)
     assert p.returncode != 0 and "residual_mv" not in p.stdout
-    p = subprocess.run([sys.executable, "-m", "nattap.offset_bench", str(CASE)], cwd=ROOT,
-                       capture_output=True, text=True)
-    assert p.returncode == 0 and "residual_mv = 9.00000" in p.stdout
+    # the case's figures are whole, but the run read no nominal block and has no netlist beside
+    # it: nothing is printed (tests/test_offset_nominal.py passes the case once checked)
+    whole = tmp_path / "whole"
+    whole.mkdir()
+    (whole / "run.log").write_text(CASE.read_text())
+    p = subprocess.run([sys.executable, "-m", "nattap.offset_bench", str(whole / "run.log")],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode != 0 and "residual_mv" not in p.stdout
