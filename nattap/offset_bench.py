@@ -5,8 +5,8 @@ benches/offset.sp.
 The deck (see its header) runs the trim search and the threshold searches on the transistors
 and echoes its raw values; this module is the bench's post: the sign-off tool runs it after each
 run of the deck, in the project's root with SIGNOFF_DIR set, or by hand:
-    python3 -m nattap.offset_bench [RUN_LOG] [--nominal FILE]   (default: $SIGNOFF_DIR/run.log,
-                                                                  benches/offset_nominal.inc)
+    python3 -m nattap.offset_bench [RUN_LOG] [--nominal FILE] [--ngspice CMD]
+        (default: $SIGNOFF_DIR/run.log, benches/offset_nominal.inc, ngspice on PATH)
 It prints `name = value` lines (the tool prefixes offset.):
     residual_mv      the worst magnitude over the five slicers and both points (the row's figure)
     res_S_0_mv       slicer S's threshold at its trim (h1 = 0), signed
@@ -29,8 +29,11 @@ The sample reads its nominal pass from the generated benches/offset_nominal.inc 
 offset-nominal). Before any figure is printed the run is checked against that file
 (nattap.offset_nominal.check_sample): the file reads whole, the corner whose block the run read is
 the run's (SIGNOFF_CORNER; by hand the run's own), the file holds it, the digests of the slicer
-cells in the run's netlist (cells.spice beside its log) are the block's, and the nominal values
-the run printed are the block's. Any difference exits non-zero, naming make offset-nominal.
+cells in the run's netlist (cells.spice beside its log) are the block's, and so are the run's
+guard from its deck (run.sp beside its log: the bench deck's digest, the header's settings, each
+kit model file's digest; nattap.offset_nominal.guard) and the ngspice version (`CMD --version`),
+and the nominal values the run printed are the block's. Any difference exits non-zero, naming
+make offset-nominal and the item that differs.
 A nominal-only run (the deck loaded with mismatch off: --samples 0, as make offset-nominal runs
 it) prints no residual; its values are checked (nattap.offset_nominal.parse_run) and printed as
 nominal_n_S, nominal_tn0_S_mv, nominal_tnt_S_mv and nominal_gain_S.
@@ -43,7 +46,8 @@ import sys
 from pathlib import Path
 
 from .char.runner import echoed
-from .offset_nominal import NOMINAL, NominalError, check_sample, load, parse_run
+from .offset_nominal import (NOMINAL, VERSION_CMD, NominalError, check_sample, guard, load,
+                             ngspice_version, parse_run)
 
 SLICERS = ("ae", "be", "ao", "bo", "e")
 DATA = SLICERS[:4]
@@ -172,6 +176,8 @@ def main(argv=None):
     ap.add_argument("run_log", nargs="?", help="the run's log (default: $SIGNOFF_DIR/run.log)")
     ap.add_argument("--nominal", default=str(NOMINAL),
                     help="the nominal file (default: benches/offset_nominal.inc)")
+    ap.add_argument("--ngspice", default=VERSION_CMD,
+                    help="the simulator whose --version the run's is (default: ngspice on PATH)")
     a = ap.parse_args(sys.argv[1:] if argv is None else argv)
     if a.run_log:
         path = Path(a.run_log)
@@ -206,7 +212,10 @@ def main(argv=None):
             cells_text = cells.read_text()
         except OSError as exc:
             raise OffsetError("cannot read the run's netlist %s: %s" % (cells, exc)) from None
-        check_sample(text, cells_text, os.environ.get("SIGNOFF_CORNER"), load(a.nominal))
+        table = load(a.nominal)
+        run = guard(path.parent / "run.sp")
+        run["ngspice"] = ngspice_version(a.ngspice)
+        check_sample(text, cells_text, os.environ.get("SIGNOFF_CORNER"), table, run)
     except (OffsetError, NominalError) as exc:
         print("offset_bench: %s: %s" % (path, exc), file=sys.stderr)
         return 1

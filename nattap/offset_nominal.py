@@ -10,16 +10,24 @@ corner here and every sample reads them from the file:
     the same deck loaded with mismatch off, which then runs only the nominal pass on the
     transistors (as it ran inside each sample) and prints its values at 18 digits (parse_run);
   - the digests of the slicer cells that run included (nattap.netid.cell_digests, on its
-    cells.spice);
+    cells.spice), and the rest of what the pass depends on, from the run's own run.sp (guard):
+    the digest of the bench deck as the run read it (benches/offset.sp with every
+    benches/offset_*.inc inlined, less its header, the mismatch switch and the nominal file's
+    block), the header's settings (.option, .temp, .param lines, less the seed and the mismatch
+    switch), each kit model file the header names with the digest of its contents and of every
+    file it includes, and the ngspice version (`ngspice --version`);
   - write: one block a corner, selected inside a run by the run's supply and temperature
     (benches/offset_corner.inc), each value exact (M*2^(E), its decimal in a comment beside it).
 The file is written whole or not at all. With some corners named, the file's other corners are
 kept; with every corner named, a missing or unreadable file is no obstacle (the deck includes the
 file, so a header-only file stands in for it while the corners run). The bench's post
 (nattap.offset_bench) checks each sample against the file (check_sample): the run's corner, the
-slicer cells' digests and the values the run read.
+slicer cells' digests, the deck's digest, the header's settings, the model files' digests, the
+ngspice version and the values the run read. A corner kept from the old file whose guard differs
+from the fresh runs' is named on the way out: its samples fail until it is run again.
 """
 import argparse
+import hashlib
 import math
 import os
 import re
@@ -61,10 +69,12 @@ _ABOUT = """\
 * mismatch sample of the bench reads its corner's block in place of running the pass. Included
 * by benches/offset.sp inside its .control block, between benches/offset_corner.inc (the run's
 * of_run_vdd and of_run_temp; of_nom_found = 0) and benches/offset_nominal_check.inc. A block a
-* corner: the supply (V) and temperature (C) that select it, the digests of the slicer cells
-* (nattap.netid) it was run on, which the bench's post compares with each run's, and per slicer
-* (A_E B_E A_O B_O E) the pass's values, each exact as M*2^(E), with its decimal in the comment
-* above."""
+* corner: the supply (V) and temperature (C) that select it; what its pass was run on, which the
+* bench's post compares with each run's: the digests of the slicer cells (nattap.netid), the
+* digest of the bench deck as run.sp holds it (this file's blocks, the seed and the mismatch
+* switch left out), the header's settings, each kit model file with the digest of its contents
+* (and of the files it includes), the ngspice version; and per slicer (A_E B_E A_O B_O E) the
+* pass's values, each exact as M*2^(E), with its decimal in the comment above."""
 
 
 class NominalError(ValueError):
@@ -111,10 +121,277 @@ def _short(v):
     return "%.6g" % v
 
 
+# ---- the guard: what the pass depends on besides the slicer cells, from a run's own run.sp
+# signoff writes run.sp as: a header (the corner's .param, .include of the kit's model files,
+# .option seed, .temp), `.include cells.spice`, the deck with its includes inlined (comments and
+# indentation dropped), and after .endc the parameters again. A sample's run.sp differs from the
+# nominal-only run's by the seed and the mismatch switch alone, and by the nominal file's blocks
+# (inlined where the deck includes it, before the check's first line); these are left out.
+
+CHECK = ROOT / "benches" / "offset_nominal_check.inc"
+CELLS_LINE = ".include cells.spice"
+VERSION_CMD = "ngspice"
+_SEED = re.compile(r"^seed=\S+$", re.I)
+_MCSW = re.compile(r"^MC_MM_SWITCH=\S+$", re.I)
+_BLOCK_LINE = re.compile(
+    r'^(?:if \(abs\(of_run_vdd - \S+\) lt \S+\) and \(abs\(of_run_temp - \S+\) lt \S+\)'
+    r'|set of_nom_corner = \S+|let of_nom_found = of_nom_found \+ 1|echo "ofnom [^"]*"'
+    r'|let of_nom_unres = \S+|let of_[a-z_0-9]+\[\d\] = \S+|end)$')
+_SAFE = re.compile(r'^[^"$;\\\s][^"$;\\]*$')
+# the model files' digests, each file hashed once a process
+_FILE_DIGESTS = {}
+
+
+def _norm(line):
+    return " ".join(line.split())
+
+
+def check_first(path=CHECK):
+    """The first statement of benches/offset_nominal_check.inc: the line before which a run's
+    run.sp holds the nominal file's blocks."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise NominalError("cannot read %s: %s" % (path, exc.strerror or exc)) from None
+    for ln in lines:
+        s = _norm(ln)
+        if s and not s.startswith("*"):
+            return s
+    raise NominalError("%s holds no statement" % path)
+
+
+def _file_digest(path):
+    """sha256 of a file's bytes, read in pieces, and the files it includes (.include "x", .lib
+    "x" section) in their order, relative to it; each file once a process."""
+    path = Path(path).resolve()
+    if path in _FILE_DIGESTS:
+        if _FILE_DIGESTS[path] is None:
+            raise NominalError("kit model file %s includes itself" % path)
+        return _FILE_DIGESTS[path]
+    _FILE_DIGESTS[path] = None
+    h = hashlib.sha256()
+    nested = []
+    try:
+        with open(path, "rb") as fh:
+            for line in fh:
+                h.update(line)
+                s = line.lstrip()
+                if s[:1] == b"." and s[:4].lower() in (b".inc", b".lib"):
+                    f = s.decode("utf-8", "replace").split()
+                    if f[0].lower() in (".include", ".inc") and len(f) >= 2:
+                        nested.append(f[1].strip("\"'"))
+                    elif f[0].lower() == ".lib" and len(f) >= 3:
+                        nested.append(f[1].strip("\"'"))
+    except OSError as exc:
+        del _FILE_DIGESTS[path]
+        raise NominalError("cannot read kit model file %s: %s" % (path, exc.strerror or exc)) from None
+    for n in nested:
+        sub = path.parent / n
+        h.update(("\n%s %s\n" % (n, _file_digest(sub))).encode())
+    _FILE_DIGESTS[path] = h.hexdigest()[:16]
+    return _FILE_DIGESTS[path]
+
+
+def ngspice_version(cmd=VERSION_CMD):
+    """The line of `ngspice --version` that names the version (** ngspice-45 : ... without the
+    stars); NominalError when the command fails or prints none."""
+    try:
+        p = subprocess.run([cmd, "--version"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        raise NominalError("cannot run %s --version: %s" % (cmd, exc)) from None
+    for ln in p.stdout.splitlines():
+        s = _norm(ln.strip().strip("*"))
+        if re.match(r"^ngspice-\S+", s):
+            if p.returncode != 0 or not _SAFE.match(s):
+                break
+            return s
+    raise NominalError("%s --version (exit %d) names no version" % (cmd, p.returncode))
+
+
+def guard(run_sp, first=None):
+    """What a run of the deck read, from its run.sp (path): {"deck": the digest of the deck's
+    statements after the header up to .endc, less the mismatch switch's .param lines and the
+    nominal file's blocks (deck_digest; the same as sources_digest() of the sources it was run
+    from); "settings": the header's .option, .temp and .param lines, less the seed and the
+    mismatch switch; "tail": the digest of the .param lines after .endc, less the mismatch
+    switch; "models": [[file as named, digest of it and of what it includes], ...]}.
+    first: the check's first line (default: benches/offset_nominal_check.inc's). NominalError for
+    a run.sp that is missing or not laid out as signoff writes it."""
+    run_sp = Path(run_sp)
+    try:
+        text = run_sp.read_text()
+    except OSError as exc:
+        raise NominalError("cannot read the run's deck %s: %s" % (run_sp, exc.strerror or exc)) from None
+    lines = [_norm(ln) for ln in text.splitlines()]
+    heads = [i for i, s in enumerate(lines) if s.lower() == CELLS_LINE]
+    if len(heads) != 1:
+        raise NominalError("%s: %d lines %r, not one: not a run's deck as signoff writes it"
+                           % (run_sp, len(heads), CELLS_LINE))
+    head, body = lines[:heads[0]], lines[heads[0] + 1:]
+    settings, models = [], []
+    for s in head:
+        if not s or s.startswith("*"):
+            continue
+        f = s.split()
+        key = f[0].lower()
+        if key in (".include", ".inc", ".lib"):
+            if len(f) != (3 if key == ".lib" else 2):
+                raise NominalError("%s: a header line not read: %r" % (run_sp, s))
+            name = " ".join([f[1].strip("\"'")] + f[2:])
+            if not _SAFE.match(name):
+                raise NominalError("%s: a model file's name the file can't hold: %r" % (run_sp, s))
+            models.append([name, _file_digest(run_sp.parent / f[1].strip("\"'"))])
+            continue
+        if key in (".option", ".options"):
+            rest = [w for w in f[1:] if not _SEED.match(w)]
+        elif key == ".param":
+            rest = [w for w in f[1:] if not _MCSW.match(w)]
+        elif key == ".temp":
+            rest = f[1:]
+        else:
+            raise NominalError("%s: a header line that is no setting or model file: %r" % (run_sp, s))
+        if not rest:
+            continue
+        s = " ".join([f[0]] + rest)
+        if not _SAFE.match(s):
+            raise NominalError("%s: a header setting the file can't hold: %r" % (run_sp, s))
+        settings.append(s)
+    if not models:
+        raise NominalError("%s: its header names no model file" % run_sp)
+    ends = [i for i, s in enumerate(body) if s.lower() == ".endc"]
+    if not ends:
+        raise NominalError("%s: no .endc: not a run's deck as signoff writes it" % run_sp)
+    body, after = body[:ends[-1] + 1], body[ends[-1] + 1:]
+    tail = []
+    for s in after:
+        if not s or s.startswith("*") or s.lower() == ".end":
+            continue
+        f = s.split()
+        if f[0].lower() != ".param":
+            raise NominalError("%s: a line after .endc that is no parameter: %r" % (run_sp, s))
+        rest = [w for w in f[1:] if not _MCSW.match(w)]
+        if rest:
+            tail.append(" ".join([".param"] + rest))
+    return {"deck": deck_digest(body, first, str(run_sp)), "settings": settings,
+            "tail": hashlib.sha256(("\n".join(tail) + "\n").encode()).hexdigest()[:16],
+            "models": models}
+
+
+def deck_digest(body, first=None, where="the deck"):
+    """The digest of a run's deck after its header (body: its lines, whitespace collapsed): its
+    statements up to the last .endc, less the mismatch switch's .param lines and the nominal
+    file's blocks, which end before the check's first line (first; default
+    benches/offset_nominal_check.inc's)."""
+    ends = [i for i, s in enumerate(body) if s.lower() == ".endc"]
+    if not ends:
+        raise NominalError("%s: no .endc: not a run's deck as signoff writes it" % where)
+    body = body[:ends[-1] + 1]
+    first = first or check_first()
+    at = [i for i, s in enumerate(body) if s == first]
+    if len(at) != 1:
+        raise NominalError("%s: the nominal check's first line %r is there %d times, not once"
+                           % (where, first, len(at)))
+    end = at[0]
+    start = end
+    while start > 0 and _BLOCK_LINE.match(body[start - 1]):
+        start -= 1
+    # the blocks begin with a block's selection: a deck's own `end` before them is the deck's
+    while start < end and not body[start].startswith("if (abs(of_run_vdd - "):
+        start += 1
+    kept = []
+    for i, s in enumerate(body):
+        if start <= i < end or not s or s.startswith("*"):
+            continue
+        if s.lower().startswith(".param "):
+            rest = [w for w in s.split()[1:] if not _MCSW.match(w)]
+            if not rest:
+                continue
+            s = " ".join([".param"] + rest)
+        kept.append(s)
+    return hashlib.sha256(("\n".join(kept) + "\n").encode()).hexdigest()[:16]
+
+
+def sources_digest(root=ROOT, deck="benches/offset.sp"):
+    """deck_digest() of the bench's sources as a run would hold them: benches/offset.sp with each
+    `.include benches/...` inlined (benches/offset_nominal.inc left out), comments and blank
+    lines dropped, continuation lines joined; the includes read under root. The committed file's
+    corners must carry it."""
+    def lines(path, seen):
+        if path in seen:
+            raise NominalError("%s includes itself" % path)
+        try:
+            text = path.read_text()
+        except OSError as exc:
+            raise NominalError("cannot read %s: %s" % (path, exc.strerror or exc)) from None
+        out = []
+        for ln in text.splitlines():
+            s = _norm(ln)
+            if not s or s.startswith("*"):
+                continue
+            if s.startswith("+") and out:
+                out[-1] = _norm(out[-1] + " " + s[1:])
+                continue
+            m = re.match(r"^\.include (\S+)$", s, re.I)
+            name = m.group(1).strip("\"'") if m else ""
+            if name.startswith("benches/"):
+                if name != "benches/offset_nominal.inc":
+                    out += lines(Path(root) / name, seen | {path})
+                continue
+            out.append(s)
+        return out
+
+    return deck_digest(lines(Path(root) / deck, frozenset()),
+                       check_first(Path(root) / "benches" / "offset_nominal_check.inc"), deck)
+
+
+GUARD_KEYS = ("deck", "settings", "tail", "models", "ngspice")
+
+
+def _guard_lines(e):
+    """The block's echo lines of its guard (without indentation), in the file's order."""
+    out = ['echo "ofnom deck %s"' % e["deck"]]
+    out += ['echo "ofnom set %s"' % s for s in e["settings"]]
+    out.append('echo "ofnom tail %s"' % e["tail"])
+    out += ['echo "ofnom model %s %s"' % (d, n) for n, d in e["models"]]
+    out.append('echo "ofnom ngspice %s"' % e["ngspice"])
+    return out
+
+
+def compare_guard(e, run):
+    """The differences between a block's guard (e) and a run's (run: guard() with "ngspice"),
+    each a sentence naming its item; [] when they agree."""
+    out = []
+    if run["deck"] != e["deck"]:
+        out.append("the bench deck (benches/offset.sp and its offset_*.inc as run.sp holds them) "
+                   "differs: file %s, run %s" % (e["deck"], run["deck"]))
+    if run["tail"] != e["tail"]:
+        out.append("the parameters after the deck (run.sp after .endc) differ: file %s, run %s"
+                   % (e["tail"], run["tail"]))
+    if run["settings"] != e["settings"]:
+        only_run = [s for s in run["settings"] if s not in e["settings"]]
+        only_file = [s for s in e["settings"] if s not in run["settings"]]
+        out.append("the header's settings differ: the run's %s, the file's %s"
+                   % ("; ".join(only_run) or "(none other)", "; ".join(only_file) or "(none other)")
+                   + ("" if only_run or only_file else " (in another order)"))
+    fm, rm = dict(e["models"]), dict(run["models"])
+    if [n for n, _ in run["models"]] != [n for n, _ in e["models"]]:
+        out.append("the header's model files differ: the run's %s, the file's %s"
+                   % (", ".join(n for n in rm if n not in fm) or "(none other)",
+                      ", ".join(n for n in fm if n not in rm) or "(none other)"))
+    for n in rm:
+        if n in fm and rm[n] != fm[n]:
+            out.append("kit model file %s differs: file %s, run %s" % (n, fm[n], rm[n]))
+    if run["ngspice"] != e["ngspice"]:
+        out.append("the ngspice version differs: file %r, run %r" % (e["ngspice"], run["ngspice"]))
+    return out
+
+
 # ---- the file
 
 def write(table, command=COMMAND):
     """The file's text for table {corner: entry}: entry = {"vdd", "temp", "cells": {cell: digest},
+    "deck": digest, "settings": [line], "tail": digest, "models": [[file, digest]], "ngspice":
+    version,
     "transients": {part: count}, "unresolved", and each quantity: five numbers}."""
     out = [_HEADER % command, _ABOUT, "*"]
     seen = {}
@@ -137,6 +414,8 @@ def write(table, command=COMMAND):
         out.append('  echo "ofnom corner %s"' % c)
         for cell in SLICER_CELLS:
             out.append('  echo "ofnom cell %s %s"' % (cell, e["cells"][cell]))
+        out.append("  * the deck, the header's settings, the kit's model files, the simulator")
+        out += ["  " + ln for ln in _guard_lines(e)]
         out.append("  * the pass's decisions still between 10 and 90 % of vdd at their read")
         out.append("  let of_nom_unres = %d" % e["unresolved"])
         for q, what in QUANTITIES:
@@ -162,6 +441,25 @@ def _check_entry(c, e):
             re.match(r"^[0-9a-f]{16}$", str(d)) for d in cells.values()):
         raise NominalError("corner %s: cells must give each of %s a 16-hex-digit digest"
                            % (c, ", ".join(SLICER_CELLS)))
+    for k in ("deck", "tail"):
+        if not re.match(r"^[0-9a-f]{16}$", str(e.get(k))):
+            raise NominalError("corner %s: %s must be a 16-hex-digit digest" % (c, k))
+    st = e.get("settings")
+    if not isinstance(st, list) or not all(
+            isinstance(x, str) and _SAFE.match(x) and x == _norm(x) and
+            x.split()[0].lower() in (".option", ".options", ".temp", ".param") for x in st):
+        raise NominalError("corner %s: settings must be the header's .option, .temp and .param "
+                           "lines" % c)
+    ms = e.get("models")
+    if not isinstance(ms, list) or not ms or not all(
+            isinstance(m, (list, tuple)) and len(m) == 2 and isinstance(m[0], str) and
+            _SAFE.match(m[0]) and m[0] == _norm(m[0]) and re.match(r"^[0-9a-f]{16}$", str(m[1]))
+            for m in ms) or len({m[0] for m in ms}) != len(ms):
+        raise NominalError("corner %s: models must name each model file once with a "
+                           "16-hex-digit digest" % c)
+    v = e.get("ngspice")
+    if not (isinstance(v, str) and re.match(r"^ngspice-\S+", v) and _SAFE.match(v) and v == _norm(v)):
+        raise NominalError("corner %s: ngspice must name the simulator's version" % c)
     tr = e.get("transients")
     if not isinstance(tr, dict) or sorted(tr) != sorted(k for k, _ in PARTS) or not all(
             isinstance(tr[k], int) and tr[k] >= 0 for k in tr):
@@ -186,6 +484,11 @@ _IF = re.compile(r"^if \(abs\(of_run_vdd - (\S+)\) lt (\S+)\) and \(abs\(of_run_
                  r"lt (\S+)\)$")
 _LET = re.compile(r"^let of_([a-z_0-9]+)\[(\d)\] = (\S+)$")
 _CELL = re.compile(r'^echo "ofnom cell (\w+) ([0-9a-f]{16})"$')
+_GDECK = re.compile(r'^echo "ofnom deck ([0-9a-f]{16})"$')
+_GSET = re.compile(r'^echo "ofnom set ([^"]+)"$')
+_GTAIL = re.compile(r'^echo "ofnom tail ([0-9a-f]{16})"$')
+_GMODEL = re.compile(r'^echo "ofnom model ([0-9a-f]{16}) ([^"]+)"$')
+_GVER = re.compile(r'^echo "ofnom ngspice ([^"]+)"$')
 
 
 def read(text, where="the nominal file"):
@@ -243,8 +546,8 @@ def read(text, where="the nominal file"):
             c = pending.pop("corner")
             if c in table:
                 bad(i, "corner %s twice" % c)
-            cur = dict(pending, cells={}, _corner=c, _set=False, _found=False, _echo=False,
-                       _unres=False)
+            cur = dict(pending, cells={}, settings=[], models=[], _corner=c, _set=False,
+                       _found=False, _echo=False, _unres=False)
             for q, _ in QUANTITIES:
                 cur[q] = [None] * len(SLICERS)
             pending = None
@@ -268,6 +571,23 @@ def read(text, where="the nominal file"):
             if cell not in SLICER_CELLS or cell in cur["cells"]:
                 bad(i, "slicer cell %s unknown or twice" % cell)
             cur["cells"][cell] = dig
+        elif _GDECK.match(s):
+            if "deck" in cur:
+                bad(i, "the deck's digest twice")
+            cur["deck"] = _GDECK.match(s).group(1)
+        elif _GTAIL.match(s):
+            if "tail" in cur:
+                bad(i, "the tail's digest twice")
+            cur["tail"] = _GTAIL.match(s).group(1)
+        elif _GSET.match(s):
+            cur["settings"].append(_GSET.match(s).group(1))
+        elif _GMODEL.match(s):
+            d, name = _GMODEL.match(s).groups()
+            cur["models"].append([name, d])
+        elif _GVER.match(s):
+            if "ngspice" in cur:
+                bad(i, "the ngspice version twice")
+            cur["ngspice"] = _GVER.match(s).group(1)
         elif _LET.match(s):
             q, k, num = _LET.match(s).groups()
             k = int(k)
@@ -290,6 +610,12 @@ def read(text, where="the nominal file"):
             for q, _ in QUANTITIES:
                 if None in cur[q]:
                     bad(i, "corner %s's block lacks of_%s[%d]" % (c, q, cur[q].index(None)))
+            for k, what in (("deck", "the deck's digest"), ("tail", "the tail's digest"),
+                            ("ngspice", "the ngspice version")):
+                if k not in cur:
+                    bad(i, "corner %s's block lacks %s" % (c, what))
+            if not cur["models"]:
+                bad(i, "corner %s's block names no kit model file" % c)
             e = {k: v for k, v in cur.items() if not k.startswith("_")}
             e["n"] = [int(v) if v == int(v) else v for v in e["n"]]
             try:
@@ -380,12 +706,14 @@ def parse_run(text):
 
 # ---- a sample's check (the bench's post)
 
-def check_sample(text, cells_text, corner, table):
+def check_sample(text, cells_text, corner, table, run):
     """Checks a mismatch sample's run against the nominal file's table: the corner whose block
     the run read (its ofnom lines) is `corner` (SIGNOFF_CORNER; None: the run's own), the file
     holds it, the digests of the slicer cells the run included (cells_text, its cells.spice)
-    are the file's and the run's, and the nominal values the run printed are the file's.
-    Returns the corner; NominalError naming the remedy otherwise."""
+    are the file's and the run's, the guard the run echoed is the file's, the run's own guard
+    (run: guard() of its run.sp, with "ngspice": ngspice_version()) is the block's item by item,
+    and the nominal values the run printed are the file's.
+    Returns the corner; NominalError naming the remedy and each item that differs otherwise."""
     ran = re.findall(r"^ofnom corner (\S+)\s*$", text, re.M)
     if len(ran) != 1:
         raise NominalError("the run read %d nominal blocks, not one (ofnom corner lines): %s"
@@ -410,6 +738,16 @@ def check_sample(text, cells_text, corner, table):
     if differ:
         raise NominalError("corner %s's nominal pass was run on other slicer cells than this run's: "
                            "%s; %s CORNER=%s" % (ran, "; ".join(differ), REMEDY, ran))
+    echoed_guard = re.findall(r"^(ofnom (?:deck|set|tail|model|ngspice) .*?)\s*$", text, re.M)
+    if echoed_guard != [ln[len('echo "'):-1] for ln in _guard_lines(e)]:
+        raise NominalError("the run read another guard (deck, settings, model files, ngspice) for "
+                           "corner %s than the nominal file holds: %s CORNER=%s" % (ran, REMEDY, ran))
+    if not isinstance(run, dict) or any(k not in run for k in GUARD_KEYS):
+        raise NominalError("the run's guard is incomplete (%s needed)" % ", ".join(GUARD_KEYS))
+    differ = compare_guard(e, run)
+    if differ:
+        raise NominalError("corner %s's nominal pass was run on other than this run: %s; %s "
+                           "CORNER=%s" % (ran, "; ".join(differ), REMEDY, ran))
     printed = (("n", "n", 1.0), ("tn0", "tn0", 1000.0), ("tnt", "tnt", 1000.0),
                ("gain_nom", "gn", 1.0), ("dac0_nom", "vd_nom", 1.0),
                ("pred_tn0", "pn0", 1000.0), ("pred_tnt", "pnt", 1000.0))
@@ -437,7 +775,18 @@ def merged(old, new):
     return {c: t[c] for c in order}
 
 
-def _run_corner(corner, runs, jobs_each):
+def stale_kept(table, fresh):
+    """The corners of table not in fresh whose deck, slicer cells or ngspice version differ from
+    a fresh corner's (these are the same at every corner; the settings and model files are not)."""
+    if not fresh:
+        return []
+    ref = next(iter(fresh.values()))
+    same = ("deck", "cells", "ngspice")
+    return [c for c, e in table.items()
+            if c not in fresh and any(e.get(k) != ref.get(k) for k in same)]
+
+
+def _run_corner(corner, runs, jobs_each, version):
     """One nominal-only run through the sign-off tool: (entry, CPU seconds, log path)."""
     out = Path(runs) / corner
     log = Path(runs) / ("%s.log" % corner)
@@ -464,8 +813,15 @@ def _run_corner(corner, runs, jobs_each):
     try:
         e = parse_run(text)
         e["cells"] = cell_digests(cells, SLICER_CELLS)
+        e.update(guard(run_dir / "run.sp"))
+        e["ngspice"] = version
+        src = sources_digest()
     except ValueError as exc:
         raise NominalError("corner %s: %s: %s" % (corner, run_dir, exc)) from None
+    if e["deck"] != src:
+        raise NominalError("corner %s: the run's deck (%s) gives digest %s, the sources %s: the "
+                           "sources changed during the run, or run.sp is laid out otherwise than "
+                           "guard() reads it" % (corner, run_dir / "run.sp", e["deck"], src))
     return e, cpu, log
 
 
@@ -505,10 +861,15 @@ def main(argv=None):
         print("offset_nominal: %s; a header-only file stands in while every corner runs" % exc)
         _atomic_write(out, write({}))
         old = {}
+    try:
+        version = ngspice_version()
+    except NominalError as exc:
+        print("offset_nominal: %s" % exc, file=sys.stderr)
+        return 1
     runs.mkdir(parents=True, exist_ok=True)
     results, failed = {}, []
     with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
-        futs = {c: pool.submit(_run_corner, c, runs, 1) for c in corners}
+        futs = {c: pool.submit(_run_corner, c, runs, 1, version) for c in corners}
         for c in corners:
             try:
                 e, cpu, log = futs[c].result()
@@ -533,6 +894,10 @@ def main(argv=None):
         return 1
     _atomic_write(out, text)
     print("%s written (corners %s)" % (out, " ".join(table)))
+    for c in stale_kept(table, results):
+        print("offset_nominal: corner %s was kept from the old file and was run on another deck, "
+              "slicer cells or ngspice than this run's corners: its samples fail until it is run "
+              "again (make offset-nominal CORNER=%s)" % (c, c), file=sys.stderr)
     return 0
 
 

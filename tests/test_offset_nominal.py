@@ -1,9 +1,12 @@
 """Bench offset's nominal file (nattap.offset_nominal, benches/offset_nominal.inc): its exact
 numbers, the writer and reader on a small known case (tests/cases/offset_nominal_case.inc, from
 tests/cases/offset_nominal_make_case.py), garbled and missing files, a nominal-only run's output
-(tests/cases/offset_nominal_run.log), a sample's check (digests, corner, values), the post's exit
-code, and the corner's selection inside ngspice by supply and temperature (benches/offset_corner.inc,
-the case file, benches/offset_nominal_check.inc) at each of the four corners and an unknown one."""
+(tests/cases/offset_nominal_run.log), a sample's check (digests, corner, values), the guard of
+what the pass depends on besides the cells (tests/cases/offset_nominal_run.sp, a hand-made run deck:
+the bench deck's digest, the header's settings, the kit model files' digests, the ngspice version),
+the post's exit code, and the corner's selection inside ngspice by supply and temperature
+(benches/offset_corner.inc, the case file, benches/offset_nominal_check.inc) at each of the four
+corners and an unknown one."""
 import importlib.util
 import math
 import re
@@ -22,12 +25,23 @@ CASE = CASES / "offset_nominal_case.inc"
 CELLS = CASES / "offset_nominal_cells.spice"
 RUN = CASES / "offset_nominal_run.log"
 SAMPLE = CASES / "offset_run.log"
+RUN_SP = CASES / "offset_nominal_run.sp"
+MODELS = ("offset_nominal_model.spice", "offset_nominal_model_sub.spice")
 
 _spec = importlib.util.spec_from_file_location("offset_nominal_make_case",
                                                CASES / "offset_nominal_make_case.py")
 _mk = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(_mk)
 KNOWN = _mk.KNOWN
+VERSION = _mk.VERSION
+
+
+@pytest.fixture(autouse=True)
+def _fresh_digests():
+    # the model files' digests are kept a process; the tests edit files
+    on._FILE_DIGESTS.clear()
+    yield
+    on._FILE_DIGESTS.clear()
 
 # the specification's corners (signoff/nattap.limits.toml): supply (V), temperature (C)
 CORNER_AT = {"tt": (1.8, 25), "ss_hot": (1.71, 100), "ss_cold": (1.71, -40), "ff_cold": (1.89, -40)}
@@ -113,6 +127,21 @@ def _edit(old, new, count=1):
     ("* ---- corner ss_hot: 1.71 V, 100 C", "* ---- corner ss_hot: 1.8 V, 25 C"),  # tt's twin
     ("  let of_nom_unres = 0\n", ""),                                      # its count missing
     ("  let of_nom_unres = 1\n", "  let of_nom_unres = 2\n"),              # not its line's
+    ('  echo "ofnom deck %s"\n' % KNOWN["tt"]["deck"], ""),                 # the deck's missing
+    ('  echo "ofnom deck %s"\n' % KNOWN["tt"]["deck"],
+     '  echo "ofnom deck %s"\n' % KNOWN["tt"]["deck"][:15]),               # the deck's cut
+    ('  echo "ofnom deck %s"\n' % KNOWN["tt"]["deck"],
+     '  echo "ofnom deck %s"\n  echo "ofnom deck %s"\n' % ((KNOWN["tt"]["deck"],) * 2)),  # twice
+    ('  echo "ofnom model %s offset_nominal_model.spice"\n' % KNOWN["tt"]["models"][0][1],
+     ""),                                                                  # no model file
+    ('  echo "ofnom model %s offset_nominal_model.spice"\n' % KNOWN["tt"]["models"][0][1],
+     '  echo "ofnom model %sx offset_nominal_model.spice"\n' % KNOWN["tt"]["models"][0][1][:15]),
+    ('  echo "ofnom model %s offset_nominal_model.spice"\n' % KNOWN["tt"]["models"][0][1],
+     '  echo "ofnom model %s offset_nominal_model.spice"\n' % KNOWN["tt"]["models"][0][1] * 2),
+    ('  echo "ofnom set .temp 25"\n', '  echo "ofnom set temp 25"\n'),       # not a setting
+    ('  echo "ofnom tail %s"\n' % KNOWN["tt"]["tail"], ""),                 # no tail
+    ('  echo "ofnom ngspice %s"\n' % VERSION, ""),                          # no version
+    ('  echo "ofnom ngspice %s"\n' % VERSION, '  echo "ofnom ngspice 45"\n'),  # garbled
 ])
 def test_a_garbled_file_fails_naming_the_target(old, new):
     text = _edit(old, new)
@@ -213,6 +242,11 @@ def _sample_log(corner="tt", table=KNOWN, cells=None):
     lines = [SAMPLE.read_text().rstrip("\n"), 'ofnom corner %s' % corner]
     for c, d in (cells or e["cells"]).items():
         lines.append("ofnom cell %s %s" % (c, d))
+    lines.append("ofnom deck %s" % e["deck"])
+    lines += ["ofnom set %s" % x for x in e["settings"]]
+    lines.append("ofnom tail %s" % e["tail"])
+    lines += ["ofnom model %s %s" % (d, n) for n, d in e["models"]]
+    lines.append("ofnom ngspice %s" % e["ngspice"])
     for k in range(5):
         lines.append("of_gain_nom_%d = %G" % (k, e["gn"][k]))
         lines.append("of_pred_tn0_%d = %G" % (k, 1000 * e["pn0"][k]))
@@ -225,37 +259,37 @@ def _sample_log(corner="tt", table=KNOWN, cells=None):
 
 
 def test_the_case_sample_passes_its_check():
-    assert on.check_sample(_sample_log(), CELLS.read_text(), "tt", KNOWN) == "tt"
+    assert on.check_sample(_sample_log(), CELLS.read_text(), "tt", KNOWN, _case_guard()) == "tt"
     # by hand (no SIGNOFF_CORNER): the run's own corner
-    assert on.check_sample(_sample_log(), CELLS.read_text(), None, KNOWN) == "tt"
+    assert on.check_sample(_sample_log(), CELLS.read_text(), None, KNOWN, _case_guard()) == "tt"
 
 
 def test_a_digest_mismatch_fails_naming_the_cell_and_the_target():
     cells = CELLS.read_text().replace("r1 outp outn 1k", "r1 outp outn 2k")
     with pytest.raises(on.NominalError, match=r"thdac \(file .*make offset-nominal CORNER=tt"):
-        on.check_sample(_sample_log(), cells, "tt", KNOWN)
+        on.check_sample(_sample_log(), cells, "tt", KNOWN, _case_guard())
     # the digest the run echoed differs from the file's (the file changed after the run read it)
     other = dict(KNOWN["tt"]["cells"], strongarm="0123456789abcdef")
     with pytest.raises(on.NominalError, match="make offset-nominal"):
-        on.check_sample(_sample_log(cells=other), CELLS.read_text(), "tt", KNOWN)
+        on.check_sample(_sample_log(cells=other), CELLS.read_text(), "tt", KNOWN, _case_guard())
 
 
 def test_a_missing_corner_fails_naming_the_target():
     table = {c: e for c, e in KNOWN.items() if c != "tt"}
     with pytest.raises(on.NominalError, match="no corner tt.*make offset-nominal CORNER=tt"):
-        on.check_sample(_sample_log(), CELLS.read_text(), "tt", table)
+        on.check_sample(_sample_log(), CELLS.read_text(), "tt", table, _case_guard())
 
 
 def test_another_corners_block_fails():
     # the run at ss_hot read tt's block (a supply and temperature that are tt's)
     with pytest.raises(on.NominalError, match="make offset-nominal"):
-        on.check_sample(_sample_log(), CELLS.read_text(), "ss_hot", KNOWN)
+        on.check_sample(_sample_log(), CELLS.read_text(), "ss_hot", KNOWN, _case_guard())
 
 
 def test_no_block_read_fails():
     text = re.sub(r"^ofnom .*\n", "", _sample_log(), flags=re.M)
     with pytest.raises(on.NominalError, match="make offset-nominal"):
-        on.check_sample(text, CELLS.read_text(), "tt", KNOWN)
+        on.check_sample(text, CELLS.read_text(), "tt", KNOWN, _case_guard())
 
 
 @pytest.mark.parametrize("old,new", [
@@ -268,21 +302,234 @@ def test_values_other_than_the_files_fail(old, new):
     text = _sample_log()
     assert old in text, old
     with pytest.raises(on.NominalError):
-        on.check_sample(text.replace(old, new, 1), CELLS.read_text(), "tt", KNOWN)
+        on.check_sample(text.replace(old, new, 1), CELLS.read_text(), "tt", KNOWN, _case_guard())
+
+
+# ---- the guard: the deck, the header's settings, the model files, the simulator
+
+def _case_guard(version=VERSION):
+    g = on.guard(RUN_SP)
+    g["ngspice"] = version
+    return g
+
+
+def _run_dir(tmp_path, name="run", edits=(), seed=1, block=None):
+    """A run's folder: tests/cases/offset_nominal_run.sp with its seed, its nominal block (block:
+    the nominal file's text as signoff inlines it, comments and indentation dropped) and edits
+    (old, new) applied, beside copies of the model files it names."""
+    d = tmp_path / name
+    d.mkdir()
+    text = RUN_SP.read_text().replace(".option seed=1 \n", ".option seed=%d \n" % seed)
+    if block is not None:
+        a = text.index("else\n") + len("else\n")
+        b = text.index("if of_nom_found eq 0\n")
+        inl = [" ".join(x.split()) for x in block.splitlines()]
+        text = text[:a] + "".join(x + "\n" for x in inl if x and not x.startswith("*")) + text[b:]
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    (d / "run.sp").write_text(text)
+    for m in MODELS:
+        shutil.copy(CASES / m, d / m)
+    return d
+
+
+def _check(d, version=VERSION, log=None):
+    g = on.guard(d / "run.sp")
+    g["ngspice"] = version
+    return on.check_sample(log or _sample_log(), CELLS.read_text(), "tt", KNOWN, g)
+
+
+def test_the_guard_of_the_case_deck():
+    g = on.guard(RUN_SP)
+    # the seed and the mismatch switch are left out, the rest in the header's order
+    assert g["settings"] == [".param MC_PR_SWITCH=0", ".param corner_factor=1", ".temp 25",
+                             ".param vdd=1.8"]
+    assert [n for n, _ in g["models"]] == ["offset_nominal_model.spice"]
+    assert g["deck"] == KNOWN["tt"]["deck"] and re.match(r"^[0-9a-f]{16}$", g["deck"])
+
+
+def test_a_model_files_digest_is_its_bytes_and_those_of_what_it_includes():
+    import hashlib
+    sub = hashlib.sha256((CASES / MODELS[1]).read_bytes()).hexdigest()[:16]
+    h = hashlib.sha256((CASES / MODELS[0]).read_bytes())
+    h.update(("\n%s %s\n" % (MODELS[1], sub)).encode())
+    assert dict(on.guard(RUN_SP)["models"])[MODELS[0]] == h.hexdigest()[:16]
+
+
+def test_two_samples_of_other_seeds_pass(tmp_path):
+    # each sample's run.sp holds its own seed, and the nominal file it read (the nominal-only
+    # run's holds the old file, or none): neither enters the guard
+    a = _run_dir(tmp_path, "s1", seed=1, block=CASE.read_text())
+    b = _run_dir(tmp_path, "s2", seed=2, block=CASE.read_text())
+    c = _run_dir(tmp_path, "nominal_only", seed=1, block="",
+                 edits=[(".param MC_MM_SWITCH=1\n", ".param MC_MM_SWITCH=0\n")] * 2)
+    assert (a / "run.sp").read_text() != (b / "run.sp").read_text()
+    assert on.guard(a / "run.sp") == on.guard(b / "run.sp") == on.guard(c / "run.sp")
+    assert _check(a) == "tt" and _check(b) == "tt"
+
+
+def test_a_changed_step_in_the_deck_fails(tmp_path):
+    d = _run_dir(tmp_path, edits=[("end\ntran 5p 1.9n\n", "end\ntran 10p 1.9n\n")])
+    with pytest.raises(on.NominalError, match=r"bench deck .*differs.*make offset-nominal CORNER=tt"):
+        _check(d)
+    # and the deck's other parts: a clock's edge, y's source impedance, the transient's length
+    for i, (old, new) in enumerate([("66.67p 66.67p", "33.3p 33.3p"), ("rcke cke_s ck_e 50",
+                                     "rcke cke_s ck_e 25"), ("tran 5p 1.9n\necho \"of_n", "tran 5p 1.8n\necho \"of_n")]):
+        with pytest.raises(on.NominalError, match=r"bench deck"):
+            _check(_run_dir(tmp_path, "e%d" % i, edits=[(old, new)]))
+
+
+def test_a_changed_parameter_after_the_deck_fails(tmp_path):
+    d = _run_dir(tmp_path, edits=[(".endc\n.param vdd=1.8\n", ".endc\n.param vdd=1.8\n.param corner_factor=2\n")])
+    with pytest.raises(on.NominalError, match=r"after the deck .*differ.*make offset-nominal CORNER=tt"):
+        _check(d)
+
+
+def test_the_deck_digest_is_the_sources_and_sees_a_changed_step(tmp_path):
+    # the bench's sources as a run holds them (the committed file's corners carry their digest):
+    # a copy of benches/ gives the same, a coarser step in a decision or a clock's edge another
+    here = on.sources_digest()
+    shutil.copytree(ROOT / "benches", tmp_path / "benches")
+    assert on.sources_digest(tmp_path) == here
+    dec = tmp_path / "benches" / "offset_decide.inc"
+    text = dec.read_text()
+    assert "  tran 50p 0.9n\n" in text
+    dec.write_text(text.replace("  tran 50p 0.9n\n", "  tran 100p 0.9n\n"))
+    assert on.sources_digest(tmp_path) != here
+    dec.write_text(text + "* a comment changes nothing\n")
+    assert on.sources_digest(tmp_path) == here
+    deck = tmp_path / "benches" / "offset.sp"
+    src = deck.read_text()
+    deck.write_text(src.replace("pulse(0 {vdd} 0.1n 66.67p 66.67p", "pulse(0 {vdd} 0.1n 33.3p 33.3p", 1))
+    assert src != deck.read_text() and on.sources_digest(tmp_path) != here
+    # the nominal file itself is not the deck
+    deck.write_text(src)
+    (tmp_path / "benches" / "offset_nominal.inc").write_text(
+        "* generated by nattap.offset_nominal (x); do not edit\n")
+    assert on.sources_digest(tmp_path) == here
+
+
+def test_a_changed_options_line_fails(tmp_path):
+    d = _run_dir(tmp_path, edits=[(".option seed=1 \n", ".option seed=1 \n.options reltol=1e-4\n")])
+    with pytest.raises(on.NominalError, match=r"settings differ: the run's \.options reltol=1e-4.*"
+                                              r"make offset-nominal CORNER=tt"):
+        _check(d)
+    d = _run_dir(tmp_path, "temp", edits=[(".temp 25\n", ".temp 27\n")])
+    with pytest.raises(on.NominalError, match=r"\.temp 27.*\.temp 25"):
+        _check(d)
+    # the seed on one line with an option: the option counts
+    d = _run_dir(tmp_path, "both", edits=[(".option seed=1 \n", ".option seed=1 gmin=1e-15\n")])
+    with pytest.raises(on.NominalError, match=r"\.option gmin=1e-15"):
+        _check(d)
+
+
+def test_a_changed_model_file_fails(tmp_path):
+    d = _run_dir(tmp_path)
+    (d / MODELS[1]).write_text((d / MODELS[1]).read_text().replace("4.1e-9", "4.2e-9"))
+    with pytest.raises(on.NominalError, match=r"kit model file offset_nominal_model\.spice differs"
+                                              r".*make offset-nominal CORNER=tt"):
+        _check(d)
+    d = _run_dir(tmp_path, "named", edits=[(".include offset_nominal_model.spice\n",
+                                            ".include offset_nominal_model_sub.spice\n")])
+    with pytest.raises(on.NominalError, match=r"model files differ"):
+        _check(d)
+
+
+def test_a_changed_ngspice_version_fails(tmp_path):
+    d = _run_dir(tmp_path)
+    with pytest.raises(on.NominalError, match=r"ngspice version differs.*ngspice-44.*make offset-nominal"):
+        _check(d, version="ngspice-44 : Circuit level simulation program")
+
+
+def test_another_guard_echoed_than_the_files_fails(tmp_path):
+    d = _run_dir(tmp_path)
+    log = _sample_log().replace("ofnom set .temp 25\n", "ofnom set .temp 26\n")
+    with pytest.raises(on.NominalError, match=r"another guard.*make offset-nominal"):
+        _check(d, log=log)
+    log = _sample_log().replace("ofnom ngspice %s\n" % VERSION, "")
+    with pytest.raises(on.NominalError, match=r"another guard"):
+        _check(d, log=log)
+
+
+@pytest.mark.parametrize("edits,why", [
+    ([(".include cells.spice\n", "")], "cells.spice"),                        # not signoff's
+    ([(".include cells.spice\n", ".include cells.spice\n.include cells.spice\n")], "cells.spice"),
+    ([(".temp 25\n", ".temp 25\n.global vdd_slc\n")], "no setting"),       # unknown header line
+    ([(".include offset_nominal_model.spice\n", "")], "names no model file"),
+    ([(".include offset_nominal_model.spice\n", ".include offset_nominal_none.spice\n")],
+     "cannot read kit model file"),                                            # missing model
+    ([("if of_nom_found eq 0\n", "if of_nom_found lt 1\n")], "check's first line"),
+    ([(".param vdd=1.8\n.include", ".param vdd=\"1.8\"\n.include")], "can't hold"),
+])
+def test_a_garbled_or_incomplete_run_deck_fails(tmp_path, edits, why):
+    d = _run_dir(tmp_path, edits=edits)
+    with pytest.raises(on.NominalError, match=why):
+        on.guard(d / "run.sp")
+
+
+def test_a_missing_run_deck_or_model_file_fails(tmp_path):
+    with pytest.raises(on.NominalError, match="cannot read the run's deck"):
+        on.guard(tmp_path / "run.sp")
+    d = _run_dir(tmp_path)
+    (d / MODELS[1]).unlink()
+    with pytest.raises(on.NominalError, match="cannot read kit model file"):
+        on.guard(d / "run.sp")
+
+
+def test_an_incomplete_guard_fails(tmp_path):
+    g = on.guard(_run_dir(tmp_path) / "run.sp")      # no ngspice version
+    with pytest.raises(on.NominalError, match="guard is incomplete"):
+        on.check_sample(_sample_log(), CELLS.read_text(), "tt", KNOWN, g)
+
+
+def _fake_ngspice(tmp_path, banner, rc=0, name="ngspice"):
+    f = tmp_path / name
+    f.write_text("#!/bin/sh\nprintf '%s'\nexit %d\n" % (banner.replace("\n", "\\n"), rc))
+    f.chmod(0o755)
+    return str(f)
+
+
+def test_the_ngspice_version_is_the_line_that_names_it(tmp_path):
+    ok = _fake_ngspice(tmp_path, "******\n** %s\n** Compiled with KLU\n" % VERSION)
+    assert on.ngspice_version(ok) == VERSION
+    ng = shutil.which("ngspice")
+    assert ng, "ngspice is not on PATH: the version's test cannot run"
+    assert re.match(r"^ngspice-\d+", on.ngspice_version(ng))
+
+
+@pytest.mark.parametrize("banner,rc", [("******\n** Compiled with KLU\n", 0),
+                                       ("** %s\n" % VERSION, 1), ("", 0)])
+def test_an_ngspice_that_names_no_version_fails(tmp_path, banner, rc):
+    with pytest.raises(on.NominalError, match="names no version"):
+        on.ngspice_version(_fake_ngspice(tmp_path, banner, rc))
+    with pytest.raises(on.NominalError, match="cannot run"):
+        on.ngspice_version(str(tmp_path / "none"))
+
+
+def test_a_kept_corner_on_another_deck_is_named():
+    fresh = {"tt": dict(KNOWN["tt"], deck="0123456789abcdef")}
+    t = on.merged(KNOWN, fresh)
+    assert on.stale_kept(t, fresh) == ["ss_hot", "ss_cold", "ff_cold"]
+    assert on.stale_kept(KNOWN, {"tt": KNOWN["tt"]}) == []
+    assert on.stale_kept(KNOWN, {}) == []
 
 
 # ---- the post's command
 
-def _post(tmp_path, text, cells_text, corner="tt", nominal=CASE, name="run"):
-    d = tmp_path / name
-    d.mkdir()
+def _post(tmp_path, text, cells_text, corner="tt", nominal=CASE, name="run", edits=(),
+          version=VERSION, run_sp=True):
+    d = _run_dir(tmp_path, name, edits=edits)
+    if not run_sp:
+        (d / "run.sp").unlink()
     (d / "run.log").write_text(text)
     if cells_text is not None:
         (d / "cells.spice").write_text(cells_text)
+    ng = _fake_ngspice(tmp_path, "******\n** %s\n" % version, name="ngspice_" + name)
     env = {"PATH": "/usr/bin:/bin", "SIGNOFF_CORNER": corner}
     return subprocess.run([sys.executable, "-m", "nattap.offset_bench", str(d / "run.log"),
-                           "--nominal", str(nominal)], cwd=ROOT, capture_output=True, text=True,
-                          env=env)
+                           "--nominal", str(nominal), "--ngspice", ng], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
 
 
 def test_post_passes_a_checked_sample(tmp_path):
@@ -315,6 +562,18 @@ def test_post_fails_a_sample_on_a_garbled_nominal_file(tmp_path):
     p = _post(tmp_path, _sample_log(), CELLS.read_text(), nominal=bad)
     assert p.returncode != 0 and "residual_mv" not in p.stdout
     assert "garbled" in p.stderr and "make offset-nominal" in p.stderr
+
+
+@pytest.mark.parametrize("kw,item", [
+    ({"edits": [("end\ntran 5p 1.9n\n", "end\ntran 10p 1.9n\n")]}, "bench deck"),
+    ({"edits": [(".temp 25\n", ".temp 25\n.options method=gear\n")]}, "settings"),
+    ({"version": "ngspice-44 : Circuit level simulation program"}, "ngspice version"),
+    ({"run_sp": False}, "run.sp"),
+])
+def test_post_fails_a_sample_whose_guard_differs(tmp_path, kw, item):
+    p = _post(tmp_path, _sample_log(), CELLS.read_text(), **kw)
+    assert p.returncode != 0 and "residual_mv" not in p.stdout
+    assert item in p.stderr and ("make offset-nominal" in p.stderr or item == "run.sp")
 
 
 def test_post_fails_a_sample_at_another_corner(tmp_path):
@@ -417,6 +676,17 @@ def test_the_committed_file_holds_every_corner_of_the_bench():
     assert list(t) == list(on.CORNERS)
     for c, (vdd, temp) in CORNER_AT.items():
         assert on.select(t, vdd, temp) == c
+
+
+def test_the_committed_file_was_run_on_the_bench_as_it_stands():
+    # every corner on the deck the sources give now, and one simulator: else make offset-nominal
+    t = on.load()
+    here = on.sources_digest()
+    stale = [c for c, e in t.items() if e["deck"] != here]
+    assert not stale, "corners %s were run on another deck: run make offset-nominal" % stale
+    assert len({e["ngspice"] for e in t.values()}) == 1
+    for c, (vdd, temp) in CORNER_AT.items():
+        assert ".temp %g" % temp in t[c]["settings"] and ".param vdd=%g" % vdd in t[c]["settings"]
 
 
 def test_a_sample_reads_the_pass_and_never_runs_it():

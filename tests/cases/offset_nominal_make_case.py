@@ -6,7 +6,10 @@ Four corners at the specification's supplies and temperatures (tt 1.8 V 25 C, ss
 selection shows which block was read. The tt block holds the nominal values of
 tests/cases/offset_run.log (T_nom(0) 1.5 1.5 1 1 3 mV, T_nom(+-n) 19.5 -8.5 21 -11 23 mV, n 4 for
 the data slicers and 2 for E); B's T_nom(0) prediction is -0 as a run prints it (its phase's A's
-is searched, not B's). The slicer cells' digests are those of tests/cases/offset_nominal_cells.spice.
+is searched, not B's). The slicer cells' digests are those of tests/cases/offset_nominal_cells.spice;
+the guard (deck digest, header settings, tail digest, model files) of tt is that of the hand-made run deck
+tests/cases/offset_nominal_run.sp, the other corners' have their own .temp and vdd; the ngspice
+version is VERSION.
 tests/test_offset_nominal.py reads KNOWN from here and checks that the writer still gives the
 committed file and the reader its table.
 """
@@ -17,16 +20,25 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
 from nattap.netid import SLICER_CELLS, cell_digests  # noqa: E402
-from nattap.offset_nominal import write  # noqa: E402
+from nattap.offset_nominal import guard, write  # noqa: E402
 
 CASE = HERE / "offset_nominal_case.inc"
 COMMAND = "tests/cases/offset_nominal_make_case.py: hand-chosen values for tests/test_offset_nominal.py"
 CELLS = cell_digests((HERE / "offset_nominal_cells.spice").read_text(), SLICER_CELLS)
 TRANSIENTS = {"n": 9, "tnt": 17, "tn0": 8, "tnb": 8}
+VERSION = "ngspice-45 : Circuit level simulation program"
+GUARD = guard(HERE / "offset_nominal_run.sp")
+
+
+def _settings(vdd, temp):
+    return [(".temp %g" % temp) if s.startswith(".temp ") else
+            (".param vdd=%g" % vdd) if s.startswith(".param vdd=") else s for s in GUARD["settings"]]
 
 
 def _corner(vdd, temp, n, tn0_mv, tnt_mv, gn, vd_nom, pn0_mv, pnt_mv, unresolved=0):
-    return {"vdd": vdd, "temp": temp, "cells": dict(CELLS), "transients": dict(TRANSIENTS),
+    return {"vdd": vdd, "temp": temp, "cells": dict(CELLS), "deck": GUARD["deck"],
+            "settings": _settings(vdd, temp), "tail": GUARD["tail"], "models": [list(m) for m in GUARD["models"]],
+            "ngspice": VERSION, "transients": dict(TRANSIENTS),
             "unresolved": unresolved, "n": list(n),
             "tn0": [v / 1000 for v in tn0_mv], "tnt": [v / 1000 for v in tnt_mv],
             "gn": list(gn), "vd_nom": list(vd_nom),
