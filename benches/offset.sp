@@ -58,7 +58,7 @@
 * 16, at the top point 24; the deck prints each as of_tran_*) and 103 operating points, 210 CPU s
 * (290 s while the pass ran inside each sample: 91..92 transients, 106 operating points, two
 * resets); the nominal-only run 42 transients (the n search 9, T_nom(n) of A and E 17, T_nom(0)
-* 8, B's T_nom(-n) 8) and 3 operating points, 116 CPU s, once a corner. The KLU solver, device
+* 8, B's T_nom(-n) 8) and 3 operating points, 116 CPU s, once a corner. ngspice's own solver, device
 * bypass off (bypass moves E's threshold by 0.4 mV).
 * Printed: of_* lines (name = value; of_gain_nom_K and of_pred_* are the nominal gains and the
 * predictions the searches started from), ofnom lines (the nominal's corner and cell digests) and
@@ -146,8 +146,9 @@ rgrid tgrid 0 1meg
 
 
 .control
-* solver and device bypass, set again after every reset (reset loads the netlist's defaults)
-option klu
+* device bypass off, set again after every reset (reset loads the netlist's defaults); ngspice's
+* own sparse solver, not KLU: with the drawn pair at ss_cold KLU's first operating point failed
+* gmin and source stepping and hung in its transient op (doc/failures.rst O22)
 option bypass=0
 save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(mcsw) v(tap_e) v(tan_e) v(tbp_e) v(tbn_e) v(tap_o) v(tan_o) v(tbp_o) v(tbn_o) v(tp_e) v(tn_e)
 * state shared by the includes (const plot); slicer order A_E B_E A_O B_O E
@@ -205,7 +206,6 @@ if of_mc_sample eq 0
 * printed for nattap.offset_nominal
 alterparam MC_MM_SWITCH=0
 reset
-option klu
 option bypass=0
 save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(mcsw) v(tap_e) v(tan_e) v(tbp_e) v(tbn_e) v(tap_o) v(tan_o) v(tbp_o) v(tbn_o) v(tp_e) v(tn_e)
 let of_codes = 0*vector(5)

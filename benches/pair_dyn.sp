@@ -9,6 +9,10 @@
 * Prints t_dec_2mv_ps, the slowest of both StrongARMs and both signs, and its four parts
 * t_dec_2mv_{a,b}_{pos,neg}_ps (benches/pair_dyn_meas.inc: ck rising through vdd/2 to that
 * StrongARM's outputs apart by vdd/2).
+* Also prints the SR latch outputs' timing, for the datasheet and deser's capture (no row): ck rising
+* through vdd/2 to qa and to qb through vdd/2 after the +-50 mV decisions of cycles 2 and 3 and
+* after the timed 2 mV ones, t_q_{50mv,2mv}_{a,b}_{pos,neg}_ps, the slowest of each four as
+* t_q_50mv_ps and t_q_2mv_ps. The run goes on to 9.6 ns, past cycle 8's output window.
 * Probes (benches/pair_dyn_meas.inc): the StrongARM outputs xdut.oap, xdut.oan (A) and
 * xdut.obp, xdut.obn (B), nets of slicer_pair itself; an extracted layout keeps them only
 * where they are labelled in its top cell.
@@ -115,5 +119,5 @@ cw_ckd ck_d 0 28f ; wire, 100 um to deser + 40 um across rank 1
 
 .include spice/deser.sp
 .include benches/pair_dyn_meas.inc
-.tran 2p 9.2n
+.tran 2p 9.6n
 .end

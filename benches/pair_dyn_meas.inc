@@ -30,3 +30,34 @@ bdb db 0 v = 'v(xdut.obp)-v(xdut.obn)'
 * printed x), while a sum with any failed term fails.
 .meas tran t_dec_2mv_ps param='max(max(t_dec_2mv_a_pos_ps,t_dec_2mv_a_neg_ps),max(t_dec_2mv_b_pos_ps,t_dec_2mv_b_neg_ps))
 + + 0*(t_dec_2mv_a_pos_ps+t_dec_2mv_a_neg_ps+t_dec_2mv_b_pos_ps+t_dec_2mv_b_neg_ps)'
+*
+* Output timing (for the datasheet and deser's capture; no row): ck rising through vdd/2 to the
+* SR latch output qa (slicer A) and qb (slicer B) through vdd/2, in the cycle that sets it: q rises
+* after a positive decision and falls after a negative one, and every measured decision flips
+* both latches. +50 mV at cycle 2 (ck edge 2.5 ns, after -50 mV) and -50 mV at cycle 3 (3.5 ns);
+* +2 mV at cycle 6 and -2 mV at cycle 8 as above. Each q crossing is sought from its ck edge to
+* the next one (1 ns): a q that does not move in its cycle fails its measure and the figures
+* that use it. Needs nodes qa and qb (the pair's output pins, loaded by deser's rank-1 flops).
+.meas tran tck50_pos when v(ck)='vdd/2' rise=1 from=2.4n to=2.7n
+.meas tran tck50_neg when v(ck)='vdd/2' rise=1 from=3.4n to=3.7n
+.meas tran tqa50_pos when v(qa)='vdd/2' rise=1 from=2.5n to=3.5n
+.meas tran tqb50_pos when v(qb)='vdd/2' rise=1 from=2.5n to=3.5n
+.meas tran tqa50_neg when v(qa)='vdd/2' fall=1 from=3.5n to=4.5n
+.meas tran tqb50_neg when v(qb)='vdd/2' fall=1 from=3.5n to=4.5n
+.meas tran tqa2_pos when v(qa)='vdd/2' rise=1 from=6.5n to=7.5n
+.meas tran tqb2_pos when v(qb)='vdd/2' rise=1 from=6.5n to=7.5n
+.meas tran tqa2_neg when v(qa)='vdd/2' fall=1 from=8.5n to=9.5n
+.meas tran tqb2_neg when v(qb)='vdd/2' fall=1 from=8.5n to=9.5n
+.meas tran t_q_50mv_a_pos_ps param='1e12*(tqa50_pos-tck50_pos)'
+.meas tran t_q_50mv_a_neg_ps param='1e12*(tqa50_neg-tck50_neg)'
+.meas tran t_q_50mv_b_pos_ps param='1e12*(tqb50_pos-tck50_pos)'
+.meas tran t_q_50mv_b_neg_ps param='1e12*(tqb50_neg-tck50_neg)'
+.meas tran t_q_2mv_a_pos_ps param='1e12*(tqa2_pos-tck_pos)'
+.meas tran t_q_2mv_a_neg_ps param='1e12*(tqa2_neg-tck_neg)'
+.meas tran t_q_2mv_b_pos_ps param='1e12*(tqb2_pos-tck_pos)'
+.meas tran t_q_2mv_b_neg_ps param='1e12*(tqb2_neg-tck_neg)'
+* the slowest of each, failing with any of its parts (as t_dec_2mv_ps)
+.meas tran t_q_50mv_ps param='max(max(t_q_50mv_a_pos_ps,t_q_50mv_a_neg_ps),max(t_q_50mv_b_pos_ps,t_q_50mv_b_neg_ps))
++ + 0*(t_q_50mv_a_pos_ps+t_q_50mv_a_neg_ps+t_q_50mv_b_pos_ps+t_q_50mv_b_neg_ps)'
+.meas tran t_q_2mv_ps param='max(max(t_q_2mv_a_pos_ps,t_q_2mv_a_neg_ps),max(t_q_2mv_b_pos_ps,t_q_2mv_b_neg_ps))
++ + 0*(t_q_2mv_a_pos_ps+t_q_2mv_a_neg_ps+t_q_2mv_b_pos_ps+t_q_2mv_b_neg_ps)'

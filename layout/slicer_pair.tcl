@@ -1,4 +1,4 @@
-# slicer_pair layout: two StrongARMs (A on tap/tan, B on tbp/tbn) and their NAND SR latches,
+# slicer_pair layout: two StrongARMs (A on tap/tan, B on tbp/tbn) and their NOR SR latches,
 # drawn from the kit's own device generators (magic::gencell_makecell on the sky130::*_draw
 # procedures) and wired with the few straight-wire and via procedures below.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc slicer_pair.tcl
@@ -8,10 +8,11 @@
 # Floorplan (A mirrored into B about x = 0, so y, ck and the thresholds reach both alike; each
 # StrongARM is also its own mirror image about its centre line, twin nets exchanged):
 #
-#   +---------------------------+---------------------------+  19.65
+#   +---------------------------+---------------------------+  20.55
 #   | latch A: NMOS row (vss)   | latch B (mirror)          |
-#   | gate channel (3 tracks)   |                           |
+#   | channel: nq, nqb tracks   |                           |
 #   | latch A: PMOS row (vdd)   |                           |
+#   | s1, r1 head bars          |                           |
 #   +---------------------------+---------------------------+  13.85  shared n-tap band
 #   | ck gate bar               | StrongARM B (mirror)      |
 #   | P2: xp..pr..eq..pr..xn    |                           |
@@ -162,6 +163,8 @@ proc tx {name side} { global T; return [lindex $T($name,$side) 0] }
 proc ymid {name} { global T; lassign $T($name,W) x y0 y1; return [expr {($y0+$y1)/2.0}] }
 
 set N sky130_fd_pr__nfet_01v8
+# the latch NMOS mn1/mn2 are low-Vt (spice/strongarm.sp): the kit generator adds the lvtn implant
+set NL sky130_fd_pr__nfet_01v8_lvt
 set P sky130_fd_pr__pfet_01v8
 
 # ================================================================ StrongARM (one of the pair)
@@ -175,7 +178,8 @@ set P sky130_fd_pr__pfet_01v8
 # spans, mirrored in x, one pitch apart, with the xp and xn jogs between them so that outp
 # passes xp as outn passes xn). The latch is two inverter columns (mn1 under mp1, mn2 under
 # mp2) whose inner drain straps are the outputs; the latch's input inverters sit one column out,
-# so the outputs carry no wire to the latch; the inverters' outputs s1/r1 take the long way.
+# so the outputs carry no wire to the latch; the inverters' outputs s1/r1 rise straight on m3
+# (behind a vdd shield from xp/xn's risers) to the latch's gate heads just above the n-tap band.
 # One stub on outn alone (its jog to the inverters, 0.42 um past their gate column) balances
 # the load that outp's lower cross-coupling track takes from the vss below it (measured with a
 # staircase input at tt on the extraction: offset about -1.1 mV without it; with it the
@@ -256,7 +260,7 @@ gbar {tn1 tn2}; gbar {tp2 tp1}
 # none. x = -0.72: the two drain columns 1.0 apart (measured: outn-outp 0.67 fF at 0.6 apart,
 # 0.57 fF now; that coupling alone costs about 75 ps of the 2 mV decision at ss_cold)
 set xl -0.72
-mdev mn1 mn2 $N 2 0.15 $xl $yb3 bot 0 0
+mdev mn1 mn2 $NL 2 0.15 $xl $yb3 bot 0 0
 mdev mp1 mp2 $P 1 0.15 $xl $ybp1 none 100 0
 mrect poly [expr {$xl-0.075}] [expr {$yb3+2}] [expr {$xl+0.075}] $ybp1
 # ---- P2: the precharge and equaliser fingers on one diffusion (all gates ck, one bar above)
@@ -357,12 +361,14 @@ mrect m1 [expr {$xv-0.115}] [expr {$yg2-0.05}] [expr {$xv+0.115}] [expr {$yg2+0.
 mrect m1 [expr {$xv-0.115}] [expr {$yg2+0.2}] -0.545 [expr {$yg2+0.43}]
 mrect m1 -0.775 [expr {$yg2+0.2}] -0.545 [expr {$ybp2+0.05}]
 # ---- the latch's input inverters (xpi1/xni1 on outn, xpi3/xni3 on outp: the only outside gates
-# on the outputs) one column out (x = -2.7): ni1 at the top of N3, pi1 at the bottom of P1, their
-# heads joined in the gap, where one m1 jog (yg1) brings outn from its drain strap. Their output
-# s1 (r1) leaves on m3 at -2.92 (both drains) and on the C3 track (12.5) to the latch riser at -5.67
-set xin -2.7; set yg1 [expr {$yb3+2+0.58}]; set yc3 12.5
-mdev ni1 ni3 $N 0.42 0.15 $xin [expr {$yb3+2-0.42}] top
-mdev pi1 pi3 $P 0.42 0.15 $xin $ybp1 bot
+# on the outputs) one column out (x = -2.7): ni1 (0.84, top-aligned at the top of N3, so that
+# its width grows downwards: spice/srlatch.sp), pi1 (1.26) at the bottom of P1, their heads
+# joined in the gap, where one m1 jog (yg1) brings outn from
+# its drain strap. Their output s1 (r1) leaves on m3 at -2.92 (both drains) straight up, past P2
+# and the n-tap band, onto the latch's s1 gate heads at the foot of its PMOS row (sp_srlatch)
+set xin -2.7; set yg1 [expr {$yb3+2+0.58}]
+mdev ni1 ni3 $N 0.84 0.15 $xin [expr {$yb3+2-0.84}] top
+mdev pi1 pi3 $P 1.26 0.15 $xin $ybp1 bot
 mrect m1 [expr {$xin-0.145}] [lindex $T(ni1,G) 1] [expr {$xin+0.145}] [lindex $T(pi1,G) 1]
 mhw m1 $yg1 [expr {$xo+0.145}] $xin
 mrect mcon [expr {$xo-0.085}] [expr {$yg1-0.085}] [expr {$xo+0.085}] [expr {$yg1+0.085}]
@@ -378,14 +384,18 @@ mvw m1 $x $y1 [expr {$ytap+0.2}]
 set yv [expr {$ybp1+0.75}]
 hw m2 $yv $x [expr {-$x}] 0.14
 mvia1 $x $yv; mvia1 $xv $yv
-# s1 (r1): both drains (W) onto m3, up to C3 and out to the latch riser
+# s1 (r1): both drains (W) onto m3 (on pi1 low in its strap, clear of the vdd rail's via at yv),
+# and straight up to the latch (ys1: its s1 head bar, 13.85 + 0.70)
 lassign $T(ni1,W) x y0 y1
-set yd1 [ymid ni1]; set yd2 [ymid pi1]
+set yd1 [ymid ni1]; set yd2 [expr {$ybp1+0.25}]; set ys1 [expr {$ytap+0.70}]
 mvia1 $x $yd1; mvia2 $x $yd1
 mvia1 $x $yd2; mvia2 $x $yd2
-mvw m3 $x [expr {$yd1-0.19}] [expr {$yc3+0.19}] 0.3
-mvia2 $x $yc3
-mhw m2 $yc3 -5.86 $x 0.14
+mvw m3 $x [expr {$yd1-0.19}] [expr {$ys1+0.19}] 0.3
+# a vdd shield on m3 between the s1 riser and xp's (x = -1.49), tied to the vdd rail at yv: the
+# two risers side by side coupled 0.18 fF, which cost 33 ps of the 2 mV decision at ss_cold (the
+# shield: 0.004 fF left, 0.33 fF more on s1 and 0.14 fF on xp)
+mvw m3 -2.2 [expr {$yd1-0.3}] [expr {$yxs+0.3}] 0.3
+mvia2 -2.2 $yv
 # ---- ck onto the strip's gate bar: the spine's via stack on the axis
 via1 0 $yckv; via2 0 $yckv; via3s 0 $yckv
 
@@ -399,79 +409,119 @@ band nsd -6.3 10.73 -5.9 [expr {$ytap+0.4}] 1
 band nsd 5.9 10.73 6.3 [expr {$ytap+0.4}] 1
 band nsd -6.3 $ytap 6.3 [expr {$ytap+0.4}] 1
 
-# ================================================================ NAND SR latch
-# Eight columns, 1.15 um pitch, each a PMOS (bottom row) and an NMOS (top row) on one gate net,
-# joined by one m1 stub; s side on the left, r side on the right (mirror images, so both
-# StrongARM outputs see the same load): inv s1->s2, NAND a (lb, s2), inv la->qb, inv lb->q,
-# NAND b (r2, la), inv r1->r2. The input inverters (s_n->s1, r_n->r1) are drawn in the StrongARM
-# cell beside its outputs; s1 and r1 arrive on the middle gate track from the risers at -+5.67. Each output's P and N drains are in
-# one column at one x and joined by an m3 vertical; the gate channel between the rows holds
-# three m2 tracks.
+# ================================================================ NOR SR latch
+# Eight columns at a 1.15 pitch, each one poly gate through a PMOS (bottom row, in the n-well on
+# the StrongARM's n-tap band) and an NMOS (top row). The cell is its own mirror image about
+# x = 0 (the StrongARM's axis) with the twin nets exchanged (s1<->r1, nqb<->nq, qb<->q,
+# ma<->mb, md<->mc): the s side (x < 0) holds NOR a (nqb) and the qb NOR, the r side NOR b (nq)
+# and the q NOR, so s1 and r1, nqb and nq carry equal loads by construction.
+#   x   -4.025    -2.875    -1.725    -0.575  |  0.575     1.725     2.875     4.025
+#   P   pc1 s1    pa1 s1    pa2 nq    pc2 nq  |  pd2 nqb   pb2 nqb   pb1 r1    pd1 r1
+#       2.7       0.84      0.84      2.7     |  2.7       0.84      0.84      2.7
+#   N   nc1 s1    na1 s1    na2 nq    nc2 nq  |  nd2 nqb   nb2 nqb   nb1 r1    nd1 r1
+#       0.55      1.1       0.42      0.5     |  0.5       0.42      1.1       0.55
+# (nd1, nc1: 0.55 um, which slows q's fall to its rise, spice/srlatch.sp; the row is
+# bottom-aligned, so the narrower NMOS only shortens from the top, and the loop below carries
+# its drain up in m1 to the q / qb bar at yqh)
+# s1 (r1) columns: gate head at the foot of the PMOS, where s1 arrives from the inverters below
+# on m3 (x = -2.92), one m1 bar between the two heads and the poly straight on through the
+# channel into the NMOS (no head): s1 is 5 um of m3 and 1.2 um of m1 (the NAND latch's s1 took
+# 12 um round the StrongARM's top to a gate channel). nq (nqb) columns: heads in the channel
+# (PMOS top, NMOS bottom) joined by an m1 stub, on their m2 track: nq (ynq, on the tall PMOS
+# heads), nqb 0.5 above, equal spans mirrored in x, so that each cross-coupling net runs from its
+# NOR's drains over the axis to the other side's two gates. PMOS sources on an m2 rail (the s1
+# heads below them block m1) down to the band at x = -+4.8; NMOS sources up into the substrate
+# band.
+#  y 0..0.4       n-tap band (the StrongARM's, shared)
+#    0.70         s1 / r1 head bars
+#    1.02         PMOS row (bottom-aligned): vdd rail, ma bar (m1) and nqb's via at 1.44
+#    2.6          md (mc) bar on m2, above the short PMOS, between the qb (q) NOR's two PMOS
+#    4.04, 4.54   nq, nqb tracks (m2)
+#    4.9          NMOS row (bottom-aligned, heads below): nqb bar (m1), qb / q bar (m2) at 5.75
+#    6.3..6.7     substrate band; q leaves on m3 at x = +0.355 to the top edge
 cellname create sp_srlatch
 load sp_srlatch
 box values 0 0 0 0
-set yP 0.8; set yN 4.175
-set cols {-4.025 -2.875 -1.725 -0.575 0.575 1.725 2.875 4.025}
-# name pmos_w nmos_w (in column order)
-set pl {pi2 0.84 pa2 0.84 pa1 0.84 pqb 1.0 pq 1.0 pb1 0.84 pb2 0.84 pi4 0.84}
-set nl {ni2 0.42 na2 0.84 na1 0.84 nqb 0.5 nq 0.5 nb1 0.84 nb2 0.84 ni4 0.42}
-foreach x $cols {pn pw} $pl {nn nw} $nl {
-    dev $pn $P $pw 0.15 $x $yP top
-    dev $nn $N $nw 0.15 $x $yN bot
-    # the column's gate: P head up to N head
-    vw m1 $x [lindex $T($pn,G) 1] [lindex $T($nn,G) 1]
+set yP 1.02; set wT 2.7
+set ynq [expr {$yP+$wT+0.32}]; set ynqb [expr {$ynq+0.5}]; set yN [expr {$ynqb+0.36}]
+set yrail 1.44; set ymd 2.6; set yqh [expr {$yN+0.85}]; set yB [expr {$yN+1.4}]
+# s side, outer to inner: name image pmos_w pmos_gate nmos_name nmos_image nmos_w nmos_gate
+foreach {x pn pi pw pg nn ni nw ng} {
+    -4.025 pc1 pd1 $wT bot nc1 nd1 0.55 none
+    -2.875 pa1 pb1 0.84 bot na1 nb1 1.1  none
+    -1.725 pa2 pb2 0.84 top na2 nb2 0.42 bot
+    -0.575 pc2 pd2 $wT top nc2 nd2 0.5  bot
+} {
+    set pw [subst $pw]
+    mdev $pn $pi $P $pw 0.15 $x $yP $pg
+    mdev $nn $ni $N $nw 0.15 $x $yN $ng
+    if {$pg eq "bot"} {
+        # s1 column: the poly on from the PMOS through the channel into the NMOS
+        mrect poly [expr {$x-0.075}] [expr {$yP+$pw}] [expr {$x+0.075}] $yN
+    } else {
+        # nq column: the m1 stub from the PMOS head to the NMOS head
+        mvw m1 $x [lindex $T($pn,G) 1] [lindex $T($nn,G) 1]
+    }
 }
-# sources to the bands: PMOS down into the n-tap band, NMOS up into the substrate band
-foreach {d s} {pi2 W pa2 W pa1 W pqb E pq W pb1 E pb2 E pi4 E} { sdx $d $s 0.3 }
-foreach {d s} {ni2 W na2 W nqb E nq W nb2 E ni4 E} { sdx $d $s 5.5 }
-# NAND stacks' middle nodes na, nb: an m1 bar between neighbouring straps
-hw m1 [ymid na2] [tx na2 E] [tx na1 W]
-hw m1 [ymid nb1] [tx nb1 E] [tx nb2 W]
-# gate channel tracks
-set yl0 2.12; set yl1 2.62; set yl2 3.12
-# P/N drain pairs joined by m3 (via1 + via2 on each strap), with a via2 on their gate track
-proc pn_join {pd ps nd ns ytr} {
-    global T
-    set x [tx $pd $ps]
-    set yp [ymid $pd]; set yn [ymid $nd]
-    via1 $x $yp; via1 $x $yn
-    m3v $x [list $yp $yn $ytr]
+# s1 (r1): one m1 bar between the two heads; the StrongARM's riser lands on it at x = -2.92
+set yhs [lindex $T(pc1,G) 1]
+mrect m1 [expr {-4.025-0.145}] [expr {$yhs-0.115}] [expr {-2.875+0.145}] [expr {$yhs+0.115}]
+mvia1 -2.92 $yhs; mvia2 -2.92 $yhs
+# vdd: the s1 PMOS sources (W straps) on an m2 rail, down to the band at x = -4.7
+foreach d {pc1 pa1} { mvia1 [tx $d W] $yrail }
+mhw m2 $yrail -4.8 [tx pa1 W] 0.2
+mvia1 -4.8 $yrail
+mvw m1 -4.8 0.2 $yrail
+# ma (mb): NOR a's PMOS middle node, one m1 bar in the row
+mhw m1 $yrail [tx pa1 E] [tx pa2 W]
+# md (mc): the qb NOR's PMOS middle node, over the short PMOS on m2
+foreach d {pc1 pc2} { mvia1 [tx $d [expr {$d eq "pc1" ? "E" : "W"}]] $ymd }
+mhw m2 $ymd [tx pc1 E] [tx pc2 W] 0.14
+# NMOS sources up into the substrate band
+foreach {d s} {nc1 W na1 W na2 E nc2 W} { lassign $T($d,$s) x y0 y1; mvw m1 $x $y1 [expr {$yB+0.2}] }
+# nqb (nq): na1 and na2 drains joined by an m1 bar in the NMOS row; m3 from na1's drain down to
+# the nqb track, m3 from pa2's drain up to it
+mhw m1 [ymid na2] [tx na1 E] [tx na2 W]
+set xn [tx na1 E]; set xp [tx pa2 E]
+set ynv [expr {$yN+0.3}]
+mvia1 $xn $ynv; mvia2 $xn $ynv
+mvia1 $xp $yrail; mvia2 $xp $yrail
+vw m3 $xn $ynqb [expr {$ynv+0.19}] 0.38  ;# as wide as its pads (0.66 apart)
+vw m3 [expr {-$xn}] $ynq [expr {$ynv+0.19}] 0.3
+vw m3 $xp [expr {$yrail-0.19}] [expr {$ynqb+0.19}] 0.3
+vw m3 [expr {-$xp}] [expr {$yrail-0.19}] [expr {$ynq+0.19}] 0.3
+via2 $xn $ynqb; via2 $xp $ynqb
+via2 [expr {-$xn}] $ynq; via2 [expr {-$xp}] $ynq
+# the tracks: nqb from its drains (x < 0) to the gates of pd2/nd2 and pb2/nb2; nq its image
+hw m2 $ynqb [expr {$xn-0.19}] 1.725 0.14
+hw m2 $ynq [expr {-$xn+0.19}] -1.725 0.14
+foreach x {-1.725 -0.575} { via1 $x $ynq }
+foreach x {0.575 1.725} { via1 $x $ynqb }
+# qb (q): pc2's drain, nc1's and nc2's on m2 at yqh, joined by m3 at x = -0.355; q goes on up
+# to the top edge
+set xq [tx pc2 E]
+foreach d {nc1 nc2} {
+    set x [tx $d E]; lassign $T($d,E) x y0 y1
+    if {$y1 < $yqh+0.16} { mvw m1 $x $y1 [expr {$yqh+0.16}] }
+    mvia1 $x $yqh
 }
-pn_join pi2 E ni2 E $yl0 ;# s2
-pn_join pa1 E na1 E $yl1 ;# la
-pn_join pb1 W nb1 W $yl2 ;# lb
-pn_join pi4 W ni4 W $yl0 ;# r2
-pn_join pqb W nqb W [ymid pqb] ;# qb (no gate to drive)
-# q: P and N drains, and on up to the top edge (port)
-set xq [tx pq E]
-via1 $xq [ymid pq]; via1 $xq [ymid nq]
-m3v $xq [list [ymid pq] [ymid nq]]
-vw m3 $xq [ymid nq] 5.8 0.3
-# second PMOS drains of the NANDs (pa2 on la, pb2 on lb): m3 from the strap to the track
-via1 [tx pa2 E] [ymid pa2]; m3v [tx pa2 E] [list [ymid pa2] $yl1]
-via1 [tx pb2 W] [ymid pb2]; m3v [tx pb2 W] [list [ymid pb2] $yl2]
-# gates onto their tracks (via1 on the column's stub)
-foreach {d y} {pi2 2.62 pa2 3.12 pa1 2.12 pqb 2.62 pq 3.12 pb1 2.12 pb2 2.62 pi4 2.62} {
-    via1 [lindex $T($d,G) 0] $y
-}
-# T0: s_n | s2 | r2 | r_n ; T1: s1 | la | r1 ; T2: lb
-track $yl0 -3.995 -1.565
-track $yl0 1.565 3.995
-track $yl1 -5.86 -3.865
-track $yl1 -2.845 3.035
-track $yl1 3.865 5.86
-track $yl2 -3.035 2.845
-# rings: n-tap (vdd) around the PMOS with its top edge li only, substrate taps (vss) around
-# the NMOS with its bottom edge li only (the column stubs cross both)
-rect nwell -6.48 -0.18 6.48 2.98
+mhw m2 $yqh [tx nc1 E] $xq 0.14
+set yqp [expr {$yP+$wT-0.27}]
+mvia1 $xq $yqp; mvia2 $xq $yqp
+mvia2 $xq $yqh
+vw m3 $xq [expr {$yqp-0.19}] [expr {$yqh+0.19}] 0.3
+vw m3 [expr {-$xq}] [expr {$yqp-0.19}] [expr {$yB+0.4}] 0.3
+# rings: n-taps (vdd) below and beside the PMOS, substrate taps (vss) above and beside the NMOS
+# (the generator's n-well around a tall PMOS's top head reaches 0.18 past it: the block's n-well
+# covers it, else the notches between them break the well spacing)
+set ywell [expr {$ynq+0.165+0.18+0.04}]
+rect nwell -6.48 -0.18 6.48 $ywell
 band nsd -6.3 0 6.3 0.4 1
-band nsd -6.3 0 -5.9 2.8 1
-band nsd 5.9 0 6.3 2.8 1
-band nsd -6.3 2.4 6.3 2.8 0
-band psd -6.3 3.15 6.3 3.55 0
-band psd -6.3 3.15 -5.9 5.8 1
-band psd 5.9 3.15 6.3 5.8 1
-band psd -6.3 5.4 6.3 5.8 1
+band nsd -6.3 0 -5.9 [expr {$ywell-0.35}] 1
+band nsd 5.9 0 6.3 [expr {$ywell-0.35}] 1
+band psd -6.3 [expr {$ywell+0.45}] -5.9 [expr {$yB+0.4}] 1
+band psd 5.9 [expr {$ywell+0.45}] 6.3 [expr {$yB+0.4}] 1
+band psd -6.3 $yB 6.3 [expr {$yB+0.4}] 1
 
 # ================================================================ the pair
 cellname create slicer_pair
@@ -495,22 +545,12 @@ vw m3 0.8 0 1.39 0.3
 via3 0 0.15
 vw m3 0 -0.04 0.66 0.38
 vw m4 0 -0.04 1.1 0.38
-# the input inverters' outputs up to the latches: s1 (outer), r1 (axis side); m3 pads 0.33 wide
-proc via2r {x y} {
-    rect m2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
-    rect m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-foreach {x} {-11.97 -0.63 0.63 11.97} {
-    vw m3 $x 12.335 16.635 0.3
-    via2r $x 12.5; via2r $x 16.47
-}
 # the latches' substrate rings to the StrongARMs' (one vss in metal, not only through the
 # substrate): m3 up both outer edges and the pair's axis, so that each StrongARM has one at
 # either side (x = -+6.3 about its own axis)
 foreach x {-12.6 0 12.6} {
-    foreach y {3.0 18.45} { via1 $x $y }
-    m3v $x {3.0 18.45}
+    foreach y {3.0 19.6} { via1 $x $y }
+    m3v $x {3.0 19.6}
 }
 
 # ports, in the schematic's order, labelled on metal in this cell
@@ -526,8 +566,8 @@ pin tan 4 metal2 -12.6 6.37 -12.4 6.51
 pin tbp 5 metal2 12.4 6.75 12.6 6.89
 pin tbn 6 metal2 12.4 6.37 12.6 6.51
 pin ck 7 metal3 -0.15 0 0.15 0.3
-pin qa 8 metal3 [expr {-6.3+0.795-0.15}] 19.35 [expr {-6.3+0.795+0.15}] 19.65
-pin qb 9 metal3 [expr {6.3-0.795-0.15}] 19.35 [expr {6.3-0.795+0.15}] 19.65
+pin qa 8 metal3 [expr {-6.3+0.355-0.15}] 20.25 [expr {-6.3+0.355+0.15}] 20.55
+pin qb 9 metal3 [expr {6.3-0.355-0.15}] 20.25 [expr {6.3-0.355+0.15}] 20.55
 pin vdd_slc 10 metal1 -3 13.85 3 14.25
 pin vss 11 metal1 -3 0 3 0.4
 

@@ -4,13 +4,18 @@ A figure that a bench records outside the sign-off run (bench offset's residual 
 make offset-corners) is valid only for the cells it was measured on. cell_digests() gives each
 named subcircuit's digest as the netlist defines it first (the definition ngspice uses; the
 sign-off tool repeats a child's definition in each parent), over its lines with comments and
-blank lines dropped, case folded and white space collapsed, so that a figure recorded on one run's
-netlist can be checked against another run's.
+blank lines dropped, case folded and white space collapsed, followed by the same of every
+subcircuit it instantiates that the netlist defines (its children, and theirs, each once, in
+name order), so that a figure recorded on one run's netlist can be checked against another
+run's. A drawn cell's extraction is flat, so its digest is its own; its schematic takes its
+children with it (slicer_pair's schematic: strongarm and srlatch; slicer_err: strongarm).
 """
 import hashlib
 import re
 
-SLICER_CELLS = ("strongarm", "srlatch", "slicer_pair", "slicer_err", "thdac")
+# the cells bench offset's figures depend on; srlatch enters through slicer_pair's schematic
+# (the extraction holds its devices) and slicer_err writes its latch out itself
+SLICER_CELLS = ("strongarm", "slicer_pair", "slicer_err", "thdac")
 
 _SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)[^\n]*\n(?:.*?\n)*?[ \t]*\.ends\b[^\n]*$",
                      re.M | re.I)
@@ -43,4 +48,29 @@ def cell_digests(text, names=SLICER_CELLS):
     missing = [n for n in names if n.lower() not in first]
     if missing:
         raise ValueError("cell_digests: no definition of %s in the netlist" % ", ".join(missing))
-    return {n: hashlib.sha256(_normal(first[n.lower()]).encode()).hexdigest()[:16] for n in names}
+    return {n: hashlib.sha256(_with_children(n.lower(), first).encode()).hexdigest()[:16]
+            for n in names}
+
+
+def _children(block, first):
+    """Names of the subcircuits defined in the netlist that block instantiates (x lines)."""
+    out = set()
+    for ln in _normal(block).splitlines()[1:]:
+        if not ln.startswith("x"):
+            continue
+        toks = [t for t in ln.split()[1:] if "=" not in t and t != "params:"]
+        if toks and toks[-1] in first:
+            out.add(toks[-1])
+    return out
+
+
+def _with_children(name, first):
+    """The normalised text of name's definition, then each descendant's once, in name order."""
+    seen, todo = set(), sorted(_children(first[name], first))
+    while todo:
+        c = todo.pop(0)
+        if c in seen or c == name:
+            continue
+        seen.add(c)
+        todo = sorted(set(todo) | (_children(first[c], first) - seen - {name}))
+    return _normal(first[name]) + "".join(_normal(first[c]) for c in sorted(seen))

@@ -8,10 +8,11 @@
 *          to ck_e + 1 ns + D(300 mV), D the slicer + SR delay at that overdrive); a CMOS
 *          chain tracks D over the corners, which a fixed phase could not (the window
 *          moves by about 300 ps from ff_cold to ss).
-* Edges, 20-80 % rise / 80-20 % fall (benches/clkbuf_timing.sp, schematic, real loads):
-*   ck_e  100/69 ps tt, 115/91 ss_hot, 127/74 ss_cold, 90/54 ff_cold
-*   ck_o  102/71 ps tt, 119/94 ss_hot, 131/76 ss_cold, 92/54 ff_cold
-*   ck_d   63/49 ps tt,  76/61 ss_hot,  77/52 ss_cold, 54/42 ff_cold
+* Edges, 20-80 % rise / 80-20 % fall (benches/clkbuf_timing.sp, real loads: the drawn pair's
+* extraction, slicer_err and deser as schematics; signoff sim ... clkbuf_timing --corner C):
+*   ck_e  104/72 ps tt, 121/95 ss_hot, 133/76 ss_cold, 95/56 ff_cold
+*   ck_o  109/74 ps tt, 126/99 ss_hot, 139/79 ss_cold, 99/58 ff_cold
+*   ck_d   64/49 ps tt,  77/63 ss_hot,  77/52 ss_cold, 53/41 ff_cold
 * The e and o chains are equal up to their last stage, which is scaled to its load (3:2)
 * so both run at the same fanout; weak cross-coupled inverters between the first stages
 * hold the two phases complementary (duty cycle and even-odd skew).
@@ -39,34 +40,48 @@ xpo2 ck_o o1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=3 ad=1.044 
 cw_cko ck_o vss 40f ; wire, 2 x 100 um to the odd slicers
 * ---- ck_d delay chain from o1 (nine inversions: ck_o's phase, later). Its first inverter
 * (1.3/2.6 um) brings o1's load up to e1's, so the e and o chains stay matched.
-* ck_o -> ck_d rise, 50 % points: 618 ps tt, 786 ss_hot, 791 ss_cold, 462 ff_cold, that is
-* 1 : 1.27 : 1.28 : 0.75; the centre of rank 1's window (capture.sp) moves from ck_o as
-* 1 : 1.21 : 1.25 : 0.85. The difference stays inside rank 1's margins (at least 110 ps
-* on either side at every corner, doc/notes/deser.md).
-* Stages 2..7: six equal inverters, NMOS 0.42/0.18 um, PMOS 0.64/0.45 um. Each stage's rise
-* (its long PMOS) takes about 125 ps at tt and its fall about 57 ps; from tt the rises slow
-* x1.16 at ss_hot and x1.28 at ss_cold, the falls x1.49 and x1.31. ck_d's rising edge
-* passes three rises and three falls, so the chain slows about as much at ss_hot as at
-* ss_cold, as the StrongARMs do (the former chain of capacitor-loaded and L = 0.38 um
-* stages slowed x1.31 to ss_hot against x1.24 to ss_cold and left rank 1 late at ss_hot).
-* An even number of equal stages: each stage's unequal rise and fall is undone by the
-* next, so ck_d's duty stays 52..56 %, and every node swings fully at ss_cold (stage edges
-* 20-80 % under 145 ps). Stage 7's PMOS at L = 0.43 um shortens the chain by about 7 ps
-* at tt (1 %), which centres rank 1 between ss_hot's hold and ff_cold's setup.
+* ck_o -> ck_d rise, 50 % points (clkbuf_timing): 565 ps tt, 726 ss_hot, 742 ss_cold,
+* 424 ff_cold, that is 1 : 1.28 : 1.31 : 0.75; duty 51.5 / 51.5 / 54.1 / 51.8 %.
+* Stages 2..7: six equal inverters, NMOS 0.42/0.18 um, PMOS 0.64/0.41 um. Each stage's rise
+* (its long PMOS) is the slow edge, its fall about 57 ps at tt; from tt the rises slow
+* x1.16 at ss_hot and x1.28 at ss_cold, the falls x1.49 and x1.31 (at L = 0.45 um). ck_d's
+* rising edge passes three rises and three falls, so the chain slows about as much at
+* ss_hot as at ss_cold, as the StrongARMs do (the former chain of capacitor-loaded and
+* L = 0.38 um stages slowed x1.31 to ss_hot against x1.24 to ss_cold and left rank 1 late at
+* ss_hot). An even number of equal stages: each stage's unequal rise and fall is undone by
+* the next, so ck_d's duty stays 51..55 %, and every node swings fully at ss_cold.
+* Placement: rank 1 samples between the odd outputs' latest change (a rise at 1 mV, setup)
+* and the even outputs' earliest (a fall at 300 mV, hold). The drawn pair's outputs come
+* earlier than the schematic's that the chain was first placed for (ps after ck at +-50 mV,
+* rise/fall, schematic -> extraction: tt 339/285 -> 290/232, ss_cold 452/370 -> 377/278),
+* so with PMOS L = 0.45 (stage 7 0.43) um capture's hold fell to 118.8 / 25.2 / 4.2 ps at
+* tt / ss_hot / ss_cold (od 300 mV, slicer_err with its wire loads) while ff_cold's setup
+* stood at 158 ps (1 mV). srlatch's slower fall gave back about 50 ps of the window; the
+* rest is this placement. The PMOS L sets the shift: on clkbuf alone (lumped loads)
+* L = 0.45 / 0.40 / 0.36 / 0.32 um gave ck_o -> ck_d 610 / 549 / 500 / 453 ps at tt,
+* 778 / 708 / 649 / 589 ss_hot, 778 / 721 / 670 / 615 ss_cold, 456 / 409 / 372 / 337
+* ff_cold. The shift scales as the chain does, so ff_cold's setup and ss_cold's hold trade
+* about 1 : 1.3: at L = 0.40 (stage 7 0.38) ff_cold's setup fell to 102 ps once srlatch's
+* inverter NMOS was widened; L = 0.41 (stage 7 0.39, 7 ps shorter at tt, as before) moves
+* ck_d 53 / 60 / 49 / 38 ps earlier than L = 0.45 did and gives capture (extracted pair)
+* setup / hold tt 176 / 218, ss_hot 207 / 140, ss_cold 216 / 116, ff_cold 121 / 289 ps
+* (ss_cold's from its per-overdrive figures: the bench voids that run, as its odd A slicer
+* read 1 at -1 mV in the lead-in after the threshold search). Rank 1's own setup / hold
+* (clkbuf_timing) 1.9 / 28.7, 15.8 / 33.7, 19.6 / -1.8, -4.8 / 22.9 ps come off these.
 xnd1 d1 o1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xpd1 d1 o1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xnd2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd2 d2 d1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.45 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xpd2 d2 d1 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.41 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xnd3 d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd3 d3 d2 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.45 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xpd3 d3 d2 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.41 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xnd4 d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd4 d4 d3 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.45 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xpd4 d4 d3 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.41 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xnd5 d5 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd5 d5 d4 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.45 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xpd5 d5 d4 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.41 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xnd6 d6 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd6 d6 d5 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.45 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xpd6 d6 d5 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.41 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xnd7 d7 d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd7 d7 d6 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.43 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xpd7 d7 d6 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=0.64 l=0.39 ad=0.186 as=0.186 pd=1.86 ps=1.86
 * ---- last two stages, sized to the load: deser's rank-1 clock buffer (ckdb's inverter,
 * 5 um of gate behind 2.4 kohm of poly), the first divider's clock inverter, 8 fF of wire
 * inside deser and 100 um (20 fF) to it, about 45 fF. 0.64/1.28 um (fanout 2.6 from the

@@ -26,11 +26,15 @@ xmtn xp tn s vss sky130_fd_pr__nfet_01v8 w={2*tmul} l=0.2 nf=1 ad={0.58*tmul} as
 * clocked tail: 4 um, s drops in about 20 ps so the pairs integrate at full
 * current; its gate is most of the ck load (3 um changed the kickback by 2 %)
 xmt s ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* cross-coupled NMOS: 2 / 0.15 um. Its mismatch, divided by the pairs' small
-* pre-gain (about 2 at a 1.30 V input), was half of the offset at 1 um;
-* L = 0.25 halved it too but slowed regeneration twofold
-xmn1 outn outp xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2 outp outn xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cross-coupled NMOS: 2 / 0.15 um, low-Vt. Its mismatch, divided by the pairs'
+* small pre-gain (about 2 at a 1.30 V input), was half of the offset at 1 um;
+* L = 0.25 halved it too but slowed regeneration twofold. Low-Vt because the
+* drawn pair's wiring (about 2.9 fF an output) made the regular-Vt latch take
+* 352.6 ps for 2 mV at ss_cold on the extraction; low-Vt: 252.2 ps (180.7 tt,
+* 236.0 ss_hot, 142.7 ff_cold), raw offset sigma 12.9 mV pooled at tt
+* (15.4 mV with regular-Vt; 32 samples each)
+xmn1 outn outp xp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2 outp outn xn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cross-coupled PMOS: 1 um, restores the winning output to vdd; it acts late,
 * so its mismatch counts little
 xmp1 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -29,8 +29,21 @@ def test_a_device_size_changes_the_digest_and_comments_do_not():
     d1 = cell_digests(NET.replace("w=0.5", "w=0.6"), ("inv", "buf"))
     d2 = cell_digests(NET.replace("; a comment", "").replace("* a netlist", "* another title")
                       .replace("xn y a", "XN  y   a"), ("inv", "buf"))
-    assert d1["inv"] != d0["inv"] and d1["buf"] == d0["buf"]
+    # a child's change reaches its parent (buf instantiates inv)
+    assert d1["inv"] != d0["inv"] and d1["buf"] != d0["buf"]
     assert d2 == d0
+
+
+def test_a_parent_carries_its_children_once_and_a_flat_cell_only_itself():
+    inv = (".subckt inv a y vdd vss\n"
+           "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+           "xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n.ends inv\n")
+    buf = ".subckt buf a y vdd vss\nx1 a m vdd vss inv\nx2 m y vdd vss inv\n.ends buf\n"
+    want = hashlib.sha256((buf + inv).encode()).hexdigest()[:16]
+    assert cell_digests(NET, ("buf",)) == {"buf": want}
+    # a cell whose x lines name no defined subcircuit (an extraction's devices) is its own
+    flat = NET + ".subckt top a y vdd vss\nx0 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends top\n"
+    assert cell_digests(flat, ("top",)) == cell_digests(flat.replace("w=0.5", "w=0.7"), ("top",))
 
 
 def test_the_first_definition_counts_in_either_order():

@@ -1,6 +1,6 @@
-"""The decision-time measurement of benches/pair_dyn.sp (benches/pair_dyn_meas.inc), run in
-ngspice on waveform sources with known crossings (tests/cases/pair_dyn_*.sp), and the bench's
-schedule, which those lines assume."""
+"""The decision-time and output-time measurements of benches/pair_dyn.sp
+(benches/pair_dyn_meas.inc), run in ngspice on waveform sources with known crossings
+(tests/cases/pair_dyn_*.sp), and the bench's schedule, which those lines assume."""
 
 import re
 import shutil
@@ -13,6 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 PARTS = ("t_dec_2mv_a_pos_ps", "t_dec_2mv_a_neg_ps", "t_dec_2mv_b_pos_ps", "t_dec_2mv_b_neg_ps")
 FIGURE = "t_dec_2mv_ps"
+# output times: ck to qa (slicer A) and qb (B) at vdd/2, after the +-50 mV and the timed +-2 mV
+# decisions, and the slowest of each four
+Q50 = ("t_q_50mv_a_pos_ps", "t_q_50mv_a_neg_ps", "t_q_50mv_b_pos_ps", "t_q_50mv_b_neg_ps")
+Q2 = ("t_q_2mv_a_pos_ps", "t_q_2mv_a_neg_ps", "t_q_2mv_b_pos_ps", "t_q_2mv_b_neg_ps")
+Q50_FIGURE = "t_q_50mv_ps"
+Q2_FIGURE = "t_q_2mv_ps"
 
 
 def run_case(name, tmp_path):
@@ -98,6 +104,64 @@ def test_missing_node_fails(tmp_path):
     assert all(not_a_number(got, p) for p in PARTS)
 
 
+def test_output_times_known_answer(tmp_path):
+    # the four ck edges timed (cycles 2, 3, 6, 8) sit 30..50 ps off the bench's, each output edge a
+    # known time after its own; timing from ck's falling edge, from another cycle's edge, the
+    # wrong output edge (a rise for a reset) or a factor of 2 misses these by far more than 1 ps
+    got = printed(run_case("q_known", tmp_path))
+    want = dict(zip(Q50 + Q2, (420.0, 300.0, 380.0, 330.0, 520.0, 400.0, 560.0, 390.0)))
+    for k, v in want.items():
+        assert number(got, k) == pytest.approx(v, abs=1.0), k
+    assert number(got, Q50_FIGURE) == pytest.approx(420.0, abs=1.0)
+    assert number(got, Q2_FIGURE) == pytest.approx(560.0, abs=1.0)
+    # the decision times beside them are unchanged
+    assert number(got, FIGURE) == pytest.approx(210.0, abs=1.0)
+
+
+@pytest.mark.parametrize("case, q50, q2, worst50, worst2", [
+    # each part is the slowest in one case, for both figures: qa rising / qb falling, ...
+    ("q_worst_1", (450, 310, 400, 350), (480, 360, 500, 530), 450, 530),
+    ("q_worst_2", (380, 320, 360, 470), (540, 410, 490, 430), 470, 540),
+    ("q_worst_3", (350, 440, 390, 300), (470, 420, 550, 380), 440, 550),
+    ("q_worst_4", (410, 330, 460, 290), (450, 520, 470, 400), 460, 520),
+])
+def test_output_times_worst_of_four(tmp_path, case, q50, q2, worst50, worst2):
+    got = printed(run_case(case, tmp_path))
+    for k, v in zip(Q50 + Q2, q50 + q2):
+        assert number(got, k) == pytest.approx(v, abs=1.0), k
+    assert number(got, Q50_FIGURE) == pytest.approx(worst50, abs=1.0)
+    assert number(got, Q2_FIGURE) == pytest.approx(worst2, abs=1.0)
+
+
+@pytest.mark.parametrize("case, missing, figure, other", [
+    ("q_late_a50", ("t_q_50mv_a_pos_ps",), Q50_FIGURE, Q2_FIGURE),   # qa set a cycle late
+    ("q_late_b2", ("t_q_2mv_b_neg_ps",), Q2_FIGURE, Q50_FIGURE),     # qb never reset
+    ("q_sign", ("t_q_50mv_a_pos_ps", "t_q_50mv_a_neg_ps", "t_q_2mv_a_pos_ps",
+                "t_q_2mv_a_neg_ps"), Q50_FIGURE, Q2_FIGURE),         # qa of the wrong sign
+])
+def test_missing_output_crossing_fails(tmp_path, case, missing, figure, other):
+    got = printed(run_case(case, tmp_path))
+    for part in missing:
+        assert got.get(part) == "failed", "%s: %s" % (part, got.get(part))
+    # the figure fails with its part: never the worst of the others, never a zero
+    assert got.get(figure) == "failed", "%s: %s" % (figure, got.get(figure))
+    if case == "q_sign":
+        assert got.get(other) == "failed", "%s: %s" % (other, got.get(other))
+    else:
+        assert number(got, other) > 300
+    assert all(number(got, p) > 200 for p in Q50 + Q2 if p not in missing)
+    assert number(got, FIGURE) == pytest.approx(210.0, abs=1.0)
+
+
+def test_missing_output_node_fails(tmp_path):
+    out = run_case("q_nonode", tmp_path)
+    got = printed(out)
+    assert "rror" in out                                  # ngspice reports the missing vector
+    for p in ("t_q_50mv_b_pos_ps", "t_q_50mv_b_neg_ps", "t_q_2mv_b_pos_ps", "t_q_2mv_b_neg_ps",
+              Q50_FIGURE, Q2_FIGURE):
+        assert not_a_number(got, p), "%s: %s" % (p, got.get(p))
+
+
 def _pwl_points(deck, source):
     """(t, v) pairs of a PWL source of the deck, continuation lines joined."""
     text = re.sub(r"\n\+", " ", deck)
@@ -134,13 +198,27 @@ def test_bench_schedule_matches_the_measure():
     for k, v in want.items():
         for dt in (-0.25e-9, 0.0, 0.45e-9):
             assert _at(vd, k * 1e-9 + 0.5e-9 + dt) == pytest.approx(v, abs=1e-9), (k, dt)
-    assert re.search(r"^\.tran \S+ 9\.2n$", deck, re.M)
+    # the run reaches the end of the last output window (cycle 8's, to 9.5 ns)
+    assert re.search(r"^\.tran \S+ 9\.6n$", deck, re.M)
     # the windows of the measure are those cycles
     assert "rise=1 from=6.4n to=6.7n" in inc and "rise=1 from=8.4n to=8.7n" in inc
     assert "when v(da)='vdd/2' rise=1 from=6.5n to=7.0n" in inc
     assert "when v(da)='-vdd/2' fall=1 from=8.5n to=9.0n" in inc
+    # output windows: ck's edge of cycles 2 (+50 mV, after -50 mV) and 3 (-50 mV), each output
+    # edge from its ck edge to the next one; every timed decision flips both latches (the levels
+    # checked above: -50 / +50 / -50 mV in cycles 1..3, -8 / +2 in 5, 6, +8 / -2 in 7, 8)
+    assert "when v(ck)='vdd/2' rise=1 from=2.4n to=2.7n" in inc
+    assert "when v(ck)='vdd/2' rise=1 from=3.4n to=3.7n" in inc
+    for q in ("qa", "qb"):
+        assert "when v(%s)='vdd/2' rise=1 from=2.5n to=3.5n" % q in inc
+        assert "when v(%s)='vdd/2' fall=1 from=3.5n to=4.5n" % q in inc
+        assert "when v(%s)='vdd/2' rise=1 from=6.5n to=7.5n" % q in inc
+        assert "when v(%s)='vdd/2' fall=1 from=8.5n to=9.5n" % q in inc
     # the probed nets are the StrongARM outputs of slicer_pair
     pair = (ROOT / "spice" / "slicer_pair.sp").read_text()
     assert "xsa inp inn tap tan ck oap oan " in pair and "xsb inp inn tbp tbn ck obp obn " in pair
     assert "v(xdut.oap)-v(xdut.oan)" in inc and "v(xdut.obp)-v(xdut.obn)" in inc
     assert re.search(r"^xdut yp yn tap tan tbp tbn ck qa qb vdd_slc 0 slicer_pair$", deck, re.M)
+    # qa and qb carry the lane's loads: 60 um of wire into a rank-1 flop each
+    assert re.search(r"^xr1a qa ckdp ckdb xa vdd_des 0 deser_r1$", deck, re.M)
+    assert re.search(r"^xr1b qb ckdp ckdb xb vdd_des 0 deser_r1$", deck, re.M)

@@ -1,0 +1,15 @@
+* pair_dyn_q_late_b2: qb never falls in cycle 8 (1.1 ns after its ck edge, past the run): t_q_2mv_b_neg_ps and t_q_2mv_ps must fail, the rest measured
+.param vdd=1.8
+.param tc2=2.52n tc3=3.52n tc6=6.52n tc8=8.52n
+.include tests/cases/pair_dyn_fake_pair.sp
+.subckt pair_dyn_fake_pair
+xa oap oan pair_dyn_fake_sa tc6={tc6} tc8={tc8} dp=150p dn=180p
+xb obp obn pair_dyn_fake_sa tc6={tc6} tc8={tc8} dp=120p dn=210p
+.ends pair_dyn_fake_pair
+xdut pair_dyn_fake_pair
+xck ck pair_dyn_fake_ck tc2={tc2} tc3={tc3} tc6={tc6} tc8={tc8}
+xqa qa pair_dyn_fake_q tc2={tc2} tc3={tc3} tc6={tc6} tc8={tc8} d2=420p d3=300p d6=520p d8=400p
+xqb qb pair_dyn_fake_q tc2={tc2} tc3={tc3} tc6={tc6} tc8={tc8} d2=380p d3=330p d6=560p d8=1100p
+.include benches/pair_dyn_meas.inc
+.tran 2p 9.6n
+.end
