@@ -483,3 +483,54 @@ The lane's cut (about 27 CPU minutes) and the DAC fault's new row (about 31) pai
 the offset bench, but not all: 237 CPU minutes is over the 30-minute aim on 8 cores, and on 2
 cores over 120 minutes (pending ci_cpu). The offset bench's nominal pass (about 45 % of its
 transients, the same in every sample) is the next saving.
+
+14. Plan revision 6: the latch's NMOS in low-Vt, the lane on the drawn pair
+----------------------------------------------------------------------------
+
+Revision 5 with section 13 stands except for the points below. One fresh reviewer, given the
+specification and this plan only, hunts this revision's faults before it is signed off; its cases
+go into ``doc/design_review.rst`` (cases Z..) with the test or run that covers each.
+
+State: the nominal pass of bench offset once per corner (the last point) is built on main. The
+cell changes and the lane on the drawn pair are built on the branch ``drawn-pair-lane`` and not
+merged: there bench model stops at ss_cold and h1_top misses at ss_hot (``doc/failures.rst``
+P30, P31), so main keeps revision 5's cells and the lane on their schematic.
+
+- **The StrongARM's cross-coupled NMOS in low-Vt (sky130_fd_pr__nfet_01v8_lvt, 2 / 0.15 um).**
+  On the fourth cut's extraction the 2 mV decision took 352.6 ps at ss_cold against the 300 ps
+  of row pair_decide_2mv (P15): ss_cold gives the regular-Vt latch NMOS its highest threshold,
+  so regeneration starts later and runs slower against the wiring. The same
+  placement with the two latch NMOS drawn by the kit's low-Vt generator (only the model and its
+  implant change; DRC 0, LVS match) gives 180.7 / 236.0 / 252.2 / 142.7 ps at tt / ss_hot /
+  ss_cold / ff_cold. Every other device, size and the cell's ports stay; slicer_err, which uses
+  the same subcircuit, changes with it. The plan's slicer budgets are held again on the changed
+  cell (raw offset sigma, kickback, energy, input capacitance), and the threshold gain G, which
+  sets the DAC's range and step, is re-measured into the tables.
+  The StrongARM precharges its internal nodes xp and xn as well as its outputs, with the
+  equaliser across the outputs (review Z4: without the internal precharge a decision keeps a
+  memory of the last one).
+- **The lane on the drawn pair.** slicer_pair gets its layout key in signoff/nattap.toml, as
+  section 13 planned: every bench that instantiates it simulates its C extraction. The committed
+  tables (``make params``) and the offset residuals (``make offset-corners``) are regenerated
+  on that netlist; their netlist digests change with it.
+- **Bench offset's nominal pass once per corner.** The nominal thresholds and gains (mismatch
+  off; 42 of the 91..92 transients of a sample, equal in every sample of a corner) come from a
+  committed generated file (``make offset-nominal``), which records the digests of the slicer
+  cells it was made from; every sample compares them with its own netlist and fails on any
+  difference, and no sample reruns the nominal.
+
+Block changes while building revision 6 on the branch drawn-pair-lane (inside the plan's ports;
+after its review; not on main):
+
+- **The SR latch for the drawn wiring.** On the extraction the NAND latch (five stages of 0.42
+  and 0.84 um devices) carried the drawn wiring and came 300 ps late, so deser's rank 1 took the
+  previous decision (``doc/failures.rst`` P18). srlatch is now one isolating inverter a side into
+  a NOR latch with NOR output gates (three gates to rise, two to fall), sized on the extraction
+  (P20..P24, P27, P29). It costs energy: 176.2 fJ a decision at tt against the plan's 150
+  (a pending row on the branch).
+- **slicer_err carries the drawn pair's wire loads**, with srlatch's circuit written out in its
+  file so that the loads can sit on the latch's inner nodes (P26); a test keeps the two equal.
+- **ck_d re-centred** on the new outputs: the long-L stages' PMOS at 0.41 um (P28).
+- **Bench offset** uses ngspice's own solver (KLU hung at ss_cold on the drawn pair, O22), and
+  the slicer cells' digests (``nattap.netid``) take each cell's instantiated subcircuits with it
+  (an extraction is flat; slicer_err no longer instantiates srlatch).

@@ -587,3 +587,65 @@ their DACs, tt, schematic) and checked with netgen that LVS evaluates ``w={2*tmu
        gave the kickback and t_dec of before (6.17 mV, 160.25 ps): slicer_err was and is the
        size the schematic states.
      - the run recorded here; bench slicer_dyn.
+
+Review of plan revision 6 (Z1..Z4)
+----------------------------------
+
+Section 14 of ``doc/architecture_changes.rst`` was given, with the specification and the plan
+only, to a reviewer that had no part in it. It built a StrongARM of its own to the sizes the plan
+states (the tail, latch PMOS and precharge sizes its own choice, so its threshold gain was
+0.58..0.64 against the design's 0.7..0.9) and ran ngspice on the kit's models with the kit's
+matching constants (no Monte Carlo, no layout). Its cases rest on differences and sensitivities.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Z1
+     - The committed nominal's cell digests do not see the simulator's settings: in the
+       reviewer's cell the threshold at 0.85 h0max moved +3.9 mV at a 10 ps and +28.1 mV at a
+       20 ps maximum step against 1 ps, with the trim point unchanged (0.002 mV). A sample deck
+       with a coarser step would then be judged against a stale nominal with every digest
+       equal; so would a change of the kit's model files, the options, or ngspice.
+     - serious
+     - The nominal file also records, per corner, a digest of the bench's own deck and
+       includes as the run reads them, the run header's options and model includes with each
+       model file's content digest, and the ngspice version; every sample's post compares them
+       and fails naming ``make offset-nominal``.
+     - tests/test_offset_nominal.py (a changed step, options line, model file and ngspice
+       version each fail; two seeds pass).
+   * - Z2
+     - The lane's 20 ps step was accepted on y and the bits only: in the reviewer's cell the
+       threshold at 0.85 h0max is +28.1 mV off at tt, +39.7 at ff_cold and -7.6 at ss_cold
+       against 1 ps (reltol 1e-4 with trtol 1 at 20 ps: within 0.9 mV, at 2.4 times the CPU).
+     - serious
+     - Not built: a bench of the lane's thresholds at +-0.85 h0 at the lane's step against 1 ps
+       at every corner, held to 1 mV, and the lane's cost taken again with the setting that
+       passes. The lane already prints each slicer's threshold at its trained codes against
+       the table (lane.thr_err_*, review Y3), measured on its own netlist.
+     - signoff/pending lane_step.
+   * - Z3
+     - The nominal and the tables depend on what no slicer digest sees: in the reviewer's cell
+       the threshold at 0.85 h0max moves +8.4 / -4.1 mV with the clock edge at 86 / 37 ps
+       (53), -6.8 mV with y's source at 300 ohm (400), 2.85 mV per 1 % of the DAC's gain; the
+       tables' drift row allows 5 % (14 mV at 285 mV).
+     - moderate
+     - Bench offset's clocks and y source are its own deck's (no clkbuf, no CTLE), so the deck
+       digest of Z1 covers them, and thdac is among the cell digests. The drift row's 5 % and
+       the lane's threshold errors (printed, no row: review Y3) are not changed here.
+     - tests/test_offset_nominal.py; signoff/pending thr_err_row.
+   * - Z4
+     - No check measures the memory of the last decision: with precharge on the outputs and
+       the equaliser only, the reviewer's threshold after a 1 differed from that after a 0 by
+       -3.9 mV at ss_cold (0.27 mV with the internal nodes precharged too).
+     - moderate
+     - The design precharges the internal nodes xp and xn as well (spice/strongarm.sp, pr3 and
+       pr4); the plan now says so. No memory row is built: pair_dyn decides each 2 mV input
+       after an 8 mV input of the other sign (the sign only), and bench offset's noiseless
+       search does not see a memory.
+     - bench pair_dyn (sign after the opposite decision); signoff/pending slicer_memory.

@@ -422,6 +422,11 @@ Q8. Bench faults met on the way: the first full-scale deck (D0 420 mV) searched 
     raised to 1748 mV (D0 720 mV). slicer_cin drives the input and ck from two sources with the
     same ac phase, so a capacitor between an input and ck (k4) reads as nothing; k4's input
     capacitance in precharge is about 4 fF above the figure the bench prints.
+Q9. Raw offset with plan revision 6 (the latch NMOS in low-Vt, N5) and the NOR SR latch (P20),
+    schematic, the tool's 32 samples at tt (offs deck of the budget runs): A 13.50, B 12.25 mV,
+    pooled 12.91 mV, E 25.75 mV; the latch alone changed each sample by 0.09 +- 0.36 mV. The
+    budget (15 mV) is met; the change was made for the 2 mV decision on the extraction, not
+    for the offset. Kickback stays as it was (N5: 6.12 / 5.23 / 6.01 / 7.29 mV at +-50 mV).
 
 StrongARM sizing against the drawn pair's loads (on copies, schematic)
 ----------------------------------------------------------------------
@@ -508,6 +513,53 @@ O11. offset_after_trim on the bench as it stands (B at trim - n, 32 samples at t
     which an offset trim leaves. The StrongARM variants of Q1..Q3 (larger pairs or latch) were
     run for the raw offset only, not on this bench; each broke another budget. Further design
     attempts on this row are not run yet.
+O12. The nominal pass read from a file by ngspice's source command: it loaded the file as a new,
+    empty circuit and lost the values. Cause: source reads a deck, not control lines. Fix: the
+    deck .includes benches/offset_nominal.inc, which the tool inlines into the run's deck.
+O13. Nominal values written as 17-digit decimals: 65 of 304 came back one unit in the last place
+    off (ngspice's number reader does not round correctly). Fix: each value as M*2^E (an integer
+    below 2^53 times a power of two): 308 of 308 read back exact.
+O14. At ss_hot and ss_cold the nominal pass has 8 and 10 unresolved decisions, so dropping it
+    from the samples would have changed of_unresolved. Fix: the file carries the pass's count
+    and each sample adds it.
+O15. The tool refuses --samples 1 ("0, or 2 or more"). Fix: samples 1 and 2 run together for the
+    comparison with the CI run's logs (every figure equal to the last digit).
+O16. A test of the corner selection looked for "selected" and matched ngspice's "Compatibility
+    modes selected". Fix: the test matches at the start of a line.
+O17. offset_after_trim with the latch NMOS in low-Vt (plan revision 6; schematic, 32 samples at
+    tt, `signoff sim signoff/nattap.toml offset --corner tt --samples 32` on a copy): 21.50 mV
+    worst (mean 9.79, sigma 4.07 mV, 10 of 32 over 12; sample 2's A_O at its top point, whose
+    threshold gain is 0.658 against about 0.70), step worst 3.80 mV. These samples are not
+    paired with the regular-Vt run's: with the latch NMOS twice as wide (4 um, samples 1 and
+    2) sample 2's A_O gain stays 7.5 % low, so the latch's own mismatch is not what moved it;
+    most likely the low-Vt devices change the draws of the others. This is the design's
+    reference for attempts 2 and 3, which change only sizes and so keep its draws.
+O18. offset_after_trim, attempt 2 of 3 (on a copy): both threshold pairs of every StrongARM at
+    twice the area and the same W/L (2.83 / 0.283 um a tmul), to cut the threshold gain's
+    mismatch, which an offset trim leaves (O5). 15.87 mV worst (mean 8.57, sigma 3.14 mV, 6
+    of 32 over), step worst 3.93 mV; against O17 sample by sample the worst fell in 21 of 32.
+    Not met, so not adopted (it would need the threshold pairs redrawn).
+O19. offset_after_trim, attempt 3 of 3 (on a copy): the data pairs too at twice the area, same W/L
+    (5.66 / 0.283 um). 12.50 mV worst (mean 7.87, sigma 2.46 mV, 3 of 32 over 12), step worst 4.44
+    mV (the worst fell against O17 in 23 of 32): the best figure, 0.5 mV over. It breaks three
+    plan budgets of the slicer (schematic; benches slicer_dyn and slicer_cin): input 14.28 fF in
+    evaluation (budget 12), 184.6 fJ a decision at tt (150), kickback at +-50 mV 7.54 / 9.74 /
+    8.90 mV at tt / ss_cold / ff_cold (5; the design 6.12 / 6.01 / 7.29). Its 2 mV decision is
+    faster (137 / 145 / 106 ps on the schematic; 175 ps at ss_cold on the extraction with the
+    devices scaled in place, no new wiring). Not adopted: the larger input load and kickback reach
+    the CTLE and every other slicer on y. With three attempts recorded the row stays pending at
+    its best figure.
+O20. The nominal's first deck digest took in the .param lines the tool writes after the control
+    block; they differ by corner (vdd), so it could never equal a digest of the sources. Fix:
+    the deck digest stops at the last .endc, and the lines after it have their own digest.
+O21. Regenerating only tt from a file of the older format: its other blocks lack the new fields
+    and the generator refuses to keep them (as designed). Fix: all four corners first.
+O22. With the drawn pair (plan revision 6) the nominal pass at ss_cold hung in its first operating
+    point for over 10 minutes (gmin and source stepping failed, then ngspice's transient op did
+    not end), and at ff_cold 29 operating points fell back to the transient op. The same
+    operating point without KLU converged in 2 s. Fix: the bench uses ngspice's own sparse
+    solver; at tt the nominal's thresholds moved by at most one 0.125 mV bin (A_O and B_O at
+    the top code) and the run took 117 s.
 
 Lane (the CI run of c5705d6)
 ----------------------------
@@ -527,3 +579,77 @@ P17. The lane on the fourth cut's extraction at ss_cold (with the regenerated ta
     not the 2 mV decision time alone: the 0.6 um precharge leaves the loaded nodes apart at the
     start of each decision at ss_cold (N1: up to 5 mV, tilted toward the last decision). Not
     mended: the resize of N2 (precharge 1.5 um) with the fourth cut is the next attempt.
+P18. The cause given in P17 was wrong. Timing each node of the lane's ss_cold run on the fourth
+    cut's extraction: every slicer decision is right, but qa/qb change 630..820 ps after their
+    clock edge (schematic: 394..484 ps), after the lane's check reads them (0.75 ns) and after
+    deser's rank 1 captures them, so both count the previous decision. In pair_dyn at ss_cold
+    after +50 mV (ps after ck, schematic / extraction): oan 54 / 69, s1 126 / 216, s2 177 / 322,
+    la 250 / 466, lb 315 / 595, qa 452 / 801. Cause: the SR latch's small devices (0.42 and
+    0.84 um) carry the drawn wiring (s1/r1 2.86 fF, la/lb 4.8 fF), which doubles each of its
+    five stages; the StrongARM itself decides in time. Fix: the SR latch resized for the
+    wiring and redrawn; pair_dyn prints the SR outputs' timing (t_q figures).
+P19. pair_dyn ended at 9.2 ns, and on the extraction at ss_cold cycle 8's qa fall comes at
+    9.28 ns. Fix: the run ends at 9.6 ns, each output window from its ck edge to the next.
+P20. The SR latch redrawn as one isolating inverter into a NOR latch (srlatch.sp): the first
+    draw slowed the 2 mV decision to 293 ps at ss_cold. Cause: s1's metal-3 riser ran 3.4 um
+    beside xp's (0.18 fF), and the faster s1 kicked xp while outn fell (260 ps with that
+    coupling moved to ground). Fix: a vdd metal-3 shield between them (0.004 fF left): 259 ps.
+P21. s1 on metal 2 with its riser 2 um further out instead of the shield: 278 ps (0.085 fF still
+    to xp, and oan-s1 0.117 -> 0.146 fF where the metal 2 crossed outn's jog). Fix: the shield.
+P22. DRC of the new latch: the generator's n-well around the tall PMOS heads stood past the
+    cell's well (n-well spacing); a vdd via 0.135 um from pc1's (metal 1/2); a metal-3 notch
+    between two via pads 0.66 um apart. Fix: the block's well covers it, the drop moved to
+    x = -4.8, the wire as wide as its pads.
+P23. The first NOR sizes left q late at 2 mV (539 ps at ss_cold, 303 at ff_cold): the set path
+    s1 -> nqb -> q with 2.75 fF on s1 and 3.5 fF on nqb. Fix, found by rescaling the devices in
+    the extracted netlist, then drawn: inverter PMOS 1.26 um, the NOR's set NMOS 1.1, the
+    output PMOS 2.7.
+P24. Sizes chosen with lumped loads on the schematic predicted 268 ps / qa 370 ps at ss_cold;
+    drawn, 293 / 417 (the couplings). Fix: sizes chosen on the extraction.
+P25. With the faster latch the lane at ss_cold on the extraction gave 7 errors in 128 bits (0
+    slicer mismatches, was 66; 6 in the decision chain), and bench capture's hold margin went
+    to 82 / -6 / 7 ps at tt / ss_hot / ss_cold (setup 228 / 287 / 353, ff_cold 159 / 187):
+    ck_d was placed for the old latch's delays, and slicer_err's e (schematic, the same latch
+    without wiring) came 100..160 ps earlier. The window (281..360 ps) is wide enough; it is
+    placement.
+P26. slicer_err (schematic) carried no wire loads, so e came 100..160 ps before the drawn pair's
+    outputs and bench capture's hold at 100 mV (where e starts to switch) was -5.8 ps at
+    ss_hot. Fix: slicer_err carries the pair's extracted loads on its outputs and on its latch's
+    inner nodes; the latch is srlatch's circuit written out in slicer_err.sp (a capacitor inside
+    srlatch would enter slicer_pair's LVS schematic, which a drawn layout cannot match), kept
+    equal by tests/test_slicer_err_latch.py (branch drawn-pair-lane). Hold at 100 mV: 93.6 -> 124.8 ps at tt, -5.8 ->
+    38.5 ps at ss_hot.
+P27. The NOR latch's q fell 58..99 ps before it rose (two gates to fall, three to rise), and the
+    gap was lost from rank 1's window. Fix: the output NORs' pull-downs 1.0 -> 0.55 um (0.42
+    overshot: the fall 29 ps after the rise at tt).
+P28. ck_d still placed for the former latch's delays: hold 118.8 / 25.2 / 4.2 ps at tt / ss_hot /
+    ss_cold. Fix: the PMOS of ck_d's six long-L stages 0.45 -> 0.41 um (stage 7 0.43 -> 0.39;
+    0.40 left ff_cold's setup at 102 ps once P29 slowed the decisions).
+P29. Bench capture voided at ss_hot and ss_cold: the odd A slicer stayed 1 at -1 mV after +1 mV
+    (also in the runs of P25, where od1 = od3). At ss_hot s1/r1 were still at 0.13..0.16 V when
+    the next evaluation began, and their fall coupled back through the inverter onto the
+    StrongARM output. Fix: the isolating inverters' NMOS 0.42 -> 0.84 um: ss_hot passes.
+P30. Bench capture at ss_cold is still voided (setup 216.1 ps and hold 116.0 ps as measured, but
+    the -1 mV lead-in decided 1 once after the threshold search): the StrongARM outputs start
+    each evaluation 3..7 mV apart, the one that fell last lower (the 0.6 um precharge, N1); an
+    xp-xn equaliser added to a copy of the extraction did not cure it. The precharge and
+    equaliser at 1.5 um (N1), scaled in place in the capture run's extracted netlist, cure it:
+    setup 150.6 ps, hold 130.3 ps, 0 missed captures at ss_cold. Not drawn yet: pending.
+P31. Plan revision 6 with the lane on the extraction, regenerating the tables (make params): bench
+    model at ss_cold stopped ("no decision within the evaluation phase at 1 mV"), and at ss_hot
+    h1_top read 0.8454 against 0.85. Both follow from P30 and N4: the outputs' 3..7 mV memory
+    at ss_cold (the 0.6 um precharge) and the extraction's 13 % lower threshold gain. Not
+    mended: the precharge and equaliser at 1.5 um drawn, and the DAC's output divider for about
+    8 % more gain, come next; until then the revision is kept on the branch drawn-pair-lane and
+    the lane's configuration on main stays on the schematic with revision 5's cells.
+N5. The latch's cross-coupled NMOS in low-Vt (2 / 0.15 um, the same placement, the kit's low-Vt
+    generator): pair_dyn on the extraction 180.7 / 236.0 / 252.2 / 142.7 ps at tt / ss_hot /
+    ss_cold / ff_cold (352.6 at ss_cold with regular-Vt); on the schematic the 2 mV decision
+    takes 133.5 / 175.9 / 183.2 / 104.0 ps (slicer_dyn), kickback at +-50 mV 6.12 / 5.23 /
+    6.01 / 7.29 mV (6.17 / - / 5.98 / 7.43 regular), energy 147.2 fJ at tt (148.7), input
+    7.54 fF in evaluation (7.58), raw offset sigma 13.38 / 12.34 mV for A / B, 12.89 pooled,
+    E 25.9 (tool's 32 samples at tt; regular-Vt 15.1 / 15.7 / 15.4 / 25.2). The low-Vt devices
+    draw their own mismatch, so the samples are not paired with the regular-Vt ones. Adopted
+    (plan revision 6); the other sizes of N2 (latch x2, precharge 1.5 um) gave 320 ps at ss_cold
+    on the fourth cut's extraction with regular-Vt, and with low-Vt no better than low-Vt alone
+    (249 / 253 ps).
