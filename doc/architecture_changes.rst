@@ -519,6 +519,13 @@ P30, P31), so main keeps revision 5's cells and the lane on their schematic.
   cells it was made from; every sample compares them with its own netlist and fails on any
   difference, and no sample reruns the nominal.
 
+Measured in the CI run of commit 043080f (revision 5's cells; the nominal pass out of bench
+offset's samples; ``.ci/run`` on a clean clone with an empty HOME, 8 cores, 2026-12-21): 1,945 s
+wall, 174 CPU minutes (2,410 s and 237 before). Bench offset 81 CPU minutes over its 32 samples
+(about 152 s of analysis a sample on the loaded machine, 49..50 transients each), the lane
+420..463 s a corner, bench model 241..269 s, bench dfe 181..213 s, faults 467 s wall. Still over
+the 30-minute aim on 8 cores (pending ci_cpu).
+
 Block changes while building revision 6 on the branch drawn-pair-lane (inside the plan's ports;
 after its review; not on main):
 

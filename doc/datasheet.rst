@@ -135,6 +135,36 @@ with a DFE eye of 94.5..97.7 mV against -74.0..-76.5 mV without it, and 12 bits 
 zero would decide wrong. With the decision-mux select inverted (a deliberate fault) it gives
 24..25 errors (doc/notes/dfe.md).
 
+Plan revision 6 (branch drawn-pair-lane, extracted; not merged)
+----------------------------------------------------------------
+
+The slicer pair with its cross-coupled NMOS in low-Vt and a NOR SR latch sized for the drawn
+wiring, slicer_err with the pair's extracted wire loads, ck_d re-centred. Figures from
+``signoff sim signoff/slicer_pair.toml pair_dyn --corner C`` (the extraction) and ``signoff sim
+signoff/nattap.toml BENCH --corner C`` on that branch (the lane with slicer_pair's extraction,
+the other blocks schematic):
+
+=====================================  =========  =========  =========  =========
+Figure                                 tt         ss_hot     ss_cold    ff_cold
+=====================================  =========  =========  =========  =========
+2 mV decision, ps (row <= 300)         200.2      257.8      269.5      159.0
+ck to q at +-50 mV, slowest, ps        291.4      387.2      377.4      235.6
+rank-1 window before / after ck_d, ps  176/218    207/140    voided     121/289
+lane bit errors / bits compared        0 / 128    0 / 128    0 / 128    0 / 128
+lane eye height at y, mV               453.9      513.0      543.4      347.8
+lane eye width, UI                     0.926      0.880      0.895      0.922
+=====================================  =========  =========  =========  =========
+
+The lane runs read revision 5's committed tables (revision 6's could not be made at ss_cold).
+With every extracted capacitance x1.19 (the kit's cap-high corner; the extraction is Magic's
+typical) the 2 mV decision takes 268.8 ps at ss_hot and 281.0 ps at ss_cold. Drawn area
+532.06 um2. On the schematic (bench slicer_dyn): kickback at +-50 mV 6.11 / 4.97 / 5.93 / 7.28 mV
+(budget 5), 176.2 fJ a decision at tt (budget 150), input 7.54 fF in evaluation; raw offset sigma
+12.9 mV pooled at tt over 32 samples (budget 15; the NOR latch's first sizes). Not merged
+because bench capture voids its run at ss_cold and bench model stops there (the outputs start
+each decision 3..7 mV apart, the 0.6 um precharge), and h1_top reads 0.8454 at ss_hot (the
+extraction lowers the threshold gain by about 13 %); doc/failures.rst P18..P31.
+
 Model kit
 ---------
 

@@ -9,7 +9,9 @@ range and step, residual offset, slicer sensitivity and regeneration. The data p
 hand-written SPICE on the kit's devices. The logic is synthesisable SystemVerilog (`rtl/`), the
 model is C++17 (`model/`) and the budget is Python (`budget/`). The slicer pair is drawn in Magic
 Tcl (`layout/`) and meets its own configuration but for its decision time at ss_cold; the lane
-still runs on its schematic. The logic's OpenROAD flow is not built yet (`signoff/pending`).
+still runs on its schematic. A revision of the slicer that meets that decision time on its
+extraction and carries the lane there is built on the branch `drawn-pair-lane`, not yet merged
+(see below). The logic's OpenROAD flow is not built yet (`signoff/pending`).
 
 ## Block diagram
 
@@ -90,7 +92,10 @@ schematic until the pair meets its row.
 Bench offset (32 mismatch samples at tt, one run a sample): each sample trims the five slicers
 with the logic's own search (rtl/offset_cal's algorithm in ngspice control code, on the
 transistors), then measures each slicer's threshold at its trim and at 0.85 h0max (A at trim + n,
-B at trim - n) against the nominal transfer of the same run. At the trim the data slicers'
+B at trim - n) against the nominal transfer. The nominal pass (mismatch off, the same in every
+sample) runs once per corner (`make offset-nominal`) into `benches/offset_nominal.inc`, which
+records the slicer cells', the deck's, the run header's, the kit model files' and ngspice's
+digests; every sample checks them all and fails on any difference (review Z1, Z3). At the trim the data slicers'
 residual is at most 3.2 mV (E 7.2 mV); at 0.85 h0max each slicer's threshold gain differs from
 the nominal by about 2 % sigma, which an offset trim cannot remove: 17.13 mV worst, 10 of 32
 samples over 12 mV. `make offset-corners` recorded the other corners (ss_hot 15.62 mV over 8
@@ -98,6 +103,20 @@ samples, ss_cold 14.75 over 8, ff_cold 17.88 over 4) into `model/params/offset_r
 the committed tables carry each corner's worst, which the budget takes as its offset term and
 the AMI model applies to every decision in the adverse direction (the logic's training on the
 model does not see it, so its trims are the nominal transistors').
+
+Plan revision 6, on the branch `drawn-pair-lane` (extracted pair; runs `signoff sim
+signoff/slicer_pair.toml pair_dyn --corner C` and `signoff sim signoff/nattap.toml BENCH --corner
+C` there): the StrongARM's cross-coupled NMOS in low-Vt and the SR latch redrawn as a NOR latch
+sized for the drawn wiring. The 2 mV decision takes 200.2 / 257.8 / 269.5 / 159.0 ps at tt /
+ss_hot / ss_cold / ff_cold (limit 300; 281.0 ps at ss_cold with every extracted capacitance
+x1.19), raw offset sigma 12.9 mV at tt (schematic, 32 samples, the NOR latch's first sizes;
+budget 15), and the lane on the
+extraction gives 0 errors in 128 bits at every corner. It is not merged: bench capture voids its
+run at ss_cold (the outputs start each decision 3..7 mV apart, the 0.6 um precharge), bench
+model stops at ss_cold for the same cause, and h1_top reads 0.8454 at ss_hot against 0.85 (the
+extraction lowers the threshold gain by about 13 %); the fixes (precharge 1.5 um, the DAC's
+output divider) are not made yet (doc/failures.rst P18..P31, N5). Bench offset on that
+extraction: 19.00 mV worst at tt over 32 samples.
 
 Faults (a patch applied to a copy by the sign-off tool; all four caught in the same run): the
 decision-mux select inverted in deser gives 24..25 errors in bench dfe; a thdac bit-weight slip
@@ -119,13 +138,16 @@ corners`, doc/notes/corners.md), before this revision. Every block works there. 
 not made is bench model at ss_cold_hv, where the CTLE shows no compression to fit (pending
 `corners_model_ysat`).
 
-CPU: the CI run of c5705d6 took 2,410 s wall on 8 cores and 237 CPU minutes (user and system of
-`.ci/run` and its children). By bench (getrusage): the lane 427..473 CPU s a corner (it no
-longer repeats bench model's characterisation), bench model about 500 s a corner, bench offset
-about 135 s of analysis a sample (32 samples), bench dfe about 210 s a corner and again under the deser
-fault. That is over the 30-minute aim on 8 cores, and on 2 cores about 118 minutes of CPU alone
-before the serial build: over the 120-minute limit (pending `ci_cpu`; the next saving is bench offset's nominal pass,
-about 45 % of its transients, the same in every sample).
+CPU: the CI run of commit 043080f (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+the same design; every figure equal to 744673d's run's but the model's drift, 0 against at most
+5e-6 %; SIGNOFF OPEN for both configurations, rc 0) took
+1,945 s wall and 174 CPU minutes (user and system of `.ci/run` and its children), against 2,410 s
+and 237 minutes before bench offset's nominal pass moved out of its samples. By bench: bench
+offset about 152 s of analysis a sample on the loaded machine (32 samples, 81 CPU minutes), the
+lane 420..463 s a corner, bench model 241..269 s, bench dfe 181..213 s and again under the deser
+fault. That is over the 30-minute aim on 8 cores (32.4 minutes); on 2 cores the 174 CPU minutes
+come to about 87 minutes of sign-off plus the build, under the 120-minute limit (an estimate
+from this run, not a 2-core run; pending `ci_cpu`).
 
 Plots (each names its run): `doc/channel_loss.png` (the channel's model),
 `doc/eye_tt.png` and `doc/eye_ss_hot.png` (the transistor eye beside the AMI model's, from the CI
@@ -152,7 +174,8 @@ ss_cold) stands on the pending list.
 
 Other targets: `make signoff` (every configuration at every corner), `make layout` (the drawn
 slicer pair, build/layout/slicer_pair.gds, which `.ci/run` builds before the sign-off) and
-`make layout-png`, `make offset-corners` (bench offset at the four corners, then
+`make layout-png`, `make offset-nominal` (bench offset's nominal pass at each corner into
+benches/offset_nominal.inc, which every sample reads), `make offset-corners` (bench offset at the four corners, then
 model/params/offset_residual.json), `make params` (the model's tables from bench `model`, four
 corners in parallel), `make corners` (the crossed corners), `make plots`, `make logic-bench`,
 `make reset-test`.
