@@ -46,10 +46,9 @@ import sys
 from pathlib import Path
 
 from .char.runner import echoed
-from .offset_nominal import (NOMINAL, VERSION_CMD, NominalError, check_sample, guard, load,
-                             ngspice_version, parse_run)
+from .offset_nominal import (NOMINAL, SLICERS, VERSION_CMD, NominalError, check_sample, guard,
+                             load, ngspice_version, parse_run)
 
-SLICERS = ("ae", "be", "ao", "bo", "e")
 DATA = SLICERS[:4]
 # the side of the trim where the lane uses each slicer: A (and E) at trim + n, B at trim - n
 SIDE = {"ae": 1, "be": -1, "ao": 1, "bo": -1, "e": 1}

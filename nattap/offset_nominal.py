@@ -43,7 +43,7 @@ from .netid import SLICER_CELLS, cell_digests
 ROOT = Path(__file__).resolve().parent.parent
 NOMINAL = ROOT / "benches" / "offset_nominal.inc"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-SLICERS = ("ae", "be", "ao", "bo", "e")
+SLICERS = ("ae", "be", "ao", "bo", "e")   # the lane's slicer order (A_E B_E A_O B_O E), also bench offset's post's
 REMEDY = "run make offset-nominal"
 
 # the pass's values, in the deck's names of_<key> (vectors of five, order A_E B_E A_O B_O E)
