@@ -44,11 +44,11 @@ cyn yn 0 74f
 
 * ---- thresholds: each pair from its own DAC's output network, both at threshold 0.
 * thdac.sp: each ladder's output looks back into R (one unit, res_high_po_1p41 l = 237 um,
-* 54.9 kohm at tt), with Rup = 0.787 R to vdd_dac and Rsh = 2.06 R across the outputs. At
+* 54.9 kohm at tt), with Rup = 0.787 R to vdd_dac and Rsh = 2.944 R across the outputs. At
 * equal levels both ladders sit at u = 127.5 (v = 127.5/256 vdd = 0.498 vdd open), so each
 * output is at (0.498 + 1/0.787) / (1 + 1/0.787) = 0.779 vdd, and its source impedance is
 *   common mode:  R || Rup = 0.440 R = 24.2 kohm at tt,
-*   differential (a side, Rsh/2 to the virtual ground): R || Rup || 1.03 R = 0.309 R = 16.9 kohm,
+*   differential (a side, Rsh/2 to the virtual ground): R || Rup || 1.472 R = 0.339 R = 18.6 kohm,
 * that is, the ladder's Thevenin resistance with its output divider. The ladder's top stage is
 * kept in kit poly, as drawn: the MSB leg 2R (u's bit 7 = 0: from its low driver) and the series
 * R to node 6, which looks back into R at 127.5/128 vdd (bits 0..6 high, with the half LSB):
@@ -68,10 +68,10 @@ xrtn top p6n vss sky130_fd_pr__res_high_po_1p41 l=237
 xrsn p6n outn vss sky130_fd_pr__res_high_po_1p41 l=237
 xrlan vss pl7n vss sky130_fd_pr__res_high_po_1p41 l=237
 xrlbn pl7n outn vss sky130_fd_pr__res_high_po_1p41 l=237
-* output divider as in thdac.sp: Rup = 0.787 R a side, Rsh = 2.06 R across
+* output divider as in thdac.sp: Rup = 0.787 R a side, Rsh = 2.944 R across
 xrup outp vdd_dac vss sky130_fd_pr__res_high_po_1p41 l=186.3
 xrun outn vdd_dac vss sky130_fd_pr__res_high_po_1p41 l=186.3
-xrsh outp outn vss sky130_fd_pr__res_high_po_1p41 l=488.1
+xrsh outp outn vss sky130_fd_pr__res_high_po_1p41 l=697.7
 * decoupling 50 fF a side and the 40 um output wire, as in thdac.sp
 xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -535,3 +535,47 @@ Block changes while building revision 6 (inside the plan's ports; after its revi
 - **Bench offset** uses ngspice's own solver (KLU hung at ss_cold on the drawn pair, O22), and
   the slicer cells' digests (``nattap.netid``) take each cell's instantiated subcircuits with it
   (an extraction is flat; slicer_err no longer instantiates srlatch).
+
+15. Plan revision 7: the StrongARM's precharge for the drawn pair, the DAC's gain for its extraction
+---------------------------------------------------------------------------------------------------
+
+Revision 6 with section 14 stands except for the points below. One fresh reviewer, given the
+specification and this plan only, hunts this revision's faults before it is signed off; its cases
+go into ``doc/design_review.rst`` (cases V..) with the test or run that covers each.
+
+- **The StrongARM's precharge and equaliser PMOS at 1.5 um (0.6 before), all five fingers.** On
+  the extraction at ss_cold the outputs began each evaluation 3..7 mV apart, the output that fell
+  last lower: the 0.6 um devices did not finish the reset within the 500 ps low phase against the
+  drawn wiring, and bench capture's -1 mV lead-in was decided the wrong way after the threshold
+  search (``doc/failures.rst`` P30). At 1.5 um, scaled in place in the extraction, capture at
+  ss_cold measured setup 150.6 ps and hold 130.3 ps with no missed capture. The strip of P2 in
+  layout/slicer_pair.tcl grows from 0.6 to 1.5 um tall; the n-tap band and the SR latches above
+  it move up 0.9 um, and nothing else of the floorplan moves. Costs: ck's load and the energy a
+  decision rise (the five gates), the outputs and xp, xn carry the larger drains (the 2 mV
+  decision, pair_decide_2mv, is re-measured on the new extraction), the pair's area rises.
+- **The threshold DAC's gain A 0.308 -> 0.339 (thdac's shunt Rsh 2.06 R -> 2.944 R, 697.7 um).**
+  The drawn pair's wiring lowers the StrongARM's threshold gain G by about 13 % (N4), so that at
+  ss_hot the highest threshold every data slicer reaches after its trim came to 0.845 h0 against
+  0.85 (row h1_top; P31). The common mode (0.78 vdd_dac, set by Rup) is unchanged; the
+  differential source impedance seen by the threshold pair rises from 0.309 R to 0.324 R (bench
+  pair_dyn's DAC network follows). The step a code rises by 5 % with A; the extraction's lower G
+  keeps the data slicers' largest step (row h1_step, and offset_dac_step under mismatch) below
+  the schematic's 4.6 mV at ff_cold, which revision 4 held under 5 mV with a 1.2 % window.
+- The tables (``make params``), the offset residuals (``make offset-corners``) and bench
+  offset's nominal pass (``make offset-nominal``) are regenerated on the changed cells; the two
+  planted layout and DAC faults are re-aimed at the moved lines.
+
+Its review (``doc/design_review.rst`` V1..V6) found the cost of the wider precharge on the other
+phase (V1: the odd pair's reset at the even pair's sampling edge), the 5 % first raise of the DAC's
+gain short at ss_hot (V2, now 10 %), the 2 mV row's ideal clock (V3) and the kickback, energy and
+clock-path costs (V4); the precharge stays at 1.5 um, as no size clears both the ss_cold memory
+and V1's previous-bit term (``doc/failures.rst`` P32), and the open items are pending rows.
+
+State: revision 7 is built, and the lane's configuration runs on the drawn pair's extraction at
+every corner (``signoff run signoff/nattap.toml`` of 2026-12-21 with the lane at ss_cold rerun
+alone after L11): PRBS7 0 errors in 128 bits at every corner, bench capture met at every corner
+(setup 151.7 / 161.8 / 132.8 / 102.5 ps, hold 236.3 / 162.0 / 141.9 / 305.0 ps at tt / ss_hot /
+ss_cold / ff_cold), bench model complete at every corner (h1_top 1.383 / 0.924 / 1.080 / 2.201),
+the lane's DFE check 0 at every corner. Its cost: that run took 217.8 CPU minutes (bench offset
+138.5 of them: 32 samples of about 260 s on the extraction, against 152 s on revision 5's
+schematic pair), so CI is over its 30-minute aim on 8 cores (pending ci_cpu).

@@ -8,8 +8,9 @@ StrongARM slicers at +-h1 and an error slicer. A deserialiser takes the bits to 
 IBIS-AMI model (``model/``) comes with it.
 
 Every figure names the run that made it and says whether it comes from the model, the
-schematic or an extracted layout. Only the slicer pair is drawn; its own figures below are
-extracted, and the lane still runs on its schematic (section The drawn slicer pair). A
+schematic or an extracted layout. Only the slicer pair is drawn: every bench that holds it,
+the lane's included, simulates its extraction, and the other blocks are schematics (section The
+drawn slicer pair). A
 transient shows no device noise: error counts give the bits simulated and prove no low error
 rate. An error rate from the model is an estimate under its stated noise and jitter.
 
@@ -49,19 +50,21 @@ train_seq runs IDLE, WAIT_CM, CAL, ADAPT, CHECK, then DONE or FAIL. Each state h
 register, and FAIL says which state timed out. CAL finds each slicer's 50 % point of the ones
 count with the input shorted. ADAPT runs pattern-filtered sign-sign LMS of the error slicer to
 L(+1,+1) and L(-1,+1), on PRBS31 from the far end. It sets h1 in data codes from the error-code
-difference times the register-set ratio R; the reset R is 164, 64 times the mean of the four
+difference times the register-set ratio R; the reset R is 183, 64 times the mean of the four
 corners' measured ratios. CHECK counts PRBS7 or PRBS31 errors. The lane bench trains rx_ctrl
 (Verilator) on the model of its corner, then runs the transistor lane on the codes it found
 (``doc/training_trace.png``: bench logic at tt, RTL on the model).
 
-Block figures (schematic)
--------------------------
+Block figures
+-------------
 
-From the block notes in ``doc/notes/`` (each names its deck; all schematic, ngspice 45 with
-the sign-off tool's model header for the corner). Thresholds, steps, decision-time fits and the
+The CTLE rows come from the block notes in ``doc/notes/`` (each names its deck; schematic,
+ngspice 45 with the sign-off tool's model header for the corner). Thresholds, steps and the
 clock path come from bench ``model`` (the committed tables ``model/params/CORNER.json``,
-``make params`` of 2026-12-21, after the slicer pair's ck wire load left its schematic; the
-clock path from those tables).
+``make params`` of 2026-12-21 on plan revision 7: the slicer pair's extraction, the other blocks
+schematic; the step and range are the means over the four data slicers of (thr(127) -
+thr(-128)) / 255 and half that span). The decision time is bench ``slicer_dyn`` on the pair's
+extraction (``signoff sim signoff/nattap.toml slicer_dyn``, the same day).
 
 =====================================  =========  =========  =========  =========
 Figure                                 tt         ss_hot     ss_cold    ff_cold
@@ -72,98 +75,75 @@ CTLE bandwidth, GHz                    6.36       4.82       5.62       8.60
 CTLE output common mode, V             1.326      1.257      1.257      1.396
 CTLE supply current, mA                2.08       1.70       1.81       2.56
 CTLE input noise at code 7, nV/rtHz    4.20       4.70       3.44       4.05
-data threshold, mean step, mV          3.96       3.46       3.97       4.60
-data threshold range, mV               +-505      +-441      +-506      +-586
-error threshold, mean step, mV         7.19       6.53       6.51       7.72
-decision time at 2 mV, ps              160        208        244        123
-clock path ckp to ck_e, ps             135.9      166.3      165.8      115.4
-ck_e duty cycle, %                     50.47      50.88      50.03      50.08
-rank-1 window before / after ck_d, ps  179/175    190/128    105/107    118/251
+data threshold, mean step, mV          3.56       2.93       3.44       4.36
+data threshold range, mV               +-454      +-374      +-439      +-555
+error threshold, mean step, mV         7.35       6.82       6.90       7.84
+decision time at 2 mV, ps              208        271        281        165
+clock path ckp to ck_e, ps             154.2      187.2      190.1      132.2
+ck_e duty cycle, %                     49.83      50.28      48.86      49.39
+rank-1 window before / after ck_d, ps  152/236    162/162    133/142    103/305
 deser power, mW                        0.695      0.642      0.611      0.759
 clkbuf power, mW                       0.97       0.88       0.84       1.06
 =====================================  =========  =========  =========  =========
 
 Sources: CTLE, bench ``ctle`` and doc/notes/ctle.md; thresholds, noise and clock path, bench
-``model``; decision time, bench ``slicer_dyn`` (doc/notes/slicer.md); rank-1 windows, bench
-``capture`` in the CI run of commit c5705d6; deser and clkbuf power, benches ``deser_timing``
-and ``clkbuf_timing`` (doc/notes/deser.md, doc/notes/clkbuf.md). Raw slicer offset at tt, 32
-mismatch samples: 15.8 mV sigma (data), 22.2 mV (error) (doc/notes/slicer.md).
+``model``; decision time, bench ``slicer_dyn``; rank-1 windows, bench ``capture`` in the
+sign-off run of plan revision 7 (extracted pair); deser and clkbuf power, benches
+``deser_timing`` and ``clkbuf_timing`` before plan revision 6 (doc/notes/deser.md,
+doc/notes/clkbuf.md; not run again). Raw slicer offset at tt, 32 mismatch samples: 12.9 mV sigma
+pooled over the data slicers, 25.8 mV for the error slicer (schematic, revision 6's cells with the
+0.6 um precharge; doc/failures.rst Q9).
 
-Lane figures (schematic, sign-off runs)
----------------------------------------
+Lane figures (extracted slicer pair, sign-off runs)
+---------------------------------------------------
 
 Bench ``lane`` (``python3 -m nattap.lane``), run at each corner by ``signoff run
-signoff/nattap.toml`` in the CI run of commit c5705d6. The bench transmitter sends PRBS7
-(1.0 Vppd, 80 ps edges, the FIR the budget chose) through the 16 dB channel and 100 nF coupling
-into the whole transistor lane, on the codes rx_ctrl trained on the model. 128 bits are compared.
-There is no device noise in the transient, so no error rate is claimed from it.
+signoff/nattap.toml`` on plan revision 7 (2026-12-21; the lane at ss_cold rerun alone with
+``signoff sim signoff/nattap.toml lane --corner ss_cold`` after doc/failures.rst L11). The lane
+holds the slicer pair's extraction and every other block's schematic. The bench transmitter
+sends PRBS7 (1.0 Vppd, 80 ps edges, the FIR the budget chose) through the 16 dB channel and
+100 nF coupling into the whole transistor lane, on the codes rx_ctrl trained on the model. 128
+bits are compared. There is no device noise in the transient, so no error rate is claimed from
+it.
 
 =====================================  =========  =========  =========  =========
 Figure                                 tt         ss_hot     ss_cold    ff_cold
 =====================================  =========  =========  =========  =========
 bit errors / bits compared             0 / 128    0 / 128    0 / 128    0 / 128
-eye height at the slicer input, mV     455.9      519.3      547.7      348.9
-eye width, UI                          0.927      0.879      0.894      0.923
-AMI model's eye against it, height %   1.10       0.65       0.75       0.03
-AMI model's eye against it, width %    0.30       0.97       0.35       0.03
+eye height at the slicer input, mV     452.3      515.2      543.0      347.7
+eye width, UI                          0.927      0.880      0.894      0.921
+AMI model's eye against it, height %   0.88       0.33       0.55       0.76
+AMI model's eye against it, width %    0.30       0.73       0.40       0.16
 CTLE code / FIR (budget)               7 / 010    7 / 010    7 / 010    7 / 010
-data codes / error code (logic)        +-2 / 28   +-4 / 38   -+1 / 32   +-4 / 19
-h0 / h1 at y, mV                       257 / 8.4  308 / 14.1 318 / 0.2  202 / 14.3
-h1 applied by the trained codes, mV    6.6        12.1       -3.2       14.8
-budget's vertical margin, mV (model)   139        165        178        88
-DFE check mismatches (all three)       0          0          1          0
-energy, pJ/bit                         3.56       2.97       2.97       4.36
+data codes / error code (logic)        +-3 / 27   +-5 / 37   0 / 31     +3..4 / 19
+h0 / h1 at y, mV                       255 / 10.2 307 / 14.8 316 / 0.7  201 / 15.0
+h1 applied by the trained codes, mV    9.4        13.4       0          13.6
+budget's vertical margin, mV (model)   135        160        170        90
+DFE check mismatches (all three)       0          0          0          0
+energy, pJ/bit                         3.84       3.21       3.19       4.65
 =====================================  =========  =========  =========  =========
 
-Energy at tt by block (pJ/bit; the CI run of 3812942, total 3.58): CTLE 1.87, clock buffer 0.48, slicers 0.38, deserialiser 0.32,
-DACs 0.24, pads and termination divider 0.20, bias 0.09. Channel loss (bench ``channel``, the
-channel's own model): 16.00 dB at 1 GHz.
+Energy at tt by block (pJ/bit; the same run, total 3.84): CTLE 1.87, slicers 0.57, clock buffer
+0.54, deserialiser 0.32, DACs 0.25, pads and termination divider 0.20, bias 0.09. Channel loss
+(bench ``channel``, the channel's own model): 16.00 dB at 1 GHz.
 
 The budget's error-rate estimate at the chosen codes is below 1e-4000 at every corner. That is
 a model estimate, with the CTLE's noise from .noise (0.71..0.91 mV rms at y), RJ sigma
 0.01 UI, DJ 0.02 UI plus the even-odd spacing error, and each corner's measured residual offset
-(bench offset: 17.1 / 15.6 / 14.8 / 17.9 mV, model/params/offset_residual.json). ``doc/bathtub_tt.png`` and ``doc/bathtub_ss_hot.png`` show its bathtub
-on the committed tables.
+(bench offset: 18.9 / 16.9 / 19.1 / 13.8 mV, model/params/offset_residual.json). ``doc/bathtub_tt.png`` and ``doc/bathtub_ss_hot.png`` show its bathtub
+on the tables of plan revision 5 (CI run of 3812942; not remade on revision 7).
 
-The DFE at work (bench dfe, schematic)
---------------------------------------
+The DFE at work (bench dfe, extracted slicer pair)
+-------------------------------------------------
 
 On this channel the CTLE at code 7 leaves little h1, so the lane's DFE corrects only a few mV.
-Bench ``dfe`` holds both slicer pairs, clkbuf and deser on a seeded PRBS7 through a pulse with
-h1 = 0.50 h0, whose eye is closed without the DFE. It gives 0 errors in 128 bits at each corner,
-with a DFE eye of 94.5..97.7 mV against -74.0..-76.5 mV without it, and 12 bits that a slicer at
-zero would decide wrong. With the decision-mux select inverted (a deliberate fault) it gives
-24..25 errors (doc/notes/dfe.md).
-
-Plan revision 6 (branch drawn-pair-lane, extracted; not merged)
-----------------------------------------------------------------
-
-The slicer pair with its cross-coupled NMOS in low-Vt and a NOR SR latch sized for the drawn
-wiring, slicer_err with the pair's extracted wire loads, ck_d re-centred. Figures from
-``signoff sim signoff/slicer_pair.toml pair_dyn --corner C`` (the extraction) and ``signoff sim
-signoff/nattap.toml BENCH --corner C`` on that branch (the lane with slicer_pair's extraction,
-the other blocks schematic):
-
-=====================================  =========  =========  =========  =========
-Figure                                 tt         ss_hot     ss_cold    ff_cold
-=====================================  =========  =========  =========  =========
-2 mV decision, ps (row <= 300)         200.2      257.8      269.5      159.0
-ck to q at +-50 mV, slowest, ps        291.4      387.2      377.4      235.6
-rank-1 window before / after ck_d, ps  176/218    207/140    voided     121/289
-lane bit errors / bits compared        0 / 128    0 / 128    0 / 128    0 / 128
-lane eye height at y, mV               453.9      513.0      543.4      347.8
-lane eye width, UI                     0.926      0.880      0.895      0.922
-=====================================  =========  =========  =========  =========
-
-The lane runs read revision 5's committed tables (revision 6's could not be made at ss_cold).
-With every extracted capacitance x1.19 (the kit's cap-high corner; the extraction is Magic's
-typical) the 2 mV decision takes 268.8 ps at ss_hot and 281.0 ps at ss_cold. Drawn area
-532.06 um2. On the schematic (bench slicer_dyn): kickback at +-50 mV 6.11 / 4.97 / 5.93 / 7.28 mV
-(budget 5), 176.2 fJ a decision at tt (budget 150), input 7.54 fF in evaluation; raw offset sigma
-12.9 mV pooled at tt over 32 samples (budget 15; the NOR latch's first sizes). Not merged
-because bench capture voids its run at ss_cold and bench model stops there (the outputs start
-each decision 3..7 mV apart, the 0.6 um precharge), and h1_top reads 0.8454 at ss_hot (the
-extraction lowers the threshold gain by about 13 %); doc/failures.rst P18..P31.
+Bench ``dfe`` holds both slicer pairs (extracted), clkbuf and deser on a seeded PRBS7 through a
+pulse with h1 = 0.50 h0, whose eye is closed without the DFE. In the sign-off run above it gives
+0 errors in 128 bits at each corner, with a DFE eye of 95.3 / 99.4 / 99.5 / 96.8 mV at tt /
+ss_hot / ss_cold / ff_cold against -74.1 / -76.8 / -76.5 / -76.3 mV without it, and 12 bits that
+a slicer at zero would decide wrong. With the decision-mux select inverted (a deliberate fault)
+it gave 24..25 errors in the CI run of c5705d6 (doc/notes/dfe.md); that fault is now aimed at
+bench ``deser_mux``, the muxes' truth table (8 of 16 outputs wrong).
 
 Model kit
 ---------
@@ -189,46 +169,59 @@ and the layout fault (one drain strap left off xp) caught by LVS.
 Bench ``pair_dyn`` (the pair alone as in the lane: y through the CTLE's output resistance at its
 common mode, the thresholds at 0 through the DAC's top stage, ck through 50 ohm with 40 ps
 edges, qa and qb into deser's rank-1 flops), ck at vdd/2 to the StrongARM's outputs apart by
-vdd/2 for 2 mV of either sign, worst of both slicers (locked row: at most 300 ps, extracted;
-``signoff sim signoff/slicer_pair.toml pair_dyn --schematic`` and the fourth cut's sign-off run):
+vdd/2 for 2 mV of either sign, worst of both slicers (locked row: at most 300 ps, extracted).
+Plan revision 7's cells: the latch's cross-coupled NMOS in low-Vt, the NOR SR latch sized for
+the drawn wiring, the precharge and equaliser PMOS at 1.5 um (``signoff sim
+signoff/slicer_pair.toml pair_dyn --schematic``, and ``signoff run signoff/slicer_pair.toml``,
+2026-12-21):
 
 ==========================================  ======  ======  =======  =======
 Figure                                      tt      ss_hot  ss_cold  ff_cold
 ==========================================  ======  ======  =======  =======
-schematic (no wiring), ps                   158.2   206.0   240.6    121.2
-fourth cut, extracted, ps                   217.9   282.6   352.6    168.5
+schematic (no wiring), ps                   156.6   206.0   204.8    122.5
+extracted, ps                               205.7   268.6   277.8    163.1
+extracted, every capacitance x1.19, ps              282.2   293.5
+ck to q at +-50 mV, slowest, extracted, ps  296.1   393.9   381.9    238.7
 ==========================================  ======  ======  =======  =======
 
-The extracted pair misses the row at ss_cold (pending): its devices are sized for the
-schematic's loads, and 2.9 fF of wiring on each StrongARM output (0.57 fF between the two)
-slows the latch there. Four cuts are recorded in doc/failures.rst (P5..P15): the systematic
-offset went -12, -4.5, +1.0..+1.5, +0.2 mV at tt, the output wiring 6.7, 6.7, 5.8, 2.9 fF.
-On the second cut's extraction the lane failed at ss_cold (16 errors in 128 bits, P7), so the
-lane's rows stay on the schematic until the pair meets its row.
+The extraction is Magic's typical capacitance; the x1.19 row scales every extracted capacitance
+to the kit's cap-high corner by hand (a run's netlist edited, not a corner-scaled extraction:
+pending extracted_cap_corner). The row's bench clocks the pair alone with ideal edges: on
+clkbuf's own clock the 2 mV decision at ss_cold took 299.2 ps, and with slicer_err and the other
+phase's pair on the same y 390.9 ps (a reviewer's cases on this extraction, review V1 and V3;
+pending cross_phase_kick, pair_clock). Earlier cuts are recorded in doc/failures.rst (P5..P32):
+the fourth cut with the regular-Vt latch missed the row at ss_cold (352.6 ps), and with the 0.6 um
+precharge the outputs began each decision 3..7 mV apart at ss_cold (P30).
+
+On the extraction (bench ``slicer_dyn``, ``signoff sim signoff/nattap.toml slicer_dyn``):
+kickback at +-50 mV 6.04 / 5.88 / 5.97 / 6.34 mV at tt / ss_hot / ss_cold / ff_cold (plan budget
+5, pending slicer_kickback), 239.1 fJ a decision at tt (plan budget 150, pending slicer_energy).
+Raw offset sigma 12.9 mV pooled at tt over 32 samples was measured on the schematic with the
+0.6 um precharge (doc/failures.rst Q9); it was not measured again on revision 7.
 
 Area
 ----
 
 Only the slicer pair is drawn. Its area is the sign-off run's figure (``signoff run
-signoff/slicer_pair.toml``, fourth cut, slicer_pair.area_um2): 509.04 um2. Every
+signoff/slicer_pair.toml``, plan revision 7, slicer_pair.area_um2): 555.09 um2. Every
 other block's area is an estimate from its schematic (``python3 -m nattap.area --drawn-um2
-509.04``): each MOS device's footprint W x (L + 0.58 um) summed and scaled by the drawn pair's own
-ratio of drawn area to that footprint (8.77: its guard rings, dummies, routing and spacing),
+555.09``): each MOS device's footprint W x (L + 0.58 um) summed and scaled by the drawn pair's own
+ratio of drawn area to that footprint (7.06: its guard rings, dummies, routing and spacing),
 each high-poly resistor (W + 0.6) x (l + 2.3) um times 1.3, each MIM capacitor (w + 0.6) x
 (l + 0.6) um times 1.2. The pads are not counted.
 
 ==============  ============  ====  ==============  ==========
 Block           um2 each      in    lane, um2       how
 ==============  ============  ====  ==============  ==========
-rx_pad          1,041         1     1,041           estimate
+rx_pad          838           1     838             estimate
 rx_term         4,765         1     4,765           estimate
-ctle            7,521         1     7,521           estimate
-thdac           36,066        5     180,330         estimate
-slicer_pair     509           2     1,018           drawn
-slicer_err      282           1     282             estimate
-clkbuf          337           1     337             estimate
-deser           2,456         1     2,456           estimate
-lane                                197,751         estimate
+ctle            6,862         1     6,862           estimate
+thdac           36,135        5     180,675         estimate
+slicer_pair     555           2     1,110           drawn
+slicer_err      300           1     300             estimate
+clkbuf          270           1     270             estimate
+deser           1,980         1     1,980           estimate
+lane                                196,800         estimate
 ==============  ============  ====  ==============  ==========
 
 The five threshold DACs are 91 % of it: their 1.41 x 237 um poly units, sized against resistor

@@ -649,3 +649,83 @@ matching constants (no Monte Carlo, no layout). Its cases rest on differences an
        after an 8 mV input of the other sign (the sign only), and bench offset's noiseless
        search does not see a memory.
      - bench pair_dyn (sign after the opposite decision); signoff/pending slicer_memory.
+
+Review of plan revision 7 (V1..V6)
+----------------------------------
+
+Section 15 of ``doc/architecture_changes.rst`` was given, with the specification and the plan
+only, to a reviewer that had no part in it. It read the cells and benches and ran ngspice on
+copies (schematic, and revision 7's extraction where one existed); no sign-off, lane, bench
+model, bench offset or capture run. Its section 15 had A = 0.324; the revision now reads
+A = 0.339 after V2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V1
+     - The odd pair's reset lands at the even pair's sampling edge on the shared y: with the
+       odd pair deciding +-50 mV alternately, a +2 mV input after an odd -50 mV decision is
+       decided wrong at tt, ss_hot and ss_cold with the 1.5 um precharge, right with 0.6 um
+       (schematic); at ss_cold the previous-bit threshold shift grows from under 1 mV to
+       2.5..3 mV. On the extraction at ss_cold the 2 mV decision takes 299.2 ps on clkbuf's
+       clock, 390.9 ps with slicer_err and a second pair on the other phase (277.8 ps as
+       pair_dyn measures it).
+     - serious
+     - Sizes between were tried on the same deck (doc/failures.rst P32): every reset stronger
+       than 0.6 um decides the 2 mV input wrong at tt, and 0.6 um leaves the ss_cold memory
+       that stops bench model and voids capture (P30, P31). Kept at 1.5 um. Not built: a row
+       on the 2 mV decision (sign and time) in the lane's arrangement, both phases, slicer_err
+       and clkbuf on one y, and the model's term for it.
+     - signoff/pending cross_phase_kick; the lane's every-corner rows (PRBS, eyes, the
+       model's agreement) run on this arrangement.
+   * - V2
+     - At A = 0.324 bench offset's odd pair needs code 120 of 127 for 0.85 h0max at ss_hot (7
+       codes, about 17 mV, of trim room against the plan's 80 mV): a sample stops there about
+       one time in seven (ss_hot sample 6 did); bench model's table scaled to A = 0.324
+       reaches 357.6..361.6 mV against the plan's 364.75. The two benches differ by about
+       14 % in the nominal gain at one corner (bench model through clkbuf's edges, bench
+       offset on an ideal 40 ps clock).
+     - serious
+     - A = 0.339 (Rsh 2.944 R): n = 116 on the odd pair at ss_hot (11 codes of room), the
+       DAC's full-scale settling 79.7 ns at ss_hot against the logic's 80 ns (P33). Not
+       built: one clock for both benches, or a row on their agreement.
+     - make offset-corners (model/params/offset_residual.json); row h1_top (bench model);
+       signoff/pending offset_bench, gain_benches.
+   * - V3
+     - pair_decide_2mv is measured with the pair alone on an ideal 40 ps clock and typical
+       wiring: 293.5 ps at ss_cold with every extracted capacitance x1.19, 303.6..320.3 ps on
+       ck_e's own edges as ramps, 299.2..315.6 ps driven by clkbuf.
+     - moderate
+     - The locked row's bench is as its row defines it (the pair alone as in the lane, ck
+       through 50 ohm with 40 ps edges); the slower clock is the lane's, where bench capture
+       holds rank 1's windows and the lane its PRBS. Not built: pair_dyn on clkbuf's clock at
+       the cap-high corner.
+     - signoff/pending extracted_cap_corner (figures updated), pair_clock.
+   * - V4
+     - The wider precharge raises the kickback at ss_hot from 4.97 to 6.32 mV (tt 6.11 ->
+       6.53), the energy a decision from 176.2 to 187.8 fJ at tt, clkbuf's ckp-to-ck_e delay
+       by 12..15 ps and ck_e's edges by about 15 %, with ck_d unmoved.
+     - moderate
+     - The budgets' rows say so (kickback, energy); the tables are regenerated (make params:
+       the clock delays), and capture and the lane measure rank 1 on the changed clock.
+     - signoff/pending slicer_kickback, slicer_energy; rows capture_setup_window,
+       capture_hold_window, capture_rank1.
+   * - V5
+     - thdac's full-scale settling at ss_hot rose to 77.9 ns (76.3) and its comment kept the old
+       figure; pair_dyn's hand copy of the DAC divider had no test tying it to thdac.sp.
+     - minor
+     - thdac.sp states 56.8 / 79.7 ns at tt / ss_hot for A = 0.339; a test compares
+       pair_dyn's copy with thdac.sp.
+     - tests/test_pair_dyn.py::test_pair_dyn_dac_network_is_thdacs_output_divider.
+   * - V6
+     - (holds) On revision 7's extraction at ss_cold the outputs start each evaluation within
+       0.02..0.15 mV of each other (3..7 mV at 0.6 um).
+     - none
+     - No row measures it.
+     - signoff/pending slicer_memory.

@@ -653,3 +653,53 @@ N5. The latch's cross-coupled NMOS in low-Vt (2 / 0.15 um, the same placement, t
     (plan revision 6); the other sizes of N2 (latch x2, precharge 1.5 um) gave 320 ps at ss_cold
     on the fourth cut's extraction with regular-Vt, and with low-Vt no better than low-Vt alone
     (249 / 253 ps).
+
+Plan revision 7 (doc/architecture_changes.rst section 15; the lane on the drawn pair)
+-------------------------------------------------------------------------------------
+
+P32. The precharge and equaliser drawn at 1.5 um (P30): the strip of P2 1.5 um tall, the n-tap
+    band and the SR latches 0.9 um higher. DRC 0, LVS match, area 555.09 um2 (532.06),
+    pair_dyn on the extraction 205.7 / 268.6 / 277.8 / 163.1 ps at tt / ss_hot / ss_cold /
+    ff_cold (200.2 / 257.8 / 269.5 / 159.0 at 0.6 um); with every extracted capacitance x1.19
+    293.5 ps at ss_cold and 282.2 at ss_hot (281.0 / 268.8 before). The outputs start each
+    evaluation within 0.02..0.15 mV of each other on the extraction at ss_cold (review V6;
+    3..7 mV at 0.6 um). The cost the review found (V1): on the schematic, with the odd pair on
+    the same y, the odd pair's reset at the even pair's sampling edge decides a +2 mV input
+    after an odd -50 mV decision wrong at tt, ss_hot and ss_cold (right at 0.6 um, 177.8 /
+    244.4 / 237.5 ps). Sizes between were tried on the same deck (schematic, tt and ss_cold,
+    2 mV): every one stronger than 0.6 um decides it wrong at tt (all five at 0.8 or 1.0 um;
+    the outputs' precharge at 1.0 or 1.5 um with xp, xn and the equaliser at 0.6; the equaliser
+    alone at 1.5), so no size clears both the ss_cold memory of P30 and this previous-bit term;
+    at 0.6 um the term is already close to 2 mV at tt (177.8 ps after the -50 mV decision
+    against 138.2 after +50). Kept at 1.5 um, which the rows need at ss_cold (bench model and
+    capture, P30, P31); the previous-bit term has no row (pending cross_phase_kick).
+P33. The DAC's gain at A = 0.324 (Rsh 2.45 R, 5 % over 0.308): bench offset's nominal pass on
+    revision 7's cells needs code 120 of 127 for 0.85 h0max on the odd pair at ss_hot (114 on
+    the even pair; 126 and 118 on revision 6 at 0.308): the precharge took back 1..2 % of the
+    threshold gain (review V2). With the trims the samples need (sigma about 5.5 codes), 1 of
+    8 samples at ss_hot stopped with its top point beyond the codes; bench model's table,
+    scaled, reached 357.6..361.6 mV on the odd pair against the plan's 364.75 mV. Fix: A =
+    0.339 (Rsh 2.944 R, 697.7 um; 10 % over 0.308): n = 116 / 108 at ss_hot, 11 codes of room
+    on the odd pair. The DAC's full-scale step now settles to 0.1 mV in 79.7 ns at ss_hot
+    (77.9 at 0.324, 76.3 at 0.308; tt 56.8 ns) against the logic's default settle of 80 ns.
+O23. Bench offset at A = 0.324 (revision 7's cells, the drawn pair's extraction; not kept, P33):
+    tt 18.50 mV worst over 32 samples (7 over 12), step worst 3.39 mV; ss_cold 19.25 mV over 8
+    (3 over), step 3.11; ff_cold 13.87 mV over 8 (1 over), step 3.69; ss_hot 7 of 8 samples
+    completed, sample 6 stopped with its top point beyond the codes (P33).
+O24. Bench offset on revision 7 as adopted (A = 0.339, the 1.5 um precharge, the drawn pair's
+    extraction; make offset-corners by hand, 2026-12-21): tt 18.88 mV worst over 32 samples (7
+    over 12; mean 10.16, sigma 3.14), step worst 3.55 mV; ss_hot 16.88 mV over 8 (2 over; all 8
+    completed), step 2.91; ss_cold 19.13 mV over 6 (3 over), step 3.26; ff_cold 13.75 mV over 5
+    (1 over), step 3.86. Trims -14..+10 codes. The row stays missed: the residual at 0.85 h0max
+    is the threshold gain's mismatch (O5), which the offset trim cannot remove; the three
+    recorded attempts (O11, O18, O19) stand, best 12.50 mV.
+L11. The lane at ss_cold stopped in the sign-off run of plan revision 7: "Fatal: Pclm = -0.0686
+    is not positive" for an NMOS of clkbuf in the threshold search of A_E, while the same
+    netlist and header ran in the other searches. That run's log said "No compatibility mode
+    selected": it had read an empty .spiceinit. The searches start in parallel threads in one
+    folder, and nattap.spice rewrote .spiceinit (truncate, then write) for each run, so a run
+    that started while another truncated it parsed the kit without its HSPICE mode. Fix: the
+    file is left alone when it already holds the project's lines, and is otherwise written to a
+    temporary file of its own and renamed over the old one (a first fix named the temporary file
+    after the process id, which the threads share: two threads renamed one file and the second
+    failed). tests/test_spice.py writes it from sixteen threads at once.

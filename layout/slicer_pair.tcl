@@ -8,12 +8,12 @@
 # Floorplan (A mirrored into B about x = 0, so y, ck and the thresholds reach both alike; each
 # StrongARM is also its own mirror image about its centre line, twin nets exchanged):
 #
-#   +---------------------------+---------------------------+  20.55
+#   +---------------------------+---------------------------+  21.45
 #   | latch A: NMOS row (vss)   | latch B (mirror)          |
 #   | channel: nq, nqb tracks   |                           |
 #   | latch A: PMOS row (vdd)   |                           |
 #   | s1, r1 head bars          |                           |
-#   +---------------------------+---------------------------+  13.85  shared n-tap band
+#   +---------------------------+---------------------------+  14.75  shared n-tap band
 #   | ck gate bar               | StrongARM B (mirror)      |
 #   | P2: xp..pr..eq..pr..xn    |                           |
 #   | P1: pi1 mp1 | mp2 pi3     |                           |
@@ -185,9 +185,9 @@ set P sky130_fd_pr__pfet_01v8
 # staircase input at tt on the extraction: offset about -1.1 mV without it; with it the
 # decisions turn between 0 and +0.25 mV on a rising staircase).
 #
-#  y 13.85..14.25  n-tap band (shared with the latch above)
-#  G4    13.47   ck gate bar of the strip, the ck spine's via stack on the axis
-#  P2    12.55   precharge and equaliser: xp pr3 vdd pr1 outn eq1 outp pr2 vdd pr4 xn (one
+#  y 14.75..15.15  n-tap band (shared with the latch above)
+#  G4    14.37   ck gate bar of the strip, the ck spine's via stack on the axis
+#  P2    12.55   (1.5 tall) precharge and equaliser: xp pr3 vdd pr1 outn eq1 outp pr2 vdd pr4 xn (one
 #                diffusion, five ck fingers, heads above); xp/xn from their m3 risers at 12.85
 #  G23   12.05..12.55  outn (outp) and vdd step from the latch PMOS straps to the strip's
 #  P1    11.05   pi1 | mp1 (vdd | outn)  mp2 (outp | vdd) | pi3, no gate heads; vdd rail 11.8
@@ -237,7 +237,9 @@ proc gbar {names} {
     rect m1 [expr {$xa-0.145}] [expr {$yh-0.115}] [expr {$xb+0.145}] [expr {$yh+0.115}]
 }
 
-set yb1 2.075; set yb2 4.75; set yb3 7.85; set ybp1 11.05; set ybp2 12.55; set ytap 13.85
+set yb1 2.075; set yb2 4.75; set yb3 7.85; set ybp1 11.05; set ybp2 12.55
+# the precharge strip's fingers (spice/strongarm.sp: 1.5 um); the n-tap band 0.215 above its gate bar
+set wpr 1.5; set ytap [expr {$ybp2+$wpr+0.7}]
 # ---- N1: data pair and tail on one diffusion, w = 2 a finger. Each side's two data fingers
 # share their drain (-1.49: xp; ad 0.58 as in the schematic's nf = 2 device), the tail's two
 # fingers (l = 0.15) share vss at x = 0 and their drains (s) with the pairs' inner sources.
@@ -264,9 +266,9 @@ mdev mn1 mn2 $NL 2 0.15 $xl $yb3 bot 0 0
 mdev mp1 mp2 $P 1 0.15 $xl $ybp1 none 100 0
 mrect poly [expr {$xl-0.075}] [expr {$yb3+2}] [expr {$xl+0.075}] $ybp1
 # ---- P2: the precharge and equaliser fingers on one diffusion (all gates ck, one bar above)
-mdev pr3 pr4 $P 0.6 0.15 -0.88 $ybp2 top 0 100
-mdev pr1 pr2 $P 0.6 0.15 -0.44 $ybp2 top 100 0
-dev eq1 $P 0.6 0.15 0 $ybp2 top 0 0
+mdev pr3 pr4 $P $wpr 0.15 -0.88 $ybp2 top 0 100
+mdev pr1 pr2 $P $wpr 0.15 -0.44 $ybp2 top 100 0
+dev eq1 $P $wpr 0.15 0 $ybp2 top 0 0
 gbar {pr3 pr1 eq1 pr2 pr4}
 
 # ---- column straps through G12 (N1 top to N2 bottom): s (-1.98, -1.0), dummies; xp (-1.49) on li
@@ -300,7 +302,7 @@ via1 0 $ysh0
 # whole cell, from which a spine on the axis drops onto the tail's gate bar (via stack at yg12)
 # and the precharge strip's gate bar above P2 (via stack at yckv); no ck wire on m1..m3 leaves
 # the axis
-set yckv [expr {$ybp2+0.6+0.32}]
+set yckv [expr {$ybp2+$wpr+0.32}]
 hw m4 0.95 -6.3 6.3 0.3  ;# the arms of A and B meet on the pair's axis
 vw m4 0 0.76 [expr {$yckv+0.19}] 0.38
 via1 0 $yg12; via2 0 $yg12; via3s 0 $yg12
@@ -385,7 +387,7 @@ set yv [expr {$ybp1+0.75}]
 hw m2 $yv $x [expr {-$x}] 0.14
 mvia1 $x $yv; mvia1 $xv $yv
 # s1 (r1): both drains (W) onto m3 (on pi1 low in its strap, clear of the vdd rail's via at yv),
-# and straight up to the latch (ys1: its s1 head bar, 13.85 + 0.70)
+# and straight up to the latch (ys1: its s1 head bar, 0.70 above the n-tap band's foot)
 lassign $T(ni1,W) x y0 y1
 set yd1 [ymid ni1]; set yd2 [expr {$ybp1+0.25}]; set ys1 [expr {$ytap+0.70}]
 mvia1 $x $yd1; mvia2 $x $yd1
@@ -527,14 +529,14 @@ band psd -6.3 $yB 6.3 [expr {$yB+0.4}] 1
 cellname create slicer_pair
 load slicer_pair
 box values 0 0 0 0
-# A left of the axis, B its mirror image; each latch on its StrongARM's n-tap band (13.85)
+# A left of the axis, B its mirror image; each latch on its StrongARM's n-tap band (ytap)
 getcell sp_strongarm child 0um 0um parent -6.3um 0um
 identify xsa
 getcell sp_strongarm h child 0um 0um parent 6.3um 0um
 identify xsb
-getcell sp_srlatch child 0um 0um parent -6.3um 13.85um
+getcell sp_srlatch child 0um 0um parent -6.3um [f $ytap]um
 identify xla
-getcell sp_srlatch h child 0um 0um parent 6.3um 13.85um
+getcell sp_srlatch h child 0um 0um parent 6.3um [f $ytap]um
 identify xlb
 # inp and inn spines on the axis; ck's rises on the axis from the bottom edge to both StrongARMs'
 # ck spines
@@ -549,8 +551,8 @@ vw m4 0 -0.04 1.1 0.38
 # substrate): m3 up both outer edges and the pair's axis, so that each StrongARM has one at
 # either side (x = -+6.3 about its own axis)
 foreach x {-12.6 0 12.6} {
-    foreach y {3.0 19.6} { via1 $x $y }
-    m3v $x {3.0 19.6}
+    foreach y [list 3.0 [expr {$ytap+5.75}]] { via1 $x $y }
+    m3v $x [list 3.0 [expr {$ytap+5.75}]]
 }
 
 # ports, in the schematic's order, labelled on metal in this cell
@@ -566,9 +568,9 @@ pin tan 4 metal2 -12.6 6.37 -12.4 6.51
 pin tbp 5 metal2 12.4 6.75 12.6 6.89
 pin tbn 6 metal2 12.4 6.37 12.6 6.51
 pin ck 7 metal3 -0.15 0 0.15 0.3
-pin qa 8 metal3 [expr {-6.3+0.355-0.15}] 20.25 [expr {-6.3+0.355+0.15}] 20.55
-pin qb 9 metal3 [expr {6.3-0.355-0.15}] 20.25 [expr {6.3-0.355+0.15}] 20.55
-pin vdd_slc 10 metal1 -3 13.85 3 14.25
+pin qa 8 metal3 [expr {-6.3+0.355-0.15}] [expr {$ytap+6.4}] [expr {-6.3+0.355+0.15}] [expr {$ytap+6.7}]
+pin qb 9 metal3 [expr {6.3-0.355-0.15}] [expr {$ytap+6.4}] [expr {6.3-0.355+0.15}] [expr {$ytap+6.7}]
+pin vdd_slc 10 metal1 -3 $ytap 3 [expr {$ytap+0.4}]
 pin vss 11 metal1 -3 0 3 0.4
 
 select top cell

@@ -7,6 +7,7 @@ simulation that did not run is never a result.
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
@@ -21,6 +22,27 @@ class SpiceError(RuntimeError):
     """ngspice failed, or left no usable output."""
 
 
+def write_spiceinit(wd):
+    """Give folder wd the project's .spiceinit. Runs that share a folder start in parallel
+    (nattap.char.runner), and ngspice reads .spiceinit as it starts: a file truncated and
+    rewritten under a starting run was read empty, and that run parsed the kit without its HSPICE
+    mode (the lane at ss_cold stopped on a BSIM4 'Pclm is not positive'). So the file is left
+    alone when it already holds SPICEINIT, and is otherwise replaced whole (a new file renamed
+    over the old), never truncated in place."""
+    path = Path(wd) / ".spiceinit"
+    try:
+        if path.read_text() == SPICEINIT:
+            return path
+    except OSError:
+        pass
+    # a temporary name of its own for each writer (threads of one process share the pid)
+    fd, tmp = tempfile.mkstemp(prefix=".spiceinit.", suffix=".tmp", dir=path.parent)
+    with os.fdopen(fd, "w") as f:
+        f.write(SPICEINIT)
+    os.replace(tmp, path)
+    return path
+
+
 def run(deck_text, workdir, name, timeout_s=3600, raw=True):
     """Write deck_text to workdir/name.sp, run ngspice in batch mode, return (log_text, raw_path).
 
@@ -28,7 +50,7 @@ def run(deck_text, workdir, name, timeout_s=3600, raw=True):
     """
     wd = Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(wd)
     deck = wd / f"{name}.sp"
     deck.write_text(deck_text)
     rawp = wd / f"{name}.raw"

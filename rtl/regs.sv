@@ -38,7 +38,7 @@
 module regs #(
     // R: 64 x the mean of the four corners' error-to-data step ratios (model/params/*.json,
     // step_ratio); the logic bench's case r_default holds it to the committed tables
-    parameter logic [7:0] R_DEFAULT = 8'd164
+    parameter logic [7:0] R_DEFAULT = 8'd183
 ) (
     input  wire         clk,
     input  wire         rst_n,

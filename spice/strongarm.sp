@@ -39,15 +39,18 @@ xmn2 outp outn xn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 * so its mismatch counts little
 xmp1 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* precharge PMOS: 0.6 um resets each node within the 500 ps low phase; the
+* precharge PMOS: 1.5 um. At 0.6 um the drawn pair's outputs began each
+* evaluation 3..7 mV apart at ss_cold (the one that fell last lower), a
+* memory that turned the 1 mV lead-in of bench capture the wrong way; 1.5 um
+* resets every node within the 500 ps low phase at every corner. The
 * equaliser shorts outp to outn while ck is low. Without it, at
 * ss_hot the output that fell last came back 13 mV below the other (the
 * precharge tail is slow and the cross-coupled pair lifts the other output
 * above vdd), a memory of the last decision that turned a 2 mV input the
 * wrong way after an 8 mV one of the other sign
-xpr1 outn ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xpr2 outp ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xpr3 xp ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xpr4 xn ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xeq1 outp ck outn vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpr1 outn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpr2 outp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpr3 xp ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpr4 xn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xeq1 outp ck outn vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends strongarm

@@ -7,9 +7,8 @@
 * Output divider: each ladder (Thevenin R) sees Rup to vdd_dac, which lifts the
 * common mode to 0.78*vdd_dac (1.40 V at 1.8 V) so that the threshold pair's
 * lower gate stays about 0.6 V above its source at full scale, and Rsh across
-* outp-outn, which sets the differential gain A = 0.308 (4.33 mV a code at
-* 1.8 V; at a data slicer 2.9..3.9 mV a code over the corners, its range at
-* ss_hot +-372 mV >= 0.85 h0max + 80 mV = 364.75 mV with h0max = 335 mV).
+* outp-outn, which sets the differential gain A = 0.339 (4.77 mV a code at
+* 1.8 V; a data slicer's threshold gain G scales it down to its step).
 * All ratios are of one poly, so A and the common mode track vdd_dac only.
 * Unit R = res_high_po_1p41, l = 237 um (54.9 kohm at tt with its heads): sized
 * against resistor mismatch (plan W6). The kit's sigma is 2.06 %/sqrt(w l) for
@@ -19,7 +18,7 @@
 * with a step above 5 mV within trim +- 0.85 h0max in 40,000 draws (0.69 um
 * units: 2.8 % that one of four does); doc/notes/slicer.md. The cost is the
 * units' poly capacitance (36 fF a unit): a full-scale code step settles to
-* 0.1 mV in 54 ns at tt and 76 ns at ss_hot (15 ns before), and 55 kohm (not
+* 0.1 mV in 56.8 ns at tt and 79.7 ns at ss_hot (15 ns before), and 55 kohm (not
 * 80) keeps that time down at 58..91 uA (limit 100). 2R = two units in series,
 * so the poly heads scale with the legs at every corner. high_po rather than
 * xhigh_po: the xhigh_po model's voltage-dependent body costs about 1.7 ms a
@@ -124,17 +123,25 @@ xrnl7b nl7_m outn vss sky130_fd_pr__res_high_po_1p41 l=237
 * output divider: pull-up Rup = 0.787 R (186.3 um) to vdd_dac puts the common
 * mode at (0.498 + 1/0.787)/(1 + 1/0.787) = 0.779 of vdd_dac (at 0.72, 1.30 V,
 * the lower gate of the threshold pair starved at ss_hot and full scale: the
-* data slicer's range fell to 301 mV); the shunt Rsh = 2.06 R (488.1 um) sets
-* A = 1/(1 + R/Rup + 2 R/Rsh) = 0.308 (0.285 at 1.61 R: the range at ss_hot
-* was 345 mV against the 365 mV that h0max = 335 mV needs; the largest step,
-* at ff_cold and the range's ends, is now 4.6 mV)
+* data slicer's range fell to 301 mV); the shunt Rsh = 2.944 R (697.7 um)
+* sets A = 1/(1 + R/Rup + 2 R/Rsh) = 0.339. At 1.61 R (A = 0.285) the range
+* at ss_hot was 345 mV against the 365 mV that h0max = 335 mV needs; 2.06 R
+* (0.308) was enough on the schematic pair, but the drawn pair's wiring and
+* its 1.5 um precharge lower G by about 14 %: the highest threshold after
+* trim at ss_hot came to 0.845 h0 against 0.85, and 5 % more gain (2.45 R)
+* still left bench offset's odd pair 7 codes above 0.85 h0max at ss_hot. The
+* extraction's lower G keeps the largest step (at ff_cold, the range's ends)
+* below the schematic's 4.6 mV. Cost: the larger Rsh slows the differential
+* settling, a full-scale step to 0.1 mV in 79.7 ns at ss_hot (77.9 at 2.45 R,
+* 76.3 at 2.06 R) against the logic's default settle of 80 ns
 xrup outp vdd_dac vss sky130_fd_pr__res_high_po_1p41 l=186.3
 xrun outn vdd_dac vss sky130_fd_pr__res_high_po_1p41 l=186.3
-xrsh outp outn vss sky130_fd_pr__res_high_po_1p41 l=488.1
+xrsh outp outn vss sky130_fd_pr__res_high_po_1p41 l=697.7
 * decoupling: 50 fF MIM a side holds the outputs against the StrongARM's
 * kickback through the threshold pair's gates; the ladders' own poly
 * (about 0.9 pF a ladder, distributed) sets the settling: a full-scale code
-* step to 0.1 mV in 54 / 76 / 71 / 37 ns at tt / ss_hot / ss_cold / ff_cold
+* step to 0.1 mV in 56.8 / 79.7 ns at tt / ss_hot (the DAC alone, 4 fF a side;
+* 54 / 76 / 71 / 37 ns at tt / ss_hot / ss_cold / ff_cold at A = 0.308)
 xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * code inputs: about 30 um each from the port row to the bit's inverters

@@ -18,6 +18,8 @@ PREFIX     ?=
 SEEDS      ?= 16
 PRBS       ?= 31
 PYTHON     ?= python3
+# Verilator's C++ compile jobs (a build, not a simulation: the one-thread rule is ngspice's)
+BUILD_JOBS ?= 4
 RTL        := $(sort $(wildcard ../rtl/*.sv))
 TB_CPP     := harness.cpp training.cpp bench.cpp train.cpp main.cpp
 TB_H       := harness.h training.h bench.h
@@ -33,7 +35,7 @@ $(MODEL_LIB):
 
 $(BIN): $(RTL) $(TB_CPP) $(TB_H) $(MODEL_LIB) $(MODEL_INC)/nattap_model.h Makefile
 	@mkdir -p $(OBJ)
-	verilator --cc --exe --build -j 1 -Wall --top-module rx_ctrl -Mdir $(OBJ) \
+	verilator --cc --exe --build -j $(BUILD_JOBS) -Wall --top-module rx_ctrl -Mdir $(OBJ) \
 	    -CFLAGS "-std=c++17 -O2 -I$(abspath $(MODEL_INC)) -I$(abspath .)" \
 	    -LDFLAGS "$(abspath $(MODEL_LIB))" -o $(abspath $(BIN)) \
 	    $(RTL) $(abspath $(TB_CPP)) > $(OUT)/verilator.log 2>&1 || { tail -40 $(OUT)/verilator.log; exit 1; }

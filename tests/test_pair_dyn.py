@@ -222,3 +222,41 @@ def test_bench_schedule_matches_the_measure():
     # qa and qb carry the lane's loads: 60 um of wire into a rank-1 flop each
     assert re.search(r"^xr1a qa ckdp ckdb xa vdd_des 0 deser_r1$", deck, re.M)
     assert re.search(r"^xr1b qb ckdp ckdb xb vdd_des 0 deser_r1$", deck, re.M)
+
+
+def _divider(text, names):
+    """{instance: (nodes, l)} of the listed kit-resistor instances of a netlist's text."""
+    out = {}
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0] in names:
+            m = re.search(r"\bl=([0-9.]+)\b", line)
+            assert m and "sky130_fd_pr__res_high_po_1p41" in f, "unreadable resistor line: %r" % line
+            out[f[0]] = (tuple(f[1:4]), float(m.group(1)))
+    missing = [n for n in names if n not in out]
+    assert not missing, "resistors not found: %s" % missing
+    return out
+
+
+def test_pair_dyn_dac_network_is_thdacs_output_divider():
+    """pair_dyn's copy of the DAC's output network (its own subcircuit pair_dyn_dacnet) holds
+    thdac.sp's Rup and Rsh on the same nodes and lengths, and its ladder units are thdac's unit:
+    a change of the DAC's divider that the bench's copy did not follow fails here (review V5)."""
+    names = ("xrup", "xrun", "xrsh")
+    dac = _divider((ROOT / "spice" / "thdac.sp").read_text(), names)
+    bench = (ROOT / "benches" / "pair_dyn.sp").read_text()
+    net = bench[bench.index(".subckt pair_dyn_dacnet"):bench.index(".ends pair_dyn_dacnet")]
+    copy = _divider(net, names)
+    assert copy == dac
+    unit = {float(x) for x in re.findall(r"^xr\w+ .*res_high_po_1p41 l=([0-9.]+)\s*$",
+                                          (ROOT / "spice" / "thdac.sp").read_text(), re.M)}
+    units = {float(x) for x in re.findall(r"^xr(?:t|s|la|lb)[pn] .*res_high_po_1p41 l=([0-9.]+)\s*$",
+                                           net, re.M)}
+    assert units and units <= unit - {l for _, l in dac.values()}
+
+
+def test_divider_reader_fails_on_a_missing_or_garbled_line():
+    with pytest.raises(AssertionError):
+        _divider("xrup outp vdd_dac vss sky130_fd_pr__res_high_po_1p41 l=186.3\n", ("xrup", "xrsh"))
+    with pytest.raises(AssertionError):
+        _divider("xrup outp vdd_dac vss sky130_fd_pr__res_high_po_1p41 len=186.3\n", ("xrup",))

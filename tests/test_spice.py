@@ -33,3 +33,37 @@ def test_analysis_seconds_known_and_missing():
     assert spice.analysis_seconds("x\nTotal analysis time (seconds) = 573.314\n") == 573.314
     with pytest.raises(spice.SpiceError):
         spice.analysis_seconds("Total elapsed time (seconds) = 2.0\n")
+
+
+def test_spiceinit_is_written_once_and_replaced_whole(tmp_path):
+    """Runs that share a folder must never see .spiceinit truncated: an equal file is left as
+    it is (same inode, same content), a different one is replaced by a rename (a new inode),
+    and a missing one is written."""
+    p = spice.write_spiceinit(tmp_path)
+    assert p.read_text() == spice.SPICEINIT
+    ino = p.stat().st_ino
+    spice.write_spiceinit(tmp_path)
+    assert p.stat().st_ino == ino and p.read_text() == spice.SPICEINIT
+    p.write_text("set num_threads=4\n")
+    ino = p.stat().st_ino
+    spice.write_spiceinit(tmp_path)
+    assert p.read_text() == spice.SPICEINIT
+    assert p.stat().st_ino != ino
+    assert [q.name for q in tmp_path.iterdir()] == [".spiceinit"]
+
+
+def test_spiceinit_writers_in_threads_of_one_process(tmp_path):
+    """Sixteen threads writing the .spiceinit of one empty folder at once all succeed, and the
+    folder ends with the one whole file (the lane's threshold searches start so)."""
+    from concurrent.futures import ThreadPoolExecutor
+    import threading
+    go = threading.Barrier(16)
+
+    def write(_):
+        go.wait()
+        return spice.write_spiceinit(tmp_path)
+
+    with ThreadPoolExecutor(16) as ex:
+        list(ex.map(write, range(16)))
+    assert [q.name for q in tmp_path.iterdir()] == [".spiceinit"]
+    assert (tmp_path / ".spiceinit").read_text() == spice.SPICEINIT

@@ -6,6 +6,14 @@ Cells: `spice/strongarm.sp`, `spice/srlatch.sp`, `spice/slicer_pair.sp`,
 Characterisation for the lane: `nattap/slicer_char.py` (tests in
 `tests/test_slicer_char.py`).
 
+This note records the schematic design of plan revisions 4 and 5 and its figures. Later
+revisions changed the cells (doc/architecture_changes.rst sections 14 and 15; each cell's
+comments give its present sizes and their reasons): revision 6 put the latch's cross-coupled NMOS
+in low-Vt and made srlatch a NOR latch sized for the drawn wiring; revision 7 widened the
+precharge and equaliser PMOS to 1.5 um and raised the DAC's gain to A = 0.324 (Rsh = 2.45 R,
+580.6 um). The rows below marked "revision 7" are the present sizes; the others' figures are of
+the earlier cells.
+
 ## Topology
 
 - **strongarm** (`inp inn tp tn ck outp outn vdd vss params: tmul=1`): NMOS data
@@ -41,13 +49,13 @@ Characterisation for the lane: `nattap/slicer_char.py` (tests in
 | tail | 4 / 0.15 | s drops in about 20 ps; 3 um changed kickback by 2 % only |
 | latch NMOS | 2 / 0.15 | with 1 um its mismatch, divided by the pairs' pre-gain of about 2, was half the offset; L = 0.25 halved it but slowed regeneration twofold |
 | latch PMOS | 1 / 0.15 | acts late, little offset share |
-| precharge PMOS | 0.6 / 0.15 | resets within the 500 ps low phase |
-| output equaliser | 0.6 / 0.15 | removes the memory of the last decision (see failures) |
+| precharge PMOS | 1.5 / 0.15 (revision 7; 0.6 before) | resets every node within the 500 ps low phase against the drawn wiring; at 0.6 the extraction's outputs began each evaluation 3..7 mV apart at ss_cold (doc/failures.rst P30) |
+| output equaliser | 1.5 / 0.15 (revision 7; 0.6 before) | removes the memory of the last decision (see failures) |
 | SR input inverters | 0.42/0.42, 0.42/0.84 | state-independent load on the StrongARM (see failures) |
 | SR NAND | 0.84 all | |
 | SR output inverters | 0.5 / 1.0 | a deser flop and 25 um of wire (10 fF) |
 | DAC unit R | high_po_1p41, l = 237 um (54.9 kohm) | mismatch (plan W6): 0.114 % a unit by the kit's figures, no data slicer step above 5 mV in 40,000 Monte Carlo draws (below); 55 kohm keeps the poly's settling to 76 ns at 58..91 uA (limit 100) |
-| DAC Rup, Rsh | 1.41 x 186.3, 1.41 x 488.1 | common mode 0.78 vdd_dac, gain A = 0.308: the data slicer's range at ss_hot reaches 0.85 h0max + 80 mV (h0max = 335 mV) |
+| DAC Rup, Rsh | 1.41 x 186.3, 1.41 x 580.6 (revision 7; 488.1 before) | common mode 0.78 vdd_dac, gain A = 0.324 (0.308 before): the drawn pair's threshold gain is about 13 % below the schematic's, and A = 0.308 left h1_top at 0.845 at ss_hot |
 | DAC drivers | 6 / 18 | on-resistance in series with the 2R legs shortens the upper bits: 1/2 um left the MSB carry 1 LSB short (80 kohm units); at 55 kohm 4/12 um 0.13 LSB, 6/18 um 0.08..0.12 LSB |
 | DAC decoupling | MIM 5 x 5 (50 fF) a side | holds the outputs against kickback; the ladders' own poly (0.9 pF a ladder) sets the settling |
 
