@@ -131,11 +131,15 @@ corners`, doc/notes/corners.md), before plan revision 6. Every block worked ther
 not made is bench model at ss_cold_hv, where the CTLE shows no compression to fit (pending
 `corners_model_ysat`).
 
-CPU: the sign-off run above took 1,798 s wall on 8 threads and 217.8 CPU minutes (bench offset
-138.5 of them, 32 samples of about 260 s on the extraction; bench model about 39, the lane
-about 27, bench dfe about 13; the faults 50 s wall now that the deser fault is aimed at bench
-deser_mux). With `make test` before it, CI is over the 30-minute aim on 8 cores (pending
-`ci_cpu`, with the CI run's own figures).
+CPU: the CI run of commit 86de467 (`.ci/run` on a clean clone with an empty HOME, 8 threads,
+2026-12-21; SIGNOFF OPEN for nattap, SIGNOFF PASS for slicer_pair, rc 0; every figure above
+equal to that run's but the model's drift, 0 against at most 3e-6 %) took 1,837 s wall and 213 CPU minutes (user and system of `.ci/run` and
+its children): bench offset about 130 of them (32 samples of about 244 s on the extraction),
+bench model about 33, the lane about 30, bench dfe about 12, and the faults 50 s wall now that the
+deser fault is aimed at bench deser_mux. That is 37 s over the 30-minute aim on 8 cores; on 2
+cores the 213 CPU minutes come to about 107 minutes plus the build, close to the 120-minute
+limit (an estimate from this run, not a 2-core run; pending `ci_cpu`). `.ci/run` now runs the
+tests and the two configurations side by side after the builds.
 
 Plots (each names its run): `doc/channel_loss.png` (the channel's model),
 `doc/eye_tt.png` and `doc/eye_ss_hot.png` (the transistor eye beside the AMI model's, from the CI
@@ -155,8 +159,8 @@ harness:
 
 `make lane` ends with status 0 when the lane ran. The sign-off tool's lines above it say which
 rows are met or missed; rows not built yet are listed in `signoff/pending`. `.ci/run` calls
-`make test`, then `signoff run` on each configuration in `signoff/`, then prints
-`signoff/pending` and its own time. Its verdict for nattap is `SIGNOFF OPEN`: every check that
+`make test` and `signoff run` on each configuration in `signoff/` side by side (after the
+builds they share), then prints `signoff/pending` and its own time. Its verdict for nattap is `SIGNOFF OPEN`: every check that
 fails (the residual offset, the flow) stands on the pending list; slicer_pair's is `SIGNOFF
 PASS`.
 
