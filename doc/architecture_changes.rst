@@ -578,4 +578,6 @@ alone after L11): PRBS7 0 errors in 128 bits at every corner, bench capture met 
 ss_cold / ff_cold), bench model complete at every corner (h1_top 1.383 / 0.924 / 1.080 / 2.201),
 the lane's DFE check 0 at every corner. Its cost: that run took 217.8 CPU minutes (bench offset
 138.5 of them: 32 samples of about 260 s on the extraction, against 152 s on revision 5's
-schematic pair), so CI is over its 30-minute aim on 8 cores (pending ci_cpu).
+schematic pair). CI on a clean clone (commit 172f97a, the tests and both configurations side by
+side after the builds) took 1,709 s wall and 200 CPU minutes on 8 threads, inside its 30-minute
+aim; the 2-core limit is held by an estimate only (pending ci_cpu).

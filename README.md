@@ -131,15 +131,16 @@ corners`, doc/notes/corners.md), before plan revision 6. Every block worked ther
 not made is bench model at ss_cold_hv, where the CTLE shows no compression to fit (pending
 `corners_model_ysat`).
 
-CPU: the CI run of commit 86de467 (`.ci/run` on a clean clone with an empty HOME, 8 threads,
-2026-12-21; SIGNOFF OPEN for nattap, SIGNOFF PASS for slicer_pair, rc 0; every figure above
-equal to that run's but the model's drift, 0 against at most 3e-6 %) took 1,837 s wall and 213 CPU minutes (user and system of `.ci/run` and
-its children): bench offset about 130 of them (32 samples of about 244 s on the extraction),
-bench model about 33, the lane about 30, bench dfe about 12, and the faults 50 s wall now that the
-deser fault is aimed at bench deser_mux. That is 37 s over the 30-minute aim on 8 cores; on 2
-cores the 213 CPU minutes come to about 107 minutes plus the build, close to the 120-minute
-limit (an estimate from this run, not a 2-core run; pending `ci_cpu`). `.ci/run` now runs the
-tests and the two configurations side by side after the builds.
+CPU: the CI run of commit 172f97a (`.ci/run` on a clean clone with an empty HOME, 8 threads,
+2026-12-22; SIGNOFF OPEN for nattap, SIGNOFF PASS for slicer_pair, rc 0; every figure above
+equal to that run's but the model's drift, 0 against at most 3e-6 %) took 1,709 s wall and 200
+CPU minutes (user and system of `.ci/run` and its children): bench offset about 118 of them (32
+samples of about 222 s on the extraction), bench model about 33, the lane about 30, bench dfe
+about 12, and the faults 50 s wall now that the deser fault is aimed at bench deser_mux. `.ci/run`
+runs the tests and the two configurations side by side after the builds; the run before it
+(86de467, the same figures, the steps in series) took 1,837 s and 213 CPU minutes. On 2 cores
+the 200 CPU minutes come to about 100 minutes plus the build, inside the 120-minute limit with
+little room (an estimate, not a 2-core run; pending `ci_cpu`).
 
 Plots (each names its run): `doc/channel_loss.png` (the channel's model),
 `doc/eye_tt.png` and `doc/eye_ss_hot.png` (the transistor eye beside the AMI model's, from the CI
