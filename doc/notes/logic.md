@@ -226,6 +226,18 @@ costs about 0.7 ns a bit at that corner, so with those cells every add longer th
 bits in one cycle misses 8 ns; the RTL was pipelined until none but the level's average (S_AVG)
 and a few of its neighbours did.
 
+A full run of the stock flow to the routed layout (2026-12-22, by hand in a run folder, not the
+project's flow script): the same Yosys adders, CORNERS = slow fast (ss_100C_1v60,
+ff_n40C_1v95), HOLD_SLACK_MARGIN 0.1, CORE_UTILIZATION 40 %, 8 ns clock, 5 % derate, inputs
+2 ns and outputs 1 ns from clk125, SYNTH_HDL_FRONTEND slang, NUM_CORES 2. It routed with 0 DRC
+errors after detailed routing's last iteration and 0 antenna violations (4 diodes). The flow's
+own final report: setup worst slack +0.24 ns and hold +0.16 ns over both corners (-0.14 ns of
+setup after global routing, repaired in the detailed route's timing repair); 5,823 cells after
+synthesis, 59,311 um2 of cells in a 131,559 um2 die. Its power figure (17.4 mW) is the flow's
+default activity, not the logic bench's. Cost: 1,582 s wall and 48 CPU minutes (2,880 s user)
+on 2 threads; inside CI this would add about a quarter to its CPU, so the flow's rows need
+their CPU found elsewhere (pending ci_cpu).
+
 ## Against the plan
 
 - WAIT_CM lasts 262,144 cycles (2.10 ms), not 250,000: it counts 2^14-cycle ticks.
