@@ -580,4 +580,5 @@ the lane's DFE check 0 at every corner. Its cost: that run took 217.8 CPU minute
 138.5 of them: 32 samples of about 260 s on the extraction, against 152 s on revision 5's
 schematic pair). CI on a clean clone (commit 172f97a, the tests and both configurations side by
 side after the builds) took 1,709 s wall and 200 CPU minutes on 8 threads, inside its 30-minute
-aim; the 2-core limit is held by an estimate only (pending ci_cpu).
+aim, and the run of 2900943 (the same design) 1,876 s and 221 CPU minutes, over it: the aim is
+not held, and the 2-core limit is held by an estimate only (pending ci_cpu).

@@ -138,9 +138,12 @@ CPU minutes (user and system of `.ci/run` and its children): bench offset about 
 samples of about 222 s on the extraction), bench model about 33, the lane about 30, bench dfe
 about 12, and the faults 50 s wall now that the deser fault is aimed at bench deser_mux. `.ci/run`
 runs the tests and the two configurations side by side after the builds; the run before it
-(86de467, the same figures, the steps in series) took 1,837 s and 213 CPU minutes. On 2 cores
-the 200 CPU minutes come to about 100 minutes plus the build, inside the 120-minute limit with
-little room (an estimate, not a 2-core run; pending `ci_cpu`).
+(86de467, the same figures, the steps in series) took 1,837 s and 213 CPU minutes, and the
+run of 2900943 (the same design; notes changed) 1,876 s and 221 CPU minutes: identical runs
+differ by about 10 % in CPU, so the 30-minute aim on 8 cores is met in one run of three and is
+not held (pending `ci_cpu`). On 2 cores about 200..221 CPU minutes come to about 100..110
+minutes plus the build, inside the 120-minute limit with little room (an estimate, not a 2-core
+run).
 
 Plots (each names its run): `doc/channel_loss.png` (the channel's model),
 `doc/eye_tt.png` and `doc/eye_ss_hot.png` (the transistor eye beside the AMI model's, from the CI
