@@ -243,13 +243,13 @@ def test_pair_dyn_dac_network_is_thdacs_output_divider():
     thdac.sp's Rup and Rsh on the same nodes and lengths, and its ladder units are thdac's unit:
     a change of the DAC's divider that the bench's copy did not follow fails here (review V5)."""
     names = ("xrup", "xrun", "xrsh")
-    dac = _divider((ROOT / "spice" / "thdac.sp").read_text(), names)
+    thdac = (ROOT / "spice" / "thdac.sp").read_text()
+    dac = _divider(thdac, names)
     bench = (ROOT / "benches" / "pair_dyn.sp").read_text()
     net = bench[bench.index(".subckt pair_dyn_dacnet"):bench.index(".ends pair_dyn_dacnet")]
     copy = _divider(net, names)
     assert copy == dac
-    unit = {float(x) for x in re.findall(r"^xr\w+ .*res_high_po_1p41 l=([0-9.]+)\s*$",
-                                          (ROOT / "spice" / "thdac.sp").read_text(), re.M)}
+    unit = {float(x) for x in re.findall(r"^xr\w+ .*res_high_po_1p41 l=([0-9.]+)\s*$", thdac, re.M)}
     units = {float(x) for x in re.findall(r"^xr(?:t|s|la|lb)[pn] .*res_high_po_1p41 l=([0-9.]+)\s*$",
                                            net, re.M)}
     assert units and units <= unit - {l for _, l in dac.values()}
