@@ -9,7 +9,8 @@
 * node y (wire and the CTLE's drains). Clocks through 50 ohm, 40 ps 20-80 % edges; each q loaded
 * as in the lane. The DAC codes are the logic's static CMOS levels.
 *
-* A decision is a transient of 1.9 ns from a fresh operating point: ck_e rises at 0.133 ns (the
+* A decision is a transient of 1.9 ns (0.9 ns where no odd slicer is followed) from a fresh
+* operating point: ck_e rises at 0.133 ns (the
 * even slicers decide at y = ye), y moves to yo while ck_e is low, ck_o rises at 1.133 ns (the odd
 * pair decides at y = yo), and each q is read at the end. The DACs settle in the operating point,
 * so no settling time is simulated. With no noise in a transient, the logic's count of N samples
@@ -53,13 +54,18 @@
 * DAC's outputs (operating points), the nominal gains follow, and B's T_nom(-n) is searched
 * around its prediction from its phase's A's gain and its DAC's output at -n.
 * Every threshold is the middle of the 0.125 mV bin that holds its transition (within 0.0625 mV),
-* on one lattice of bins whatever its range, so a narrower range finds the same value.
-* Cost (schematic, tt): a sample 49..50 transients (the trim 9..10, the thresholds at the trim
-* 16, at the top point 24; the deck prints each as of_tran_*) and 103 operating points, 210 CPU s
-* (290 s while the pass ran inside each sample: 91..92 transients, 106 operating points, two
-* resets); the nominal-only run 42 transients (the n search 9, T_nom(n) of A and E 17, T_nom(0)
-* 8, B's T_nom(-n) 8) and 3 operating points, 116 CPU s, once a corner. ngspice's own solver, device
-* bypass off (bypass moves E's threshold by 0.4 mV).
+* on one lattice of bins whatever its range, so a narrower range finds the same value. The search
+* (benches/offset_thresholds.inc) ends on a decision of 0 and one of 1 at the two edges of one
+* bin; it picks each probe with the decision times of the decisions so far (a StrongARM's time
+* falls with the log of its overdrive, benches/offset_decide.inc times each), keeps every
+* decision of every slicer of the probed phase, and finds the bin that a successive approximation
+* finds, in fewer decisions (doc/failures.rst O25..O28).
+* Cost (the drawn pair's extraction, tt, samples 1..4 side by side with the successive
+* approximation's deck of commit 910c547 on one host: doc/failures.rst O28): a sample 28..35
+* transients (the trim 9..10, the thresholds at the trim 9..10, at the top point 10..17; the deck
+* prints each as of_tran_*) and 103 operating points, 0.70 of that deck's CPU (49..56
+* transients); the nominal-only run 26 transients (42 before) and 3 operating points, once a
+* corner. ngspice's own solver, device bypass off (bypass moves E's threshold by 0.4 mV).
 * Printed: of_* lines (name = value; of_gain_nom_K and of_pred_* are the nominal gains and the
 * predictions the searches started from), ofnom lines (the nominal's corner and cell digests) and
 * ofdac lines (code offset, the four data DACs' outputs, mV) for nattap.offset_bench; the
@@ -78,27 +84,48 @@ rcke cke_s ck_e 50
 vcko cko_s 0 pulse(0 {vdd} 1.1n 66.67p 66.67p 433.3p 2n)
 rcko cko_s ck_o 50
 
-* the logic's codes: u = the code's 8-bit pattern as a number 0..255, one source a DAC
-.subckt offset_codebits u b0 b1 b2 b3 b4 b5 b6 b7
-bb0 b0 0 v = '{vdd}*(floor(v(u)+0.5) - 2*floor((v(u)+0.5)/2))'
-bb1 b1 0 v = '{vdd}*(floor((v(u)+0.5)/2) - 2*floor((v(u)+0.5)/4))'
-bb2 b2 0 v = '{vdd}*(floor((v(u)+0.5)/4) - 2*floor((v(u)+0.5)/8))'
-bb3 b3 0 v = '{vdd}*(floor((v(u)+0.5)/8) - 2*floor((v(u)+0.5)/16))'
-bb4 b4 0 v = '{vdd}*(floor((v(u)+0.5)/16) - 2*floor((v(u)+0.5)/32))'
-bb5 b5 0 v = '{vdd}*(floor((v(u)+0.5)/32) - 2*floor((v(u)+0.5)/64))'
-bb6 b6 0 v = '{vdd}*(floor((v(u)+0.5)/64) - 2*floor((v(u)+0.5)/128))'
-bb7 b7 0 v = '{vdd}*(floor((v(u)+0.5)/128) - 2*floor((v(u)+0.5)/256))'
-.ends offset_codebits
-vu_ae u_ae 0 0
-vu_be u_be 0 0
-vu_ao u_ao 0 0
-vu_bo u_bo 0 0
-vu_e u_e 0 0
-xcae u_ae cae0 cae1 cae2 cae3 cae4 cae5 cae6 cae7 offset_codebits
-xcbe u_be cbe0 cbe1 cbe2 cbe3 cbe4 cbe5 cbe6 cbe7 offset_codebits
-xcao u_ao cao0 cao1 cao2 cao3 cao4 cao5 cao6 cao7 offset_codebits
-xcbo u_bo cbo0 cbo1 cbo2 cbo3 cbo4 cbo5 cbo6 cbo7 offset_codebits
-xce u_e ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce7 offset_codebits
+* the logic's codes: one DC source a bit (0 or vdd), set by benches/offset_codes.inc from the
+* signed code's 8-bit pattern (plain sources: no expression to evaluate at each iteration)
+vcae0 cae0 0 0
+vcae1 cae1 0 0
+vcae2 cae2 0 0
+vcae3 cae3 0 0
+vcae4 cae4 0 0
+vcae5 cae5 0 0
+vcae6 cae6 0 0
+vcae7 cae7 0 0
+vcbe0 cbe0 0 0
+vcbe1 cbe1 0 0
+vcbe2 cbe2 0 0
+vcbe3 cbe3 0 0
+vcbe4 cbe4 0 0
+vcbe5 cbe5 0 0
+vcbe6 cbe6 0 0
+vcbe7 cbe7 0 0
+vcao0 cao0 0 0
+vcao1 cao1 0 0
+vcao2 cao2 0 0
+vcao3 cao3 0 0
+vcao4 cao4 0 0
+vcao5 cao5 0 0
+vcao6 cao6 0 0
+vcao7 cao7 0 0
+vcbo0 cbo0 0 0
+vcbo1 cbo1 0 0
+vcbo2 cbo2 0 0
+vcbo3 cbo3 0 0
+vcbo4 cbo4 0 0
+vcbo5 cbo5 0 0
+vcbo6 cbo6 0 0
+vcbo7 cbo7 0 0
+vce0 ce0 0 0
+vce1 ce1 0 0
+vce2 ce2 0 0
+vce3 ce3 0 0
+vce4 ce4 0 0
+vce5 ce5 0 0
+vce6 ce6 0 0
+vce7 ce7 0 0
 
 * the five DACs and slicers as in rx_front (rx_lane.sp)
 xdae cae0 cae1 cae2 cae3 cae4 cae5 cae6 cae7 tap_e tan_e vdd_dac 0 thdac
@@ -132,16 +159,17 @@ rsn ysn yn 400
 cyp yp 0 25f
 cyn yn 0 25f
 
-* time-step grid: a breakpoint every 5 ps from 60 ps before to 100 ps after each clock's rising
-* midpoint (as nattap.char.thresholds; the decision needs it); elsewhere at most 38 ps (tstop/50)
-vgrid tgrid 0 pwl(0 0
-+ 73.3p 0 78.3p 1 83.3p 0 88.3p 1 93.3p 0 98.3p 1 103.3p 0 108.3p 1 113.3p 0 118.3p 1 123.3p 0 
-+ 128.3p 1 133.3p 0 138.3p 1 143.3p 0 148.3p 1 153.3p 0 158.3p 1 163.3p 0 168.3p 1 173.3p 0 
-+ 178.3p 1 183.3p 0 188.3p 1 193.3p 0 198.3p 1 203.3p 0 208.3p 1 213.3p 0 218.3p 1 223.3p 0 
-+ 228.3p 1 233.3p 0 1073.3p 1 1078.3p 0 1083.3p 1 1088.3p 0 1093.3p 1 1098.3p 0 1103.3p 1 
-+ 1108.3p 0 1113.3p 1 1118.3p 0 1123.3p 1 1128.3p 0 1133.3p 1 1138.3p 0 1143.3p 1 1148.3p 0 
-+ 1153.3p 1 1158.3p 0 1163.3p 1 1168.3p 0 1173.3p 1 1178.3p 0 1183.3p 1 1188.3p 0 1193.3p 1 
-+ 1198.3p 0 1203.3p 1 1208.3p 0 1213.3p 1 1218.3p 0 1223.3p 1 1228.3p 0 1233.3p 1)
+* time-step grid: a breakpoint every 5 ps from 35 ps before to 100 ps after each clock's rising
+* midpoint, from just before the clock starts to rise (as nattap.char.thresholds from 60 ps
+* before; the decision needs it, and before the clock moves nothing does); elsewhere at most 38 ps
+* (tstop/50)
+vgrid tgrid 0 pwl(0 0 98.3p 0 103.3p 1 108.3p 0 113.3p 1 118.3p 0 123.3p 1 128.3p 0 133.3p 1
++ 138.3p 0 143.3p 1 148.3p 0 153.3p 1 158.3p 0 163.3p 1 168.3p 0 173.3p 1 178.3p 0 183.3p 1
++ 188.3p 0 193.3p 1 198.3p 0 203.3p 1 208.3p 0 213.3p 1 218.3p 0 223.3p 1 228.3p 0 233.3p 1
++ 1098.3p 0 1103.3p 1 1108.3p 0 1113.3p 1 1118.3p 0 1123.3p 1 1128.3p 0 1133.3p 1 1138.3p 0
++ 1143.3p 1 1148.3p 0 1153.3p 1 1158.3p 0 1163.3p 1 1168.3p 0 1173.3p 1 1178.3p 0 1183.3p 1
++ 1188.3p 0 1193.3p 1 1198.3p 0 1203.3p 1 1208.3p 0 1213.3p 1 1218.3p 0 1223.3p 1 1228.3p 0
++ 1233.3p 1)
 rgrid tgrid 0 1meg
 
 
@@ -150,7 +178,7 @@ rgrid tgrid 0 1meg
 * own sparse solver, not KLU: with the drawn pair at ss_cold KLU's first operating point failed
 * gmin and source stepping and hung in its transient op (doc/failures.rst O22)
 option bypass=0
-save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(mcsw) v(tap_e) v(tan_e) v(tbp_e) v(tbn_e) v(tap_o) v(tan_o) v(tbp_o) v(tbn_o) v(tp_e) v(tn_e)
+save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(mcsw) v(tap_e) v(tan_e) v(tbp_e) v(tbn_e) v(tap_o) v(tan_o) v(tbp_o) v(tbn_o) v(tp_e) v(tn_e) v(xspe.oap) v(xspe.oan) v(xspe.obp) v(xspe.obn) v(xspo.oap) v(xspo.oan) v(xspo.obp) v(xspo.obn) v(xse.op) v(xse.on)
 * state shared by the includes (const plot); slicer order A_E B_E A_O B_O E
 let of_dec = 0*vector(5)
 let of_vd = 0*vector(5)
@@ -164,15 +192,11 @@ let of_odd = 1
 let of_e = vector(5) eq 4
 * the side of the trim each slicer is used on: A at trim + n, B at trim - n, E at trim + n_E
 let of_sgn = 1 - 2*((vector(5) eq 1) + (vector(5) eq 3))
-* the rounds (offset_thresholds.inc): an even slicer (A_E B_E E) with an odd one (A_O B_O) or none
-let of_sched_e = vector(3)
-let of_sched_e[0] = 0
-let of_sched_e[1] = 1
-let of_sched_e[2] = 4
-let of_sched_o = vector(3)
-let of_sched_o[0] = 2
-let of_sched_o[1] = 3
-let of_sched_o[2] = -1
+* the decision times of the threshold searches (offset_decide.inc, offset_thresholds.inc) and
+* their count of decisions that contradicted an earlier one
+let of_td = -1 + 0*vector(5)
+let of_timed = 0
+let of_nonmono = 0
 * search ranges (V). Every range spans 2^k bins of 0.125 mV in k decisions, its ends on one
 * lattice of the bin, so the threshold is the middle of the bin that holds the transition, within
 * 0.0625 mV, whatever the range (offset_thresholds.inc); a threshold outside its range is
@@ -207,7 +231,7 @@ if of_mc_sample eq 0
 alterparam MC_MM_SWITCH=0
 reset
 option bypass=0
-save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(mcsw) v(tap_e) v(tan_e) v(tbp_e) v(tbn_e) v(tap_o) v(tan_o) v(tbp_o) v(tbn_o) v(tp_e) v(tn_e)
+save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(mcsw) v(tap_e) v(tan_e) v(tbp_e) v(tbn_e) v(tap_o) v(tan_o) v(tbp_o) v(tbn_o) v(tp_e) v(tn_e) v(xspe.oap) v(xspe.oan) v(xspe.obp) v(xspe.obn) v(xspo.oap) v(xspo.oan) v(xspo.obp) v(xspo.obn) v(xse.op) v(xse.on)
 let of_codes = 0*vector(5)
 .include benches/offset_dacop.inc
 if of_mc ne 0
@@ -324,6 +348,7 @@ echo "of_tran_tn0 = $&of_x"
 let of_x = of_nt_nom - of_nt_tn0
 echo "of_tran_tnb = $&of_x"
 echo "of_unresolved = $&of_unres"
+echo "of_nonmonotonic = $&of_nonmono"
 echo "of_nominal_only = 1"
 else
 * ==== a mismatch sample
@@ -461,6 +486,7 @@ echo "of_tran_tt = $&of_x"
 * the decisions still between 10 and 90 % of vdd at their read: the sample's and the pass's
 let of_x = of_unres + of_nom_unres
 echo "of_unresolved = $&of_x"
+echo "of_nonmonotonic = $&of_nonmono"
 echo "of_done = 1"
 end
 rusage

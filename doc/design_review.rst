@@ -729,3 +729,48 @@ A = 0.339 after V2.
      - none
      - No row measures it.
      - signoff/pending slicer_memory.
+
+Review of the drawn pair and the trained lane (H1..H17) and of the repairs' plan (J1..J5)
+-----------------------------------------------------------------------------------------
+
+Three reviewers read plan revision 7 as built (netlists, the layout script, benches, the logic,
+the C++ model and the budget) and a clean-clone CI run; a fourth read the plan of the repairs.
+The rows below are the cases that the work so far answers, each with what covers it now; the
+others stand in ``signoff/pending`` or are not yet taken up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - H9
+     - At ss_cold the lane trains h1 to zero (all data codes 0, h1 applied 0.74 mV), so the
+       lane's DFE check cannot see a swapped select there, and the every-corner DFE claim rests
+       on bench dfe alone.
+     - moderate
+     - The 20 dB channel's lane at every corner with its applied h1 printed and held at 0.1 h0
+       or more. Not built: the 20 dB channel.
+     - signoff/pending channel_20db; bench dfe (h1 = 0.50 h0, eye closed without the DFE) at
+       every corner in the meantime.
+   * - H14
+     - CI can't take the flow and still land on two cores: the same commits cost 99 CPU minutes
+       on one host and 200..221 on another, bench offset about 59 % of it.
+     - serious
+     - Bench offset's threshold search by decision times (doc/failures.rst O25..O28): 0.70 of
+       the old deck's CPU a sample, side by side on one host, every threshold within 0.125 mV
+       (two of 40 one bin apart). The aim of a third is missed (O28). Not built: the flow in CI;
+       a run pinned to two cores is recorded in the README's CPU table.
+     - signoff/pending ci_cpu and offset_bench; .ci/run prints its CPU (``times``);
+       tests/test_offset_search.py (the search's bins, decision times, and a wrong law).
+   * - J4
+     - The CPU budget judged on the wrong host: on the host of 221 CPU minutes, offset at a
+       third, the flow at 30 and the 20 dB lane at four corners come to about 200 CPU minutes.
+     - serious
+     - The budget as a ratio on one host: commit 910c547's CI and this one's run one after the
+       other on one host (README, CPU), with the 0.75 bar for CI with the flow and the 20 dB lane
+       in. Not met: neither is built, and CI without them is above 0.75 of 910c547's.
+     - signoff/pending ci_cpu; the README's CPU table names both runs.

@@ -693,6 +693,55 @@ O24. Bench offset on revision 7 as adopted (A = 0.339, the 1.5 um precharge, the
     (1 over), step 3.86. Trims -14..+10 codes. The row stays missed: the residual at 0.85 h0max
     is the threshold gain's mismatch (O5), which the offset trim cannot remove; the three
     recorded attempts (O11, O18, O19) stand, best 12.50 mV.
+O25. Bench offset's CPU, a finer or coarser time step (by hand in run folders, the CI run's sample
+    1 at tt, 2026-12-22): a sample was 49..56 transients of about 4 CPU s, nearly all of it the
+    5 ps breakpoint grid through each decision. Each threshold below is A_E's at its top point
+    (code 92, B_E at -92), found by 12 decisions to 0.0098 mV: a 0.5 ps maximum step 287.358 mV
+    (0.25 ps the same: the converged value), the bench's grid 287.280 (216 time points a 0.9 ns
+    transient), 2 ps 287.339 (473 points), 3 ps 287.310 (323), 5 ps 287.446 (204), 10 ps 285.239,
+    no grid 290.747 (77 points), the grid over the clock's ramp only 288.569, a 10 ps grid
+    286.704, a 14 GHz pacing sine on a dummy capacitor 288.813, gear with the grid 287.271,
+    device bypass 287.192. At code 0 no grid moved the threshold by 0.047 mV, but the nominal
+    pass without the grid moved n from 92 to 88 codes and the gain from 0.657 to 0.697. Cause:
+    at the top point the two pairs of a StrongARM carry very unequal currents, so the time step's
+    error through the decision goes straight into the threshold. Nothing cheaper than the grid
+    holds today's thresholds within 0.125 mV; the grid stays. Two changes that keep each
+    threshold (A_E's top point 287.280 with each): the grid starts at 98.3 ps, just before the
+    clock rises, not 73.3 ps (9 % fewer points), and the DAC code bits are plain sources altered
+    by the control code, not expressions evaluated at every iteration (about 7 %).
+O26. The decision time against the overdrive (the same sample, A_E at its top point, the bench's
+    grid): its StrongARM's outputs stand 0.9 V apart at 293.6 / 334.9 / 375.5 / 416.0 / 458.3 /
+    504.1 ps at 16, 4, 1, 0.25, 0.06 and 0.015 mV below the threshold, within 2 ps of that above
+    it: 40.5..41.3 ps a factor of 4 from 16 down to 0.25 mV, tau = 29.2 ps. Beyond about 50 mV
+    the time stops falling (205 ps at 300 mV). This is the law the threshold search now probes by.
+O27. The threshold search by decision times, first cuts (bench offset, tt, samples 1..4 and the
+    test decks): (a) a search whose first decisions were another slicer's probes far away (B at
+    its top point from A's, 570 mV off) stepped from there by the law, which no longer holds so
+    far: 21..26 transients at the top point. Fix: each search's first probe of its own is its
+    prediction. (b) After two probes by the law it bisected its bracket; the real circuit
+    sometimes needed a third law probe (A_E: 279.938 then 279.812 mV), and bisection cost four.
+    Fix: four law probes, then bisection. (c) A joint solve for tau from three decisions reused
+    the phase loop's variable name and sent probes to the wrong phase (one y probed three times),
+    and a nested index (``a[b[k]]``) is refused by ngspice, which then carries on: the test decks
+    still passed. Fix: the solve dropped (it also had two roots where tau was far off), the
+    index taken in two steps, and the bench's post and the nominal's parser now fail a run whose
+    control script printed any of ngspice's error lines; the search's tests fail on them too.
+    (d) ``meas`` printed its result as a name = value line, which the sign-off tool then listed
+    as a figure of the bench; the time is now interpolated by the control code itself.
+O28. Bench offset with the threshold search by decision times (benches/offset_thresholds.inc,
+    O25's grid and code bits), side by side with commit 910c547's deck on one host (8 threads,
+    four samples of each at once, ``signoff sim signoff/nattap.toml offset --corner tt --samples
+    4 -j 4``, 2026-12-22): samples 1..4 took 31 / 28 / 35 / 29 transients against 49 / 49 / 56 /
+    50, and 131.5 / 129.5 / 182.4 / 153.1 against 209.4 / 206.1 / 223.0 / 228.3 CPU s (ngspice's
+    analysis time): 617 against 884 CPU s in all, 0.70. Every trim, n and threshold is the same
+    but B_O's top point in samples 3 and 4, one bin higher (-296.125 against -296.250 mV and
+    -299.125 against -299.250): 0.125 mV, the largest difference; worst residual 9.25 mV in both
+    (samples 1..4), step worst 3.41 mV in both. The nominal-only run: 26 transients against 42,
+    the same n, thresholds and gains. The aim of a third of the CPU is missed: a bin needs its
+    two edge decisions near the threshold (the longest transients), the trim's nine or ten
+    decisions are the logic's own, and the 103 operating points stay; cheaper time steps moved
+    the thresholds (O25). So the nominal pass stays out of the samples (26 transients would
+    nearly double a sample), with its generator and guard.
 L11. The lane at ss_cold stopped in the sign-off run of plan revision 7: "Fatal: Pclm = -0.0686
     is not positive" for an NMOS of clkbuf in the threshold search of A_E, while the same
     netlist and header ran in the other searches. That run's log said "No compatibility mode

@@ -45,6 +45,9 @@ NOMINAL = ROOT / "benches" / "offset_nominal.inc"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SLICERS = ("ae", "be", "ao", "bo", "e")   # the lane's slicer order (A_E B_E A_O B_O E), also bench offset's post's
 REMEDY = "run make offset-nominal"
+# what ngspice prints where a line of a .control script failed and the script went on (an
+# unknown vector or index, a syntax error): the figures after it can't be trusted
+SCRIPT_ERROR = re.compile(r"^(?:Error\b|PPerror\b|Warning from checkvalid\b).*$", re.M)
 
 # the pass's values, in the deck's names of_<key> (vectors of five, order A_E B_E A_O B_O E)
 QUANTITIES = (
@@ -680,6 +683,10 @@ def parse_run(text):
         raise NominalError("not a completed nominal-only run of bench offset (no of_nominal_only = 1)")
     if re.search(r"^of_done = ", text, re.M):
         raise NominalError("the run is a mismatch sample's, not a nominal-only run")
+    bad = SCRIPT_ERROR.findall(text)
+    if bad:
+        raise NominalError("the deck's control script reported %d error(s) and carried on, first: %s"
+                           % (len(bad), bad[0].strip()))
     e = {"vdd": float(_fmt(get("of_nom_vdd"))), "temp": float(_fmt(get("of_nom_temp")))}
     for q, _ in QUANTITIES:
         e[q] = []

@@ -98,6 +98,11 @@ def _edit(old, new):
     ("of_side_0 = 1\n", "of_side_0 = -1\n"),     # A measured at trim - n
     ("of_side_4 = 1\n", ""),                     # a side missing
     ("of_tt_1 = -5\n", "of_tt_1 = 17\n"),        # B's top point above its trim: not trim - n
+    # the control script went on past a failed line (ngspice's own messages)
+    ("of_done = 1\n", "Error getting index.\nof_done = 1\n"),
+    ("of_done = 1\n", "PPerror: syntax error in line segment\nof_done = 1\n"),
+    ("of_done = 1\n", "Warning from checkvalid: vector sk_x is not available or has zero length.\n"
+                     "of_done = 1\n"),
 ])
 def test_missing_or_garbled_input_fails(old, new):
     with pytest.raises(ob.OffsetError):

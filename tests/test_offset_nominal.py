@@ -227,6 +227,7 @@ def _run_edit(old, new):
     ("of_tran_tn0 = 8\n", "of_tran_tn0 = 0\n"),                       # no transients
     ("of_unresolved = 0\n", "of_unresolved = -1\n"),                  # not a count
     ("of_nominal_only = 1\n", "of_nominal_only = 1\nof_done = 1\n"),  # a sample's output
+    ("of_unresolved = 0\n", "Error getting index.\nof_unresolved = 0\n"),  # the script went on
 ])
 def test_parse_run_refuses_a_garbled_or_incomplete_run(old, new):
     with pytest.raises(on.NominalError):

@@ -1,26 +1,71 @@
 * offset_thr_outside: benches/offset_thresholds.inc with a threshold outside 16 times its range:
-* the slicers of offset_thr_ranges.sp; B_O (-13.6 mV) searched over -40..-38 mV, then -43..-35 and
-* -55..-23 mV: the run must stop with an error, and print no threshold.
+* the slicers of offset_thr_ranges.sp; B_O (-13.6 mV) searched in a range of -40..-38 mV, so within
+* -55..-23 mV at most: the run must stop with an error, and print no threshold.
 vdd_slc vdd_slc 0 1.8
+vdd_dac vdd_dac 0 1.8
+* the code-bit sources of benches/offset_codes.inc; u: the code read back from its bits
+vcae0 cae0 0 0
+vcae1 cae1 0 0
+vcae2 cae2 0 0
+vcae3 cae3 0 0
+vcae4 cae4 0 0
+vcae5 cae5 0 0
+vcae6 cae6 0 0
+vcae7 cae7 0 0
+bu_ae u_ae 0 v = '1*v(cae0)/1.8 + 2*v(cae1)/1.8 + 4*v(cae2)/1.8 + 8*v(cae3)/1.8 + 16*v(cae4)/1.8 + 32*v(cae5)/1.8 + 64*v(cae6)/1.8 + 128*v(cae7)/1.8'
+ru_ae u_ae 0 1k
+vcbe0 cbe0 0 0
+vcbe1 cbe1 0 0
+vcbe2 cbe2 0 0
+vcbe3 cbe3 0 0
+vcbe4 cbe4 0 0
+vcbe5 cbe5 0 0
+vcbe6 cbe6 0 0
+vcbe7 cbe7 0 0
+bu_be u_be 0 v = '1*v(cbe0)/1.8 + 2*v(cbe1)/1.8 + 4*v(cbe2)/1.8 + 8*v(cbe3)/1.8 + 16*v(cbe4)/1.8 + 32*v(cbe5)/1.8 + 64*v(cbe6)/1.8 + 128*v(cbe7)/1.8'
+ru_be u_be 0 1k
+vcao0 cao0 0 0
+vcao1 cao1 0 0
+vcao2 cao2 0 0
+vcao3 cao3 0 0
+vcao4 cao4 0 0
+vcao5 cao5 0 0
+vcao6 cao6 0 0
+vcao7 cao7 0 0
+bu_ao u_ao 0 v = '1*v(cao0)/1.8 + 2*v(cao1)/1.8 + 4*v(cao2)/1.8 + 8*v(cao3)/1.8 + 16*v(cao4)/1.8 + 32*v(cao5)/1.8 + 64*v(cao6)/1.8 + 128*v(cao7)/1.8'
+ru_ao u_ao 0 1k
+vcbo0 cbo0 0 0
+vcbo1 cbo1 0 0
+vcbo2 cbo2 0 0
+vcbo3 cbo3 0 0
+vcbo4 cbo4 0 0
+vcbo5 cbo5 0 0
+vcbo6 cbo6 0 0
+vcbo7 cbo7 0 0
+bu_bo u_bo 0 v = '1*v(cbo0)/1.8 + 2*v(cbo1)/1.8 + 4*v(cbo2)/1.8 + 8*v(cbo3)/1.8 + 16*v(cbo4)/1.8 + 32*v(cbo5)/1.8 + 64*v(cbo6)/1.8 + 128*v(cbo7)/1.8'
+ru_bo u_bo 0 1k
+vce0 ce0 0 0
+vce1 ce1 0 0
+vce2 ce2 0 0
+vce3 ce3 0 0
+vce4 ce4 0 0
+vce5 ce5 0 0
+vce6 ce6 0 0
+vce7 ce7 0 0
+bu_e u_e 0 v = '1*v(ce0)/1.8 + 2*v(ce1)/1.8 + 4*v(ce2)/1.8 + 8*v(ce3)/1.8 + 16*v(ce4)/1.8 + 32*v(ce5)/1.8 + 64*v(ce6)/1.8 + 128*v(ce7)/1.8'
+ru_e u_e 0 1k
 vye ye 0 0
 vyo yo 0 0
-vu_ae u_ae 0 0
-vu_be u_be 0 0
-vu_ao u_ao 0 0
-vu_bo u_bo 0 0
-vu_e u_e 0 0
-bae qa_e 0 v = 'v(ye) > 3.0m*(v(u_ae) > 127.5 ? v(u_ae) - 256 : v(u_ae)) + 1.03m ? 1.8 : 0'
-bbe qb_e 0 v = 'v(ye) > 3.2m*(v(u_be) > 127.5 ? v(u_be) - 256 : v(u_be)) - 0.5m ? 1.8 : 0'
-bao qa_o 0 v = 'v(yo) > 2.9m*(v(u_ao) > 127.5 ? v(u_ao) - 256 : v(u_ao)) + 0.3m ? 1.8 : 0'
-bbo qb_o 0 v = 'v(yo) > 3.1m*(v(u_bo) > 127.5 ? v(u_bo) - 256 : v(u_bo)) - 1.2m ? 1.8 : 0'
-be e 0 v = 'v(ye) > 7.0m*(v(u_e) > 127.5 ? v(u_e) - 256 : v(u_e)) + 2.07m ? 1.8 : 0'
-rl1 qa_e 0 1k
-rl2 qb_e 0 1k
-rl3 qa_o 0 1k
-rl4 qb_o 0 1k
-rl5 e 0 1k
+.param ofi_tau=29e-12 ofi_tm=1
+.include offset_ideal_slicers.inc
+xspe ye u_ae u_be qa_e qb_e ofi_pair ga=3.0m ca=1.03m gb=3.2m cb=-0.5m te=1e-10 tau={ofi_tau} tm={ofi_tm}
+xspo yo u_ao u_bo qa_o qb_o ofi_pair ga=2.9m ca=0.3m gb=3.1m cb=-1.2m te=1.1e-9 tau={ofi_tau} tm={ofi_tm}
+xse ye u_e e ofi_err g=7.0m c=2.07m te=1e-10 tau={ofi_tau} tm={ofi_tm}
 .control
-save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc)
+save v(qa_e) v(qb_e) v(qa_o) v(qb_o) v(e) v(vdd_slc) v(xspe.oap) v(xspe.oan) v(xspe.obp) v(xspe.obn) v(xspo.oap) v(xspo.oan) v(xspo.obp) v(xspo.obn) v(xse.op) v(xse.on)
+let of_td = -1 + 0*vector(5)
+let of_timed = 0
+let of_nonmono = 0
 let of_dec = 0*vector(5)
 let of_thr = 0*vector(5)
 let of_unres = 0
@@ -30,14 +75,6 @@ let of_yo = 0
 let of_odd = 1
 let of_e = vector(5) eq 4
 let of_sgn = 1 - 2*((vector(5) eq 1) + (vector(5) eq 3))
-let of_sched_e = vector(3)
-let of_sched_e[0] = 0
-let of_sched_e[1] = 1
-let of_sched_e[2] = 4
-let of_sched_o = vector(3)
-let of_sched_o[0] = 2
-let of_sched_o[1] = 3
-let of_sched_o[2] = -1
 let of_n = 4 - 2*of_e
 let of_base = of_sgn*of_n
 let of_need = 1 + 0*vector(5)
