@@ -16,18 +16,18 @@
 * The probe. Each decision also gives the slicer's decision time t (offset_decide.inc: its
 * StrongARM's outputs 0.9 V apart). A StrongARM regenerates exponentially from the imbalance the
 * input leaves, so near its threshold T the time follows |y - T| = K exp(-t/tau) (tau 29 ps at
-* tt, measured from 16 mV down to 0.06 mV at the top point; doc/failures.rst O25). With the
+* tt, measured from 16 mV down to 0.06 mV at the top point; doc/failures.rst O26). With the
 * nearest decision below T (y_l, t_l) and above (y_h, t_h), T is estimated as
-*   T = y_l + (y_h - y_l) / (1 + exp((t_l - t_h)/tau)),
-* with two decisions on one side only by the same law's extrapolation (at most eight times their
-* distance further), or from one decision by the law's constant learned from the searches of the
-* stage that have ended (data slicers and the error slicer apart), and otherwise by a step towards
-* the other side of of_half/2, then twice the distance from the decision before. The probe is the lattice edge next to the estimate,
-* always strictly inside the interval the decisions so far leave (else that interval's middle, as
-* for every probe of a search after its first four once bracketed), so the estimate only orders
-* the decisions: the bin found is the one that holds the transition,
-* the same bin as a successive approximation over any range, whatever tau (sk_tau) or the
-* estimate. A decision that contradicts an earlier one (a 0 above a 1) is not taken and is
+*   T = y_l + (y_h - y_l) / (1 + exp((t_l - t_h)/tau));
+* with decisions on one side only, by the same law from two of them (once, at most eight times
+* their distance further), or from one by the law's constant learned from the searches of the
+* stage that have ended (data slicers and the error slicer apart), or else by a step towards the
+* other side of of_half/2, then of twice the distance from the decision before. The probe is the
+* lattice edge next to the estimate, always strictly inside the interval the decisions so far
+* leave (else that interval's middle, as for every probe of a search after its first four once
+* bracketed), so the estimate only orders the decisions: the bin found is the one that holds the
+* transition, the same bin as a successive approximation over any range, whatever tau (sk_tau)
+* or the estimate. A decision that contradicts an earlier one (a 0 above a 1) is not taken and is
 * counted in of_nonmono. Out: of_thr (V).
 if (length(of_need) ne 5) or (length(of_ctr) ne 5) or (length(of_half) ne 5) or (length(of_nstep) ne 5) or (length(of_base) ne 5)
   echo "error: offset_thresholds: of_need, of_ctr, of_half, of_nstep and of_base must hold one value a slicer"
