@@ -737,7 +737,15 @@ O28. Bench offset with the threshold search by decision times (benches/offset_th
     but B_O's top point in samples 3 and 4, one bin higher (-296.125 against -296.250 mV and
     -299.125 against -299.250): 0.125 mV, the largest difference; worst residual 9.25 mV in both
     (samples 1..4), step worst 3.41 mV in both. The nominal-only run: 26 transients against 42,
-    the same n, thresholds and gains. The aim of a third of the CPU is missed: a bin needs its
+    the same n, thresholds and gains. In CI (the runs of 910c547 and ccfac28 on one host, 32
+    samples each): every trim and n the same, 11 of 320 thresholds one bin apart (ten of them
+    an odd slicer's top point, one E's), the worst residual 18.88 mV in both; transients 31.9
+    against 50.8 a sample, bench offset 90.1 against 138.0 CPU minutes (0.65). Cause of the odd
+    pair's bins: its decision depends on the even phase's y of the same transient at the
+    microvolt level (sample 3's B_O at its top codes and y = -296.1875 mV decides 1 after an even
+    y of -290 mV and 0 after +280 mV, on both decks), and the old rounds paired B_O with B_E
+    while the new search pairs whatever each phase leads; a threshold that close to a bin edge
+    can take either bin. The aim of a third of the CPU is missed: a bin needs its
     two edge decisions near the threshold (the longest transients), the trim's nine or ten
     decisions are the logic's own, and the 103 operating points stay; cheaper time steps moved
     the thresholds (O25). So the nominal pass stays out of the samples (26 transients would

@@ -46,8 +46,8 @@ import sys
 from pathlib import Path
 
 from .char.runner import echoed
-from .offset_nominal import (NOMINAL, SCRIPT_ERROR, SLICERS, VERSION_CMD, NominalError,
-                             check_sample, guard, load, ngspice_version, parse_run)
+from .offset_nominal import (NOMINAL, SLICERS, VERSION_CMD, NominalError, check_sample, guard,
+                             load, ngspice_version, parse_run, script_errors)
 
 DATA = SLICERS[:4]
 # the side of the trim where the lane uses each slicer: A (and E) at trim + n, B at trim - n
@@ -118,14 +118,6 @@ def dac_profile(text, n_codes):
     return prof
 
 
-def script_errors(text):
-    """Fails where the run's control script reported an error and carried on."""
-    bad = SCRIPT_ERROR.findall(text)
-    if bad:
-        raise OffsetError("the deck's control script reported %d error(s) and carried on, first: %s"
-                          % (len(bad), bad[0].strip()))
-
-
 def figures(text):
     """All figures of one run's output (see the module's docstring), as an ordered dict."""
     def get(name):
@@ -136,7 +128,9 @@ def figures(text):
 
     if get("of_done") != 1:
         raise OffsetError("the deck did not finish")
-    script_errors(text)
+    bad = script_errors(text)
+    if bad:
+        raise OffsetError(bad)
     out = {}
     raw = {}
     for i, s in enumerate(SLICERS):

@@ -49,6 +49,15 @@ REMEDY = "run make offset-nominal"
 # unknown vector or index, a syntax error): the figures after it can't be trusted
 SCRIPT_ERROR = re.compile(r"^(?:Error\b|PPerror\b|Warning from checkvalid\b).*$", re.M)
 
+
+def script_errors(text):
+    """What is wrong where the run's control script reported an error and carried on, or None."""
+    bad = SCRIPT_ERROR.findall(text)
+    if not bad:
+        return None
+    return ("the deck's control script reported %d error(s) and carried on, first: %s"
+            % (len(bad), bad[0].strip()))
+
 # the pass's values, in the deck's names of_<key> (vectors of five, order A_E B_E A_O B_O E)
 QUANTITIES = (
     ("n", "n, the code of 0.85 h0max"),
@@ -683,10 +692,9 @@ def parse_run(text):
         raise NominalError("not a completed nominal-only run of bench offset (no of_nominal_only = 1)")
     if re.search(r"^of_done = ", text, re.M):
         raise NominalError("the run is a mismatch sample's, not a nominal-only run")
-    bad = SCRIPT_ERROR.findall(text)
+    bad = script_errors(text)
     if bad:
-        raise NominalError("the deck's control script reported %d error(s) and carried on, first: %s"
-                           % (len(bad), bad[0].strip()))
+        raise NominalError(bad)
     e = {"vdd": float(_fmt(get("of_nom_vdd"))), "temp": float(_fmt(get("of_nom_temp")))}
     for q, _ in QUANTITIES:
         e[q] = []

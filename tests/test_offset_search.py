@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from nattap.offset_bench import SCRIPT_ERROR
+from nattap.offset_nominal import SCRIPT_ERROR
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -98,7 +98,12 @@ own clock (pending cross_phase_kick, pair_clock).
 Bench offset (32 mismatch samples at tt, one run a sample, on the extraction): each sample trims
 the five slicers with the logic's own search (rtl/offset_cal's algorithm in ngspice control code,
 on the transistors), then measures each slicer's threshold at its trim and at 0.85 h0max (A at
-trim + n, B at trim - n) against the nominal transfer. The nominal pass (mismatch off, the same
+trim + n, B at trim - n) against the nominal transfer. A threshold is the 0.125 mV bin that holds
+the slicer's transition; the search picks its probes by the StrongARMs' decision times (a time
+falls with the log of the overdrive, 29 ps a factor of e at tt) and ends on a 0 and a 1 at the two
+edges of one bin: 28..35 transients a sample where a successive approximation took 49..56, 0.70
+of its CPU side by side on one host, every threshold of samples 1..4 within one bin of it
+(doc/failures.rst O25..O28). The nominal pass (mismatch off, the same
 in every sample) runs once per corner (`make offset-nominal`) into `benches/offset_nominal.inc`,
 which records the slicer cells', the deck's, the run header's, the kit model files' and ngspice's
 digests; every sample checks them all and fails on any difference (review Z1, Z3). At 0.85 h0max
@@ -131,19 +136,25 @@ corners`, doc/notes/corners.md), before plan revision 6. Every block worked ther
 not made is bench model at ss_cold_hv, where the CTLE shows no compression to fit (pending
 `corners_model_ysat`).
 
-CPU: the CI run of commit 172f97a (`.ci/run` on a clean clone with an empty HOME, 8 threads,
-2026-12-22; SIGNOFF OPEN for nattap, SIGNOFF PASS for slicer_pair, rc 0; every figure above
-equal to that run's but the model's drift, 0 against at most 3e-6 %) took 1,709 s wall and 200
-CPU minutes (user and system of `.ci/run` and its children): bench offset about 118 of them (32
-samples of about 222 s on the extraction), bench model about 33, the lane about 30, bench dfe
-about 12, and the faults 50 s wall now that the deser fault is aimed at bench deser_mux. `.ci/run`
-runs the tests and the two configurations side by side after the builds; the run before it
-(86de467, the same figures, the steps in series) took 1,837 s and 213 CPU minutes, and the
-run of 2900943 (the same design; notes changed) 1,876 s and 221 CPU minutes: identical runs
-differ by about 10 % in CPU, so the 30-minute aim on 8 cores is met in one run of three and is
-not held (pending `ci_cpu`). On 2 cores about 200..221 CPU minutes come to about 100..110
-minutes plus the build, inside the 120-minute limit with little room (an estimate, not a 2-core
-run).
+CPU, side by side on one host (8 AMD EPYC threads, 2026-12-22; `.ci/run` on a clean clone with an
+empty HOME; user and system CPU of `.ci/run` and its children):
+
+| CI run | wall | CPU minutes | bench offset (32 samples) | bench model | lane | bench dfe | verdicts |
+|---|---|---|---|---|---|---|---|
+| commit 910c547 (the successive approximation) | 2,027 s | 232.8 | 138.0 | 51.9 | 30.3 | 13.3 | OPEN / PASS, rc 0 |
+| commit ccfac28 (decision-time search) | 1,615 s | 186.0 (0.80) | 90.1 (0.65) | 48.2 | 29.0 | 12.7 | OPEN / PASS, rc 0 |
+| commit ccfac28 pinned to two cores (`taskset -c 0,1 bash .ci/run`) | 4,138 s | 136.0 | 61.6 | 34.9 | 20.6 | 12.0 | OPEN / PASS, rc 0 |
+
+The benches' columns are ngspice's analysis time summed over their runs; the 910c547 run shared
+the host with a few single-thread bench runs for part of its time. The two runs' sign-off reports
+hold the same text for every row but offset_after_trim's lowest sample (5.2505 against 5.2495 mV;
+the worst, 18.88 mV at sample 30, in both); the 30-minute aim on 8 threads is met in the ccfac28
+run. Not met (pending `ci_cpu`): CI with the logic's flow and the
+20 dB lane in at most 0.75 of 910c547's CPU; neither is built, and CI without them is at 0.80.
+Bench offset is 0.65 of its CPU, against an aim of a third (doc/failures.rst O25..O28). The
+run pinned to two cores ends in 69 minutes, within the 100 the project allows itself and CI's
+120; the same work counts about a quarter less CPU there than on 8 busy threads (136.0 against
+186.0 minutes), so only runs made alike are compared.
 
 Plots (each names its run): `doc/channel_loss.png` (the channel's model),
 `doc/eye_tt.png` and `doc/eye_ss_hot.png` (the transistor eye beside the AMI model's, from the CI
