@@ -144,6 +144,7 @@ empty HOME; user and system CPU of `.ci/run` and its children):
 | commit 910c547 (the successive approximation) | 2,027 s | 232.8 | 138.0 | 51.9 | 30.3 | 13.3 | OPEN / PASS, rc 0 |
 | commit ccfac28 (decision-time search) | 1,615 s | 186.0 (0.80) | 90.1 (0.65) | 48.2 | 29.0 | 12.7 | OPEN / PASS, rc 0 |
 | commit ccfac28 pinned to two cores (`taskset -c 0,1 bash .ci/run`) | 4,138 s | 136.0 | 61.6 | 34.9 | 20.6 | 12.0 | OPEN / PASS, rc 0 |
+| commit 40a5b38 (these records; the post's reader of script errors shared), run after them | 1,571 s | 178.7 (0.77) | 87.4 | 37.8 | 31.6 | 11.7 | OPEN / PASS, rc 0 |
 
 The benches' columns are ngspice's analysis time summed over their runs; the 910c547 run shared
 the host with a few single-thread bench runs for part of its time. The two runs' sign-off reports
@@ -154,7 +155,8 @@ run. Not met (pending `ci_cpu`): CI with the logic's flow and the
 Bench offset is 0.65 of its CPU, against an aim of a third (doc/failures.rst O25..O28). The
 run pinned to two cores ends in 69 minutes, within the 100 the project allows itself and CI's
 120; the same work counts about a quarter less CPU there than on 8 busy threads (136.0 against
-186.0 minutes), so only runs made alike are compared.
+186.0 minutes), so only runs made alike are compared; two 8-thread runs of the same design (ccfac28
+and 40a5b38, whose sign-off reports hold the same text for every row) differ by 4 %.
 
 Plots (each names its run): `doc/channel_loss.png` (the channel's model),
 `doc/eye_tt.png` and `doc/eye_ss_hot.png` (the transistor eye beside the AMI model's, from the CI
