@@ -7,7 +7,8 @@
 #                   each corner (generated files, committed), then model/nattap_rx.ibs
 #   make model      the C++ model: build/model/libnattap_model.a, librx_ami.so
 #   make logic      the logic's Verilator harness build/logic/rx_ctrl_tb (links the model's core)
-#   make logic-bench, make reset-test   the logic's benches (also run by sign-off)
+#   make logic-bench, make reset-test   the logic's benches (also run by sign-off; logic-bench
+#                   runs the bench around the model, then prbs_chk's own bench)
 #   make plots      the committed plots that come from runs (each names its run)
 #   make corners    each block's shortest bench at the crossed corners (outside CI; logs in
 #                   build/corners/, recorded in doc/notes/corners.md)
@@ -46,7 +47,7 @@ layout-png:
 	$(MAKE) -s -C layout png
 
 logic-bench: logic
-	$(MAKE) -s -C tb bench
+	$(MAKE) -s -C tb bench prbs
 
 reset-test:
 	$(MAKE) -s -C tb reset
@@ -76,8 +77,10 @@ params: setup model
 	done
 	$(MAKE) -s -C model ibs
 
-# the main job: exits 0 when the lane ran; the tool's lines say which rows are met or missed
-lane: setup model logic
+# the main job: exits 0 when the lane ran; the tool's lines say which rows are met or missed.
+# It builds all it needs on a fresh clone, the drawn slicer pair's layout included (the lane
+# simulates its extraction)
+lane: setup model logic layout
 	@mkdir -p build
 	@s=build/signoff/nattap.sim.lane/spec/lane/tt/lane_summary.json; rm -f $$s; \
 	signoff sim signoff/nattap.toml lane --corner tt 2>&1 | tee build/lane_tt.log; \
@@ -88,7 +91,7 @@ lane: setup model logic
 test: setup apt check-generated model logic
 	$(PY) -m pytest -q
 
-signoff: setup model logic
+signoff: setup model logic layout
 	@for cfg in signoff/*.toml; do case $$cfg in *.limits.toml) continue;; esac; \
 	  signoff run $$cfg || exit 1; done
 

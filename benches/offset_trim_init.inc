@@ -7,7 +7,11 @@
 * opposite sides of N/2; while they do not, the search walks one code further the way the
 * counts point, and fails only at -128 or +127 with a one-sided count (tr_fail = 1, the trim is
 * that end). Of the bracketing pair it keeps the code whose count is nearer N/2, the later code
-* on a tie (the logic's dev <= prev_dev). Besides the trim, each bracketed search leaves tr_ta (its
+* on a tie (the logic's dev <= prev_dev). This is the logic's rule as it behaves without noise:
+* each count here is one decision of a slicer with no noise source, so the two bracketing counts
+* are always 0 and N, a tie, and the search keeps the later code, as the logic does where its
+* noise can't tell the two codes apart (where it can, the logic keeps the nearer code: bench
+* logic, case trim_nearer). Besides the trim, each bracketed search leaves tr_ta (its
 * count at the trim was above N/2: the threshold lies below y there) and tr_nb (the other code of
 * the bracketing pair: the threshold crosses y between tr_trim and tr_nb).
 if tr_ns lt 1

@@ -243,7 +243,7 @@ def run_budget(bp, settings=None, firs=None, codes=None):
              "rj_ui": s.rj_ui, "dj_ui": s.dj_ui, "eo_ui": _eo_ui(prm), "half_window_ui": a_ui,
              "r_design": r, "step_ratio": prm["step_ratio"], "dac_step_v": float(dac.step_at(at["t"])),
              "data_reach_v": dac.data_reach, "err_reach_v": dac.err_up, "h0max_v": s.h0max_v,
-             "trim_headroom_v": s.trim_headroom_v}
+             "trim_headroom_v": s.trim_headroom_v, "ber": s.ber}
     notes = [
         offset_note(s, prm),
         f"LMS h1 spread {s.lms_spread_v * 1e3:.1f} mV: an assumed figure until the logic bench "
@@ -314,7 +314,7 @@ def report(ch):
           f"against R {t['r_design']:.3f}: {mv(t['ratio_v'])}, LMS spread {mv(t['lms_spread_v'])} mV",
           f"  residual offset {mv(t['offset_v'])} mV, late decision {t['late_v'] * 1e6:.2f} uV, "
           f"noise Q {t['q_ber']:.3f} x {t['noise_sigma_v'] * 1e3:.3f} mV = {mv(t['noise_v'])} mV",
-          f"  vertical margin at BER 1e-12 over +-{t['half_window_ui']:.4f} UI: {mv(ch.vmargin_v)} mV; "
+          f"  vertical margin at BER {t['ber']:.0e} over +-{t['half_window_ui']:.4f} UI: {mv(ch.vmargin_v)} mV; "
           f"width {ch.width_ui:.3f} UI (eye open {ch.open_ui:.3f} UI before jitter)",
           f"  error-rate estimate at the chosen phase: 1e{ch.log10_ber:.0f}, assuming the worst "
           f"pattern of the peak distortion at every bit, Gaussian noise sigma "

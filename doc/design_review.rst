@@ -774,3 +774,40 @@ others stand in ``signoff/pending`` or are not yet taken up.
        other on one host (README, CPU), with the 0.75 bar for CI with the flow and the 20 dB lane
        in. Not met: neither is built, and CI without them is above 0.75 of 910c547's.
      - signoff/pending ci_cpu; the README's CPU table names both runs.
+   * - H3
+     - The PRBS31 checker locks on one matching word, whose 16 predictions test only s[0..18] of
+       its 31 register bits: a bit flipped in word 1 then enters the free-running register and is
+       counted 19 or 23 times.
+     - serious
+     - PRBS31 locks after two matching words in a row (32 predictions); PRBS7 stays on one.
+     - prbs_chk's bench (tb/prbs_chk_tb.sv, in bench logic; row logic_prbs_chk_failures): cases
+       lock31_two_words and flip_loading (every bit position of the first four words); bench
+       logic case prbs31_flip_loading on the trained lane model; fault
+       tests/faults/prbs_lock_one_word.patch. The checker as it was fails four of the five cases
+       of prbs_chk's bench (run by hand on a copy; doc/notes/logic.md).
+   * - H12
+     - The trim lands a step off, not half: every converge case of bench logic ends one code from
+       the ideal, hidden by a tolerance of one code.
+     - moderate
+     - The cause found was not the tie rule but the DAC settle: at 10 cycles every count began
+       with one word decided at the previous code, which pulled the end test to its later code
+       (doc/failures.rst R11). Settle 12 (83.5 ns against the DAC's 79.7 ns), the harness's hold
+       80 ns; the tie rule (the count nearer N/2, the later code on an exact tie) stays, and
+       bench offset's copy, which sees no noise and so always ties, says so in its header.
+     - bench logic case trim_nearer (8 of 10 trims on the nearer code, where the counts can tell;
+       6 of 10 with settle 10); training cases hold a trim exact where the counts tell by three
+       standard deviations; fault tests/faults/cal_settle_short.patch.
+   * - H15
+     - The README's main command stops on a fresh clone: no build/layout/slicer_pair.gds.
+     - serious
+     - ``make lane`` (and ``make signoff``) build the layout first.
+     - tests/test_make.py: ``make -n lane`` in a copy of the tracked files with no build/ runs
+       Magic on layout/slicer_pair.tcl before bench lane (it failed before the Makefile's change).
+   * - H16
+     - Small slips: ``checked`` a cycle before the count's carry; the budget's margin line printed
+       1e-12 whatever --ber said; the notes gave R 162 where regs.sv has 183.
+     - minor
+     - One 16-bit saturating add with ``checked`` on the same edge; the margin line prints the
+       rate it was given; the notes restated (R 183, settle 12, ADAPT's time-out 47).
+     - prbs_chk's bench case count_carry (and saturate); tests/test_budget_choose.py
+       test_report_prints_the_rate_it_was_given (both orders of 1e-12 and 1e-6).

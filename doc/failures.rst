@@ -268,6 +268,21 @@ R8. Case ratio_measured_ff_cold failed a first criterion (|h1 - true| <= 1 code)
     step_ratio is a mean over codes -64..63, which leaves 0.85 code at the codes in use. The
     case takes the same W3 tolerance as the other training cases; the criterion was changed
     after it failed, and tb/bench.cpp and the notes say so.
+R9. PRBS31 locked on one matching word (review H3): one word's 16 predictions test only 19 of
+    the register's 31 bits, so a bit in error in the others while loading entered the
+    free-running register, and was counted 84..86 times in prbs_chk's bench (40 of 64 positions).
+    Fix: PRBS31 locks on two matching words in a row (32 predictions); PRBS7 stays on one.
+R10. ``checked`` pulsed a cycle before the count's high byte took its carry, so ``errors`` read
+    256 low on that pulse (review H16). Fix: one 16-bit saturating add, ``checked`` with it.
+R11. The trim landed a step off in every converge case of bench logic (trims 0 against an ideal
+    -1; review H12). The review's cause, two saturated counts tied, did not hold at tt's noise
+    (0.77 mV against a 2.9 mV step: at y = 0 code -1's count is about 60 of 64). The cause: the
+    settle register's 10 cycles gave the DAC 8 x 10 - 12.5 = 67.5 ns, against the harness's
+    76 ns hold (the DAC's full-scale step, now 79.7 ns at ss_hot), so every count began with one
+    word decided at the previous code; that pulls the end test's later code towards N/2 by about
+    7 of 64. Fix: settle 12 (83.5 ns), the harness's hold 80 ns; the trims then land on the
+    nearer code (-1) at all four corners. ADAPT then took 4.1 ms against its 4.2 ms time-out and
+    two alignment cases timed out: the time-out register's default went from 31 to 47 (6.3 ms).
 
 Slicer pair layout (layout/slicer_pair.tcl)
 -------------------------------------------

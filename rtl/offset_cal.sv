@@ -11,9 +11,12 @@
 // and at its neighbour must lie on opposite sides of N/2 (the transition is bracketed); while
 // they do not, the search walks one code further the way the counts point, and fails only at
 // -128 or +127 with a one-sided count ("trim range"). Of the bracketing pair it keeps the code
-// whose count is nearer N/2.
+// whose count is nearer N/2, which is the code whose threshold is nearer y wherever the noise
+// spreads the counts; on a tie (both counts at 0 and N: the noise can't tell) the later code.
 // After every code change the first `settle` cycles of words are not counted (DAC, slicer,
-// deser; see doc/notes/logic.md for the timing). Each word's ones are registered before they
+// deser; see doc/notes/logic.md for the timing): a count that took one word decided at the
+// previous code would pull the later code's count towards N/2 and keep it where the earlier
+// code is the nearer (doc/failures.rst R11). Each word's ones are registered before they
 // are added, and a count is judged on the cycle after its last word (S_EVAL), then acted on
 // (S_DECIDE).
 `default_nettype none

@@ -87,7 +87,10 @@ module regs #(
             ctle_code    <= 3'd7;
             ratio        <= R_DEFAULT;
             n_log2       <= 4'd6;      // N = 64
-            settle       <= 8'd10;     // 80 ns: thdac settles a full-scale step to 0.1 mV in 37..76 ns
+            // 12 cycles: the first word used left deser 8 x 12 - 6 ns after the code change, and
+            // deser's latency (up to 6.5 ns) leaves the DAC 83.5 ns, against thdac's full-scale step
+            // to 0.1 mV in 79.7 ns at ss_hot (A = 0.339); 10 left 67.5 ns (doc/failures.rst R11)
+            settle       <= 8'd12;
             m_log2       <= 4'd11;     // M = 2048 (the h1 spread: doc/notes/logic.md)
             k_blocks     <= 8'd8;
             h0_floor     <= 8'd24;
@@ -96,7 +99,7 @@ module regs #(
             window_log2  <= 4'd6;      // 64 words
             to_wait      <= 8'd0;
             to_cal       <= 8'd3;      // 0.52 ms
-            to_adapt     <= 8'd31;     // 4.2 ms
+            to_adapt     <= 8'd47;     // 6.3 ms: ADAPT takes about 514,000 cycles (4.1 ms) at the defaults
             to_check     <= 8'd3;      // 0.52 ms
             rdata        <= 8'd0;
         end else begin

@@ -2,6 +2,8 @@
 #   make -C tb bench    build, then run the self-checking bench around the model on the four
 #                       committed tables (prints case lines, failures = N, cases = M)
 #   make -C tb reset    the Icarus reset test (prints unknown_outputs = N, outputs_checked = M)
+#   make -C tb prbs     the Icarus bench of prbs_chk alone (prints case lines, prbs_chk_failures = N,
+#                       prbs_chk_cases = M)
 #   make -C tb build    the Verilator harness ../build/logic/rx_ctrl_tb (bench, spread, train)
 #   make -C tb spread   the h1 spread over SEEDS runs at each corner, training on PRBS (31 or 7),
 #                       recorded in doc/notes/logic.md
@@ -26,7 +28,7 @@ TB_H       := harness.h training.h bench.h
 BIN        := $(OUT)/rx_ctrl_tb
 LIB_HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: build bench spread reset lint synth plot clean
+.PHONY: build bench spread reset prbs lint synth plot clean
 
 build: $(BIN)
 
@@ -54,6 +56,14 @@ $(OUT)/reset.vvp: $(RTL) reset_tb.sv
 
 reset: $(OUT)/reset.vvp
 	vvp -n $(OUT)/reset.vvp
+
+$(OUT)/prbs_chk.vvp: ../rtl/prbs_chk.sv prbs_chk_tb.sv
+	@mkdir -p $(OUT)
+	iverilog -g2012 -Wall -Wno-timescale -s prbs_chk_tb -o $@ ../rtl/prbs_chk.sv prbs_chk_tb.sv \
+	    > $(OUT)/iverilog_prbs.log 2>&1 || { cat $(OUT)/iverilog_prbs.log; exit 1; }
+
+prbs: $(OUT)/prbs_chk.vvp
+	vvp -n $(OUT)/prbs_chk.vvp
 
 lint:
 	verilator --lint-only -Wall --top-module rx_ctrl $(RTL)

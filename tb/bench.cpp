@@ -2,7 +2,10 @@
 // over seeds (mode `spread`). Each case runs rx_ctrl from reset on one corner's table and checks
 // what it ends with against the model's ideal, computed from the same table:
 //   trim of slicer s:  the code whose threshold (plus any added offset) is nearest the CTLE's
-//                      offset, which y is with the input shorted;
+//                      offset, which y is with the input shorted; exact where the noise lets
+//                      the counts tell the two codes that bracket y apart (tells(): their
+//                      expected counts' distances from N/2 differ by more than three standard
+//                      deviations of the difference), else within one code;
 //   h1 at y:           ysat/2 (tanh((h0 + h1)/ysat) - tanh((h0 - h1)/ysat)), the half distance
 //                      between the compressed levels y(1 after 1) and y(1 after 0), which is also
 //                      where the best threshold of A (+h1) and B (-h1) lies;
@@ -43,6 +46,7 @@ const int kRefMain = 1;
 
 struct Expect {
     std::array<int, 5> trims{}, codes{};   // ideal trims, ideal data codes (ce: L++)
+    std::array<bool, 5> tells{};            // the trim's counts can tell its bracketing codes apart
     double h1_y = 0, h1_true = 0;           // h1 at y (V), in data codes (fractional, A_E)
     double aim = 0;                         // the logic's aim with its R (data codes, fractional)
     double w3 = 0;                          // |aim - h1_true|, data codes
@@ -51,12 +55,35 @@ struct Expect {
                                             //   one h1 code to both phases, whose steps differ
 };
 
+// offset_cal's counts of N samples at the two codes that bracket y (threshold below and above):
+// each expected count N Phi((y - T) / sigma), its variance N p (1 - p); the logic keeps the code
+// whose count lies nearer N/2. True when the two distances from N/2 differ by more than three
+// standard deviations of their difference, so that the noise lets the counts tell.
+bool tells(const Params& p, Slicer s, double y, double sigma, int n) {
+    int lo = -128;
+    while (lo < 126 && nattap::threshold(p, s, lo + 1) <= y) ++lo;
+    if (nattap::threshold(p, s, lo) > y || nattap::threshold(p, s, lo + 1) <= y) return false;   // off the range
+    double dev[2], var = 0;
+    for (int i = 0; i < 2; ++i) {
+        const double q = 0.5 * std::erfc(-(y - nattap::threshold(p, s, lo + i)) / (sigma * std::sqrt(2.0)));
+        dev[i] = std::fabs(n * q - n / 2.0);
+        var += n * q * (1 - q);
+    }
+    return std::fabs(dev[0] - dev[1]) > 3 * std::sqrt(var);
+}
+
+const int kCalN = 64;   // N of offset_cal at the register's reset value (regs.sv: n_log2 6)
+
 Expect expect(const Params& p, const std::vector<double>& cur, int main, int R,
-              const std::array<double, 5>& extra) {
+              const std::array<double, 5>& extra, int ctle_code = 7) {
     Expect x;
     const double h0 = cur.at(main), h1 = (main + 1 < static_cast<int>(cur.size())) ? cur[main + 1] : 0.0;
     const double off = p.ctle_offset_v;
-    for (int s = 0; s < 5; ++s) x.trims[s] = best_code(p, static_cast<Slicer>(s), off - extra[s]);
+    const double sigma = p.ctle.at(ctle_code).noise_out_vrms;
+    for (int s = 0; s < 5; ++s) {
+        x.trims[s] = best_code(p, static_cast<Slicer>(s), off - extra[s]);
+        x.tells[s] = tells(p, static_cast<Slicer>(s), off - extra[s], sigma, kCalN);
+    }
     const double ypp = y_level(p, h0 + h1), ymp = y_level(p, h0 - h1);
     x.h1_y = (ypp - ymp) / 2;
     x.codes[0] = best_code(p, nattap::A_E, off + x.h1_y - extra[0]);
@@ -122,8 +149,9 @@ Result check_converged(const Outcome& o, const Expect& x) {
         return {false, fmt("h1 %d is not round((L++ - L-+) R / 2048) = %lld from the levels %d/16 and %d/16: ",
                            o.h1, h1_rtl, o.lpp_q4, o.lmp_q4) + d};
     for (int s = 0; s < 5; ++s)
-        if (std::abs(o.trims[s] - x.trims[s]) > 1)
-            return {false, fmt("trim of slicer %d is %d, ideal %d: ", s, o.trims[s], x.trims[s]) + d};
+        if (std::abs(o.trims[s] - x.trims[s]) > (x.tells[s] ? 0 : 1))
+            return {false, fmt("trim of slicer %d is %d, ideal %d (%s): ", s, o.trims[s], x.trims[s],
+                               x.tells[s] ? "the counts tell, exact" : "the counts can't tell, within one") + d};
     if (std::fabs(o.h1 - x.aim) > 1.0)
         return {false, fmt("h1 %d is not within one code of the logic's aim %.2f: ", o.h1, x.aim) + d};
     // the data codes: one step, plus the W3 term where the logic runs its one R
@@ -207,6 +235,47 @@ int run_bench(const std::map<std::string, Params>& tables, const std::string& tr
                                   o.status().c_str(), o.slicer, static_cast<unsigned long long>(o.cycles),
                                   static_cast<unsigned long long>(o.bound));
         return {o.status() == "CAL, trim range" && o.slicer == nattap::B_O, d};
+    });
+
+    // the trim's end test (review H12): after seven halvings from 0 the search stands on an odd
+    // code and compares it with the even neighbour it steps to, the later code. Each slicer's
+    // offset puts y 1.5 noise sigmas from an odd code's threshold, on the side of the even one
+    // (run a: above code 5, towards 6; run b: below code -7, towards -8; the slicers alternate,
+    // and the two runs swap them): the odd code is the nearer. The rule (the count nearer N/2)
+    // picks it with about 98.6 % probability a slicer (the counts' difference 2.2 standard
+    // deviations), so the case asks for 8 of the 10 trims on the nearer code and none more than
+    // one code off. A count that starts with one word of the previous code (a settle shorter
+    // than the DAC's) pulls the later code's count towards N/2 by about 7 of 64 and picks the
+    // even code about 9 times in 10 (doc/failures.rst R11).
+    guard("trim_nearer", [&]() -> Result {
+        const Params& p = tables.at("tt");
+        const double sigma = p.ctle.at(7).noise_out_vrms;
+        int nearer = 0, off_by_more = 0;
+        std::string d;
+        for (int run = 0; run < 2; ++run) {
+            std::array<double, 5> off{};
+            std::array<int, 5> want{};
+            for (int sl = 0; sl < 5; ++sl) {
+                const bool up = ((sl + run) % 2) == 0;
+                const auto sv = static_cast<Slicer>(sl);
+                const int c = up ? 5 : -7;
+                const double y = nattap::threshold(p, sv, c) + (up ? 1.5 : -1.5) * sigma;
+                off[sl] = p.ctle_offset_v - y;                  // the slicer sees y - extra
+                want[sl] = best_code(p, sv, y);
+            }
+            LaneSetup s = lane_setup(7, kRefPulse, kRefMain, 25 + run, 0, 31);
+            s.lane.extra_offset_v = off;
+            Outcome o = run_training(p, s, {}, 2);
+            for (int sl = 0; sl < 5; ++sl) {
+                nearer += o.trims[sl] == want[sl];
+                off_by_more += std::abs(o.trims[sl] - want[sl]) > 1;
+            }
+            d += fmt("%srun %c: trims %s, nearer codes %s, ended %s", run ? "; " : "", run ? 'b' : 'a',
+                     codes_str(o.trims).c_str(), codes_str(want).c_str(), o.status().c_str());
+        }
+        return {nearer >= 8 && off_by_more == 0,
+                fmt("%d of 10 trims on the nearer code (at least 8), %d more than one code off: ", nearer,
+                    off_by_more) + d};
     });
 
     // each time-out, with a small time-out register
@@ -330,6 +399,25 @@ int run_bench(const std::map<std::string, Params>& tables, const std::string& tr
     };
     guard("prbs7_errors", [&]() { return injected(7, 5, 81); });
     guard("prbs31_errors", [&]() { return injected(31, 7, 82); });
+
+    // PRBS31: one bit flipped while the checker loads (8-bit words 2..5 of CHECK, bit 6: the
+    // register bits s[19..30] that one word's predictions leave untested fall among them), one
+    // after its lock: only the one after the lock is counted, once (review H3)
+    guard("prbs31_flip_loading", [&]() -> Result {
+        std::string d;
+        bool pass = true;
+        for (int k = 2; k <= 5; ++k) {
+            LaneSetup s = lane_setup(7, kRefPulse, kRefMain, 83 + k, 0, 31);
+            s.flips_loading.push_back({k, 6});
+            s.flips.push_back({40, 3});
+            Outcome o = run_training(tables.at("tt"), s, {}, 2);
+            const bool ok = o.flips == 2 && o.errors == 1u && o.status() == "CHECK, bit errors";
+            pass = pass && ok;
+            d += fmt("%sword %d: %d flipped, %u counted, ended %s", k > 2 ? "; " : "", k, o.flips, o.errors,
+                     o.status().c_str());
+        }
+        return {pass, d};
+    });
 
     // h1 of negative sign
     guard("h1_negative", [&]() -> Result {

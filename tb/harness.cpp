@@ -95,6 +95,15 @@ void Harness::draw_word() {
             }
             case QFault::none: break;
         }
+        if (check_word_ < 0) check_word_ = static_cast<std::int64_t>(words_);
+        if (!s_.flips_loading.empty() && !locked()) {
+            const std::int64_t k = static_cast<std::int64_t>(words_) - check_word_;
+            for (const auto& f : s_.flips_loading)
+                if (f.first == k) {
+                    q = static_cast<std::uint8_t>(q ^ (1u << f.second));
+                    ++flips_done_;
+                }
+        }
         if (!s_.flips.empty() && locked()) {
             if (lock_word_ < 0) lock_word_ = static_cast<std::int64_t>(words_);
             const std::int64_t k = static_cast<std::int64_t>(words_) - lock_word_;

@@ -39,7 +39,7 @@ enum class QFault { none, stuck0, inverted, reversed };
 
 struct LaneSetup {
     nattap::SymbolLane::Config lane;
-    double dac_settle_s = 76e-9;        // thdac: a full-scale step to 0.1 mV, 76 ns at ss_hot (doc/notes/slicer.md)
+    double dac_settle_s = 80e-9;        // thdac: a full-scale step to 0.1 mV, 79.7 ns at ss_hot (A = 0.339, doc/failures.rst O22)
     double deser_latency_s = 6e-9;      // deser's latency, 5.6..6.5 ns over the corners
     int err_late_words = 0;             // err_s delayed by this many 8-bit words; -1: one word
                                         // early (err_s of the next word with this word's q)
@@ -47,6 +47,9 @@ struct LaneSetup {
     QFault check_fault = QFault::none;
     // q bits flipped after CHECK's lock: (8-bit word index counted from the lock, bit 0..7)
     std::vector<std::pair<int, int>> flips;
+    // q bits flipped in CHECK before the lock: (8-bit word index counted from CHECK's first
+    // word, bit 0..7); applied only while the checker has not locked
+    std::vector<std::pair<int, int>> flips_loading;
 };
 
 struct TraceRow {
@@ -108,6 +111,7 @@ private:
     nattap::SymbolLane::Word held_{};   // err_s one word early: the word drawn ahead
     bool have_held_ = false;
     std::int64_t lock_word_ = -1;       // words_ when the lock in CHECK was first seen
+    std::int64_t check_word_ = -1;      // words_ when CHECK was first seen
     int flips_done_ = 0;
     int last_state_ = -1;
 };

@@ -67,6 +67,17 @@ def test_phase_is_the_eye_centre_not_the_peak(offset_v, used, note):
     assert f"residual offset {used * 1e3:.1f} mV, late decision" in text
 
 
+@pytest.mark.parametrize("ber, printed, other", [(1e-12, "BER 1e-12 ", "BER 1e-06"),
+                                                  (1e-6, "BER 1e-06 ", "BER 1e-12")])
+def test_report_prints_the_rate_it_was_given(ber, printed, other):
+    # review H16: the margin's line once said 1e-12 whatever --ber asked for
+    ch = run_budget(board({4: TRIANGLE}), Settings(ber=ber), firs=[(0, 1, 0)])
+    text = "\n".join(report(ch))
+    assert printed in text and other not in text
+    # a looser rate asks for less noise margin: Q 4.753 at 1e-6 against 7.034 at 1e-12
+    assert ch.terms["q_ber"] == pytest.approx(7.034 if ber == 1e-12 else 4.753, abs=0.001)
+
+
 GOOD = [0, 0, 0.20, 0.10, 0.02, 0.01, 0]
 BAD = [0, 0, 0.20, 0.10, 0.06, 0.05, 0]
 

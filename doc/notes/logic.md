@@ -20,11 +20,14 @@ flops; the reset test shows none of them unknown after reset.
   q2 of its own 8-bit word: err[0] is the error decision of word bit 2 (previous bit 1), err[1]
   that of word bit 10 (previous bit 9). word_valid rises once both halves are in.
 - **DAC settling.** After a code change offset_cal and lms use no word for `settle` cycles
-  (register 7, default 10: thdac settles a full-scale step to 0.1 mV in 37..76 ns, doc/notes/slicer.md; the bench's harness holds each code change back 76 ns). With settle S, the first word used left deser at least 8 S - 6 ns
+  (register 7, default 12). With settle S, the first word used left deser at least 8 S - 6 ns
   after the change (offset_cal and lms both register a word's count or pattern match before
   using it, which the wait counts). With deser's latency of 5.6 to 6.5 ns
-  (doc/notes/deser.md) the DAC and slicer get 8 S - 12.5 ns: 19.5 ns at S = 4. The harness
-  applies a new code 15 ns after the logic sets it.
+  (doc/notes/deser.md) the DAC and slicer get 8 S - 12.5 ns: 83.5 ns at S = 12, against
+  thdac's full-scale step to 0.1 mV in 79.7 ns at ss_hot (A = 0.339, doc/failures.rst O22).
+  The bench's harness holds each code change back 80 ns. The former default of 10 left
+  67.5 ns: every count began with one word decided at the previous code, and the trim landed a
+  step off (doc/failures.rst R11).
 - **Training pattern.** The far end sends PRBS31 while the logic trains (register 0 bit 1 sets
   the checker to it). Trained on PRBS7, h1 comes out about 0.6 code low (table below); the cause
   is the pattern's seven-bit state, which ties each LMS sample's ISI to the last one's.
@@ -38,9 +41,9 @@ flops; the reset test shows none of them unknown after reset.
 | 2 | cause | ro | 0 | 0 none, 1 time-out, 2 trim range, 3 saturated, 4 h0 floor, 5 bit errors, 6 forced, 7 err_s alignment |
 | 3 | flags | ro | 0 | bit 0 trim range, 1 saturated or a data code clipped, 2 h0 floor, 3 PRBS lock lost, 4 CAL passed, 5 ADAPT passed, 6 CHECK passed, 7 err_s alignment |
 | 4 | ctle_code | rw | 7 | bits 2:0, straight to the CTLE |
-| 5 | R | rw | 162 | error step / data step x 64; one value for every corner (W3): 64 x 2.5384, the mean of the four committed tables' step_ratio (bench case r_default holds it to them) |
+| 5 | R | rw | 183 | error step / data step x 64; one value for every corner (W3): 64 x 2.8548, the mean of the four committed tables' step_ratio (bench case r_default holds it to them) |
 | 6 | N | rw | 6 | log2 of the samples a trim count takes (3..12) |
-| 7 | settle | rw | 10 | cycles after a DAC code change before words are used (80 ns against thdac's 37..76 ns) |
+| 7 | settle | rw | 12 | cycles after a DAC code change before words are used (83.5 ns for the DAC against thdac's 36.8..79.7 ns) |
 | 8 | M | rw | 11 | log2 of the updates an LMS block takes (2..11) |
 | 9 | K | rw | 8 | LMS blocks (even, at least 2) |
 | 10 | h0 floor | rw | 24 | error codes; (L++ - trim_E) + (L-+ - trim_E), 2 h0, must exceed it |
@@ -49,7 +52,7 @@ flops; the reset test shows none of them unknown after reset.
 | 13 | window | rw | 6 | log2 of the relock window in words (1..8) |
 | 14 | WAIT_CM | rw | 0 | added wait, units of 2^14 cycles (the 16-unit minimum stays) |
 | 15 | CAL time-out | rw | 3 | (v + 1) x 2^14 cycles |
-| 16 | ADAPT time-out | rw | 31 | (v + 1) x 2^14 cycles (4.2 ms) |
+| 16 | ADAPT time-out | rw | 47 | (v + 1) x 2^14 cycles (6.3 ms, against ADAPT's 4.1 ms at the defaults) |
 | 17 | CHECK time-out | rw | 3 | (v + 1) x 2^14 cycles |
 | 18 | h1 | ro | 0 | data codes, signed |
 | 19, 20 | errors | ro | 0 | PRBS bit errors, low and high byte (16-bit saturating) |
@@ -99,27 +102,35 @@ before it both 1) and L-+ (the bit 1, the one before it 0), each for a block of 
 - fails: "saturated" (ce would pass -128 / +127: the error slicer cannot reach the level), "err_s alignment",
   "h0 floor".
 Before the first block ce sits at trim_E + floor / 2 until 16 ones of the data have e = 1 (the far
-end sends). ADAPT takes about 250,000 cycles (2.0 ms) with the defaults.
+end sends). ADAPT takes about 517,000 cycles (4.1 ms) with the defaults (rx_ctrl_tb train on the
+tt table, ctle code 7: ADAPT from 2.107 to 6.242 ms); about 37,000 attempts of settle + 1.9
+cycles each on average.
 
 **prbs_chk** (W2). Self-synchronising, PRBS7 or PRBS31 by register 0 bit 1. Loading: the history
-takes the received bits until one whole 16-bit word equals its prediction from the bits before
-it, with the register (the last 7 or 31 bits) not all zero. Locked: the history runs free on its
-own predictions, and each received bit that differs counts once. More than `relock limit` words
-with an error in a window drop it back to loading. Three stages: predict, flag and count the
-word's errors, add them (the count's high byte takes the low byte's carry a cycle later).
+takes the received bits; a 16-bit word matches when it equals its prediction from the bits
+before it, with the register (the last 7 or 31 bits) not all zero. PRBS7 locks on one matching
+word (its 16 predictions test all 7 register bits); PRBS31 on two in a row (one word's 16
+predictions test only bits s[0..18] of the 31; two words test all 31: review H3). Locked: the
+history runs free on its own predictions, and each received bit that differs counts once. More
+than `relock limit` words with an error in a window drop it back to loading. Three stages:
+predict, flag and count the word's errors, add them to the 16-bit saturating count in one add,
+with `checked` on the same edge (review H16: the count's high byte once took its carry a cycle
+after `checked`).
 
 ## Benches
 
 **Bench logic** (`make -s -C tb bench`; `../build/logic/rx_ctrl_tb bench --params-dir
-../model/params`): 19 cases on the four committed tables; each runs rx_ctrl from reset on the
-model's SymbolLane, closed through the DACs' 15 ns and deser's 6 ns. It prints
+../model/params`): 31 cases on the four committed tables; each runs rx_ctrl from reset on the
+model's SymbolLane, closed through the DACs' 80 ns and deser's 6 ns. It prints
 `case NAME: pass|FAIL (why)`, then `failures = N` and `cases = M`, and writes the training trace
 of case converge_tt (build/logic/trace_tt.csv; `make -C tb plot` makes doc/training_trace.png
 from it). The model's ideal, from the same table: each slicer's trim is the code whose threshold
 is nearest the CTLE's offset; h1 at y is ysat/2 (tanh((h0 + h1)/ysat) - tanh((h0 - h1)/ysat)),
 the half distance of the compressed levels; the data codes are those nearest offset +- h1 at y;
 the logic's aim is (L++ - L-+) x R / 128 with the error slicer's fractional codes at the two
-levels. A training case passes when it ends DONE, every trim is within one code of the ideal, h1
+levels. A training case passes when it ends DONE, every trim is the ideal where the noise lets
+the counts tell its two bracketing codes apart (their expected distances from N/2 more than three
+standard deviations apart) and within one code of it elsewhere, h1
 is within one code of the logic's aim and equals round((L++ - L-+) R / 2048) from the levels it
 reads back, and the data codes are within one code plus the W3 term (what the one R leaves,
 |aim - true h1|) of the ideal.
@@ -144,6 +155,20 @@ and deser's rank 1 were rebuilt, doc/failures.rst D7): 29 cases, 0 failures, 110
 | prbs7_errors, prbs31_errors | 5 and 7 bits of q flipped after the lock | pass: 5 and 7 counted, FAIL "CHECK, bit errors" |
 | h1_negative | h1 = -0.4 h0 at ss_cold | pass (h1 -27, aim -27.04, +5.5 mV) |
 | check_stuck0, check_inverted, check_reversed | the stream in CHECK dead, inverted, bit-reversed | pass: FAIL "CHECK, time-out", never locked |
+| trim_nearer | y 1.5 noise sigmas from an odd code's threshold towards the even neighbour (the end test's later code), every slicer, two runs with the sides swapped (review H12) | at least 8 of 10 trims on the nearer code, none more than one code off |
+| prbs31_flip_loading | PRBS31: one bit flipped in 8-bit word 2, 3, 4 or 5 of CHECK before the lock, one after it (review H3) | exactly the one after the lock counted, FAIL "CHECK, bit errors" |
+
+The rows above the last two are the figures of 2026-12-21; the bench's own lines give each run's.
+
+**prbs_chk's bench** (`make -s -C tb prbs`, Icarus; also run by `make logic-bench`): prbs_chk
+alone, one word a cycle from the recurrence itself. lock31_two_words (locked after 2 words of
+fill and 2 matching), lock7_one_word, flip_loading (one bit in error at each of the 64 positions
+of the first four words, then one after the lock: exactly one counted, lock kept), count_carry
+(`errors` against the bench's own sum at every `checked` pulse across the carry into bit 8),
+saturate (67,200 bits in error: 65,535). Prints `prbs_chk_failures = N`, `prbs_chk_cases = M`.
+The checker before H3 and H16 (one matching word, the split count) fails four of the five
+(lock31_two_words; flip_loading at 40 of 64 positions, 84..86 counted; count_carry at 1 pulse;
+saturate at 256 pulses).
 
 **Training run** (the lane bench's; `build/logic/rx_ctrl_tb train --params FILE --ctle-code N
 --fir A,B,C [--cursors FILE] --out codes.json [--seed S] [--word-offset K] [--prbs 31|7]
@@ -190,9 +215,11 @@ With PRBS31 the spread of h1 is the budget's LMS term: sd 1.15 mV at most (ss_co
 
 ### The one ratio R (W3)
 
-R = 162 (2.531) on every corner; the tables' ratios are 2.4225 (ss_cold) to 2.6134 (tt). The
-h1 error it leaves, |aim - true h1| of the bench's cases (the W3 term above): tt 6.7 mV, ss_hot
-2.6 mV, ss_cold 5.4 mV, ff_cold 12.8 mV at h1 = 100 mV; 12.2 mV at h1 = 255 mV (ss_hot). Part of
+R = 183 (2.8548, regs.sv's R_DEFAULT) on every corner; the committed tables' ratios are 2.6359
+(ff_cold) to 3.0314 (ss_hot). The h1 error it leaves, |aim - true h1| of the bench's cases (the
+W3 term, bench logic's lines of this revision): tt 3.6 mV, ss_hot 7.5 mV, ss_cold 9.9 mV,
+ff_cold 2.7 mV at h1 = 100 mV; 3.7 mV at h1 = 255 mV (ss_hot). (The figures first written here,
+R = 162 from the tables of an earlier revision, were stale: review H16.) Part of
 it is the ratios' spread (7.5 % since the clock path was rebuilt, 1.4 % before), the rest the
 DAC's steps at the codes in use against the tables' mean over codes -64..63. The budget carries
 the term at each corner (budget/choose.py, r_design).
