@@ -99,7 +99,7 @@ module regs #(
             window_log2  <= 4'd6;      // 64 words
             to_wait      <= 8'd0;
             to_cal       <= 8'd3;      // 0.52 ms
-            to_adapt     <= 8'd47;     // 6.3 ms: ADAPT takes about 514,000 cycles (4.1 ms) at the defaults
+            to_adapt     <= 8'd47;     // 6.3 ms: ADAPT takes about 517,000 cycles (4.1 ms) at the defaults
             to_check     <= 8'd3;      // 0.52 ms
             rdata        <= 8'd0;
         end else begin

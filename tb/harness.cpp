@@ -95,23 +95,20 @@ void Harness::draw_word() {
             }
             case QFault::none: break;
         }
-        if (check_word_ < 0) check_word_ = static_cast<std::int64_t>(words_);
-        if (!s_.flips_loading.empty() && !locked()) {
-            const std::int64_t k = static_cast<std::int64_t>(words_) - check_word_;
-            for (const auto& f : s_.flips_loading)
+        // the flips of a list whose 8-bit word index, counted from `from`, is this word's
+        auto flip = [&](const std::vector<std::pair<int, int>>& list, std::int64_t from) {
+            const std::int64_t k = static_cast<std::int64_t>(words_) - from;
+            for (const auto& f : list)
                 if (f.first == k) {
                     q = static_cast<std::uint8_t>(q ^ (1u << f.second));
                     ++flips_done_;
                 }
-        }
+        };
+        if (check_word_ < 0) check_word_ = static_cast<std::int64_t>(words_);
+        if (!locked()) flip(s_.flips_loading, check_word_);
         if (!s_.flips.empty() && locked()) {
             if (lock_word_ < 0) lock_word_ = static_cast<std::int64_t>(words_);
-            const std::int64_t k = static_cast<std::int64_t>(words_) - lock_word_;
-            for (const auto& f : s_.flips)
-                if (f.first == k) {
-                    q = static_cast<std::uint8_t>(q ^ (1u << f.second));
-                    ++flips_done_;
-                }
+            flip(s_.flips, lock_word_);
         }
     }
     top_->q = q;

@@ -93,7 +93,18 @@ module prbs_chk_tb;
         repeat (5) @(negedge clk);
     endtask
 
-    int lock_at, first_err, total, nflip;
+    // clean words from a fresh start: the index of the word after which `locked` is first seen
+    // (-1: not within 12 words)
+    task automatic lock_word(input bit s31, input logic [30:0] seed, output int at);
+        begin_run(s31, seed);
+        at = -1;
+        for (int w = 0; w < 12 && at < 0; w++) begin
+            send(16'd0);
+            if (locked) at = w;
+        end
+    endtask
+
+    int lock_at, total, nflip;
     logic [15:0] f;
     string bad_pos;
 
@@ -102,21 +113,11 @@ module prbs_chk_tb;
         rst_n = 1'b1;
 
         // PRBS31: locked first seen after word index 3 (fill 0, 1; matching 2, 3)
-        begin_run(1'b1, 31'h5A5A5A5);
-        lock_at = -1;
-        for (int w = 0; w < 12 && lock_at < 0; w++) begin
-            send(16'd0);
-            if (locked) lock_at = w;
-        end
+        lock_word(1'b1, 31'h5A5A5A5, lock_at);
         report("lock31_two_words", lock_at == 3,
                $sformatf("locked after word %0d, counted from 0 (fill 0 and 1, matching 2 and 3: 3)", lock_at));
 
-        begin_run(1'b0, 31'h55);
-        lock_at = -1;
-        for (int w = 0; w < 12 && lock_at < 0; w++) begin
-            send(16'd0);
-            if (locked) lock_at = w;
-        end
+        lock_word(1'b0, 31'h55, lock_at);
         report("lock7_one_word", lock_at == 2,
                $sformatf("locked after word %0d, counted from 0 (fill 0 and 1, matching 2: 2)", lock_at));
 
