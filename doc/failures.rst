@@ -283,6 +283,12 @@ R11. The trim landed a step off in every converge case of bench logic (trims 0 a
     7 of 64. Fix: settle 12 (83.5 ns), the harness's hold 80 ns; the trims then land on the
     nearer code (-1) at all four corners. ADAPT then took 4.1 ms against its 4.2 ms time-out and
     two alignment cases timed out: the time-out register's default went from 31 to 47 (6.3 ms).
+R12. The planted fault prbs_lock_one_word (tests/faults) failed to build instead of failing the
+    row: it dropped the only read of ``match1``, and Verilator's -Wall lint, which the logic bench
+    builds with, stopped on the unused signal (CI's faults check: "no item of
+    spec:logic_prbs_chk_failures went from pass to fail"). Fix: the patch reads ``sel31`` the
+    wrong way round instead (PRBS31 locks on one word, PRBS7 on two), which keeps ``match1`` read;
+    prbs_chk's bench then fails 3 of 5 and signoff's faults check passes 5 of 5.
 
 Slicer pair layout (layout/slicer_pair.tcl)
 -------------------------------------------
