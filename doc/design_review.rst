@@ -89,8 +89,9 @@ Second reading (S1..S4)
      - serious
      - Defined: q0 is the earliest bit of a word, even bits on q0 q2 q4 q6, err_s is the error
        decision of the bit on q2, in the same 250 MHz cycle.
-     - bench ``lane``: ``lane.err_mismatch`` over ``lane.err_checked`` (err_s against the sign
-       of the slicer input at q2's sampling instant).
+     - bench ``lane``: row lane_err_s_mismatch (``lane.err_s_mismatch`` over
+       ``lane.err_s_checked``: err_s of every compared word against the error slicer's own
+       decision on the word's q2 bit; tests/test_words.py shows a q4 slip and a stuck err_s).
    * - S3
      - The pads' common mode settles in milliseconds (both 100 nF charge through the vcm
        divider) while CAL could run and pass before.
@@ -811,3 +812,21 @@ others stand in ``signoff/pending`` or are not yet taken up.
        rate it was given; the notes restated (R 183, settle 12, ADAPT's time-out 47).
      - prbs_chk's bench case count_carry (and saturate); tests/test_budget_choose.py
        test_report_prints_the_rate_it_was_given (both orders of 1e-12 and 1e-6).
+   * - H17
+     - err_s decided up to 10 mV below E's measured threshold, and the lane checked it on 2..4
+       steady words with a 15 mV margin.
+     - moderate
+     - The lane reads E's SR output at every even compared bit (64 at 128 bits) and compares it
+       with y at the bit's instant and E's threshold measured at the lane's code, with no margin
+       and no pattern filter; it prints the largest disagreement (``lane.err_thr_diff_mv``, and
+       in E's local steps), the one shift that explains the decisions best
+       (``lane.err_thr_shift_mv``) and err_s against E's decision on every word. At tt the
+       largest disagreement is 27.3 mV (2.83 steps), the decisions sit 27.4 mV below the
+       measured threshold with one left over: the row stays pending (signoff/pending). Cause
+       (doc/failures.rst L12): the threshold searches drive y through 400 ohm with 40 fF, which
+       takes the slicers' common-mode kickback with about twice the CTLE's dip, and a lower
+       input common mode during the decision raises the StrongARM's threshold. Not built: the
+       searches on the CTLE's own output, which the model's tables (and so its E) then carry.
+     - row lane_err_thr_diff (pending) and lane_err_s_mismatch at every corner;
+       tests/test_words.py (err_thr_check, err_thr_shift, err_s_chain: known answers, both
+       orders, the sign of the shift, garbled inputs); tests/test_lane_err.py (E's local step).

@@ -781,3 +781,22 @@ L11. The lane at ss_cold stopped in the sign-off run of plan revision 7: "Fatal:
     temporary file of its own and renamed over the old one (a first fix named the temporary file
     after the process id, which the threads share: two threads renamed one file and the second
     failed). tests/test_spice.py writes it from sixteen threads at once.
+L12. The error slicer decides 27 mV below its measured threshold in the lane (review H17). Bench
+    lane at tt (signoff sim lane --corner tt, on the schematic, E at code 27: measured 268.0 mV,
+    step 9.7 mV): of 64 decisions 20 disagree with y > threshold, the largest 27.3 mV away; one
+    shift of -27.4 mV leaves one. First guesses that did not hold: the DAC's history (E's DAC
+    differential before each edge moved 0.2 mV over the run), the input's history and the other
+    phase (a replay of the lane's own yp and yn from ideal sources into one even group, with no
+    CTLE and no odd cells, repeated 34 of the lane's 36 decisions within 45 mV of the threshold).
+    Cause: the input's common mode during the decision. The slicers' kickback pulls y's common
+    mode down after ck_e; the lowered data-pair overdrive raises the threshold (in the replay with y's
+    common mode held at 1.3263 V, E decided 1 on every bit down to 40 mV below the measured
+    threshold; held 20 mV lower, it repeated 34 of the 36 again). The threshold searches drive y through 400 ohm with
+    40 fF a side, whose dip is twice the CTLE's (at 20 and 40 ps after ck_e: -26.6 and -47.4 mV
+    against the lane's -14.5 and -22.1 mV). The same search with 100 fF reads 247.0 mV (with
+    1 ohm 209.3, 526 ohm and 100 fF 250.2): the CTLE's drains, gate-drain overlap and load carry
+    more than the 5 fF the searches give them. Not fixed: the searches' y from the CTLE's own
+    output, after which every table (and the model's E) is regenerated; the data slicers carry
+    the same error in proportion to their thresholds (about 1 mV at the 16 dB lane's h1). L8's
+    cause (the StrongARM's aperture) was likely this one too. These runs were made by hand on
+    the tt lane's wave and the search's deck; none is a bench.

@@ -121,7 +121,7 @@ def bench(pts_p, pts_n, settings, t_ck0, tstop, save_extra=(), cal_en=0, clock=T
         L += [f"cl_{n} {n} 0 5f" for n in [f"q{i}" for i in range(8)] + ["err_s", "clk125"]]
         saves = (["v(xlane.yp)", "v(xlane.yn)", "v(padp)", "v(padn)", "v(err_s)", "v(clk125)",
                   "v(xlane.ck_e)", "v(xlane.ck_o)", "v(ckps)", "v(xlane.qa_e)", "v(xlane.qb_e)",
-                  "v(xlane.qa_o)", "v(xlane.qb_o)"] + [f"v(q{i})" for i in range(8)]
+                  "v(xlane.qa_o)", "v(xlane.qb_o)", "v(xlane.e)"] + [f"v(q{i})" for i in range(8)]
                  + [f"i(v{s})" for s in SUPPLIES] + ["i(vvdd_bias)"])
     L += [f".save {' '.join(saves + list(save_extra))}",
           f".tran 5p {tstop:.6e} 0 {TMAX_STEP:.0e}",

@@ -18,7 +18,8 @@ Steps, all at the corner given (doc/architecture_changes.rst, revision 4, sectio
     sent; the DFE-corrected eye at the slicer input over the compared bits; the DFE checked at
     work (nattap.lanepost.dfe_check: every slicer's decision, the decision-mux chain and the
     threshold pair, reviews G1 and W9); energy by block; phase error; mean pad differential;
-    each slicer's threshold error against the model's table; err_s against its bit (q2); the AMI
+    each slicer's threshold error against the model's table; the error slicer's decision on every
+    even bit against its measured threshold, and err_s against that decision (q2); the AMI
     model's eye for the same bits, FIR and codes against the transistors' (rows ami_height and
     ami_width); CPU seconds by getrusage (G9).
 Figures are printed as `name = value` lines; the tool prefixes them with the bench's name (lane.).
@@ -42,7 +43,7 @@ from .phase import crossings, phase_error_ui
 from .prbs import compare, prbs7, words_to_bits
 from .raw import read_raw
 from .tx import check_fir, tx_pwl
-from .words import err_check, pad_baseline, sample_words
+from .words import err_s_chain, err_thr_check, err_thr_shift, pad_baseline, sample_words
 
 ROOT = decks.ROOT
 UI = decks.UI
@@ -117,6 +118,18 @@ def train(params_path, code, fir, cursors, workdir):
     if p.returncode != 0:
         raise LaneError(f"training ended in {res.get('state')} ({res.get('status')}): see train.log")
     return res
+
+
+def err_step_at(thr_e, code, half_span=4):
+    """E's local step (V a code) at `code` from its table thr_e (index code + 128): the slope
+    over code +- half_span, kept inside -128..127."""
+    lo, hi = max(-128, code - half_span), min(127, code + half_span)
+    if hi <= lo:
+        raise LaneError(f"no span of E's table around code {code}")
+    step = (thr_e[hi + 128] - thr_e[lo + 128]) / (hi - lo)
+    if not step > 0:
+        raise LaneError(f"E's table does not rise around code {code}: {step!r} V a code")
+    return float(step)
 
 
 def pulse_cursors(bp, code, phase_s, n_pre=2):
@@ -254,9 +267,27 @@ def main(argv=None):
                             ("a_o", thr["o"][0], model_thr["o"][0]), ("b_o", thr["o"][1], model_thr["o"][1]),
                             ("e", thr["E"], model_thr["E"])):
         figure(f"thr_err_{name}_mv", (got - want) * 1e3)
-    checked, mism = err_check(ev, cmp.lag, t_main, UI, t, y, thr["E"], sent=bits)
-    figure("err_checked", checked, "{:d}")
-    figure("err_mismatch", mism, "{:d}")
+    # the error slicer on every bit it decides (the even bits, at ck_e; review H17): its own SR
+    # output against y at the bit's instant and E's threshold measured at the lane's code, with
+    # no margin; and err_s of every word against E's decision on the word's q2 bit
+    even = phase == "e"
+    e_wave = r.get("v(xlane.e)")
+    e_at = np.array([np.interp(te + T_QA, t, e_wave) > half for te in t_edge[sel][even]])
+    y_e = y_at[sel][even]
+    et = err_thr_check(e_at, y_e, thr["E"])
+    shift, left = err_thr_shift(e_at, y_e, thr["E"])
+    e_step = err_step_at(table["slicers"]["thr_v"][4], codes["ce"])
+    figure("err_decisions", et.decisions, "{:d}")
+    figure("err_disagree", et.disagreements, "{:d}")
+    figure("err_thr_diff_mv", et.largest_v * 1e3)
+    figure("err_step_mv", e_step * 1e3)
+    figure("err_thr_diff_steps", et.largest_v / e_step)
+    figure("err_thr_shift_mv", shift * 1e3)
+    figure("err_shift_left", left, "{:d}")
+    e_by_bit = {int(k): int(d) for k, d in zip(kk[even], e_at)}
+    checked, mism = err_s_chain(ev[: cmp.bits // 8], e_by_bit, cmp.lag)
+    figure("err_s_checked", checked, "{:d}")
+    figure("err_s_mismatch", mism, "{:d}")
     # the AMI model's eye for the same bits, FIR and codes
     from budget.agreement import agreement_pct, ami_eye
     ami = ami_eye(params_path, choice.code, taps, codes, bits[:k2], preroll=int(k1),
@@ -277,7 +308,8 @@ def main(argv=None):
                "training": tr, "codes": codes, "thr_v": thr, "model_thr_v": model_thr,
                "errors": cmp.errors, "bits": cmp.bits, "lag": cmp.lag, "eye": [eye.height, eye.width_ui],
                "ami_eye": [ami.eye.height, ami.eye.width_ui], "cursors": cur._asdict(),
-               "dfe": chk._asdict(), "energy": en, "params": str(params_path.relative_to(ROOT)), "cpu_s": cpu,
+               "dfe": chk._asdict(), "err_thr": et._asdict(), "err_thr_shift_v": shift,
+               "energy": en, "params": str(params_path.relative_to(ROOT)), "cpu_s": cpu,
                "t_main_s": t_main, "k1": int(k1), "k2": int(k2), "h1_applied_v": h1_mean,
                "bits_sent": bits.tolist(), "wall_s": time.time() - wall0}
     (wd / "lane_summary.json").write_text(json.dumps(summary, indent=1, default=_jsonable))

@@ -2,14 +2,20 @@
 
 - sample_words: q[7:0] sampled at every clk125 edge, rising and falling (the logic's gearbox
   captures on both); q0 is the word's earliest bit.
-- err_check: err_s belongs to the bit on q2 of its word; it is compared with the sign of the
-  slicer input at that bit's sampling instant, wherever that input is clear of the error
-  threshold by a margin.
+- err_thr_check: the error slicer's own decision (its SR latch's output) on every bit it decides,
+  against y at that bit's sampling instant and E's measured threshold; the largest |y - threshold|
+  among the decisions that disagree (review H17);
+- err_thr_shift: the one offset of that threshold that leaves the fewest disagreements (the centre
+  of the best interval): how far the lane's E decides from its measured threshold;
+- err_s_chain: err_s of each word against E's own decision on the bit on q2 of that word (the
+  deserialiser's path of the error bit).
 - pad_baseline: the mean pad differential over exactly one PRBS7 period (127 UI), less the
   pattern's own share (PRBS7 has one more one than zeros in a period, so its mean is the mean
   absolute swing over 127): what is left is the AC coupling's baseline (review R4).
 Times in seconds, voltages in volts.
 """
+from collections import namedtuple
+
 import numpy as np
 
 from .phase import crossings
@@ -46,34 +52,72 @@ def sample_words(t, qs, clk, level, t0, t1):
     return edges, words
 
 
-def err_check(err_bits, first_bit, t_first, ui, t, y, threshold, margin=0.015, bit=2, sent=None):
-    """Compare err_s of each word with the sign of y at its bit's sampling instant.
+ErrThr = namedtuple("ErrThr", "decisions disagreements largest_v")
+ErrThr.__doc__ = """decisions: bits compared; disagreements: decisions that differ from y > threshold;
+largest_v: the largest |y - threshold| (V) among those (0.0 when none)."""
 
-    err_bits[w]: err_s captured with word w; the first bit of word 0 is symbol first_bit, whose
-    sampling instant is t_first + first_bit * ui (so symbol j is sampled at t_first + j ui).
-    err_s of word w belongs to symbol first_bit + 8 w + bit. Returns (checked, mismatches); a
-    word is checked only where |y - threshold| > margin. sent: the bits sent (symbol j is
-    sent[j]); when given, a word whose bit differs from the one before it is not checked: y is
-    then still moving at the sampling instant, and the StrongARM's aperture (after ck_e's
-    crossing, not yet in the clock path's delay) moves the value it decides on by more than the
-    margin.
+
+def _decisions(e_dec, y_at):
+    e = np.asarray(e_dec)
+    y = np.asarray(y_at, float)
+    if e.ndim != 1 or y.ndim != 1 or e.size != y.size or e.size == 0:
+        raise WordsError(f"decisions and y must be 1-D of one non-zero length, got {e.shape} and {y.shape}")
+    if not np.all((e == 0) | (e == 1)):
+        raise WordsError("decisions must be 0/1 (or bool)")
+    if not np.all(np.isfinite(y)):
+        raise WordsError("y holds a value that is not finite")
+    return e.astype(bool), y
+
+
+def err_thr_check(e_dec, y_at, threshold):
+    """E's decisions e_dec[k] (0/1) against y_at[k] > threshold, on every bit given.
+
+    Returns ErrThr; every bit counts, however near the threshold (no margin, no pattern filter).
     """
-    yv = _wave(t, y, "y")
+    e, y = _decisions(e_dec, y_at)
+    if not np.isfinite(threshold):
+        raise WordsError(f"threshold {threshold!r} is not finite")
+    off = e != (y > threshold)
+    largest = float(np.max(np.abs(y[off] - threshold))) if off.any() else 0.0
+    return ErrThr(int(e.size), int(off.sum()), largest)
+
+
+def err_thr_shift(e_dec, y_at, threshold):
+    """(shift_v, disagreements): the offset d for which e_dec against y_at > threshold + d leaves
+    the fewest disagreements, and that number. d is the centre of the best interval between two
+    neighbouring values of y - threshold; ties between intervals go to the one nearest d = 0.
+    A set of decisions all one way has no interval that bounds d and raises WordsError.
+    """
+    e, y = _decisions(e_dec, y_at)
+    if e.all() or not e.any():
+        raise WordsError("every decision is the same: the threshold's shift is not bounded")
+    v = np.sort(np.unique(y - threshold))
+    cuts = (v[:-1] + v[1:]) / 2 if v.size > 1 else v.copy()
+    best = None
+    for c in cuts:
+        n = int(np.sum(e != (y - threshold > c)))
+        key = (n, abs(c))
+        if best is None or key < best[0]:
+            best = (key, float(c))
+    return best[1], best[0][0]
+
+
+def err_s_chain(err_bits, e_by_bit, first_bit, bit=2):
+    """err_s of each word against E's own decision on its bit.
+
+    err_bits[w]: err_s captured with word w, whose first bit is symbol first_bit + 8 w; its error
+    bit is symbol first_bit + 8 w + bit. e_by_bit: {symbol: E's decision (0/1)} for the symbols
+    E decided. Returns (checked, mismatches); a word whose bit E has no decision for raises.
+    """
     checked = mism = 0
-    for w, e in enumerate(np.asarray(err_bits, bool)):
+    for w, got in enumerate(np.asarray(err_bits, bool)):
         j = first_bit + 8 * w + bit
-        if sent is not None:
-            if j < 1 or j >= len(sent):
-                raise WordsError(f"word {w}: its bit {j} is outside the bits sent")
-            if sent[j] != sent[j - 1]:
-                continue
-        ts = t_first + j * ui
-        if ts < t[0] or ts > t[-1]:
-            raise WordsError(f"word {w}: its err_s bit at {ts:.4g} s is outside the wave")
-        v = float(np.interp(ts, t, yv))
-        if abs(v - threshold) > margin:
-            checked += 1
-            mism += int(bool(e) != (v > threshold))
+        if j not in e_by_bit:
+            raise WordsError(f"word {w}: E has no decision for its bit {j}")
+        checked += 1
+        mism += int(bool(got) != bool(e_by_bit[j]))
+    if checked == 0:
+        raise WordsError("no word to check")
     return checked, mism
 
 

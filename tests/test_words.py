@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from nattap.words import WordsError, err_check, pad_baseline, sample_words
+from nattap.words import WordsError, err_s_chain, err_thr_check, err_thr_shift, pad_baseline, sample_words
 
 VDD = 1.8
 UI = 500e-12
@@ -48,58 +48,84 @@ def test_words_missing_input_fails():
         sample_words(t, [t * 0] * 8, t * 0, VDD / 2, 0, 10e-9)
 
 
-def _y_of_symbols(sym, t_first, t):
-    """A slicer input holding sym[j] volts around t_first + j*UI."""
-    j = np.clip(np.round((t - t_first) / UI).astype(int), 0, len(sym) - 1)
-    return np.asarray(sym, float)[j]
+def test_err_thr_check_known_answer():
+    # threshold 100 mV: 97 mV decided 1 (3 mV off) and 120 mV decided 0 (20 mV off)
+    y = [0.200, 0.050, 0.097, 0.120, 0.101]
+    e = [1, 0, 1, 0, 1]
+    got = err_thr_check(e, y, 0.100)
+    assert got.decisions == 5 and got.disagreements == 2
+    assert got.largest_v == pytest.approx(0.020, abs=1e-12)       # not 2x, not the 3 mV one
 
 
-def test_err_check_known_answer_and_slip():
-    rng = np.random.default_rng(7)
-    sym = rng.choice([-0.2, -0.1, 0.1, 0.25], size=200)
-    t = np.arange(0, 110e-9, 5e-12)
-    t_first = 1e-9
-    y = _y_of_symbols(sym, t_first, t)
-    thr = 0.15
-    first = 5
-    n_words = 20
-    right = np.array([sym[first + 8 * w + 2] > thr for w in range(n_words)])
-    checked, mism = err_check(right, first, t_first, UI, t, y, thr)
-    assert checked == n_words and mism == 0
-    # err_s taken from the q3 bit (a one-bit slip) must show mismatches
-    slip = np.array([sym[first + 8 * w + 3] > thr for w in range(n_words)])
-    _, mism2 = err_check(slip, first, t_first, UI, t, y, thr)
-    assert mism2 >= 3
-    # an err_s stuck at 0 must show mismatches where y is above the threshold
-    _, mism3 = err_check(np.zeros(n_words, bool), first, t_first, UI, t, y, thr)
-    assert mism3 == int(right.sum()) and mism3 > 0
+def test_err_thr_check_worst_in_either_order():
+    y = np.array([0.080, 0.130, 0.300])          # 20 mV below, decided 1; 30 mV above, decided 0
+    e = np.array([1, 0, 1])
+    assert err_thr_check(e, y, 0.100).largest_v == pytest.approx(0.030)
+    assert err_thr_check(e[::-1], y[::-1], 0.100).largest_v == pytest.approx(0.030)
+    y2 = np.array([0.070, 0.120, 0.300])          # now 30 mV below, 20 mV above
+    assert err_thr_check(e, y2, 0.100).largest_v == pytest.approx(0.030)
+    assert err_thr_check(e[::-1], y2[::-1], 0.100).largest_v == pytest.approx(0.030)
 
 
-def test_err_check_steady_bits_only():
-    # sent 0 1 1 0 0 ...: with sent given, only bits equal to the one before are checked
-    t = np.arange(0, 20e-9, 5e-12)
-    sent = np.array([0, 1, 1, 0, 0, 1, 1, 1, 0, 1, 1, 0, 0, 0, 1, 0, 1, 1, 0, 0, 1, 1, 0, 1])
-    y = _y_of_symbols(0.3 * (2.0 * sent - 1.0), 1e-9, t)
-    err = [sent[8 * w + 2] == 1 for w in range(2)]          # bits 2 and 10: both 1 after a 1
-    assert err_check(err, 0, 1e-9, UI, t, y, 0.0, sent=sent) == (2, 0)
-    sent2 = sent.copy()
-    sent2[1] = 0                                            # bit 2 now follows a 0: skipped
-    assert err_check(err, 0, 1e-9, UI, t, y, 0.0, sent=sent2) == (1, 0)
+def test_err_thr_check_inverted_decisions_all_disagree():
+    y = np.array([0.2, -0.2, 0.3, 0.05])
+    e = (y > 0.1).astype(int)
+    assert err_thr_check(e, y, 0.1) == (4, 0, 0.0)
+    got = err_thr_check(1 - e, y, 0.1)
+    assert got.disagreements == 4 and got.largest_v == pytest.approx(0.3)
+
+
+def test_err_thr_check_garbled_input_fails():
     with pytest.raises(WordsError):
-        err_check(err, 0, 1e-9, UI, t, y, 0.0, sent=sent[:5])
-
-
-def test_err_check_margin_skips_unclear_bits():
-    t = np.arange(0, 20e-9, 5e-12)
-    y = np.full_like(t, 0.155)                  # 5 mV above a 150 mV threshold: inside the margin
-    checked, mism = err_check([True, False], 0, 1e-9, UI, t, y, 0.15)
-    assert checked == 0 and mism == 0
-
-
-def test_err_check_outside_wave_fails():
-    t = np.arange(0, 5e-9, 5e-12)
+        err_thr_check([1, 0], [0.1], 0.0)                 # unequal lengths
     with pytest.raises(WordsError):
-        err_check([True] * 4, 0, 1e-9, UI, t, t * 0, 0.1)
+        err_thr_check([], [], 0.0)                        # nothing to check
+    with pytest.raises(WordsError):
+        err_thr_check([1, 2], [0.1, 0.2], 0.0)            # not a decision
+    with pytest.raises(WordsError):
+        err_thr_check([1, 0], [0.1, float("nan")], 0.0)
+    with pytest.raises(WordsError):
+        err_thr_check([1, 0], [0.1, 0.2], float("nan"))
+
+
+def test_err_thr_shift_finds_the_slicer_offset_and_its_sign():
+    thr = 0.268
+    y = thr + np.linspace(-0.05, 0.05, 41)                # 2.5 mV apart
+    low = (y > thr - 0.022).astype(int)                   # decides 22 mV below its threshold
+    d, n = err_thr_shift(low, y, thr)
+    assert n == 0 and d == pytest.approx(-0.022, abs=1.3e-3)
+    high = (y > thr + 0.022).astype(int)
+    d, n = err_thr_shift(high, y, thr)
+    assert n == 0 and d == pytest.approx(0.022, abs=1.3e-3)
+    # one decision against the rest: still the best interval, one disagreement left
+    low2 = low.copy()
+    low2[0] = 1
+    d, n = err_thr_shift(low2, y, thr)
+    assert n == 1 and d == pytest.approx(-0.022, abs=1.3e-3)
+
+
+def test_err_thr_shift_unbounded_or_garbled_fails():
+    with pytest.raises(WordsError):
+        err_thr_shift([1, 1, 1], [0.1, 0.2, 0.3], 0.2)    # all one way
+    with pytest.raises(WordsError):
+        err_thr_shift([1, 0], [0.1], 0.2)
+
+
+def test_err_s_chain_known_answer_slip_and_missing_bit():
+    rng = np.random.default_rng(11)
+    first, n_words = 6, 12
+    e_by_bit = {j: int(rng.integers(0, 2)) for j in range(first, first + 8 * n_words, 2)}
+    right = [e_by_bit[first + 8 * w + 2] for w in range(n_words)]
+    assert err_s_chain(right, e_by_bit, first) == (n_words, 0)
+    slip = [e_by_bit[first + 8 * w + 4] for w in range(n_words)]     # the bit on q4 instead
+    _, mism = err_s_chain(slip, e_by_bit, first)
+    assert mism >= 2
+    stuck = [0] * n_words
+    assert err_s_chain(stuck, e_by_bit, first)[1] == sum(right)
+    with pytest.raises(WordsError):
+        err_s_chain(right, e_by_bit, first + 1)          # odd bits: E decided none of them
+    with pytest.raises(WordsError):
+        err_s_chain([], e_by_bit, first)
 
 
 def _prbs_like_pad(t, t0, amp, base):
