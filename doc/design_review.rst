@@ -820,9 +820,11 @@ others stand in ``signoff/pending`` or are not yet taken up.
        with y at the bit's instant and E's threshold measured at the lane's code, with no margin
        and no pattern filter; it prints the largest disagreement (``lane.err_thr_diff_mv``, and
        in E's local steps), the one shift that explains the decisions best
-       (``lane.err_thr_shift_mv``) and err_s against E's decision on every word. At tt the
-       largest disagreement is 27.3 mV (2.83 steps), the decisions sit 27.4 mV below the
-       measured threshold with one left over: the row stays pending (signoff/pending). Cause
+       (``lane.err_thr_shift_mv``) and err_s against E's decision on every word. In the CI run
+       of d270675 the largest disagreement is 27.3 / 24.4 / 28.2 / 40.8 mV at tt / ss_hot /
+       ss_cold / ff_cold (2.83..3.61 steps) and the decisions sit 11.5..41.0 mV below the
+       measured threshold; err_s matched E on all 16 words at each corner. The row stays
+       pending (signoff/pending). Cause
        (doc/failures.rst L12): the threshold searches drive y through 400 ohm with 40 fF, which
        takes the slicers' common-mode kickback with about twice the CTLE's dip, and a lower
        input common mode during the decision raises the StrongARM's threshold. Not built: the

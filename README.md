@@ -61,7 +61,8 @@ bits proves no low error rate.
 | AMI eye width against the transistors', % (<= 20) | 0.30 | 0.73 | 0.40 | 0.16 | met: model against the lane |
 | Residual offset after trim, worst slicer of 32 mismatch samples, mV (<= 12) | 18.88 | | | | **missed** (pending, three attempts recorded), extracted pair, bench offset |
 | Slicer pair's 2 mV decision, ps (<= 300) | 205.7 | 268.6 | 277.8 | 163.1 | met, extracted |
-| Logic bench failures / cases (0; >= 4) | 0 / 29 | | | | met, RTL on the model's four tables |
+| Logic bench failures / cases (0; >= 4; the CI run of d270675) | 0 / 31 | | | | met, RTL on the model's four tables |
+| prbs_chk's own bench, failures / cases (0; >= 5; the CI run of d270675) | 0 / 5 | | | | met, RTL (Icarus) |
 | Outputs unknown after reset / checked (0; >= 1) | 0 / 72 | | | | met, RTL (Icarus) |
 | Channel loss at 1 GHz, dB (15.7..16.3) | 16.00 | | | | met, the channel's own model |
 | The logic's flow: route violations, setup and hold slack at slow and fast, derate | | | | | not built: the flow script |
@@ -71,6 +72,9 @@ Project rows (the same runs; the extracted pair with the other blocks' schematic
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | Lane: each data slicer against y and its measured threshold, q against the slicer the previous bit selects, each threshold pair against the measured h1 (0 mismatches) | 0 | 0 | 0 | 0 |
+| Lane, the CI run of d270675: the error slicer's decision on every even bit (64) against y and its threshold measured at the lane's code, the largest disagreement, mV / E steps (<= 1 step; **missed**, pending, doc/failures.rst L12) | 27.3 / 2.83 | 24.4 / 2.88 | 28.2 / 3.07 | 40.8 / 3.61 |
+| Lane, same run: the one shift of E's threshold that explains its decisions best, mV (decisions left over) | -27.4 (1) | -11.5 (3) | -20.8 (4) | -41.0 (0) |
+| Lane, same run: err_s against the error slicer's decision on the word's q2 bit, mismatches / words (0) | 0 / 16 | 0 / 16 | 0 / 16 | 0 / 16 |
 | Bench dfe: errors / bits, h1 = 0.50 h0 (0; >= 120) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
 | Bench dfe: eye with / without the DFE, mV (>= 40; <= 0); bits wrong without it (>= 5) | 95.3 / -74.1; 12 | 99.4 / -76.8; 12 | 99.5 / -76.5; 12 | 96.8 / -76.3; 12 |
 | Rank-1 capture window before / after ck_d, ps (>= 100); missed captures (0) | 151.7 / 236.3; 0 | 161.8 / 162.0; 0 | 132.8 / 141.9; 0 | 102.5 / 305.0; 0 |
@@ -115,11 +119,12 @@ carry each corner's worst, which the budget takes as its offset term and the AMI
 to every decision in the adverse direction (the logic's training on the model does not see it,
 so its trims are the nominal transistors').
 
-Faults (a patch applied to a copy by the sign-off tool; all four caught in the same runs): the
-decision-mux select inverted in deser gives 8 of 16 mux outputs at the wrong level (bench
-deser_mux); a thdac bit-weight slip gives a DNL of 1.37 LSB (bench slicer_dac); the LMS sign
-reversed gives 24 failures of 29 in bench logic; one drain strap left off xp in the layout fails
-LVS.
+Faults (a patch applied to a copy by the sign-off tool, tests/faults/; the CI run of d270675, all
+six caught): the decision-mux select inverted in deser gives 8 of 16 mux outputs at the wrong
+level at every corner (bench deser_mux); a thdac bit-weight slip gives a DNL of 1.37 LSB (bench
+slicer_dac); the LMS sign reversed gives 25 failures of 31 in bench logic; the DAC's settle of
+10 cycles gives 1 (case trim_nearer); prbs_chk locking PRBS31 on one word fails 3 of prbs_chk's
+5 cases and the logic case prbs31_flip_loading; one drain strap left off xp in the layout fails LVS (slicer_pair).
 
 The lane at each corner (same runs): the budget chose CTLE code 7 and FIR (0, 1, 0) at every
 corner. The logic trained to data codes +-3 / +-5 / 0 / +3..4 and error code 27 / 37 / 31 / 19,
@@ -171,8 +176,13 @@ Two commands do all set-up on a fresh machine. Each makes a Python virtual envir
 with the packages of `requirements.txt`, and builds the C++ model and the logic's Verilator
 harness:
 
-    make lane     # the main job: the lane at the typical corner (about 7 minutes, 7 CPU minutes at tt)
+    make lane     # the main job: the lane at the typical corner
     make test     # the project's tests
+
+Timed on a fresh clone of d270675 with an empty HOME (8-thread host, 2026-12-22; wall and
+user + system CPU of make and its children, packages downloaded included): `make lane` alone
+3 min 32 s, 3.9 CPU minutes; `make test` alone on another fresh clone 89 s, 1.8 CPU minutes
+(702 tests); `make test` after `make lane` 38 s.
 
 `make lane` ends with status 0 when the lane ran. The sign-off tool's lines above it say which
 rows are met or missed; rows not built yet are listed in `signoff/pending`. `.ci/run` calls
