@@ -163,6 +163,19 @@ run pinned to two cores ends in 69 minutes, within the 100 the project allows it
 186.0 minutes), so only runs made alike are compared; two 8-thread runs of the same design (ccfac28
 and 40a5b38, whose sign-off reports hold the same text for every row) differ by 4 %.
 
+The same comparison on a second host, 2.5 to 3 times faster (8 AMD EPYC threads, 2026-12-22,
+later; clean clones, empty HOME, one run after the other; the d270675 run shared the host with
+a 40 s test run):
+
+| CI run | wall | CPU minutes | bench offset (32 samples) | bench model | lane | bench dfe | verdicts |
+|---|---|---|---|---|---|---|---|
+| commit d270675 (six faults, 31 + 5 logic cases, the error slicer's rows) | 683 s | 71.3 (0.90) | 24.7 (0.61) | 16.3 | 12.5 | 5.5 | OPEN / PASS, rc 0 |
+| commit 910c547, run after it | 701 s | 78.9 | 40.7 | 16.2 | 12.2 | 4.2 | OPEN / PASS, rc 0 |
+
+On this host CI without the flow and the 20 dB lane is 0.90 of 910c547's, not 0.80: bench offset
+is a smaller share of the whole here, and the three faults added since (each reruns its
+benches) cost about as much as bench offset saved.
+
 Plots (each names its run): `doc/channel_loss.png` (the channel's model),
 `doc/eye_tt.png` and `doc/eye_ss_hot.png` (the transistor eye beside the AMI model's, from the CI
 run of 3812942, plan revision 5's schematic: `python3 -m nattap.plot_eye RUN_DIR OUT.png`),
