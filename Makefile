@@ -52,6 +52,12 @@ logic-bench: logic
 reset-test:
 	$(MAKE) -s -C tb reset
 
+# the logic through the kit's stock OpenROAD flow into build/flow (about 25 CPU minutes; bench flow
+# in signoff/nattap.toml runs the same)
+.PHONY: flow
+flow: setup
+	$(PY) -m nattap.flow_bench --dir build
+
 # generated files: each says it is generated and by what; CI checks they equal a fresh run
 generated: setup
 	$(PY) channel/gen_channel.py

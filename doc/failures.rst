@@ -290,6 +290,17 @@ R12. The planted fault prbs_lock_one_word (tests/faults) failed to build instead
     wrong way round instead (PRBS31 locks on one word, PRBS7 on two), which keeps ``match1`` read;
     prbs_chk's bench then fails 3 of 5 and signoff's faults check passes 5 of 5.
 
+The logic's flow (flow/)
+------------------------
+
+F1. The first routed run (flow/config.mk without a setup margin; ORFS sky130hd, CORNERS = slow
+    fast, 2 threads) met every row, but flow/sta.tcl read +0.0024 ns of setup slack at
+    ss_100C_1v60 on the extracted parasitics: the repair stops at zero, and the detailed route
+    can move a few picoseconds with its thread count or host. Fix: SETUP_SLACK_MARGIN = 0.1.
+F2. flow/sta.tcl stopped with signal 11 in its first form: OpenSTA frees the paths of one
+    find_timing_paths call at the next, and the script read the setup path's endpoint after
+    asking for the hold path. Fix: each call's endpoint and arrival are read before the next.
+
 Slicer pair layout (layout/slicer_pair.tcl)
 -------------------------------------------
 

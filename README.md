@@ -9,7 +9,7 @@ range and step, residual offset, slicer sensitivity and regeneration. The data p
 hand-written SPICE on the kit's devices. The logic is synthesisable SystemVerilog (`rtl/`), the
 model is C++17 (`model/`) and the budget is Python (`budget/`). The slicer pair is drawn in Magic
 Tcl (`layout/`), and every bench that holds it, the lane's included, simulates its extraction.
-The logic's OpenROAD flow is not built yet (`signoff/pending`).
+The logic goes through the kit's stock OpenROAD flow (`flow/`, bench `flow`).
 
 ## Block diagram
 
@@ -65,7 +65,7 @@ bits proves no low error rate.
 | prbs_chk's own bench, failures / cases (0; >= 5; the CI run of d270675) | 0 / 5 | | | | met, RTL (Icarus) |
 | Outputs unknown after reset / checked (0; >= 1) | 0 / 72 | | | | met, RTL (Icarus) |
 | Channel loss at 1 GHz, dB (15.7..16.3) | 16.00 | | | | met, the channel's own model |
-| The logic's flow: route violations, setup and hold slack at slow and fast, derate | | | | | not built: the flow script |
+| The logic's flow (by hand, `python3 -m nattap.flow_bench`, 2026-12-22): route violations (0); setup / hold slack at ss_100C_1v60 and ff_n40C_1v95, ns (>= 0); derate, % (>= 5) | 0; +0.093 / +0.341, +1.921 / +0.104; 5.0 | | | | met, routed logic (ORFS, extracted parasitics) |
 
 Project rows (the same runs; the extracted pair with the other blocks' schematics):
 
@@ -201,10 +201,10 @@ user + system CPU of make and its children, packages downloaded included): `make
 rows are met or missed; rows not built yet are listed in `signoff/pending`. `.ci/run` calls
 `make test` and `signoff run` on each configuration in `signoff/` side by side (after the
 builds they share), then prints `signoff/pending` and its own time. Its verdict for nattap is `SIGNOFF OPEN`: every check that
-fails (the residual offset, the flow) stands on the pending list; slicer_pair's is `SIGNOFF
+fails (the residual offset, the error slicer against its measured threshold) stands on the pending list; slicer_pair's is `SIGNOFF
 PASS`.
 
-Other targets: `make signoff` (every configuration at every corner), `make layout` (the drawn
+Other targets: `make signoff` (every configuration at every corner), `make flow` (the logic through the stock OpenROAD flow into build/flow, about 28 CPU minutes), `make layout` (the drawn
 slicer pair, build/layout/slicer_pair.gds, which `.ci/run` builds before the sign-off) and
 `make layout-png`, `make offset-nominal` (bench offset's nominal pass at each corner into
 benches/offset_nominal.inc, which every sample reads), `make offset-corners` (bench offset at the four corners, then

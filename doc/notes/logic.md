@@ -265,6 +265,28 @@ default activity, not the logic bench's. Cost: 1,582 s wall and 48 CPU minutes (
 on 2 threads; inside CI this would add about a quarter to its CPU, so the flow's rows need
 their CPU found elsewhere (pending ci_cpu).
 
+The project's flow (flow/config.mk, flow/rx_ctrl.sdc, flow/run.sh, flow/sta.tcl; bench flow,
+`make flow`): the stock ORFS sky130hd flow with the settings above and a setup margin of 0.1 ns
+(doc/failures.rst F1); the input delays of q and err_s are deser's measured window (1.533..1.870
+ns after either clk125 edge, bench deser_timing at every corner, rounded out to 1.50..1.90 ns),
+on both edges; the register bus 0.5..2.0 ns; outputs valid 1 ns before the next edge into
+0.03 pF. flow/sta.tcl then times the routed result at each Liberty corner alone with the flow's
+extracted parasitics (6_final.spef) and measures the derate on the worst register-launched
+paths (their arrival with the SDC's derate against the same paths' with none). Run by hand on
+the second host (2026-12-22, `python3 -m nattap.flow_bench --dir build/flow-try2`, 2 threads):
+
+| figure | value |
+|---|---|
+| route violations after detailed routing | 0 |
+| setup / hold slack at ss_100C_1v60, ns | +0.093 / +0.341 |
+| setup / hold slack at ff_n40C_1v95, ns | +1.921 / +0.104 |
+| derate measured, late and early, both corners, % | 5.0 |
+| cells after synthesis; cell area routed, um2 | 5,837; 59,468 |
+| wall; CPU (flow and timing) | 929 s; 27.9 minutes |
+
+Without the setup margin the same flow left +0.0024 ns at the slow corner. The flow's power
+figure is its default activity, not the logic bench's (pending flow_power).
+
 ## Against the plan
 
 - WAIT_CM lasts 262,144 cycles (2.10 ms), not 250,000: it counts 2^14-cycle ticks.
@@ -278,10 +300,6 @@ their CPU found elsewhere (pending ci_cpu).
 
 ## Not met, not run
 
-- The flow (rows flow_*): its script is not written. It must map adders with Yosys's own
-  carry tree (ADDER_MAP_FILE empty): with the platform's full-adder cells lms misses 8 ns by
-  1.0 ns at ss_100C_1v60; with Yosys's it meets by 0.03 ns before routing, which leaves routing
-  little room.
 - The bench's training cases use the bench's reference pulse, not the tables' pulses.
 - h1 is within one code of the logic's aim in 63 of 64 of the spread's runs trained on PRBS31
   (the bench's cases all are), and in 39 of 64 trained on PRBS7.
