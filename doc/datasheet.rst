@@ -225,4 +225,9 @@ lane                                196,800         estimate
 ==============  ============  ====  ==============  ==========
 
 The five threshold DACs are 91 % of it: their 1.41 x 237 um poly units, sized against resistor
-mismatch (doc/notes/slicer.md). The logic (rx_ctrl, sky130hd) waits for its flow.
+mismatch (doc/notes/slicer.md). The logic (rx_ctrl, sky130hd) is routed by the kit's stock
+OpenROAD flow (bench flow, run by hand on 2026-12-22 with ``python3 -m nattap.flow_bench``):
+59,468 um2 of cells in a die of 363 x 363 um (40 % core utilisation), 0 route violations,
+setup / hold slack +0.093 / +0.341 ns at ss_100C_1v60 and +1.921 / +0.104 ns at ff_n40C_1v95
+with a 5 % derate, on the flow's extracted parasitics. Its power with the logic bench's
+activity is not built (signoff/pending flow_power).
