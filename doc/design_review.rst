@@ -82,7 +82,8 @@ Second reading (S1..S4)
        toggles on its falling edge, so every clk125 edge falls 2 ns from a q change. The
        clk125-to-q delays are measured per corner and become the flow's input delays.
      - ``deser`` (see doc/notes/deser.md for the measured delays); bench ``lane`` samples q on
-       both clk125 edges. The flow's input delays: not built yet.
+       both clk125 edges; flow/rx_ctrl.sdc takes bench deser_timing's window (1.533..1.870 ns
+       after either edge, rounded out to 1.50..1.90) on both edges, and bench flow meets it.
    * - S2
      - Which bit err_s belongs to was undefined; a one-cycle slip trains h1 to 0 and every row
        still passes.

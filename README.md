@@ -171,10 +171,15 @@ a 40 s test run):
 |---|---|---|---|---|---|---|---|
 | commit d270675 (six faults, 31 + 5 logic cases, the error slicer's rows) | 683 s | 71.3 (0.90) | 24.7 (0.61) | 16.3 | 12.5 | 5.5 | OPEN / PASS, rc 0 |
 | commit 910c547, run after it | 701 s | 78.9 | 40.7 | 16.2 | 12.2 | 4.2 | OPEN / PASS, rc 0 |
+| commit 60125fe (bench flow in: 24.7 CPU minutes of it by getrusage), later the same day | 1,289 s | 86.8 (1.10) | 21.4 | 15.9 | 8.6 | 4.1 | OPEN / PASS, rc 0 |
+| commit 55e7b16 (60125fe and a datasheet paragraph) pinned to two cores (`taskset -c 0,1 bash .ci/run`; the flow 29.0 CPU minutes) | 2,894 s | 94.4 | 20.2 | 21.6 | 10.3 | 8.0 | OPEN / PASS, rc 0 |
 
 On this host CI without the flow and the 20 dB lane is 0.90 of 910c547's, not 0.80: bench offset
 is a smaller share of the whole here, and the three faults added since (each reruns its
-benches) cost about as much as bench offset saved.
+benches) cost about as much as bench offset saved. With the flow in (60125fe) CI is 1.10 of
+910c547's and ends in 21.5 minutes on 8 threads; the flow, 15 minutes on its 2 threads, is then
+the longest bench. Pinned to two cores with the flow in, CI ends in 48 minutes, within the
+100 the project allows itself.
 
 Plots (each names its run): `doc/channel_loss.png` (the channel's model),
 `doc/eye_tt.png` and `doc/eye_ss_hot.png` (the transistor eye beside the AMI model's, from the CI
