@@ -20,12 +20,12 @@ export ADDER_MAP_FILE :=
 export CORE_UTILIZATION = 40
 export TNS_END_PERCENT  = 100
 
-# Repair and report at both Liberty corners of the specification's range: the kit's slowest
-# library at or above 1.60 V and 100 C (there is none at 1.71 V) and its fastest, 1.95 V and
-# -40 C; a hold margin so that the fast corner keeps some slack after routing
+# Repair and report at both Liberty corners (run.sh names the files, SLOW_LIB and FAST_LIB, and
+# times the routed result on the same ones); a hold margin so that the fast corner keeps some
+# slack after routing
 export CORNERS         = slow fast
-export SLOW_LIB_FILES  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_LIB_FILES  = $(SLOW_LIB)
+export FAST_LIB_FILES  = $(FAST_LIB)
 export HOLD_SLACK_MARGIN = 0.1
 # The repair aims 0.1 ns past zero setup slack: without it the routed result kept +0.0024 ns at
 # the slow corner (doc/failures.rst F1), which a different router thread count could turn

@@ -13,14 +13,18 @@ command -v yosys >/dev/null || { echo "flow/run.sh: yosys is not on PATH" >&2; e
 rm -rf "$work"
 mkdir -p "$work"
 export FLOW_DIR="$here" RTL_DIR="$root/rtl"
+# the Liberty corners of the specification's range, for the flow's repair (config.mk) and for the
+# timing below: the kit's slowest library at or above 1.60 V and 100 C (there is none at 1.71 V)
+# and its fastest, 1.95 V and -40 C
+libs="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
+export SLOW_LIB="$libs/sky130_fd_sc_hd__ss_100C_1v60.lib" FAST_LIB="$libs/sky130_fd_sc_hd__ff_n40C_1v95.lib"
 make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
     NUM_CORES="${FLOW_CORES:-2}" > "$work/flow.log" 2>&1 \
     || { tail -30 "$work/flow.log" >&2; echo "flow/run.sh: the flow failed (see $work/flow.log)" >&2; exit 1; }
-libs="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 for c in slow fast; do
     case $c in
-        slow) lib=$libs/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
-        fast) lib=$libs/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
+        slow) lib=$SLOW_LIB ;;
+        fast) lib=$FAST_LIB ;;
     esac
     STA_CORNER=$c STA_LIB=$lib SDC="$here/rx_ctrl.sdc" \
     RESULTS="$work/results/sky130hd/rx_ctrl/base" \

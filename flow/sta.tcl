@@ -1,15 +1,15 @@
 # flow/sta.tcl: the routed rx_ctrl timed at one Liberty corner, one corner loaded at a time,
 # with the project's SDC (5 % derate) and the parasitics the flow extracted (6_final.spef).
 # Environment: STA_CORNER (a name), STA_LIB (its Liberty), SDC, RESULTS (the flow's results
-# folder); STA_ODB and STA_SPEF override the files read. Every figure is a line
+# folder: 6_final.odb and 6_final.spef are read from it). Every figure is a line
 #   nattap_sta <corner> <name> <value>
 # and the last line is "nattap_sta <corner> end". A missing input stops with an error.
 foreach v {STA_CORNER STA_LIB SDC RESULTS} {
     if {![info exists ::env($v)]} { error "sta.tcl: $v is not set" }
 }
 set corner $::env(STA_CORNER)
-set odb  [expr {[info exists ::env(STA_ODB)]  ? $::env(STA_ODB)  : "$::env(RESULTS)/6_final.odb"}]
-set spef [expr {[info exists ::env(STA_SPEF)] ? $::env(STA_SPEF) : "$::env(RESULTS)/6_final.spef"}]
+set odb  $::env(RESULTS)/6_final.odb
+set spef $::env(RESULTS)/6_final.spef
 foreach f [list $::env(STA_LIB) $odb $spef $::env(SDC)] {
     if {![file readable $f]} { error "sta.tcl: cannot read $f" }
 }
