@@ -10,6 +10,8 @@
 #   make logic-bench, make reset-test   the logic's benches (also run by sign-off; logic-bench
 #                   runs the bench around the model, then prbs_chk's own bench)
 #   make plots      the committed plots that come from runs (each names its run)
+#   make lane20-corners  the lane on the 20 dB channel at ss_hot, ss_cold and ff_cold (outside CI;
+#                   recorded in doc/notes/lane20.md; sign-off runs it at tt)
 #   make corners    each block's shortest bench at the crossed corners (outside CI; logs in
 #                   build/corners/, recorded in doc/notes/corners.md)
 SHELL   := /bin/bash
@@ -61,13 +63,14 @@ flow: setup
 # generated files: each says it is generated and by what; CI checks they equal a fresh run
 generated: setup
 	$(PY) channel/gen_channel.py
+	$(PY) channel/gen_channel.py --loss-db 20
 	$(PY) benches/behav/gen_deser.py > benches/behav/deser.sp
 
 check-generated: setup
 	@tmp=$$(mktemp -d); \
 	$(PY) benches/behav/gen_deser.py > $$tmp/deser.sp; \
 	cmp -s $$tmp/deser.sp benches/behav/deser.sp || { echo "benches/behav/deser.sp differs from its generator"; exit 1; }; \
-	rm -rf $$tmp; echo "benches/behav/deser.sp matches its generator (channel/channel.sp: tests/test_channel.py)"
+	rm -rf $$tmp; echo "benches/behav/deser.sp matches its generator (channel/channel.sp and channel_20db.sp: tests/test_channel.py)"
 
 # the model's tables: bench model at each corner writes its table into its run folder
 params: setup model
@@ -93,6 +96,22 @@ lane: setup model logic layout
 	if test -s $$s; then echo "the lane ran at tt (summary in $$s); the rows above say met or missed;" \
 	  "rows not built yet are listed in signoff/pending"; \
 	else echo "the lane did not complete: see build/lane_tt.log"; exit 1; fi
+
+# the lane on the second (20 dB) channel at the corners that CI does not run (bench lane20 runs at tt
+# in sign-off): logs in build/lane20_corners/CORNER.log, recorded in doc/notes/lane20.md
+LANE20_CORNERS := ss_hot ss_cold ff_cold
+.PHONY: lane20-corners
+lane20-corners: setup model logic layout
+	@mkdir -p build/lane20_corners
+	@for c in $(LANE20_CORNERS); do rm -rf build/lane20_corners/$$c; \
+	  signoff sim signoff/nattap.toml lane20 --corner $$c --out build/lane20_corners/$$c \
+	    > build/lane20_corners/$$c.log 2>&1 & \
+	done; wait
+	@st=0; for c in $(LANE20_CORNERS); do \
+	  f=build/lane20_corners/$$c/spec/lane20/$$c/lane_summary.json; \
+	  if test -s $$f; then echo "lane20 $$c: ran (build/lane20_corners/$$c.log)"; \
+	  else echo "lane20 $$c: did not complete (build/lane20_corners/$$c.log)"; st=1; fi; \
+	done; exit $$st
 
 test: setup apt check-generated model logic
 	$(PY) -m pytest -q

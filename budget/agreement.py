@@ -54,12 +54,12 @@ def _codes(codes):
 
 def ami_eye(params_path, ctle_code, fir, codes, bits, preroll=30, t_main_s=None,
             so_path=SO_PATH, ami_path=AMI_PATH, workdir=None, noise_scale=0.0, seed=1,
-            n_phase=101, budget_settings=None):
+            n_phase=101, budget_settings=None, channel=None):
     """The AMI model's DFE-corrected eye for `bits` (the pre-roll, then the compared bits) sent
     with transmitter `fir` (c(-1), c(0), c(1)), at CTLE code `ctle_code` and DAC `codes` (cae cbe
     cao cbo ce, a sequence or a dict). t_main_s: the main cursor's instant of the first bit, from
     its start at the transmitter (None: the budget's eye centre for that code and FIR). Returns
-    an AmiEye."""
+    an AmiEye. channel: the channel netlist (None: channel/channel.sp, the 16 dB channel)."""
     prm = load_params(params_path)
     ui = prm["ui_s"]
     dt = ui / SPB
@@ -85,12 +85,13 @@ def ami_eye(params_path, ctle_code, fir, codes, bits, preroll=30, t_main_s=None,
         wd = workdir or tmp
         if t_main_s is None:
             from .choose import eye_centres
-            bp = board_pulses(params_path, codes=(ctle_code,), workdir=wd, impulse=impulse)
+            bp = board_pulses(params_path, codes=(ctle_code,), workdir=wd, impulse=impulse,
+                              channel=channel)
             i0 = eye_centres(bp, fir=fir, settings=budget_settings, codes=[ctle_code])[ctle_code]
             t_main_s = float(bp.t[i0])
             x_pulse = bp.x
         else:
-            f, h = transfer(prm["ibs"], wd)
+            f, h = transfer(prm["ibs"], wd, channel=channel)
             _, x_pulse = pad_pulse(f, h, dt=dt, ui=ui)
     t_main_s = float(t_main_s)
     if not (np.isfinite(t_main_s) and t_main_s > 0):

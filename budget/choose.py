@@ -12,8 +12,10 @@ tau +- a, a = DJ/2 + Q(BER) RJ. For each code and FIR:
     vertical margin the least m over phase +- a
     width           the run's width less 2 a
 
-A (code, FIR) is eligible when its main cursor at that phase is at most h0max and the error
-slicer reaches the level the LMS tracks. The choice is the eligible pair with the most vertical
+A (code, FIR) is eligible when its main cursor at that phase is at most h0max, the error
+slicer reaches the level the LMS tracks, and the logic's h0 floor lets it train: 2 h0 in the error
+slicer's codes (its step about its trim) at least the floor (rtl/regs.sv register 10 at its reset
+value, 12) plus a margin of 4 codes, 2 for each level the LMS measures (plan revision 8). The choice is the eligible pair with the most vertical
 margin (ties: the lower code, then the FIR with less de-emphasis, in nattap.tx.fir_grid's
 order).
 """
@@ -48,6 +50,8 @@ class Settings:
     trim_headroom_v: float = 0.080
     r_design: float = None
     span_ui: float = 1.0
+    h0_floor_codes: int = 12        # rtl/regs.sv register 10 (h0 floor) at its reset value
+    h0_floor_margin_codes: int = 4  # 2 error codes for each of L++ and L-+
 
     def check(self):
         for k in ("h0max_v", "rj_ui", "dj_ui", "offset_v", "lms_spread_v", "trim_headroom_v", "span_ui"):
@@ -56,6 +60,10 @@ class Settings:
                 continue
             if not (isinstance(v, (int, float)) and np.isfinite(v) and v >= 0):
                 raise BudgetError(f"{k} must be a finite number >= 0, got {v!r}")
+        for k in ("h0_floor_codes", "h0_floor_margin_codes"):
+            v = getattr(self, k)
+            if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v <= 255:
+                raise BudgetError(f"{k} must be an integer code 0..255, got {v!r}")
         if self.h0max_v <= 0 or self.span_ui <= 0:
             raise BudgetError("h0max_v and span_ui must be positive")
         if self.r_design is not None and not (np.isfinite(self.r_design) and self.r_design > 0):
@@ -187,10 +195,14 @@ def evaluate_code(bp, code, firs, s, dac, r, iterations=6):
     h0 = e["h0"][rows, j]
     ok = np.zeros(nf, dtype=bool)
     why = []
+    h0_least = (s.h0_floor_codes + s.h0_floor_margin_codes) / 2 * dac.err_step()
     for f in range(nf):
         reasons = []
         if h0[f] > s.h0max_v:
             reasons.append(f"h0 {h0[f] * 1e3:.1f} mV > h0max")
+        if h0[f] < h0_least:
+            reasons.append(f"h0 {h0[f] * 1e3:.1f} mV under the logic's h0 floor "
+                           f"({h0_least * 1e3:.1f} mV)")
         if e["err_level"][f, j[f]] > dac.err_up:
             reasons.append("error slicer out of reach")
         ok[f] = not reasons

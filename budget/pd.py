@@ -124,6 +124,13 @@ class Dac:
         """The error slicer's reach above its trim (less the headroom)."""
         return self.up[ERR_SLICER]
 
+    def err_step(self, half_span=8):
+        """The error slicer's mean step (V a code) over its trim +- half_span codes."""
+        d = self.d[ERR_SLICER]
+        i = self.trim[ERR_SLICER] + 128
+        lo, hi = max(0, i - half_span), min(d.size - 1, i + half_span)
+        return float((d[hi] - d[lo]) / (hi - lo))
+
     @property
     def data_reach(self):
         """(lowest, highest) t that every data slicer reaches (t after a 1, -t after a 0)."""

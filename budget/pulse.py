@@ -359,12 +359,13 @@ def _ended(name, v, dt, ui):
 
 
 def board_pulses(params_path, codes=CODES, workdir=None, impulse=None, window=WINDOW_S,
-                 keep=KEEP_S):
+                 keep=KEEP_S, channel=None):
     """The board-tool path for a parameter table: x and y[code] for each code, kept to `keep`
     after the bit's start (the pulse's end, checked: below TAIL_REL of the peak).
 
     impulse(params_path, code, dt, n) gives the CTLE's impulse in 1/s; by default the shipped
-    model's AMI_Init (ami_ctle_impulse). workdir holds the .ac run (a temporary folder if None)."""
+    model's AMI_Init (ami_ctle_impulse). workdir holds the .ac run (a temporary folder if None).
+    channel: the channel netlist (None: channel/channel.sp, the specification's 16 dB)."""
     import tempfile
     prm = load_params(params_path)
     ui = prm["ui_s"]
@@ -372,9 +373,9 @@ def board_pulses(params_path, codes=CODES, workdir=None, impulse=None, window=WI
     impulse = impulse or ami_ctle_impulse
     if workdir is None:
         with tempfile.TemporaryDirectory(prefix="budget_ac_") as tmp:
-            f, h = transfer(prm["ibs"], tmp)
+            f, h = transfer(prm["ibs"], tmp, channel=channel)
     else:
-        f, h = transfer(prm["ibs"], workdir)
+        f, h = transfer(prm["ibs"], workdir, channel=channel)
     t, x = pad_pulse(f, h, dt=dt, window=window, ui=ui)
     n_keep = int(round(keep / dt))
     if n_keep > t.size:

@@ -582,3 +582,65 @@ schematic pair). CI on a clean clone (commit 172f97a, the tests and both configu
 side after the builds) took 1,709 s wall and 200 CPU minutes on 8 threads, inside its 30-minute
 aim, and the run of 2900943 (the same design) 1,876 s and 221 CPU minutes, over it: the aim is
 not held, and the 2-core limit is held by an estimate only (pending ci_cpu).
+
+16. Plan revision 8: the second channel of 20 dB and the lane on it
+--------------------------------------------------------------------
+
+Revision 7 with section 15 stands except for the points below. One fresh reviewer, given the
+specification and this plan only, hunts this revision's faults before it is built; its cases go
+into ``doc/design_review.rst`` (cases K..) with the test or run that covers each.
+
+- **The channel.** The same generator (``channel/gen_channel.py --loss-db 20``), stack-up,
+  connectors and cell size as the 16 dB channel; only the backplane's length is solved, for
+  SDD21 = 20.0 dB at 1 GHz between 50 ohm references, pads excluded: 63.18 in against 49.09 in,
+  group delay 12.06 ns against 9.61 ns. It is generated into ``channel/channel_20db.sp`` (its
+  header names the command) and held to its generator by the tests. Bench ``channel20``
+  (``benches/channel20_ac.sp``, the 16 dB deck on the other file) prints its loss; a project row
+  holds it to 19.7..20.3 dB, as the specification's 16 dB row holds 15.7..16.3. The loss plot
+  (``doc/channel_loss.png``) shows both channels.
+- **No circuit changes.** The blocks, their sizes, the DAC's range (h0max 335 mV) and the
+  committed tables are those of revision 7: a table describes the receiver, not the channel, so
+  the model's parameters do not depend on the channel. The logic changes in one reset value
+  (below, after the review).
+- **The lane's mode on it: bench ``lane20``**, the lane bench with ``--channel
+  channel/channel_20db.sp``. Every step of bench ``lane`` is the same and takes the channel from
+  that option alone: the budget's pulse (the .ac of the board-tool path), the codes and FIR the
+  budget chooses, the cursors the logic trains on (the model, WAIT_CM, CAL, ADAPT, CHECK), the
+  transistor deck's channel and the AMI model's eye for the same bits. The lane prints, for both
+  channels, h1/h0 (``lane.h1_ratio``, the least-squares cursors of y at the slicers' instants) and
+  the eye at the slicer input without the DFE (``lane.eye_nodfe_height_mv``,
+  ``lane.eye_nodfe_width_ui``: the same bits with h1 = 0) beside the DFE-corrected eye.
+- **Its rows** (the project's; at tt in CI, every corner by ``make lane20-corners`` outside CI,
+  whose recorded results the README names): ``lane20_errors`` (0 errors) and ``lane20_bits``
+  (at least 127 compared), ``lane20_eye_height`` (at least 40 mV) and ``lane20_eye_width`` (at
+  least 0.35 UI), ``lane20_dfe_mismatch`` (0), ``lane20_ami_height`` and ``lane20_ami_width``
+  (within 20 %): the specification's figures for the 16 dB lane, carried to the second channel.
+  The 16 dB rows stay as they are.
+- **What the budget expects** (model estimate, the committed tables of revision 7, RJ 0.01 UI, DJ
+  0.02 UI, BER 1e-12): code 7 at every corner; FIR (-0.02, 0.92, -0.06) / (-0.02, 0.98, 0) /
+  (0, 1, 0) / (-0.02, 0.72, -0.26), vertical margin 59.2 / 85.8 / 89.6 / 36.7 mV, width 0.373 /
+  0.424 / 0.437 / 0.335 UI at tt / ss_hot / ss_cold / ff_cold; h1/h0 of the shaped pulse 0.120 /
+  0.207 / 0.158 / -0.152 (0.185 / 0.206 / 0.158 / 0.214 at FIR (0, 1, 0)); 16 dB: 0.040 at tt,
+  0.079 at ff_cold. At ff_cold the budget's FIR leaves a negative h1: the unrolled pair's A
+  threshold sits below B's.
+- **Cost.** Bench lane20 is one more lane run at tt in CI (the channel's 2.4 ns of extra delay
+  adds about five bits to the transient); the other corners run outside CI.
+
+Its review (``doc/design_review.rst`` K1..K4) changed the plan in three points before it was
+signed off:
+
+- **The logic's h0 floor 24 -> 12 error codes** (rtl/regs.sv register 10's reset value; K1). At
+  ff_cold the budget's FIR leaves h0 = 110 mV, 17.7 of E's 11.8 mV codes for 2 h0, and training
+  ended ``FAIL (ADAPT, h0 floor)`` (``doc/failures.rst`` R13). The floor guards "no signal" (2 h0
+  about 0 +- 2 codes then); the far end's start waits for e = 1 at trim_E + floor / 2, now 6 codes.
+- **The budget holds the logic's floor**: a (code, FIR) is eligible only when 2 h0 at its eye
+  centre is at least the floor plus 4 of E's codes (2 for each level the LMS measures), E's step
+  taken about its trim (budget/choose.py). On the 16 dB channel no choice changes (h0 206..319 mV
+  against a least of 82..94 mV).
+- **A row on the DFE at work on the 20 dB eye** (K2): ``lane.dfe_gain`` = (eye height with the
+  DFE - without) / (2 |h1|), at least 0.5 (row ``lane20_dfe_gain``), since the eye without the
+  DFE is open on this channel and the eye rows alone would pass with h1 = 0. Bench dfe (h1 = 0.5
+  h0, an eye closed without the DFE) stays the proof that the DFE opens a closed eye.
+
+K3 (the budget's width at ff_cold, 0.335 UI at 1e-12 with RJ and DJ, under 0.35) and K4 (the CPU
+of one more lane run) are stated where their figures are (README, signoff/pending ci_cpu).

@@ -145,6 +145,49 @@ a slicer at zero would decide wrong. With the decision-mux select inverted (a de
 it gave 24..25 errors in the CI run of c5705d6 (doc/notes/dfe.md); that fault is now aimed at
 bench ``deser_mux``, the muxes' truth table (8 of 16 outputs wrong).
 
+Lane figures on the second channel (20 dB at 1 GHz; extracted slicer pair)
+--------------------------------------------------------------------------
+
+Bench ``lane20`` (``python3 -m nattap.lane --channel channel/channel_20db.sp``, plan revision 8):
+the same lane, budget, training and AMI eye through the second channel model (the generator's
+63.18 in backplane: 20.00 dB at 1 GHz, 12.06 ns). Runs: ``signoff sim signoff/nattap.toml lane20
+--corner tt`` and ``make lane20-corners`` (2026-12-22, on the tree of plan revision 8; every
+figure in doc/notes/lane20.md). 128 bits compared a corner; no error rate is claimed from them.
+
+=====================================  =========  =========  =========  =========
+Figure                                 tt         ss_hot     ss_cold    ff_cold
+=====================================  =========  =========  =========  =========
+bit errors / bits compared             0 / 128    0 / 128    0 / 128    0 / 128
+eye height with the DFE, mV            303.5      388.5      404.9      185.8
+eye height without the DFE, mV         267.8      310.8      339.4      156.8
+eye width with the DFE, UI             0.921      0.915      0.928      0.850
+share of h1's ISI the DFE removes      0.859      0.854      0.864      0.872
+AMI model's eye against it, height %   0.95       0.38       1.14       0.44
+AMI model's eye against it, width %    0.26       0.56       0.18       0.22
+CTLE code (budget)                     7          7          7          7
+FIR c(-1) c(0) c(1) (budget)           -.02 .92   -.02 .98   0 1 0      -.02 .72
+                                       -.06       0                     -.26
+data codes / error code (logic)        +5 -7 / 20 +14 -16 /  +11 -12 /  -5 +3 / 7
+                                                  31         26
+h0 / h1 at y, mV                       176 / 20.8 225 / 45.5 236 / 37.9 108 / -16.7
+h1 / h0                                0.118      0.202      0.160      -0.155
+h1 applied by the trained codes, mV    18.9       40.0       34.4       -14.6
+budget's vertical margin, mV (model)   59.2       85.8       89.6       36.7
+budget's width at 1e-12, UI (model)    0.373      0.424      0.437      0.335
+DFE check mismatches (all three)       0          0          0          0
+energy, pJ/bit                         3.84       3.19       3.26       4.64
+=====================================  =========  =========  =========  =========
+
+Energy at tt by block on the 20 dB channel (pJ/bit; the same run, total 3.842): CTLE 1.868,
+slicers 0.550, clock buffer 0.542, deserialiser 0.317, DACs 0.275, pads and termination divider
+0.201, bias 0.090; on the 16 dB channel the same day (``signoff sim signoff/nattap.toml lane
+--corner tt``) 3.836 in all. The energy rows (18 pJ/bit, stretch 12) are the lane's analog
+power; the logic's power (rx_ctrl, 125 MHz) is not in them and not yet estimated
+(signoff/pending flow_power). The even and odd B codes differ by one at ss_hot (-16 against -15):
+the logic's trims there are -1 and 0. At ff_cold the budget's FIR
+over-equalises the first post-cursor to cut the long tail: h1 is negative and each pair's A
+threshold sits below its B.
+
 Model kit
 ---------
 

@@ -833,3 +833,67 @@ others stand in ``signoff/pending`` or are not yet taken up.
      - row lane_err_thr_diff (pending) and lane_err_s_mismatch at every corner;
        tests/test_words.py (err_thr_check, err_thr_shift, err_s_chain: known answers, both
        orders, the sign of the shift, garbled inputs); tests/test_lane_err.py (E's local step).
+
+Review of plan revision 8, the 20 dB channel (K1..K4)
+-----------------------------------------------------
+
+Section 16 of ``doc/architecture_changes.rst`` was given, with the specification and the plan
+only, to a reviewer that had no part in it. It ran the budget on every corner's committed table
+with the 20 dB channel, the logic's harness (``build/logic/rx_ctrl_tb train``) with the budget's
+cursors on seeds 1..3, the AMI model and the channel generator on a copy; no transistor lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - K1
+     - At ff_cold the budget's FIR (-0.02, 0.72, -0.26) leaves h0 = 110 mV; the logic's training
+       ends ``FAIL (ADAPT, h0 floor)`` on seeds 1, 2 and 3: 2 h0 = 17.7 error codes against the
+       floor register's 24 (11.6..11.8 mV a code). Even FIR (0, 1, 0) leaves 1.12 times the
+       floor; the budget did not know the floor. The lane's own run at ff_cold failed the same
+       way.
+     - serious
+     - The floor's reset value 12 (rtl/regs.sv), and the budget holds every (code, FIR) to
+       2 h0 >= floor + 4 of E's codes (doc/failures.rst R13). The 16 dB choices do not change.
+     - make lane20-corners (doc/notes/lane20.md: DONE and 0 errors at every corner, ff_cold's
+       h1 -4 data codes); bench logic's 31 cases (timeout_adapt: no signal still times out);
+       tests/test_budget_choose.py test_the_logics_h0_floor_is_held (64 and 80 mV known
+       answers, either order of the codes).
+   * - K2
+     - On the 20 dB channel the eye without the DFE is open (the reviewer's linear model: 280 /
+       316 / 350 / 158 mV at tt / ss_hot / ss_cold / ff_cold), so the eye rows as planned pass
+       with h1 = 0 and show no DFE at work.
+     - moderate
+     - Row lane20_dfe_gain: ``lane.dfe_gain`` = (eye with the DFE - without) / (2 |h1|) at least
+       0.5, not printed (so failed) where |h1| < 5 mV. Bench dfe stays the case of an eye that
+       only the DFE opens.
+     - row lane20_dfe_gain (tt in CI: 0.859; 0.854 / 0.864 / 0.872 at ss_hot / ss_cold /
+       ff_cold by make lane20-corners); tests/test_eye.py test_dfe_gain_known_answers (1, 0.5,
+       0, a swapped pair and a wrong-sign tap -1) and its refusals.
+   * - K3
+     - The budget's width at ff_cold is 0.335 UI at 1e-12 (RJ 0.01 UI, DJ 0.02 UI), under the
+       0.35 UI the plan carries to the 20 dB lane; the transistor row, noiseless, cannot see it.
+     - minor
+     - None in the design: the specification's width row is on the transistors at the slow
+       corners; the budget's figure is a model estimate and is printed by the lane and stated
+       in doc/notes/lane20.md and the README.
+     - doc/notes/lane20.md (budget width per corner)
+   * - K4
+     - The plan counted lane20's cost as "five more bits"; it is a whole lane run in CI.
+     - moderate
+     - Counted: 211.6 CPU s at tt (getrusage of the bench, this host); CI's CPU against
+       910c547's is recorded in the README and in signoff/pending ci_cpu, which stays open.
+     - README, CPU; signoff/pending ci_cpu
+   * - (none)
+     - No fault in: the 20 dB realisation (88 cells of 120.8 ps, Bragg frequency 4.14 GHz at
+       52.4 dB, 20.000 dB against the equations' 20.198), the budget's pulse window and tail,
+       the data DACs' reach for |t| up to 46 mV, the least-squares h1/h0 (within 0.001 of the
+       pulse's), the 30-bit pre-roll; ``ami_eye`` without the channel fails its row loudly.
+     -
+     -
+     - tests/test_channel.py (both channels), tests/test_lane20.py

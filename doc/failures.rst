@@ -289,6 +289,16 @@ R12. The planted fault prbs_lock_one_word (tests/faults) failed to build instead
     spec:logic_prbs_chk_failures went from pass to fail"). Fix: the patch reads ``sel31`` the
     wrong way round instead (PRBS31 locks on one word, PRBS7 on two), which keeps ``match1`` read;
     prbs_chk's bench then fails 3 of 5 and signoff's faults check passes 5 of 5.
+R13. On the 20 dB channel at ff_cold the logic's training ended ``FAIL (ADAPT, h0 floor)`` (bench
+    lane20 by ``make lane20-corners``; review K1: seeds 1..3 of the harness alike): the budget's
+    FIR (-0.02, 0.72, -0.26) leaves h0 = 110 mV, 2 h0 = 17.7 of the error slicer's 11.8 mV codes,
+    under the floor register's reset value of 24, which was set for the 16 dB channel (2 h0 of
+    about 35..50 codes); even FIR (0, 1, 0) gives 26.4 codes there. Cause: the floor guards "no
+    signal" (2 h0 is 0 +- 2 codes then) with a margin that the second channel does not leave, and
+    the budget knew nothing of it. Fix: the reset value 12 (rtl/regs.sv; the far end's start then
+    waits for e = 1 at trim_E + 6 codes, 59..71 mV), and the budget holds every (code, FIR) to
+    2 h0 >= floor + 4 codes of E's step about its trim (budget/choose.py). Bench logic passes its
+    31 cases with it (timeout_adapt, the far end never sending, still ends in the time-out).
 
 The logic's flow (flow/)
 ------------------------

@@ -54,8 +54,12 @@ def pulse_pwl(t_start, level, ui=UI, t2080=T2080_TX):
     return ([(t, TX_VCM + v / 2) for t, v in d], [(t, TX_VCM - v / 2) for t, v in d])
 
 
-def head(header, netlist, behavioural=False, title="nattap lane bench", top=True):
-    """Title, model header and cells; with top, also rx_lane and the channel."""
+CHANNEL = ROOT / "channel" / "channel.sp"     # the specification's 16 dB channel (the default)
+
+
+def head(header, netlist, behavioural=False, title="nattap lane bench", top=True, channel=None):
+    """Title, model header and cells; with top, also rx_lane and the channel (channel/channel.sp
+    unless `channel` names another netlist of subcircuit `channel`)."""
     lines = [f"* {title}", f".include {header}"]
     if behavioural:
         lines += [f".include {ROOT / 'spice' / n}.sp" for n in ("rx_pad", "rx_term")]
@@ -63,7 +67,10 @@ def head(header, netlist, behavioural=False, title="nattap lane bench", top=True
     else:
         lines.append(f".include {netlist}")
     if top:
-        lines += [f".include {ROOT / 'spice' / 'rx_lane.sp'}", f".include {ROOT / 'channel' / 'channel.sp'}"]
+        ch = Path(channel) if channel else CHANNEL
+        if not ch.is_file():
+            raise FileNotFoundError(f"{ch}: the channel netlist is missing")
+        lines += [f".include {ROOT / 'spice' / 'rx_lane.sp'}", f".include {ch}"]
     return "\n".join(lines)
 
 

@@ -84,3 +84,22 @@ def _open_run(taus, h, best):
 def _zero(ta, ha, tb, hb):
     """Phase where the height, linear between two phases, crosses zero."""
     return ta + (tb - ta) * ha / (ha - hb)
+
+
+def dfe_gain(height_dfe, height_nodfe, h1, least_h1=5e-3):
+    """The share of the first post-cursor's ISI that the DFE removes from the eye:
+
+        gain = (H_dfe - H_nodfe) / (2 |h1|)
+
+    H_dfe and H_nodfe: eye heights (V) of the same bits with and without the DFE (dfe_eye with the
+    applied h1 and with 0); h1: the first post-cursor (V). 1 when the applied tap equals h1 on a
+    wave whose only ISI is h1, 0 when the DFE does nothing, negative when it works the wrong way.
+    Raises EyeError for a non-finite input or |h1| below least_h1 (no ISI to remove: the share
+    means nothing)."""
+    vals = (height_dfe, height_nodfe, h1)
+    if not all(isinstance(v, (int, float, np.floating)) and np.isfinite(v) for v in vals):
+        raise EyeError(f"eye heights and h1 must be finite numbers, got {vals!r}")
+    if abs(h1) < least_h1:
+        raise EyeError(f"|h1| = {abs(h1) * 1e3:.2f} mV is under {least_h1 * 1e3:g} mV: "
+                       "no first post-cursor to remove")
+    return float((height_dfe - height_nodfe) / (2 * abs(h1)))

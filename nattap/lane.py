@@ -22,6 +22,11 @@ Steps, all at the corner given (doc/architecture_changes.rst, revision 4, sectio
     even bit against its measured threshold, and err_s against that decision (q2); the AMI
     model's eye for the same bits, FIR and codes against the transistors' (rows ami_height and
     ami_width); CPU seconds by getrusage (G9).
+--channel names the channel netlist (default channel/channel.sp, the specification's 16 dB; bench
+lane20 gives channel/channel_20db.sp, plan revision 8): the budget's pulse, the cursors the logic
+trains on, the transistor deck and the AMI eye all take it. For either channel the bench prints
+h1/h0 (h1_ratio) and the eye without the DFE (eye_nodfe_*: the same bits with h1 = 0) beside the
+DFE-corrected eye.
 Figures are printed as `name = value` lines; the tool prefixes them with the bench's name (lane.).
 Any failed simulation, training run or measurement exits non-zero.
 """
@@ -37,7 +42,7 @@ import numpy as np
 
 from . import decks, spice
 from .cpu import cpu_seconds
-from .eye import dfe_eye
+from .eye import EyeError, dfe_eye, dfe_gain
 from .lanepost import cursors_ls, dfe_check, energy_by_block, h1_applied
 from .phase import crossings, phase_error_ui
 from .prbs import compare, prbs7, words_to_bits
@@ -74,13 +79,15 @@ class LaneError(RuntimeError):
 
 
 class Lane:
-    def __init__(self, header, netlist, workdir, vdd):
+    def __init__(self, header, netlist, workdir, vdd, channel=None):
         self.header, self.netlist = header, netlist
         self.wd = Path(workdir)
         self.vdd = vdd
+        self.channel = channel
 
     def run(self, body, name, title, top=True, raw=True):
-        deck = decks.head(self.header, self.netlist, False, title, top=top) + "\n" + body
+        deck = decks.head(self.header, self.netlist, False, title, top=top,
+                          channel=self.channel) + "\n" + body
         return spice.run(deck, self.wd, name, raw=raw)
 
     def thresholds(self, codes):
@@ -148,13 +155,19 @@ def main(argv=None):
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     ap.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "25")))
+    ap.add_argument("--channel", default=str(decks.CHANNEL.relative_to(ROOT)),
+                    help="the channel netlist, from the project's root (default channel/channel.sp)")
     a = ap.parse_args(argv)
     for k in ("header", "netlist", "dir", "corner"):
         if not getattr(a, k):
             ap.error(f"--{k} (or SIGNOFF_{k.upper()}) is required")
     wall0 = time.time()
     wd = Path(a.dir)
-    lane = Lane(a.header, a.netlist, wd, a.vdd)
+    channel = (ROOT / a.channel).resolve()
+    if not channel.is_file():
+        raise LaneError(f"{channel}: the channel netlist is missing")
+    log(f"channel: {channel.relative_to(ROOT)}")
+    lane = Lane(a.header, a.netlist, wd, a.vdd, channel=channel)
 
     # 1. this corner's committed table (bench model characterises the same netlists and holds the
     #    table to its fresh one: row model_param_drift)
@@ -171,7 +184,7 @@ def main(argv=None):
     from budget.choose import Settings, design_ratio, run_budget
     from budget.pulse import board_pulses
     r_design = design_ratio(committed_tables())
-    bp = board_pulses(params_path, workdir=wd / "budget")
+    bp = board_pulses(params_path, workdir=wd / "budget", channel=channel)
     choice = run_budget(bp, Settings(r_design=r_design))
     taps = check_fir(*choice.fir)
     log(f"budget: CTLE code {choice.code}, FIR {taps}, eye centre {choice.phase_s * 1e9:.3f} ns after "
@@ -236,6 +249,10 @@ def main(argv=None):
     eye = dfe_eye(t, y, t_main + (k1 - 1) * UI, UI, bits[k1 - 1:k2], h1_mean)
     figure("eye_height_mv", eye.height * 1e3)
     figure("eye_width_ui", eye.width_ui)
+    # the same bits without the DFE: what the one tap removes
+    eye0 = dfe_eye(t, y, t_main + (k1 - 1) * UI, UI, bits[k1 - 1:k2], 0.0)
+    figure("eye_nodfe_height_mv", eye0.height * 1e3)
+    figure("eye_nodfe_width_ui", eye0.width_ui)
     # the DFE at work
     sel = ks >= cmp.lag
     kk = ks[sel]
@@ -251,6 +268,14 @@ def main(argv=None):
     figure("dfe_chain_checked", chk.chain_checked, "{:d}")
     figure("h0_mv", cur.h0 * 1e3)
     figure("h1_mv", cur.h1 * 1e3)
+    figure("h1_ratio", cur.h1 / cur.h0)
+    # the DFE at work on the eye: the share of h1's ISI that the applied tap removes (plan revision
+    # 8, review K2); not printed where |h1| is under 5 mV (no first post-cursor to remove), so that
+    # a row on it fails there as not measured
+    try:
+        figure("dfe_gain", dfe_gain(eye.height, eye0.height, cur.h1))
+    except EyeError as exc:
+        log(f"dfe_gain not printed: {exc}")
     figure("h1_applied_mv", h1_mean * 1e3)
     figure("isi_rest_mv", cur.rest_abs * 1e3)
     # phase: ck_e at the slicers against the eye's centre
@@ -291,7 +316,7 @@ def main(argv=None):
     # the AMI model's eye for the same bits, FIR and codes
     from budget.agreement import agreement_pct, ami_eye
     ami = ami_eye(params_path, choice.code, taps, codes, bits[:k2], preroll=int(k1),
-                  t_main_s=choice.phase_s, workdir=wd / "ami")
+                  t_main_s=choice.phase_s, workdir=wd / "ami", channel=channel)
     agr = agreement_pct(ami.eye, eye)
     np.savez(wd / "ami_wave.npz", t=ami.t, y=ami.y, t0=ami.t0, bits=ami.bits)
     figure("ami_eye_height_mv", ami.eye.height * 1e3)
@@ -303,10 +328,11 @@ def main(argv=None):
     cpu = cpu_seconds()
     figure("cpu_s", cpu)
     figure("cpu_s_per_bit", spice.analysis_seconds((wd / "lane.log").read_text()) / (tstop / UI))
-    summary = {"corner": a.corner, "choice": {"code": choice.code, "fir": taps, "phase_s": choice.phase_s,
+    summary = {"corner": a.corner, "channel": str(channel.relative_to(ROOT)), "choice": {"code": choice.code, "fir": taps, "phase_s": choice.phase_s,
                                               "vmargin_v": choice.vmargin_v, "log10_ber": choice.log10_ber},
                "training": tr, "codes": codes, "thr_v": thr, "model_thr_v": model_thr,
                "errors": cmp.errors, "bits": cmp.bits, "lag": cmp.lag, "eye": [eye.height, eye.width_ui],
+               "eye_nodfe": [eye0.height, eye0.width_ui],
                "ami_eye": [ami.eye.height, ami.eye.width_ui], "cursors": cur._asdict(),
                "dfe": chk._asdict(), "err_thr": et._asdict(), "err_thr_shift_v": shift,
                "energy": en, "params": str(params_path.relative_to(ROOT)), "cpu_s": cpu,

@@ -93,7 +93,10 @@ module regs #(
             settle       <= 8'd12;
             m_log2       <= 4'd11;     // M = 2048 (the h1 spread: doc/notes/logic.md)
             k_blocks     <= 8'd8;
-            h0_floor     <= 8'd24;
+            // 12 error codes: 2 h0 with no signal is 0 +- 2; the 20 dB channel's smallest h0 (the
+            // budget's FIR at ff_cold, 110 mV) is 18.7 codes of E's 11.8 mV step, under the former 24
+            // (doc/failures.rst R13); the budget keeps 2 h0 at least this plus 4
+            h0_floor     <= 8'd12;
             check_words  <= 8'd15;     // 256 words
             relock_limit <= 8'd8;
             window_log2  <= 4'd6;      // 64 words

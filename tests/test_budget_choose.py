@@ -111,6 +111,26 @@ def test_error_slicer_reach_is_required():
         run_budget(board({2: high}), Settings(h0max_v=1.0), firs=[(0, 1, 0)])
 
 
+def test_the_logics_h0_floor_is_held():
+    # the case's E steps 8.0 mV a code about its trim: floor 12 + 4 codes is h0 >= 8 x 8 = 64 mV
+    small = [0, 0, 0.060, 0.0, 0.0, 0]
+    fair = [0, 0, 0.070, 0.0, 0.0, 0]
+    with pytest.raises(BudgetError, match="h0 floor \\(64.0 mV\\)"):
+        run_budget(board({3: small}), Settings(), firs=[(0, 1, 0)])
+    assert run_budget(board({3: fair}), Settings(), firs=[(0, 1, 0)]).code == 3
+    # a floor of 16 codes (80 mV) turns the 70 mV pulse away; a floor of 0 and margin 0 takes 60
+    with pytest.raises(BudgetError, match="h0 floor \\(80.0 mV\\)"):
+        run_budget(board({3: fair}), Settings(h0_floor_codes=16), firs=[(0, 1, 0)])
+    free = run_budget(board({3: small}), Settings(h0_floor_codes=0, h0_floor_margin_codes=0),
+                      firs=[(0, 1, 0)])
+    assert free.code == 3
+    # with a larger code beside it, the larger wins in either order of the codes
+    for curves in ({3: small, 5: fair}, {5: small, 3: fair}):
+        ch = run_budget(board(curves), Settings(), firs=[(0, 1, 0)])
+        assert curves[ch.code] is fair
+        assert [r[4] for r in ch.per_code] == [curves[c] is fair for c in sorted(curves)]
+
+
 def test_post_cursor_tap_brings_h1_into_the_dacs_reach():
     # h1 = 0.45 V is beyond the 0.428 V that every data slicer reaches from trim (80 mV headroom)
     # at the specification's 12 mV offset the tap wins by about 1 mV; at the table's 8 mV the
@@ -132,7 +152,9 @@ def test_ratio_term_uses_the_design_ratio():
 
 
 @pytest.mark.parametrize("kw", [{"offset_v": -0.001}, {"ber": 1.0}, {"h0max_v": 0.0},
-                                {"r_design": -2.0}, {"lms_spread_v": float("nan")}])
+                                {"r_design": -2.0}, {"lms_spread_v": float("nan")},
+                                {"h0_floor_codes": -1}, {"h0_floor_codes": 12.5},
+                                {"h0_floor_margin_codes": 256}, {"h0_floor_codes": True}])
 def test_bad_settings_fail(kw):
     with pytest.raises(BudgetError):
         run_budget(board({4: TRIANGLE}), Settings(**kw), firs=[(0, 1, 0)])

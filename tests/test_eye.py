@@ -95,3 +95,32 @@ def test_bad_inputs():
         dfe_eye(t, y, T0, UI, np.ones(20, int), H1)
     with pytest.raises(EyeError, match="0/1"):
         dfe_eye(t, y, T0, UI, bits * 2, H1)
+
+
+# ---- the DFE's gain: the share of h1's ISI that it removes (nattap.eye.dfe_gain)
+
+from nattap.eye import dfe_gain  # noqa: E402
+
+
+def test_dfe_gain_known_answers():
+    bits = prbs7(127)
+    t, y = synth(bits)
+    full = dfe_eye(t, y, T0, UI, bits, H1).height            # 2 h0
+    half = dfe_eye(t, y, T0, UI, bits, H1 / 2).height        # 2 h0 - h1
+    none = dfe_eye(t, y, T0, UI, bits, 0.0).height           # 2 h0 - 2 h1
+    assert dfe_gain(full, none, H1) == pytest.approx(1.0, abs=1e-6)
+    assert dfe_gain(half, none, H1) == pytest.approx(0.5, abs=1e-6)
+    assert dfe_gain(none, none, H1) == pytest.approx(0.0, abs=1e-9)
+    # the sign of h1 does not matter; the heights swapped give the gain's negative
+    assert dfe_gain(full, none, -H1) == pytest.approx(1.0, abs=1e-6)
+    assert dfe_gain(none, full, H1) == pytest.approx(-1.0, abs=1e-6)
+    # a tap of the wrong sign makes the eye worse than none
+    wrong = dfe_eye(t, y, T0, UI, bits, -H1).height
+    assert dfe_gain(wrong, none, H1) == pytest.approx(-1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("args", [(0.3, 0.2, 0.001), (0.3, 0.2, 0.0), (float("nan"), 0.2, 0.02),
+                                  (0.3, None, 0.02), (0.3, 0.2, float("inf"))])
+def test_dfe_gain_refuses_what_means_nothing(args):
+    with pytest.raises(EyeError):
+        dfe_gain(*args)

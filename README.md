@@ -9,12 +9,14 @@ range and step, residual offset, slicer sensitivity and regeneration. The data p
 hand-written SPICE on the kit's devices. The logic is synthesisable SystemVerilog (`rtl/`), the
 model is C++17 (`model/`) and the budget is Python (`budget/`). The slicer pair is drawn in Magic
 Tcl (`layout/`), and every bench that holds it, the lane's included, simulates its extraction.
-The logic goes through the kit's stock OpenROAD flow (`flow/`, bench `flow`).
+The logic goes through the kit's stock OpenROAD flow (`flow/`, bench `flow`). The lane runs on
+two channel models of the project's own: the specification's 16 dB backplane and a second of
+20 dB at 1 GHz (bench `lane20`), where the DFE carries an h1 of 12 to 20 % of h0.
 
 ## Block diagram
 
 ```
- bench Tx (FIR, 50 ohm, 80 ps) -- 200 fF -- channel (RLGC, 2 connectors, 16 dB at 1 GHz) -- 100 nF --+
+ bench Tx (FIR, 50 ohm, 80 ps) -- 200 fF -- channel (RLGC, 2 connectors, 16 or 20 dB at 1 GHz) -- 100 nF --+
                                                                                                     |
  padp/padn -> rx_pad (ESD, 200 fF) -> rx_term (2 x 50 ohm poly, vcm) -> ctle (code[2:0], cal_en) -> y
    y -> slicer_pair even (thresholds +h1, -h1) -> SR latches qa_e qb_e -+
@@ -65,6 +67,7 @@ bits proves no low error rate.
 | prbs_chk's own bench, failures / cases (0; >= 5; the CI run of d270675) | 0 / 5 | | | | met, RTL (Icarus) |
 | Outputs unknown after reset / checked (0; >= 1) | 0 / 72 | | | | met, RTL (Icarus) |
 | Channel loss at 1 GHz, dB (15.7..16.3) | 16.00 | | | | met, the channel's own model |
+| Second channel's loss at 1 GHz, dB (project row, 19.7..20.3) | 20.00 | | | | met, the channel's own model (`signoff sim ... channel20`) |
 | The logic's flow (by hand, `python3 -m nattap.flow_bench`, 2026-12-22): route violations (0); setup / hold slack at ss_100C_1v60 and ff_n40C_1v95, ns (>= 0); derate, % (>= 5) | 0; +0.093 / +0.341, +1.921 / +0.104; 5.0 | | | | met, routed logic (ORFS, extracted parasitics) |
 
 Project rows (the same runs; the extracted pair with the other blocks' schematics):
@@ -135,6 +138,35 @@ at the chosen codes is 135 / 160 / 170 / 90 mV (a model estimate, with the CTLE'
 .noise, RJ sigma 0.01 UI, DJ 0.02 UI plus the even-odd spacing error, and each corner's measured
 residual offset, 13.8..19.1 mV).
 
+### The second channel: 20 dB at 1 GHz
+
+Bench `lane20` is the lane bench on `channel/channel_20db.sp` (plan revision 8; the same
+generator with a 63.18 in backplane against 49.09 in): the budget, the logic's training on the
+model, the transistor lane (extracted pair, other blocks schematic) and the AMI eye all take that
+channel. Sign-off runs it at tt; `make lane20-corners` runs the other corners outside CI. The runs
+below are `signoff sim signoff/nattap.toml lane20 --corner tt` and `make lane20-corners`
+(2026-12-22, on the tree of plan revision 8; doc/notes/lane20.md has every figure):
+
+| Figure (project row's limit) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| FIR chosen by the budget (model), CTLE code 7 at every corner | -0.02 0.92 -0.06 | -0.02 0.98 0 | 0 1 0 | -0.02 0.72 -0.26 |
+| PRBS7 errors / bits compared (0; >= 127) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
+| h1 / h0 at y (least squares of the lane's y) | 0.118 | 0.202 | 0.160 | -0.155 |
+| Eye height with / without the DFE, mV (>= 40 with) | 303.5 / 267.8 | 388.5 / 310.8 | 404.9 / 339.4 | 185.8 / 156.8 |
+| Eye width with the DFE, UI (>= 0.35) | 0.921 | 0.915 | 0.928 | 0.850 |
+| Share of h1's ISI the DFE removes from the eye (>= 0.5) | 0.859 | 0.854 | 0.864 | 0.872 |
+| DFE check: slicers, chain, pairs (0 mismatches) | 0 | 0 | 0 | 0 |
+| AMI eye height / width against the transistors', % (<= 20) | 0.95 / 0.26 | 0.38 / 0.56 | 1.14 / 0.18 | 0.44 / 0.22 |
+| Energy, pJ/bit | 3.84 | 3.19 | 3.26 | 4.64 |
+| Budget's vertical margin and width at 1e-12 (model estimate, RJ 0.01 UI, DJ 0.02 UI) | 59.2 mV, 0.373 UI | 85.8, 0.424 | 89.6, 0.437 | 36.7, 0.335 |
+
+The rows are at tt in CI; the other corners' figures are these recorded runs. The eye without the
+DFE stays open on this channel, so a row holds the DFE's share of h1's ISI removed (review K2);
+bench dfe is the case of an eye that only the DFE opens. Training at ff_cold first failed on the
+logic's h0 floor, set for the 16 dB channel; its reset value is now 12 error codes and the budget
+holds it (doc/failures.rst R13, review K1). The budget's width at ff_cold, 0.335 UI, is under
+0.35 UI (a model estimate with jitter; review K3).
+
 Crossed corners (ss at 1.89 V and -40 °C, ff at 1.71 V and 100 °C, and slow transistors against
 fast passives and the reverse): each block's shortest bench ran once, outside CI (`make
 corners`, doc/notes/corners.md), before plan revision 6. Every block worked there. The one figure
@@ -181,7 +213,7 @@ benches) cost about as much as bench offset saved. With the flow in (60125fe) CI
 the longest bench. Pinned to two cores with the flow in, CI ends in 48 minutes, within the
 100 the project allows itself.
 
-Plots (each names its run): `doc/channel_loss.png` (the channel's model),
+Plots (each names its run): `doc/channel_loss.png` (both channels' models),
 `doc/eye_tt.png` and `doc/eye_ss_hot.png` (the transistor eye beside the AMI model's, from the CI
 run of 3812942, plan revision 5's schematic: `python3 -m nattap.plot_eye RUN_DIR OUT.png`),
 `doc/bathtub_tt.png` and `doc/bathtub_ss_hot.png` (the budget on the committed tables of that
@@ -212,7 +244,8 @@ PASS`.
 Other targets: `make signoff` (every configuration at every corner), `make flow` (the logic through the stock OpenROAD flow into build/flow, about 28 CPU minutes), `make layout` (the drawn
 slicer pair, build/layout/slicer_pair.gds, which `.ci/run` builds before the sign-off) and
 `make layout-png`, `make offset-nominal` (bench offset's nominal pass at each corner into
-benches/offset_nominal.inc, which every sample reads), `make offset-corners` (bench offset at the four corners, then
+benches/offset_nominal.inc, which every sample reads), `make lane20-corners` (bench lane20 at ss_hot, ss_cold and ff_cold, outside CI;
+doc/notes/lane20.md), `make offset-corners` (bench offset at the four corners, then
 model/params/offset_residual.json), `make params` (the model's tables from bench `model`, four
 corners in parallel), `make corners` (the crossed corners), `make plots`, `make logic-bench`,
 `make reset-test`.
@@ -228,8 +261,8 @@ Magic, Netgen and KLayout. The last line of `signoff` is the verdict: only `SIGN
 |---|---|
 | `spice/` | the lane's blocks, one subcircuit file each; `rx_lane.sp` is the top (included, never a cell) |
 | `layout/` | the slicer pair's Magic Tcl script, its Makefile and the PNG renderer |
-| `channel/` | the backplane model's generator and its generated netlist |
-| `benches/` | sign-off bench decks (`channel_ac`, `ctle_ac`, `capture`, `clkbuf_timing`, `deser_timing`, `deser_mux`, `slicer_*`, `pair_dyn`, `offset` with its search includes); `behav/` behavioural stand-ins that proved the lane bench |
+| `channel/` | the backplane model's generator and its two generated netlists (16 and 20 dB), the loss plot's script |
+| `benches/` | sign-off bench decks (`channel_ac`, `channel20_ac`, `ctle_ac`, `capture`, `clkbuf_timing`, `deser_timing`, `deser_mux`, `slicer_*`, `pair_dyn`, `offset` with its search includes); `behav/` behavioural stand-ins that proved the lane bench |
 | `nattap/` | the lane bench (`lane.py`), bench model (`model_bench.py`, `char/`), bench dfe, and the measurements with their tests |
 | `rtl/` | the logic, one SystemVerilog module a file (rx_ctrl is the top) |
 | `tb/` | the logic's Verilator harness around the model, bench logic, the Icarus reset test |

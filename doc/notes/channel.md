@@ -93,3 +93,16 @@ A grid too coarse by whole turns of phase cannot be seen: keep df well under 1/(
 
 Not run: the channel through `signoff sim` (a wrapper with the tt model header and the one-thread
 start-up file was run instead); other corners (the channel has no kit devices).
+
+## The second channel: 20 dB at 1 GHz (plan revision 8)
+
+`python3 channel/gen_channel.py --loss-db 20` writes `channel/channel_20db.sp`: the same
+stack-up, connectors, cell size (at most 125 ps) and branch corners; only the backplane's length
+is solved, 63.18 in against 49.09 in. Its header: 20.000 dB at 1 GHz as realised (20.198 dB from
+the distributed equations), group delay 12.055 ns (9.609 ns at 16 dB). Bench `channel20`
+(`benches/channel20_ac.sp`, the 16 dB deck on the other file) prints its loss in sign-off (row
+`channel20_loss`, 19.7..20.3 dB); `tests/test_channel.py` runs every test of the 16 dB channel
+on it as well (generator equality, the form, ngspice's loss and delay, the ladders against the
+equations within 4 % to 3.5 GHz, the transient pulse against the FFT of its .ac). The pulse's
+peak (one 500 ps bit, 80 ps edges, 50 ohm both ends) is 0.267 V, 12.6 ns after the bit, against
+0.347 V and 10.1 ns at 16 dB (model figures, from the generator's S21).

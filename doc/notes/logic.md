@@ -46,7 +46,7 @@ flops; the reset test shows none of them unknown after reset.
 | 7 | settle | rw | 12 | cycles after a DAC code change before words are used (83.5 ns for the DAC against thdac's 36.8..79.7 ns) |
 | 8 | M | rw | 11 | log2 of the updates an LMS block takes (2..11) |
 | 9 | K | rw | 8 | LMS blocks (even, at least 2) |
-| 10 | h0 floor | rw | 24 | error codes; (L++ - trim_E) + (L-+ - trim_E), 2 h0, must exceed it |
+| 10 | h0 floor | rw | 12 | error codes (24 before plan revision 8, doc/failures.rst R13); (L++ - trim_E) + (L-+ - trim_E), 2 h0, must exceed it |
 | 11 | CHECK words | rw | 15 | (v + 1) x 16 checked locked words with no error to pass |
 | 12 | relock limit | rw | 8 | words with an error within a window past which prbs_chk drops back to loading |
 | 13 | window | rw | 6 | log2 of the relock window in words (1..8) |
