@@ -55,10 +55,17 @@ reset-test:
 	$(MAKE) -s -C tb reset
 
 # the logic through the kit's stock OpenROAD flow into build/flow (about 25 CPU minutes; bench flow
-# in signoff/nattap.toml runs the same)
+# in signoff/nattap.toml runs the same), then its power at tt with the logic bench's activity
 .PHONY: flow
-flow: setup
+flow: setup model
 	$(PY) -m nattap.flow_bench --dir build
+
+# the routed logic's power at tt with the logic bench's activity, on the result of make flow
+# (bench flow does the same after its flow): build/flow_power/
+.PHONY: flow-power
+flow-power: setup model
+	$(MAKE) -s -C tb saif
+	$(PY) -m nattap.flow_power
 
 # generated files: each says it is generated and by what; CI checks they equal a fresh run
 generated: setup
@@ -160,7 +167,7 @@ offset-corners: setup offset-nominal
 	$(PY) -m nattap.offset_table $(OFFSET_CORNERS:%=build/offset/%) --out model/params/offset_residual.json
 
 # plots that come from runs: channel loss (model), the budget's bathtub at tt and ss_hot (model,
-# from the committed tables), the training trace (bench logic, model); the lane's eye beside the
+# from the committed tables) and on the 20 dB channel at ff_cold (its least margin), the training trace (bench logic, model); the lane's eye beside the
 # AMI model's comes from a lane run: python3 -m nattap.plot_eye RUN_DIR doc/eye_tt.png
 TABLES := $(CORNERS:%=model/params/%.json)
 plots: setup model logic
@@ -168,6 +175,8 @@ plots: setup model logic
 	@mkdir -p build/plots
 	for c in tt ss_hot; do $(PY) -m budget model/params/$$c.json --tables $(TABLES) \
 	  --bathtub doc/bathtub_$$c.png --workdir build/plots/$$c || exit 1; done
+	$(PY) -m budget model/params/ff_cold.json --tables $(TABLES) --channel channel/channel_20db.sp \
+	  --bathtub doc/bathtub20_ff_cold.png --workdir build/plots/ch20_ff_cold
 	$(MAKE) -s -C tb bench > build/plots/logic_bench.log
 	$(MAKE) -s -C tb plot
 

@@ -49,6 +49,9 @@ def main(argv=None):
     ap.add_argument("--so", default=str(SO_PATH), help="the AMI model (librx_ami.so)")
     ap.add_argument("--ami", default=str(AMI_PATH), help="its .ami file")
     ap.add_argument("--workdir", help="folder for the .ac run (default: a temporary one)")
+    ap.add_argument("--channel", metavar="SP", default=None,
+                    help="the channel netlist (default channel/channel.sp, 16 dB; the second: "
+                    "channel/channel_20db.sp)")
     ap.add_argument("--bathtub", metavar="PNG", help="write the bathtub plot here")
     ap.add_argument("--json", metavar="OUT", help="write the choice as JSON here")
     a = ap.parse_args(argv)
@@ -59,7 +62,8 @@ def main(argv=None):
         def impulse(path, code, dt, n):
             return ami_ctle_impulse(path, code, dt, n, so_path=a.so, ami_path=a.ami)
 
-        ch = budget_table(a.params, tables=a.tables, settings=s, workdir=a.workdir, impulse=impulse)
+        ch = budget_table(a.params, tables=a.tables, settings=s, workdir=a.workdir, impulse=impulse,
+                          channel=a.channel)
     except (BudgetError, OSError, RuntimeError) as exc:
         print(f"budget: {exc}", file=sys.stderr)
         return 1
@@ -68,7 +72,8 @@ def main(argv=None):
     if a.bathtub:
         from .plot import bathtub_png
         cmd = f"python3 -m budget {_short(a.params)}" + (f" --tables ({len(a.tables)} tables)"
-                                                         if a.tables else "")
+                                                         if a.tables else "") \
+            + (f" --channel {_short(a.channel)}" if a.channel else "")
         bathtub_png(ch, a.bathtub, run=cmd)
         print(f"bathtub: {a.bathtub}")
     if a.json:

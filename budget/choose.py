@@ -273,10 +273,11 @@ def run_budget(bp, settings=None, firs=None, codes=None):
                   bathtub_log10_ber=ber, notes=notes, ui_s=ui)
 
 
-def budget_table(params_path, tables=None, settings=None, workdir=None, impulse=None):
+def budget_table(params_path, tables=None, settings=None, workdir=None, impulse=None, channel=None):
     """The budget of one corner's table: the board-tool path (budget.pulse.board_pulses, with the
-    shipped model's CTLE unless `impulse` is given), then run_budget. tables: the four corners'
-    tables, whose mean step ratio is R (settings.r_design, when that is not given)."""
+    shipped model's CTLE unless `impulse` is given, through `channel`, None for the 16 dB
+    channel/channel.sp), then run_budget. tables: the four corners' tables, whose mean step ratio
+    is R (settings.r_design, when that is not given)."""
     import tempfile
     from .pulse import board_pulses
     s = settings or Settings()
@@ -285,9 +286,9 @@ def budget_table(params_path, tables=None, settings=None, workdir=None, impulse=
     s.check()
     if workdir is None:
         with tempfile.TemporaryDirectory(prefix="budget_") as tmp:
-            bp = board_pulses(params_path, workdir=tmp, impulse=impulse)
+            bp = board_pulses(params_path, workdir=tmp, impulse=impulse, channel=channel)
     else:
-        bp = board_pulses(params_path, workdir=workdir, impulse=impulse)
+        bp = board_pulses(params_path, workdir=workdir, impulse=impulse, channel=channel)
     return run_budget(bp, s)
 
 

@@ -174,7 +174,7 @@ def ac_deck(c_comp_f, r_leg_ohm, c_tx_f=TX_C_F, c_ac_f=C_AC_F, channel=None,
             raise BudgetError(f"{name} must be a non-negative number, got {v!r}")
     if not (isinstance(r_leg_ohm, (int, float)) and math.isfinite(r_leg_ohm) and r_leg_ohm > 0):
         raise BudgetError(f"r_leg_ohm must be positive, got {r_leg_ohm!r}")
-    channel = Path(channel or ROOT / "channel" / "channel.sp")
+    channel = Path(channel or ROOT / "channel" / "channel.sp").resolve()
     if not channel.is_file():
         raise BudgetError(f"{channel}: the channel netlist is missing")
     lines = [

@@ -644,3 +644,14 @@ signed off:
 
 K3 (the budget's width at ff_cold, 0.335 UI at 1e-12 with RJ and DJ, under 0.35) and K4 (the CPU
 of one more lane run) are stated where their figures are (README, signoff/pending ci_cpu).
+
+Built with this revision, inside the plan of revision 2 (review R3): **the StrongARM's aperture in
+the clock-path delay.** Bench model sweeps a step of y (+-50 mV) across each phase's clock edge,
+one step a cycle, until slicer A's decision turns (nattap/char/aperture.py: a 20 ps pass, then a
+2 ps one over its bracket; four transients a corner): the slicers take y 45.0 / 65.4 / 67.0 /
+32.1 ps (even) and 46.0 / 64.5 / 67.9 / 31.4 ps (odd) after their clock's vdd/2 crossing at tt /
+ss_hot / ss_cold / ff_cold (``make params`` of 2026-12-22, on the drawn pair's extraction). The
+tables' clock.delay_s and delay_odd_s are the crossing plus the aperture (clock.edge_s and
+aperture_s beside them), so the model, the budget and the lane's clock placement take the
+slicers' own instant; the lane reads y, its eye and its DFE check at each edge's crossing plus the
+aperture.

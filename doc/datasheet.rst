@@ -197,6 +197,22 @@ termination's clamp tables, typ / min / max from tt / ss_hot / ff_cold); the AMI
 the CTLE. Bench ``model`` checks the shipped .ibs against a fresh .ac and .op at every corner,
 and its fresh table against the committed one (worst drift 0 % in the CI run above).
 
+The model samples each UI where the slicers take y: ckp's rising edge plus clkbuf's delay to the
+slicers' clock crossing plus the StrongARM's aperture (bench model, ``make params`` of
+2026-12-22 on the drawn pair's extraction; schematic clkbuf):
+
+=====================================  =========  =========  =========  =========
+Figure                                 tt         ss_hot     ss_cold    ff_cold
+=====================================  =========  =========  =========  =========
+ckp to ck_e's crossing, ps             154.2      187.2      190.1      132.2
+aperture, even / odd, ps               45.0/46.0  65.4/64.5  67.0/67.9  32.1/31.4
+ckp to the even sampling instant, ps   199.2      252.6      257.1      164.3
+=====================================  =========  =========  =========  =========
+
+The aperture is the delay from the clock's vdd/2 crossing at the pair to the instant at which a
+step of y (+-50 mV) stops being decided as its new value (resolved to 1.9 ps;
+nattap/char/aperture.py).
+
 The drawn slicer pair
 ---------------------
 
@@ -272,5 +288,30 @@ mismatch (doc/notes/slicer.md). The logic (rx_ctrl, sky130hd) is routed by the k
 OpenROAD flow (bench flow, run by hand on 2026-12-22 with ``python3 -m nattap.flow_bench``):
 59,468 um2 of cells in a die of 363 x 363 um (40 % core utilisation), 0 route violations,
 setup / hold slack +0.093 / +0.341 ns at ss_100C_1v60 and +1.921 / +0.104 ns at ff_n40C_1v95
-with a 5 % derate, on the flow's extracted parasitics. Its power with the logic bench's
-activity is not built (signoff/pending flow_power).
+with a 5 % derate, on the flow's extracted parasitics.
+
+Logic power (estimate)
+----------------------
+
+The routed rx_ctrl's power at tt (sky130_fd_sc_hd__tt_025C_1v80, the flow's extracted
+parasitics), with the switching activity of the logic's own harness on the model at tt
+(``python3 -m nattap.flow_power`` on the routed result of the flow run above, 2026-12-22; bench
+flow runs the same after its flow): the harness built with SAIF trains rx_ctrl (CTLE code 7, FIR
+(0, 1, 0), PRBS31) and records every RTL signal's activity; 863 of the 907 flops' outputs and the
+ports are annotated by name, and OpenSTA propagates the rest through the logic.
+
+=====================================  ==========  ==========
+Window                                 in use      training
+=====================================  ==========  ==========
+clock tree, mW                         4.82        4.82
+flops (sequential), mW                 4.91        4.80
+combinational, mW                      1.07        0.78
+total, mW                              10.79       10.40
+per bit at 2 Gb/s, pJ                  5.40        5.20
+=====================================  ==========  ==========
+
+"In use" is 65,536 cycles of clk125 after DONE (the gearbox and prbs_chk on the lane's words, the
+codes held); "training" is from the start to DONE (6.2 ms, mostly WAIT_CM and ADAPT). It is an
+estimate: a gate-level power analysis with RTL activity, not a measurement. The specification's
+energy rows (18 pJ/bit, stretch 12) hold the lane's transistors, clock buffers included, and do
+not include the logic: with it the lane at tt comes to about 3.84 + 5.40 = 9.2 pJ/bit.

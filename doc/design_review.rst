@@ -41,7 +41,10 @@ First review (R1..R6)
        the slicers and places ckp at the eye centre less that delay.
      - bench ``lane``: ``lane.clock_delay_ps`` and ``lane.phase_error_ui`` (tests of the
        crossing and phase measurements in ``tests/test_phase.py``). The StrongARM's aperture
-       is not in the delay yet (listed).
+       is in the delay (plan revision 8): bench model measures it (``model.clock_aperture_ps``,
+       nattap/char/aperture.py, 45.0 / 65.4 / 67.0 / 32.1 ps even at tt / ss_hot / ss_cold /
+       ff_cold), the tables' clock.delay_s is the crossing plus it, and the lane reads y at the
+       crossing plus it (``lane.aperture_ps``); tests/test_char_aperture.py.
    * - R4
      - AC coupling started charged to the first bit (tau = 10 us) and never settled.
      - serious

@@ -310,6 +310,13 @@ F1. The first routed run (flow/config.mk without a setup margin; ORFS sky130hd, 
 F2. flow/sta.tcl stopped with signal 11 in its first form: OpenSTA frees the paths of one
     find_timing_paths call at the next, and the script read the setup path's endpoint after
     asking for the hold path. Fix: each call's endpoint and arrival are read before the next.
+F3. CI of commit e4f0e15 failed row flow_derate with 4.9999 % against 5: the RTL's one changed
+    reset value moved the routed logic, and at the fast corner the early path's arrival with the
+    SDC's 0.95 derate against the same path's without it read 4.9999019 % (the late path
+    5.0000110 %; sta.tcl rerun by hand on that run's routed result with seven decimals). Cause:
+    OpenSTA adds delays in single precision, so a path's arrival carries a relative rounding of
+    about 1e-6, 1e-4 % of the derate; the constraint itself is 5 %. Fix: sta.tcl keeps the
+    measured derate to 0.001 %, under which that rounding does not show.
 
 Slicer pair layout (layout/slicer_pair.tcl)
 -------------------------------------------
@@ -821,3 +828,17 @@ L12. The error slicer decides 27 mV below its measured threshold in the lane (re
     the same error in proportion to their thresholds (about 1 mV at the 16 dB lane's h1). L8's
     cause (the StrongARM's aperture) was likely this one too. These runs were made by hand on
     the tt lane's wave and the search's deck; none is a bench.
+L13. With the StrongARM's aperture in the clock delay (plan revision 8: the slicers take y 45 ps
+    after their clock's crossing at tt, so the lane's clock moved 45 ps earlier against the data),
+    row lane20_dfe_gain read 0.418 at tt (``signoff sim signoff/nattap.toml lane20 --corner
+    tt``), 0.478 / 0.460 at ss_hot / ss_cold, against 0.85..0.87 before. Cause: the gain took
+    each eye at its own best phase, and the slicers' kickback on y (about 10..20 mV towards zero
+    from the clock's crossing to about 50 ps after it, every edge) now sits on the eye's centre:
+    with the DFE the best phase fell inside the kickback, without it just after, so the two
+    heights came from different phases (at one phase before the kickback the difference was
+    37.8 mV, twice the applied h1, at every phase). Fix: both eyes read at the slicers'
+    sampling instant (eye phase 0, nattap.eye.height_at): 0.852 / 0.846 / 0.857 / 0.888 at
+    tt / ss_hot / ss_cold / ff_cold on the same waves (by hand). The same move lowered the best
+    transistor eye at ss_hot and ss_cold on the 20 dB channel by about 20 mV (367.1 and 384.8
+    mV against 388.5 and 404.9), which the kickback-free AMI wave does not show (6.2 and 6.4 %
+    against 0.4 and 1.1 %, within the rows' 20 %).

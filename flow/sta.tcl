@@ -4,20 +4,10 @@
 # folder: 6_final.odb and 6_final.spef are read from it). Every figure is a line
 #   nattap_sta <corner> <name> <value>
 # and the last line is "nattap_sta <corner> end". A missing input stops with an error.
-foreach v {STA_CORNER STA_LIB SDC RESULTS} {
-    if {![info exists ::env($v)]} { error "sta.tcl: $v is not set" }
-}
+if {![info exists ::env(STA_CORNER)]} { error "sta.tcl: STA_CORNER is not set" }
 set corner $::env(STA_CORNER)
-set odb  $::env(RESULTS)/6_final.odb
-set spef $::env(RESULTS)/6_final.spef
-foreach f [list $::env(STA_LIB) $odb $spef $::env(SDC)] {
-    if {![file readable $f]} { error "sta.tcl: cannot read $f" }
-}
-read_liberty $::env(STA_LIB)
-read_db $odb
-read_sdc $::env(SDC)
-read_spef $spef
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] routed.tcl]
+load_routed sta.tcl STA_LIB
 
 proc fig {name value} { puts [format "nattap_sta %s %s %.4f" $::corner $name $value] }
 
@@ -46,8 +36,11 @@ lassign [worst_path min] end_early early_d
 unset_timing_derate
 set late_n  [lindex [worst_path max -to [get_pins $end_late]] 1]
 set early_n [lindex [worst_path min -to [get_pins $end_early]] 1]
-fig derate_late_pct  [expr {100.0 * ($late_d / $late_n - 1.0)}]
-fig derate_early_pct [expr {100.0 * (1.0 - $early_d / $early_n)}]
+# OpenSTA adds delays in single precision: a path's arrival carries a relative rounding of about
+# 1e-6, 1e-4 % of a derate (4.9999019 and 5.0000110 % on the two paths at the fast corner of one
+# routed result, doc/failures.rst F3), so the derate is kept to 0.001 %
+fig derate_late_pct  [expr {round(1e5 * ($late_d / $late_n - 1.0)) / 1000.0}]
+fig derate_early_pct [expr {round(1e5 * (1.0 - $early_d / $early_n)) / 1000.0}]
 
 report_design_area
 puts "nattap_sta $corner end"

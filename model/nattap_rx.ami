@@ -33,9 +33,9 @@
         (clock_phase_s (Usage In) (Type Float) (Range -1 -1 1e-6) (Default -1)
             (Description "time of a bench ckp rising edge from the start of the wave; -1: the eye centre found on the wave"))
         (clock_delay_s (Usage In) (Type Float) (Range -1 -1 1e-9) (Default -1)
-            (Description "ckp rising edge to the even slicers' sampling instant; -1: the table's"))
+            (Description "ckp rising edge to the even slicers' sampling instant (clock crossing plus the StrongARM's aperture); -1: the table's"))
         (clock_delay_odd_s (Usage In) (Type Float) (Range -1 -1 2e-9) (Default -1)
-            (Description "ckp rising edge to the odd slicers' sampling instant; -1: the table's"))
+            (Description "ckp rising edge to the odd slicers' sampling instant (clock crossing plus the StrongARM's aperture); -1: the table's"))
         (eye_skip_ui (Usage In) (Type Integer) (Range 64 0 100000) (Default 64)
             (Description "UIs left out at the start of the wave before the eye search"))
         (eye_ui (Usage In) (Type Integer) (Range 256 16 100000) (Default 256)

@@ -86,13 +86,24 @@ def _zero(ta, ha, tb, hb):
     return ta + (tb - ta) * ha / (ha - hb)
 
 
+def height_at(eye, tau_s, ui):
+    """The eye's height (V) at phase tau_s from the nominal centres, linear between the phases of
+    eye.heights (linspace(-ui/2, ui/2, n)). Raises EyeError outside that span."""
+    h = np.asarray(eye.heights, dtype=float)
+    taus = np.linspace(-ui / 2, ui / 2, h.size)
+    if not (np.isfinite(tau_s) and taus[0] <= tau_s <= taus[-1]):
+        raise EyeError(f"phase {tau_s!r} s is outside the eye's span of +-{ui / 2:.4g} s")
+    return float(np.interp(tau_s, taus, h))
+
+
 def dfe_gain(height_dfe, height_nodfe, h1, least_h1=5e-3):
     """The share of the first post-cursor's ISI that the DFE removes from the eye:
 
         gain = (H_dfe - H_nodfe) / (2 |h1|)
 
     H_dfe and H_nodfe: eye heights (V) of the same bits with and without the DFE (dfe_eye with the
-    applied h1 and with 0); h1: the first post-cursor (V). 1 when the applied tap equals h1 on a
+    applied h1 and with 0), both at one phase (the lane takes the slicers' sampling instant:
+    height_at); h1: the first post-cursor (V). 1 when the applied tap equals h1 on a
     wave whose only ISI is h1, 0 when the DFE does nothing, negative when it works the wrong way.
     Raises EyeError for a non-finite input or |h1| below least_h1 (no ISI to remove: the share
     means nothing)."""

@@ -10,9 +10,14 @@ corner, one corner loaded at a time. Prints, as `name = value` lines:
                         worst slack at each corner, with the extracted parasitics (sta.tcl)
   derate_pct            the smallest derate measured on the worst paths, late and early, at
                         both corners (sta.tcl: a path's arrival with the SDC's derate against
-                        the same path's with none)
+                        the same path's with none; kept to 0.001 %, above OpenSTA's
+                        single-precision rounding, doc/failures.rst F3)
   area_um2              the cells' area after routing (report_design_area at the slow corner)
-  cpu_s                 CPU of the flow and of the timing runs (getrusage of the children)
+  power_done_*_mw, power_train_*_mw, flops_mapped, flops_unmapped, pins_annotated_*
+                        the routed logic's power at tt with the logic bench's activity, in use
+                        (after DONE) and over the training (nattap.flow_power, flow/power.tcl;
+                        for the datasheet, no row)
+  cpu_s                 CPU of the flow, the timing and power runs (getrusage of the children)
 A missing log, a missing or garbled figure line, or a failed step exits non-zero.
 """
 import argparse
@@ -123,6 +128,13 @@ def main(argv=None):
     for k, v in fig.items():
         fmt = "{:d}" if isinstance(v, int) else ("{:.0f}" if k == "area_um2" else "{:.4f}")
         print(f"{k} = {fmt.format(v)}", flush=True)
+    # the power at tt with the logic bench's activity (the harness built with SAIF)
+    p = subprocess.run(["make", "-s", "-C", str(ROOT / "tb"), "saif"], cwd=ROOT)
+    if p.returncode != 0:
+        raise FlowError("make -C tb saif failed")
+    from . import flow_power
+    flow_power.main(["--results", str(work / "results" / "sky130hd" / "rx_ctrl" / "base"),
+                     "--dir", str(work / "power")])
     print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
     return 0
 

@@ -42,7 +42,7 @@ import numpy as np
 
 from . import decks, spice
 from .cpu import cpu_seconds
-from .eye import EyeError, dfe_eye, dfe_gain
+from .eye import EyeError, dfe_eye, dfe_gain, height_at
 from .lanepost import cursors_ls, dfe_check, energy_by_block, h1_applied
 from .phase import crossings, phase_error_ui
 from .prbs import compare, prbs7, words_to_bits
@@ -177,6 +177,12 @@ def main(argv=None):
     table = json.loads(params_path.read_text())
     log(f"parameter table: {params_path.relative_to(ROOT)} (committed; row model_param_drift checks it)")
     d_ck = table["clock"]["delay_s"]
+    try:        # the StrongARM's aperture: each phase's sampling instant after its clock's crossing
+        apert = {"e": float(table["clock"]["aperture_s"]), "o": float(table["clock"]["aperture_odd_s"])}
+    except (KeyError, TypeError, ValueError) as exc:
+        raise LaneError(f"{params_path}: the clock section holds no aperture ({exc}): make params")
+    log(f"the StrongARM's aperture: {apert['e'] * 1e12:.1f} ps (even), {apert['o'] * 1e12:.1f} ps (odd) "
+        "after the clock's crossing at the slicers")
     log(f"clock path ckp -> even sampling instant {d_ck * 1e12:.1f} ps, odd "
         f"{table['clock']['delay_odd_s'] * 1e12:.1f} ps")
 
@@ -233,16 +239,19 @@ def main(argv=None):
     figure("bits", cmp.bits, "{:d}")
     y = r.get("v(xlane.yp)") - r.get("v(xlane.yn)")
     k1, k2 = cmp.lag + 1, cmp.lag + cmp.bits
-    # the sampling instants: each bit at its own slicers' clock edge (ck_e even, ck_o odd)
+    # the sampling instants: each bit at its own slicers' clock edge (ck_e even, ck_o odd) plus
+    # the StrongARM's aperture; the SR outputs are read T_QA after the edge itself
     cke = crossings(t, r.get("v(xlane.ck_e)"), half)
     cko = crossings(t, r.get("v(xlane.ck_o)"), half)
     ks = np.arange(cmp.lag - 16, k2)
     t_nom = t_main + ks * UI
-    t_edge = np.array([(cke if k % 2 == 0 else cko)[np.argmin(np.abs((cke if k % 2 == 0 else cko) - tn))]
+    t_edge = np.array([(cke if k % 2 == 0 else cko)[np.argmin(np.abs((cke if k % 2 == 0 else cko)
+                                                                      + apert["e" if k % 2 == 0 else "o"] - tn))]
                        for k, tn in zip(ks, t_nom)])
-    if np.max(np.abs(t_edge - t_nom)) > 0.5 * UI:
+    t_samp = t_edge + np.array([apert["e" if k % 2 == 0 else "o"] for k in ks])
+    if np.max(np.abs(t_samp - t_nom)) > 0.5 * UI:
         raise LaneError("a bit has no slicer clock edge within half a UI of its nominal instant")
-    y_at = np.interp(t_edge, t, y)
+    y_at = np.interp(t_samp, t, y)
     cur = cursors_ls(y_at, bits[ks], n_pre=2, n_post=12)
     h1_app = {p: h1_applied(*thr[p]) for p in ("e", "o")}
     h1_mean = (h1_app["e"] + h1_app["o"]) / 2
@@ -269,17 +278,20 @@ def main(argv=None):
     figure("h0_mv", cur.h0 * 1e3)
     figure("h1_mv", cur.h1 * 1e3)
     figure("h1_ratio", cur.h1 / cur.h0)
-    # the DFE at work on the eye: the share of h1's ISI that the applied tap removes (plan revision
-    # 8, review K2); not printed where |h1| is under 5 mV (no first post-cursor to remove), so that
-    # a row on it fails there as not measured
+    # the DFE at work on the eye: the share of h1's ISI that the applied tap removes at the slicers'
+    # sampling instant (the eye's phase 0: the clock's crossing plus the aperture; plan revision 8,
+    # review K2), where both eyes are read at one phase (their best phases fall on either side of
+    # the slicers' kickback on y); not printed where |h1| is under 5 mV (no first post-cursor to
+    # remove), so that a row on it fails there as not measured
     try:
-        figure("dfe_gain", dfe_gain(eye.height, eye0.height, cur.h1))
+        figure("dfe_gain", dfe_gain(height_at(eye, 0.0, UI), height_at(eye0, 0.0, UI), cur.h1))
     except EyeError as exc:
         log(f"dfe_gain not printed: {exc}")
     figure("h1_applied_mv", h1_mean * 1e3)
     figure("isi_rest_mv", cur.rest_abs * 1e3)
-    # phase: ck_e at the slicers against the eye's centre
-    cks = cke[(cke > t_main + k1 * UI) & (cke < t_main + k2 * UI)]
+    # phase: the even slicers' sampling instant (ck_e at the slicers plus the aperture) against
+    # the eye's centre
+    cks = cke[(cke > t_main + k1 * UI) & (cke < t_main + k2 * UI)] + apert["e"]
     pe = [phase_error_ui(c, t_main + eye.centre_s, UI) for c in cks]
     figure("phase_error_ui", float(np.mean(pe)))
     en = energy_by_block(r.get, t, a.vdd, t_w0, t_w1, BITRATE)
@@ -325,6 +337,7 @@ def main(argv=None):
     figure("ami_width_err_pct", agr["width_pct"])
     figure("ctle_code", choice.code, "{:d}")
     figure("clock_delay_ps", d_ck * 1e12)
+    figure("aperture_ps", apert["e"] * 1e12)
     cpu = cpu_seconds()
     figure("cpu_s", cpu)
     figure("cpu_s_per_bit", spice.analysis_seconds((wd / "lane.log").read_text()) / (tstop / UI))

@@ -17,6 +17,8 @@ Steps (nattap.char, one module a measurement; ngspice one thread a run, two runs
     f(DAC(code)) at every code;
  4. decision time at 1..300 mV of either sign, the SR latch's delay, the rank-1 flop's setup;
  5. the clock path (clkbuf with its loads): delays to ck_e and ck_o, duty, skew, ck_o to ck_d;
+    the StrongARM's aperture in each phase (nattap.char.aperture: where in the clock's edge a data
+    slicer takes y), added to the delays for the model's sampling instants (review R3);
  6. the pads' and termination's capacitance, leg resistance and common mode;
  7. the step ratio; 8. the pulse section from the budget (budget.pulse.cursors_for_params) if
     it exists; 9. the rows and their ingredients; the drift from model/params/CORNER.json.
@@ -43,7 +45,7 @@ import numpy as np
 
 from . import spice
 from .netid import cell_digests
-from .char import clock, ctle, dac, decision, ibs, table, thresholds
+from .char import aperture, clock, ctle, dac, decision, ibs, table, thresholds
 from .char.runner import Runner, cpu_seconds
 from .raw import read_raw
 
@@ -141,6 +143,28 @@ class Bench:
         data = {p: [w.get("v(fd%s%d)" % (p, i)) for i in range(n)] for p in "rf"}
         qs = {p: [w.get("v(fq%s%d)" % (p, i)) for i in range(n)] for p in "rf"}
         return decision.flop_setup(w.time, w.get("v(ckf)"), self.a.vdd, data, qs)
+
+    def run_aperture(self, phase, delays):
+        """The aperture of `phase`'s data slicer A (s): a coarse pass, then a fine one over its
+        bracket with y's step placed by the coarse pass's measured delay of node y."""
+        ck = "v(cke_0)" if phase == "e" else "v(cko_0)"
+        out = {}
+        y_delay = 25.0
+        for tag, deltas in (("coarse", aperture.COARSE_PS), ("fine", None)):
+            if deltas is None:
+                deltas = aperture.fine_deltas(*out["coarse"])
+            body, edges = aperture.deck(phase, delays, deltas, y_delay_ps=y_delay)
+            _, rawp = self.r.run(body, "aperture_%s_%s" % (phase, tag),
+                                 "nattap model: the StrongARM's aperture, phase %s, %s" % (phase, tag),
+                                 raw=True)
+            w = read_raw(rawp)
+            pairs = aperture.decisions(w.time, w.get("v(yp_0)") - w.get("v(yn_0)"), w.get(ck),
+                                       w.get("v(qa_0)"), self.a.vdd, edges)
+            out[tag] = aperture.bracket(pairs)
+            # the schedule's DELTA against the measured one: node y's own delay, for the next pass
+            y_delay += float(np.mean([d * 1e12 - want for (d, _), want in zip(pairs, deltas)]))
+        lo, hi = out["fine"]
+        return {"aperture_s": (lo + hi) / 2, "bracket_s": (lo, hi), "coarse_s": out["coarse"]}
 
     def run_clock(self):
         _, rawp = self.r.run(clock.clock_deck(), "clock", "nattap model: clock path", raw=True)
@@ -296,7 +320,9 @@ def characterise(b, residual):
     step, delays = first["step"], first["thr_clock"]
     pre = thresholds.settle_cycles(step["tau_s"])
     groups = thresholds.plan(tr["vp"], tr["vn"])
-    jobs = {"clock": b.run_clock, "ctle": b.run_ctle, "flop": b.run_flop, "decision": b.run_decision}
+    jobs = {"clock": b.run_clock, "ctle": b.run_ctle, "flop": b.run_flop, "decision": b.run_decision,
+            "aperture_e": lambda: b.run_aperture("e", delays),
+            "aperture_o": lambda: b.run_aperture("o", delays)}
     for k, g in enumerate(groups):
         jobs["thr%02d" % k] = (lambda k=k, g=g: b.run_search(k, g, pre, delays))
     res = b.r.run_all(jobs)
@@ -383,6 +409,12 @@ def characterise(b, residual):
     log("clock: ckp to ck_e %.1f ps, to ck_o %.1f ps, skew %.2f ps, duty ck_e %.2f %% ck_o %.2f %%"
         % (ck["delay_s"] * 1e12, ck["delay_odd_s"] * 1e12, ck["skew_s"] * 1e12, ck["duty_pct"],
            ck["duty_odd_pct"]))
+    ap_e, ap_o = res["aperture_e"], res["aperture_o"]
+    for tag, r in (("even", ap_e), ("odd", ap_o)):
+        log("aperture (%s): slicer A takes y %.2f ps after its clock's vdd/2 crossing (decided 1 up to"
+            " %.2f ps, 0 from %.2f ps; coarse bracket %.1f..%.1f ps)"
+            % (tag, r["aperture_s"] * 1e12, r["bracket_s"][0] * 1e12, r["bracket_s"][1] * 1e12,
+               r["coarse_s"][0] * 1e12, r["coarse_s"][1] * 1e12))
     log("pads and termination: C_comp %.1f fF a leg, leg %.2f ohm, vcm %.4f V"
         % (ibs_fig["c_comp_f"] * 1e15, ibs_fig["r_leg_ohm"], ibs_fig["vcm_v"]))
     params = {
@@ -397,8 +429,13 @@ def characterise(b, residual):
                     "residual_samples": residual["residual_samples"]},
         "step_ratio": ratio,
         "decision": {"t0_s": t0, "tau_s": tau, "vref_v": decision.VREF_V, "t_avail_s": t_avail_odd},
-        "clock": {"delay_s": ck["delay_s"], "delay_odd_s": ck["delay_odd_s"], "duty_pct": ck["duty_pct"],
-                  "skew_s": ck["skew_s"]},
+        # delay_s, delay_odd_s: ckp's rising midpoint to each phase's sampling instant, the clock's
+        # crossing at the slicers (edge_s, edge_odd_s) plus the StrongARM's aperture
+        "clock": {"delay_s": ck["delay_s"] + ap_e["aperture_s"],
+                  "delay_odd_s": ck["delay_odd_s"] + ap_o["aperture_s"],
+                  "edge_s": ck["delay_s"], "edge_odd_s": ck["delay_odd_s"],
+                  "aperture_s": ap_e["aperture_s"], "aperture_odd_s": ap_o["aperture_s"],
+                  "duty_pct": ck["duty_pct"], "skew_s": ck["skew_s"]},
         "pulse": {"fir": [0, 1, 0], "codes": []},
     }
     table.finite(params)
@@ -440,6 +477,8 @@ def characterise(b, residual):
     figure("t_avail_ps", t_avail_odd * 1e12)
     figure("clock_delay_ps", ck["delay_s"] * 1e12)
     figure("clock_delay_odd_ps", ck["delay_odd_s"] * 1e12)
+    figure("clock_aperture_ps", ap_e["aperture_s"] * 1e12)
+    figure("clock_aperture_odd_ps", ap_o["aperture_s"] * 1e12)
     figure("clock_skew_ps", ck["skew_s"] * 1e12)
     figure("clock_duty_e_pct", ck["duty_pct"])
     figure("clock_duty_o_pct", ck["duty_odd_pct"])

@@ -10,6 +10,8 @@
 #   make -C tb lint     Verilator --lint-only -Wall on rtl/
 #   make -C tb synth    Yosys: generic synthesis, no latches, sky130hd cell count
 #   make -C tb plot     doc/training_trace.png from the bench's trace of case converge_tt
+#   make -C tb saif     the same harness built with SAIF output, ../build/logic/rx_ctrl_saif (the
+#                       logic's activity for the flow's power estimate: make flow-power)
 SHELL      := /bin/bash
 OUT        := ../build/logic
 OBJ        := $(OUT)/obj
@@ -26,9 +28,10 @@ RTL        := $(sort $(wildcard ../rtl/*.sv))
 TB_CPP     := harness.cpp training.cpp bench.cpp train.cpp main.cpp
 TB_H       := harness.h training.h bench.h
 BIN        := $(OUT)/rx_ctrl_tb
+SAIF_BIN   := $(OUT)/rx_ctrl_saif
 LIB_HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: build bench spread reset prbs lint synth plot clean
+.PHONY: build bench spread reset prbs lint synth plot clean saif
 
 build: $(BIN)
 
@@ -41,6 +44,16 @@ $(BIN): $(RTL) $(TB_CPP) $(TB_H) $(MODEL_LIB) $(MODEL_INC)/nattap_model.h Makefi
 	    -CFLAGS "-std=c++17 -O2 -I$(abspath $(MODEL_INC)) -I$(abspath .)" \
 	    -LDFLAGS "$(abspath $(MODEL_LIB))" -o $(abspath $(BIN)) \
 	    $(RTL) $(abspath $(TB_CPP)) > $(OUT)/verilator.log 2>&1 || { tail -40 $(OUT)/verilator.log; exit 1; }
+
+# the harness with SAIF output (-DNATTAP_SAIF): its own objects, so that the bench's build is unchanged
+saif: $(SAIF_BIN)
+
+$(SAIF_BIN): $(RTL) $(TB_CPP) $(TB_H) $(MODEL_LIB) $(MODEL_INC)/nattap_model.h Makefile
+	@mkdir -p $(OUT)/obj_saif
+	verilator --cc --exe --build -j $(BUILD_JOBS) -Wall --trace-saif --top-module rx_ctrl -Mdir $(OUT)/obj_saif \
+	    -CFLAGS "-std=c++17 -O2 -DNATTAP_SAIF -I$(abspath $(MODEL_INC)) -I$(abspath .)" \
+	    -LDFLAGS "$(abspath $(MODEL_LIB))" -o $(abspath $(SAIF_BIN)) \
+	    $(RTL) $(abspath $(TB_CPP)) > $(OUT)/verilator_saif.log 2>&1 || { tail -40 $(OUT)/verilator_saif.log; exit 1; }
 
 bench: $(BIN)
 	$(BIN) bench --params-dir $(PARAMS_DIR) $(if $(PREFIX),--prefix $(PREFIX)) --trace $(OUT)/trace_tt.csv

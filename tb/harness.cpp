@@ -6,8 +6,22 @@
 
 #include "Vrx_ctrl.h"
 #include "verilated.h"
+#ifdef NATTAP_SAIF
+#include "verilated_saif_c.h"
+#else
+class VerilatedSaifC {};     // the SAIF writer of the harness built with SAIF
+#endif
 
 namespace tb {
+
+// the context, with tracing on before the model is built (the harness built with SAIF)
+static VerilatedContext* new_context() {
+    auto* c = new VerilatedContext;
+#ifdef NATTAP_SAIF
+    c->traceEverOn(true);
+#endif
+    return c;
+}
 
 const char* state_name(int s) {
     static const char* n[] = {"IDLE", "WAIT_CM", "CAL", "ADAPT", "CHECK", "DONE", "FAIL", "?"};
@@ -31,7 +45,7 @@ const char* cause_name(int c) {
 static int s8(int v) { return (v & 0x80) ? (v & 0xff) - 256 : (v & 0xff); }
 
 Harness::Harness(const nattap::Params& p, const LaneSetup& s)
-    : p_(p), s_(s), ctx_(new VerilatedContext), top_(new Vrx_ctrl(ctx_.get())),
+    : p_(p), s_(s), ctx_(new_context()), top_(new Vrx_ctrl(ctx_.get())),
       lane_(new nattap::SymbolLane(p, s.lane)) {
     top_->clk125 = 1;
     top_->rst_n = 0;
@@ -45,7 +59,31 @@ Harness::Harness(const nattap::Params& p, const LaneSetup& s)
     for (int i = 0; i < s_.err_late_words; ++i) err_fifo_.push_back(false);
 }
 
-Harness::~Harness() { top_->final(); }
+Harness::~Harness() {
+    saif_close();
+    top_->final();
+}
+
+void Harness::saif_open(const std::string& path) {
+#ifdef NATTAP_SAIF
+    saif_close();
+    saif_.reset(new VerilatedSaifC);
+    top_->trace(saif_.get(), 99);
+    saif_->open(path.c_str());
+    if (!saif_->isOpen()) throw std::runtime_error("cannot open the SAIF file " + path);
+    saif_t0_ = t_;
+    saif_->dump(0);
+#else
+    throw std::runtime_error("this harness was built without SAIF (make -C tb saif): cannot write " + path);
+#endif
+}
+
+void Harness::saif_close() {
+#ifdef NATTAP_SAIF
+    if (saif_) saif_->close();
+#endif
+    saif_.reset();
+}
 
 bool Harness::done() const { return top_->done; }
 bool Harness::fail() const { return top_->fail; }
@@ -119,10 +157,16 @@ void Harness::half(bool rising) {
     t_ += 2e-9;
     draw_word();
     top_->eval();
+#ifdef NATTAP_SAIF
+    if (saif_) saif_->dump(static_cast<std::uint64_t>(std::llround((t_ - saif_t0_) * 1e12)));  // ps
+#endif
     t_ += 2e-9;
     if (rising) edge_addr_ = top_->addr;
     top_->clk125 = rising ? 1 : 0;
     top_->eval();
+#ifdef NATTAP_SAIF
+    if (saif_) saif_->dump(static_cast<std::uint64_t>(std::llround((t_ - saif_t0_) * 1e12)));
+#endif
 }
 
 void Harness::after_rise() {

@@ -19,6 +19,7 @@
 
 class Vrx_ctrl;
 class VerilatedContext;
+class VerilatedSaifC;
 
 namespace tb {
 
@@ -87,6 +88,11 @@ public:
     bool keep_trace = false;
     std::vector<TraceRow> trace;
 
+    // the logic's switching activity as SAIF (the flow's power estimate, flow/power.tcl): only in
+    // the harness built with SAIF (make -C tb saif, -DNATTAP_SAIF); elsewhere saif_open throws
+    void saif_open(const std::string& path);
+    void saif_close();
+
 private:
     struct Pending { double t; std::array<int, 5> codes; bool cal, idle; };
     void half(bool rising);
@@ -97,6 +103,8 @@ private:
     LaneSetup s_;
     std::unique_ptr<VerilatedContext> ctx_;
     std::unique_ptr<Vrx_ctrl> top_;
+    std::unique_ptr<VerilatedSaifC> saif_;
+    double saif_t0_ = 0.0;              // s: the SAIF's times count from its opening (its DURATION is the window)
     std::unique_ptr<nattap::SymbolLane> lane_;
     double t_ = 0.0;                    // s
     std::uint64_t cyc_ = 0, words_ = 0;

@@ -13,7 +13,7 @@ std::string Outcome::status() const {
 }
 
 Outcome run_training(const nattap::Params& p, const LaneSetup& s, const std::vector<RegWrite>& regs,
-                     int ctrl_bits, std::vector<TraceRow>* trace) {
+                     int ctrl_bits, std::vector<TraceRow>* trace, const Activity* activity) {
     Harness h(p, s);
     h.keep_trace = trace != nullptr;
     h.reset();
@@ -26,10 +26,18 @@ Outcome run_training(const nattap::Params& p, const LaneSetup& s, const std::vec
         bound += static_cast<std::uint64_t>(h.read(r) + 1) << 14;
     o.bound = bound + 4096;
     o.ratio = h.read(R_RATIO);
+    if (activity && !activity->train_path.empty()) h.saif_open(activity->train_path);
     h.start();
     while (!h.done() && !h.fail() && h.cycles() < o.bound) h.cycle();
+    h.saif_close();
     o.hang = !h.done() && !h.fail();
     o.cycles = h.cycles();
+    if (activity && !activity->done_path.empty() && h.done()) {
+        // after DONE: the gearbox and prbs_chk on the lane's words, the codes held
+        h.saif_open(activity->done_path);
+        for (std::uint64_t i = 0; i < activity->done_cycles; ++i) h.cycle();
+        h.saif_close();
+    }
     o.codes = h.codes();
     o.cal_en_first = h.cal_en_first();
     o.flips = h.flips_done();

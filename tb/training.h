@@ -26,8 +26,16 @@ struct Outcome {
     std::string status() const;          // "DONE", or "STATE, cause"
 };
 
+// The logic's activity as SAIF (the harness built with SAIF): over the training from start to
+// DONE or FAIL (train_path), and over done_cycles cycles after DONE (done_path); empty: none.
+struct Activity {
+    std::string train_path, done_path;
+    std::uint64_t done_cycles = 0;
+};
+
 // ctrl_bits: register 0's bits 1 (PRBS31) and 2 (force FAIL); trace: keep the code trace
 Outcome run_training(const nattap::Params& p, const LaneSetup& s, const std::vector<RegWrite>& regs,
-                     int ctrl_bits, std::vector<TraceRow>* trace = nullptr);
+                     int ctrl_bits, std::vector<TraceRow>* trace = nullptr,
+                     const Activity* activity = nullptr);
 
 }  // namespace tb

@@ -124,3 +124,21 @@ def test_dfe_gain_known_answers():
 def test_dfe_gain_refuses_what_means_nothing(args):
     with pytest.raises(EyeError):
         dfe_gain(*args)
+
+
+def test_height_at_reads_the_phase_asked():
+    from nattap.eye import height_at
+    bits = prbs7(127)
+    t, y = synth(bits)
+    e = dfe_eye(t, y, T0, UI, bits, H1)
+    # the known eye is 2 h0 high over |u| <= A around the true centre, DELTA after the nominal one
+    assert height_at(e, DELTA, UI) == pytest.approx(2 * H0, abs=1e-6)
+    assert height_at(e, DELTA + A, UI) == pytest.approx(2 * H0, abs=1e-3)
+    # beyond A the height falls; a phase on the far side falls alike (either sign of the offset)
+    far_late = height_at(e, DELTA + 150e-12, UI)
+    far_early = height_at(e, DELTA - 150e-12, UI)
+    assert far_late < 2 * H0 - 0.01 and far_late == pytest.approx(far_early, abs=2e-3)
+    with pytest.raises(EyeError):
+        height_at(e, UI, UI)
+    with pytest.raises(EyeError):
+        height_at(e, float("nan"), UI)

@@ -31,7 +31,12 @@ holds. It ends at the five slicers' decisions and the 8-bit words at 250 MHz.
   noise n ~ N(0, noise_out_vrms of the code). The noise is one draw an instant, Box-Muller on
   mt19937_64 from the seed, so every platform gets the same draws. There is one instant a phase
   (W10). Even UIs are sampled clock.delay_s after a ckp rising edge and odd ones
-  clock.delay_odd_s after it, so the spacing error is delay_odd - delay - 1 UI.
+  clock.delay_odd_s after it, so the spacing error is delay_odd - delay - 1 UI. Each delay is
+  the clock's vdd/2 crossing at the slicers (clock.edge_s, edge_odd_s: bench model's clock path)
+  plus the StrongARM's aperture (clock.aperture_s, aperture_odd_s: nattap/char/aperture.py, a
+  step of y swept across the clock edge until slicer A's decision turns; about 45 ps at tt), so
+  the model samples where the transistors take y, not at the clock's crossing (review R3). The
+  lane bench places its ckp by delay_s, and reads y at each edge's crossing plus the aperture.
 - **Slicer** (`slicer_decides`): d_s = (y - thr_s(code_s) > 0). thr_s is the table's measured
   threshold at every code (DAC range clip, each step, the slicer's gain and offset).
   `threshold()` throws `std::out_of_range` outside -128..127.
