@@ -98,40 +98,44 @@ Lane figures (extracted slicer pair, sign-off runs)
 ---------------------------------------------------
 
 Bench ``lane`` (``python3 -m nattap.lane``), run at each corner by ``signoff run
-signoff/nattap.toml`` on plan revision 7 (2026-12-21; the lane at ss_cold rerun alone with
-``signoff sim signoff/nattap.toml lane --corner ss_cold`` after doc/failures.rst L11). The lane
-holds the slicer pair's extraction and every other block's schematic. The bench transmitter
-sends PRBS7 (1.0 Vppd, 80 ps edges, the FIR the budget chose) through the 16 dB channel and
-100 nF coupling into the whole transistor lane, on the codes rx_ctrl trained on the model. 128
-bits are compared. There is no device noise in the transient, so no error rate is claimed from
-it.
+signoff/nattap.toml`` in the CI run of commit 79d703a (``.ci/run`` on a clean clone, empty HOME,
+2026-12-22; plan revision 8). The lane holds the slicer pair's extraction and every other block's
+schematic. The bench transmitter sends PRBS7 (1.0 Vppd, 80 ps edges, the FIR the budget chose)
+through the 16 dB channel and 100 nF coupling into the whole transistor lane, on the codes rx_ctrl
+trained on the model, its clock placed so that the slicers take y (their clock's crossing plus
+the aperture) at the budget's instant. 128 bits are compared. There is no device noise in the
+transient, so no error rate is claimed from it.
 
 =====================================  =========  =========  =========  =========
 Figure                                 tt         ss_hot     ss_cold    ff_cold
 =====================================  =========  =========  =========  =========
 bit errors / bits compared             0 / 128    0 / 128    0 / 128    0 / 128
-eye height at the slicer input, mV     452.3      515.2      543.0      347.7
-eye width, UI                          0.927      0.880      0.894      0.921
-AMI model's eye against it, height %   0.88       0.33       0.55       0.76
-AMI model's eye against it, width %    0.30       0.73       0.40       0.16
+eye height at the slicer input, mV     449.4      484.4      510.0      356.9
+eye width, UI                          0.927      0.881      0.894      0.921
+AMI model's eye against it, height %   1.54       6.85       6.53       2.21
+AMI model's eye against it, width %    0.28       0.64       0.37       0.14
 CTLE code / FIR (budget)               7 / 010    7 / 010    7 / 010    7 / 010
-data codes / error code (logic)        +-3 / 27   +-5 / 37   0 / 31     +3..4 / 19
-h0 / h1 at y, mV                       255 / 10.2 307 / 14.8 316 / 0.7  201 / 15.0
-h1 applied by the trained codes, mV    9.4        13.4       0          13.6
+data codes A / B (logic)               +2 / -4    +4 / -6    0 / -1     +3 / -5
+error code (logic)                     27         37         31         19
+h0 / h1 at y, mV                       243 / 11.2 292 / 15.9 298 / 2.4  193 / 15.7
+h1 applied by the trained codes, mV    9.3        12.8       1.4        14.6
 budget's vertical margin, mV (model)   135        160        170        90
+aperture (even), ps                    45.0       65.4       67.0       32.1
 DFE check mismatches (all three)       0          0          0          0
-energy, pJ/bit                         3.84       3.21       3.19       4.65
+energy, pJ/bit                         3.84       3.20       3.19       4.65
 =====================================  =========  =========  =========  =========
 
-Energy at tt by block (pJ/bit; the same run, total 3.84): CTLE 1.87, slicers 0.57, clock buffer
-0.54, deserialiser 0.32, DACs 0.25, pads and termination divider 0.20, bias 0.09. Channel loss
-(bench ``channel``, the channel's own model): 16.00 dB at 1 GHz.
+(At ss_hot the odd B code is -5.) Energy at tt by block (pJ/bit; the same run, total 3.835): CTLE
+1.867, slicers 0.567, clock buffer 0.542, deserialiser 0.322, DACs 0.246, pads and termination
+divider 0.201, bias 0.090. Channel loss (bench ``channel``, the channel's own model): 16.00 dB at
+1 GHz.
 
 The budget's error-rate estimate at the chosen codes is below 1e-4000 at every corner. That is
 a model estimate, with the CTLE's noise from .noise (0.71..0.91 mV rms at y), RJ sigma
 0.01 UI, DJ 0.02 UI plus the even-odd spacing error, and each corner's measured residual offset
 (bench offset: 18.9 / 16.9 / 19.1 / 13.8 mV, model/params/offset_residual.json). ``doc/bathtub_tt.png`` and ``doc/bathtub_ss_hot.png`` show its bathtub
-on the tables of plan revision 5 (CI run of 3812942; not remade on revision 7).
+on the committed tables of 79d703a (``make plots``, model), ``doc/bathtub20_ff_cold.png`` the 20 dB
+channel's at its least margin.
 
 The DFE at work (bench dfe, extracted slicer pair)
 -------------------------------------------------
@@ -150,43 +154,43 @@ Lane figures on the second channel (20 dB at 1 GHz; extracted slicer pair)
 
 Bench ``lane20`` (``python3 -m nattap.lane --channel channel/channel_20db.sp``, plan revision 8):
 the same lane, budget, training and AMI eye through the second channel model (the generator's
-63.18 in backplane: 20.00 dB at 1 GHz, 12.06 ns). Runs: ``signoff sim signoff/nattap.toml lane20
---corner tt`` and ``make lane20-corners`` (2026-12-22, on the tree of plan revision 8; every
-figure in doc/notes/lane20.md). 128 bits compared a corner; no error rate is claimed from them.
+63.18 in backplane: 20.00 dB at 1 GHz, 12.06 ns). tt: the CI run of 79d703a; ss_hot, ss_cold and
+ff_cold: ``make lane20-corners`` on the same tree (2026-12-22; every figure in
+doc/notes/lane20.md). 128 bits compared a corner; no error rate is claimed from them.
 
 =====================================  =========  =========  =========  =========
 Figure                                 tt         ss_hot     ss_cold    ff_cold
 =====================================  =========  =========  =========  =========
 bit errors / bits compared             0 / 128    0 / 128    0 / 128    0 / 128
-eye height with the DFE, mV            303.5      388.5      404.9      185.8
-eye height without the DFE, mV         267.8      310.8      339.4      156.8
-eye width with the DFE, UI             0.921      0.915      0.928      0.850
-share of h1's ISI the DFE removes      0.859      0.854      0.864      0.872
-AMI model's eye against it, height %   0.95       0.38       1.14       0.44
-AMI model's eye against it, width %    0.26       0.56       0.18       0.22
+eye height with the DFE, mV            305.0      367.1      384.8      187.6
+eye height without the DFE, mV         287.3      324.0      350.3      158.5
+eye width with the DFE, UI             0.922      0.916      0.929      0.851
+share of h1's ISI the DFE removes      0.852      0.846      0.857      0.889
+AMI model's eye against it, height %   0.44       6.22       6.43       0.50
+AMI model's eye against it, width %    0.30       0.42       0.12       0.27
 CTLE code (budget)                     7          7          7          7
 FIR c(-1) c(0) c(1) (budget)           -.02 .92   -.02 .98   0 1 0      -.02 .72
                                        -.06       0                     -.26
-data codes / error code (logic)        +5 -7 / 20 +14 -16 /  +11 -12 /  -5 +3 / 7
-                                                  31         26
-h0 / h1 at y, mV                       176 / 20.8 225 / 45.5 236 / 37.9 108 / -16.7
-h1 / h0                                0.118      0.202      0.160      -0.155
+data codes A / B (logic)               +5 / -7    +14 / -16  +11 / -12  -5 / +3
+error code (logic)                     20         31         26         7
+h0 / h1 at y, mV                       167 / 21.3 213 / 45.1 222 / 37.5 102 / -14.5
+h1 / h0                                0.127      0.211      0.169      -0.141
 h1 applied by the trained codes, mV    18.9       40.0       34.4       -14.6
 budget's vertical margin, mV (model)   59.2       85.8       89.6       36.7
-budget's width at 1e-12, UI (model)    0.373      0.424      0.437      0.335
+budget's width at 1e-12, UI (model)    0.371      0.426      0.435      0.336
 DFE check mismatches (all three)       0          0          0          0
-energy, pJ/bit                         3.84       3.19       3.26       4.64
+energy, pJ/bit                         3.85       3.20       3.27       4.64
 =====================================  =========  =========  =========  =========
 
-Energy at tt by block on the 20 dB channel (pJ/bit; the same run, total 3.842): CTLE 1.868,
-slicers 0.550, clock buffer 0.542, deserialiser 0.317, DACs 0.275, pads and termination divider
-0.201, bias 0.090; on the 16 dB channel the same day (``signoff sim signoff/nattap.toml lane
---corner tt``) 3.836 in all. The energy rows (18 pJ/bit, stretch 12) are the lane's analog
-power; the logic's power (rx_ctrl, 125 MHz) is not in them and not yet estimated
-(signoff/pending flow_power). The even and odd B codes differ by one at ss_hot (-16 against -15):
-the logic's trims there are -1 and 0. At ff_cold the budget's FIR
-over-equalises the first post-cursor to cut the long tail: h1 is negative and each pair's A
-threshold sits below its B.
+The share of h1's ISI removed compares both eyes at the slicers' sampling instant; the eye heights
+are each at its best phase (the slicers' kickback, about 10..20 mV on y while they take it, lies
+between; doc/failures.rst L13). Energy at tt by block on the 20 dB channel (pJ/bit; the CI run,
+total 3.850): CTLE 1.868, slicers 0.555, clock buffer 0.542, deserialiser 0.319, DACs 0.275, pads
+and termination divider 0.201, bias 0.090; on the 16 dB channel in the same run 3.835 in all. The
+energy rows (18 pJ/bit, stretch 12) are the lane's analog power; the logic's power (section Logic
+power) is not in them. At ss_hot the odd B code is -15 (the logic's trims there are -1 and 0).
+At ff_cold the budget's FIR over-equalises the first post-cursor to cut the long tail: h1 is
+negative and each pair's A threshold sits below its B.
 
 Model kit
 ---------
@@ -285,33 +289,33 @@ lane                                196,800         estimate
 
 The five threshold DACs are 91 % of it: their 1.41 x 237 um poly units, sized against resistor
 mismatch (doc/notes/slicer.md). The logic (rx_ctrl, sky130hd) is routed by the kit's stock
-OpenROAD flow (bench flow, run by hand on 2026-12-22 with ``python3 -m nattap.flow_bench``):
-59,468 um2 of cells in a die of 363 x 363 um (40 % core utilisation), 0 route violations,
-setup / hold slack +0.093 / +0.341 ns at ss_100C_1v60 and +1.921 / +0.104 ns at ff_n40C_1v95
-with a 5 % derate, on the flow's extracted parasitics.
+OpenROAD flow (bench flow in the CI run of 79d703a): 59,374 um2 of cells in a die of 363 x
+363 um (40 % core utilisation), 0 route violations, setup / hold slack +0.091 / +0.382 ns at
+ss_100C_1v60 and +1.907 / +0.101 ns at ff_n40C_1v95 with a 5 % derate, on the flow's extracted
+parasitics.
 
 Logic power (estimate)
 ----------------------
 
 The routed rx_ctrl's power at tt (sky130_fd_sc_hd__tt_025C_1v80, the flow's extracted
-parasitics), with the switching activity of the logic's own harness on the model at tt
-(``python3 -m nattap.flow_power`` on the routed result of the flow run above, 2026-12-22; bench
-flow runs the same after its flow): the harness built with SAIF trains rx_ctrl (CTLE code 7, FIR
-(0, 1, 0), PRBS31) and records every RTL signal's activity; 863 of the 907 flops' outputs and the
-ports are annotated by name, and OpenSTA propagates the rest through the logic.
+parasitics), with the switching activity of the logic's own harness on the model at tt (bench
+flow in the CI run of 79d703a: nattap.flow_power after the flow): the harness built with SAIF
+trains rx_ctrl (CTLE code 7, FIR (0, 1, 0), PRBS31) and records every RTL signal's activity;
+863 of the 907 flops' outputs and the ports are annotated by name, and OpenSTA propagates the rest
+through the logic.
 
 =====================================  ==========  ==========
 Window                                 in use      training
 =====================================  ==========  ==========
-clock tree, mW                         4.82        4.82
-flops (sequential), mW                 4.91        4.80
+clock tree, mW                         4.64        4.64
+flops (sequential), mW                 4.91        4.81
 combinational, mW                      1.07        0.78
-total, mW                              10.79       10.40
-per bit at 2 Gb/s, pJ                  5.40        5.20
+total, mW                              10.62       10.22
+per bit at 2 Gb/s, pJ                  5.31        5.11
 =====================================  ==========  ==========
 
 "In use" is 65,536 cycles of clk125 after DONE (the gearbox and prbs_chk on the lane's words, the
 codes held); "training" is from the start to DONE (6.2 ms, mostly WAIT_CM and ADAPT). It is an
 estimate: a gate-level power analysis with RTL activity, not a measurement. The specification's
 energy rows (18 pJ/bit, stretch 12) hold the lane's transistors, clock buffers included, and do
-not include the logic: with it the lane at tt comes to about 3.84 + 5.40 = 9.2 pJ/bit.
+not include the logic: with it the lane at tt comes to about 3.84 + 5.31 = 9.2 pJ/bit.

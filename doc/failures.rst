@@ -842,3 +842,8 @@ L13. With the StrongARM's aperture in the clock delay (plan revision 8: the slic
     transistor eye at ss_hot and ss_cold on the 20 dB channel by about 20 mV (367.1 and 384.8
     mV against 388.5 and 404.9), which the kickback-free AMI wave does not show (6.2 and 6.4 %
     against 0.4 and 1.1 %, within the rows' 20 %).
+L14. CI of commit 79d703a stopped row channel20_loss with an error: its deck never uses {vdd},
+    which the row's corners set (the second channel is passive). The row was written at every
+    corner; the specification's channel_loss row is at tt with that reason. Fix: channel20_loss
+    at tt with the same reason (e4f0e15's CI gave the same error beside its derate failure,
+    which the CI log's failed lines did not show to a search for "fail").

@@ -34,12 +34,14 @@ two channel models of the project's own: the specification's 16 dB backplane and
 
 ## Results
 
-The figures below come from `signoff run signoff/nattap.toml` and `signoff run
-signoff/slicer_pair.toml` on plan revision 7 (2026-12-21, in the project's worktree; the lane at
-ss_cold was rerun alone with `signoff sim signoff/nattap.toml lane --corner ss_cold` after the
-fix of doc/failures.rst L11 stopped it there). The slicer pair is drawn: every bench that holds
-it simulates its **extraction** (Magic's C extraction); the other blocks are **schematics**. The
-last column says which.
+The figures below come from `.ci/run` on a clean clone of commit 79d703a with an empty HOME
+(2026-12-22: `signoff run signoff/nattap.toml` and `signoff run signoff/slicer_pair.toml`; plan
+revision 8, the StrongARM's aperture in the clock delay), where they are not marked otherwise.
+The slicer pair is drawn: every bench that holds it simulates its **extraction** (Magic's C
+extraction); the other blocks are **schematics**. The last column says which. That run's
+verdict was SIGNOFF FAIL for one configuration error (row channel20_loss set at every corner on
+a passive deck, doc/failures.rst L14), mended in the commit after it; every figure below is
+from it.
 
 At each corner the lane bench reads the corner's committed model table (which bench `model`
 holds to a fresh characterisation of the same netlists), runs the budget, which picks the CTLE
@@ -51,33 +53,34 @@ bits proves no low error rate.
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared, transistor lane on the logic's codes (0; >= 127) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | met, extracted pair |
-| DFE-corrected eye height at the slicer input, mV (>= 40 at the slow corners) | 452.3 | 515.2 | 543.0 | 347.7 | met, extracted pair |
-| DFE-corrected eye width, UI (>= 0.35 at the slow corners) | 0.927 | 0.880 | 0.894 | 0.921 | met, extracted pair |
+| DFE-corrected eye height at the slicer input, mV (>= 40 at the slow corners) | 449.4 | 484.4 | 510.0 | 356.9 | met, extracted pair |
+| DFE-corrected eye width, UI (>= 0.35 at the slow corners) | 0.927 | 0.881 | 0.894 | 0.921 | met, extracted pair |
 | CTLE peaking at 1 GHz, code 7, loaded by its slicers, dB (>= 7 at the slow corners) | | 11.37 | 11.99 | | met, schematic CTLE, extracted pair |
-| Energy per bit, clock buffers and bias included, pJ/bit (<= 18 at tt; stretch 12) | 3.84 | 3.21 | 3.19 | 4.65 | met, extracted pair (tt is held) |
+| Energy per bit, clock buffers and bias included, pJ/bit (<= 18 at tt; stretch 12) | 3.84 | 3.20 | 3.19 | 4.65 | met, extracted pair (tt is held) |
 | h1 reach after trim over h0max (>= 0.85) | 1.383 | 0.924 | 1.080 | 2.201 | met, extracted pair (bench model) |
 | Lowest h1 reach after trim, mV (<= 0: h1 = 0 covered) | -358.0 | -284.0 | -344.5 | -453.4 | met, extracted pair (bench model) |
 | Largest h1 step, 0..0.85 h0max, mV (<= 5) | 3.571 | 3.109 | 3.709 | 4.097 | met, extracted pair (bench model) |
 | Error-slicer reach over h0max (>= 1.85) | 3.329 | 2.582 | 2.494 | 4.488 | met, extracted pair (bench model) |
-| AMI eye height against the transistors', % (<= 20) | 0.88 | 0.33 | 0.55 | 0.76 | met: model against the lane |
-| AMI eye width against the transistors', % (<= 20) | 0.30 | 0.73 | 0.40 | 0.16 | met: model against the lane |
+| AMI eye height against the transistors', % (<= 20) | 1.54 | 6.85 | 6.53 | 2.21 | met: model against the lane |
+| AMI eye width against the transistors', % (<= 20) | 0.28 | 0.64 | 0.37 | 0.14 | met: model against the lane |
 | Residual offset after trim, worst slicer of 32 mismatch samples, mV (<= 12) | 18.88 | | | | **missed** (pending, three attempts recorded), extracted pair, bench offset |
-| Slicer pair's 2 mV decision, ps (<= 300) | 205.7 | 268.6 | 277.8 | 163.1 | met, extracted |
-| Logic bench failures / cases (0; >= 4; the CI run of d270675) | 0 / 31 | | | | met, RTL on the model's four tables |
-| prbs_chk's own bench, failures / cases (0; >= 5; the CI run of d270675) | 0 / 5 | | | | met, RTL (Icarus) |
+| Slicer pair's 2 mV decision, ps (<= 300) | 205.7 | 268.7 | 277.9 | 163.2 | met, extracted |
+| Logic bench failures / cases (0; >= 4) | 0 / 31 | | | | met, RTL on the model's four tables |
+| prbs_chk's own bench, failures / cases (0; >= 5) | 0 / 5 | | | | met, RTL (Icarus) |
 | Outputs unknown after reset / checked (0; >= 1) | 0 / 72 | | | | met, RTL (Icarus) |
 | Channel loss at 1 GHz, dB (15.7..16.3) | 16.00 | | | | met, the channel's own model |
-| Second channel's loss at 1 GHz, dB (project row, 19.7..20.3) | 20.00 | | | | met, the channel's own model (`signoff sim ... channel20`) |
-| The logic's flow (by hand, `python3 -m nattap.flow_bench`, 2026-12-22): route violations (0); setup / hold slack at ss_100C_1v60 and ff_n40C_1v95, ns (>= 0); derate, % (>= 5) | 0; +0.093 / +0.341, +1.921 / +0.104; 5.0 | | | | met, routed logic (ORFS, extracted parasitics) |
+| Second channel's loss at 1 GHz, dB (project row, 19.7..20.3) | 20.00 | | | | the channel's own model (`signoff sim signoff/nattap.toml channel20 --corner tt`; an error in that CI run, L14) |
+| The logic's flow (bench flow): route violations (0); setup / hold slack at ss_100C_1v60 and ff_n40C_1v95, ns (>= 0); derate, % (>= 5) | 0; +0.091 / +0.382, +1.907 / +0.101; 5.000 | | | | met, routed logic (ORFS, extracted parasitics) |
 
 Project rows (the same runs; the extracted pair with the other blocks' schematics):
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | Lane: each data slicer against y and its measured threshold, q against the slicer the previous bit selects, each threshold pair against the measured h1 (0 mismatches) | 0 | 0 | 0 | 0 |
-| Lane, the CI run of d270675: the error slicer's decision on every even bit (64) against y and its threshold measured at the lane's code, the largest disagreement, mV / E steps (<= 1 step; **missed**, pending, doc/failures.rst L12) | 27.3 / 2.83 | 24.4 / 2.88 | 28.2 / 3.07 | 40.8 / 3.61 |
-| Lane, same run: the one shift of E's threshold that explains its decisions best, mV (decisions left over) | -27.4 (1) | -11.5 (3) | -20.8 (4) | -41.0 (0) |
-| Lane, same run: err_s against the error slicer's decision on the word's q2 bit, mismatches / words (0) | 0 / 16 | 0 / 16 | 0 / 16 | 0 / 16 |
+| Lane: the error slicer's decision on every even bit (64) against y at its sampling instant and its threshold measured at the lane's code, the largest disagreement, mV / E steps (<= 1 step; **missed**, pending, doc/failures.rst L12) | 37.1 / 3.84 | 35.3 / 4.16 | 44.5 / 4.82 | 48.1 / 4.24 |
+| Lane: the one shift of E's threshold that explains its decisions best, mV (decisions left over) | -37.2 (0) | -20.4 (2) | -29.9 (6) | -42.5 (1) |
+| Lane: err_s against the error slicer's decision on the word's q2 bit, mismatches / words (0) | 0 / 16 | 0 / 16 | 0 / 16 | 0 / 16 |
+| The StrongARM's aperture, even / odd, ps (bench model; the model's and the lane's sampling instants) | 45.0 / 46.0 | 65.4 / 64.5 | 67.0 / 67.9 | 32.1 / 31.4 |
 | Bench dfe: errors / bits, h1 = 0.50 h0 (0; >= 120) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
 | Bench dfe: eye with / without the DFE, mV (>= 40; <= 0); bits wrong without it (>= 5) | 95.3 / -74.1; 12 | 99.4 / -76.8; 12 | 99.5 / -76.5; 12 | 96.8 / -76.3; 12 |
 | Rank-1 capture window before / after ck_d, ps (>= 100); missed captures (0) | 151.7 / 236.3; 0 | 161.8 / 162.0; 0 | 132.8 / 141.9; 0 | 102.5 / 305.0; 0 |
@@ -130,42 +133,48 @@ slicer_dac); the LMS sign reversed gives 25 failures of 31 in bench logic; the D
 5 cases and the logic case prbs31_flip_loading; one drain strap left off xp in the layout fails LVS (slicer_pair).
 
 The lane at each corner (same runs): the budget chose CTLE code 7 and FIR (0, 1, 0) at every
-corner. The logic trained to data codes +-3 / +-5 / 0 / +3..4 and error code 27 / 37 / 31 / 19,
-which is h1 = 9.4 / 13.4 / 0 / 13.6 mV applied against 10.2 / 14.8 / 0.7 / 15.0 mV fitted to the
-pulse at y. h0 is 255 / 307 / 316 / 201 mV. On this channel the CTLE leaves little h1; bench dfe
-shows the DFE at work, on a pulse whose eye is closed without it. The budget's vertical margin
-at the chosen codes is 135 / 160 / 170 / 90 mV (a model estimate, with the CTLE's noise from
-.noise, RJ sigma 0.01 UI, DJ 0.02 UI plus the even-odd spacing error, and each corner's measured
-residual offset, 13.8..19.1 mV).
+corner. The logic trained to data codes +2 / -4, +4 / -6 (odd B -5), 0 / -1 and +3 / -5 and error
+codes 27 / 37 / 31 / 19 at tt / ss_hot / ss_cold / ff_cold, which is h1 = 9.3 / 12.8 / 1.4 /
+14.6 mV applied against 11.2 / 15.9 / 2.4 / 15.7 mV fitted to y at the slicers' sampling
+instants. h0 is 243 / 292 / 298 / 193 mV there. On this channel the CTLE leaves little h1; bench
+dfe shows the DFE at work on a pulse whose eye is closed without it, and the 20 dB channel below
+on the lane itself. The budget's vertical margin at the chosen codes is 135 / 160 / 170 / 90 mV
+(a model estimate, with the CTLE's noise from .noise, RJ sigma 0.01 UI, DJ 0.02 UI plus the
+even-odd spacing error, and each corner's measured residual offset, 13.8..19.1 mV). The lane's
+clock is placed so that the slicers take y at the budget's instant: the slicers take y 32 to
+67 ps after their clock's crossing (the aperture, bench model), and their own kickback moves y
+by about 10..20 mV towards zero over those picoseconds, which the AMI model's wave does not carry
+(its eye is 6.5..6.8 % above the transistors' at the slow corners; doc/failures.rst L13).
 
 ### The second channel: 20 dB at 1 GHz
 
 Bench `lane20` is the lane bench on `channel/channel_20db.sp` (plan revision 8; the same
 generator with a 63.18 in backplane against 49.09 in): the budget, the logic's training on the
 model, the transistor lane (extracted pair, other blocks schematic) and the AMI eye all take that
-channel. Sign-off runs it at tt; `make lane20-corners` runs the other corners outside CI. The runs
-below are `signoff sim signoff/nattap.toml lane20 --corner tt` and `make lane20-corners`
-(2026-12-22, on the tree of plan revision 8; doc/notes/lane20.md has every figure):
+channel. Sign-off runs it at tt; `make lane20-corners` runs the other corners outside CI. tt is
+from the CI run of 79d703a above; ss_hot, ss_cold and ff_cold from `make lane20-corners` on the
+same tree (2026-12-22; doc/notes/lane20.md has every figure):
 
 | Figure (project row's limit) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | FIR chosen by the budget (model), CTLE code 7 at every corner | -0.02 0.92 -0.06 | -0.02 0.98 0 | 0 1 0 | -0.02 0.72 -0.26 |
 | PRBS7 errors / bits compared (0; >= 127) | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
-| h1 / h0 at y (least squares of the lane's y) | 0.118 | 0.202 | 0.160 | -0.155 |
-| Eye height with / without the DFE, mV (>= 40 with) | 303.5 / 267.8 | 388.5 / 310.8 | 404.9 / 339.4 | 185.8 / 156.8 |
-| Eye width with the DFE, UI (>= 0.35) | 0.921 | 0.915 | 0.928 | 0.850 |
-| Share of h1's ISI the DFE removes from the eye (>= 0.5) | 0.859 | 0.854 | 0.864 | 0.872 |
+| h1 / h0 at y (least squares of the lane's y at the sampling instants) | 0.127 | 0.211 | 0.169 | -0.141 |
+| Eye height with / without the DFE, mV (>= 40 with) | 305.0 / 287.3 | 367.1 / 324.0 | 384.8 / 350.3 | 187.6 / 158.5 |
+| Eye width with the DFE, UI (>= 0.35) | 0.922 | 0.916 | 0.929 | 0.851 |
+| Share of h1's ISI the DFE removes at the sampling instant (>= 0.5) | 0.852 | 0.846 | 0.857 | 0.889 |
 | DFE check: slicers, chain, pairs (0 mismatches) | 0 | 0 | 0 | 0 |
-| AMI eye height / width against the transistors', % (<= 20) | 0.95 / 0.26 | 0.38 / 0.56 | 1.14 / 0.18 | 0.44 / 0.22 |
-| Energy, pJ/bit | 3.84 | 3.19 | 3.26 | 4.64 |
-| Budget's vertical margin and width at 1e-12 (model estimate, RJ 0.01 UI, DJ 0.02 UI) | 59.2 mV, 0.373 UI | 85.8, 0.424 | 89.6, 0.437 | 36.7, 0.335 |
+| AMI eye height / width against the transistors', % (<= 20) | 0.44 / 0.30 | 6.22 / 0.42 | 6.43 / 0.12 | 0.50 / 0.27 |
+| Energy, pJ/bit | 3.85 | 3.20 | 3.27 | 4.64 |
+| Budget's vertical margin and width at 1e-12 (model estimate, RJ 0.01 UI, DJ 0.02 UI) | 59.2 mV, 0.371 UI | 85.8, 0.426 | 89.6, 0.435 | 36.7, 0.336 |
 
 The rows are at tt in CI; the other corners' figures are these recorded runs. The eye without the
-DFE stays open on this channel, so a row holds the DFE's share of h1's ISI removed (review K2);
-bench dfe is the case of an eye that only the DFE opens. Training at ff_cold first failed on the
-logic's h0 floor, set for the 16 dB channel; its reset value is now 12 error codes and the budget
-holds it (doc/failures.rst R13, review K1). The budget's width at ff_cold, 0.335 UI, is under
-0.35 UI (a model estimate with jitter; review K3).
+DFE stays open on this channel, so a row holds the DFE's share of h1's ISI removed, both eyes read
+at the slicers' sampling instant (review K2, doc/failures.rst L13); bench dfe is the case of an eye
+that only the DFE opens. Training at ff_cold first failed on the logic's h0 floor, set for the
+16 dB channel; its reset value is now 12 error codes and the budget holds it (doc/failures.rst
+R13, review K1). The budget's width at ff_cold, 0.336 UI, is under 0.35 UI (a model estimate with
+jitter; review K3).
 
 Crossed corners (ss at 1.89 V and -40 °C, ff at 1.71 V and 100 °C, and slow transistors against
 fast passives and the reverse): each block's shortest bench ran once, outside CI (`make
@@ -188,7 +197,7 @@ the host with a few single-thread bench runs for part of its time. The two runs'
 hold the same text for every row but offset_after_trim's lowest sample (5.2505 against 5.2495 mV;
 the worst, 18.88 mV at sample 30, in both); the 30-minute aim on 8 threads is met in the ccfac28
 run. Not met (pending `ci_cpu`): CI with the logic's flow and the
-20 dB lane in at most 0.75 of 910c547's CPU; neither is built, and CI without them is at 0.80.
+20 dB lane in at most 0.75 of 910c547's CPU; neither was built then, and CI without them was at 0.80.
 Bench offset is 0.65 of its CPU, against an aim of a third (doc/failures.rst O25..O28). The
 run pinned to two cores ends in 69 minutes, within the 100 the project allows itself and CI's
 120; the same work counts about a quarter less CPU there than on 8 busy threads (136.0 against
@@ -205,6 +214,8 @@ a 40 s test run):
 | commit 910c547, run after it | 701 s | 78.9 | 40.7 | 16.2 | 12.2 | 4.2 | OPEN / PASS, rc 0 |
 | commit 60125fe (bench flow in: 24.7 CPU minutes of it by getrusage), later the same day | 1,289 s | 86.8 (1.10) | 21.4 | 15.9 | 8.6 | 4.1 | OPEN / PASS, rc 0 |
 | commit 55e7b16 (60125fe and a datasheet paragraph) pinned to two cores (`taskset -c 0,1 bash .ci/run`; the flow 29.0 CPU minutes) | 2,894 s | 94.4 | 20.2 | 21.6 | 10.3 | 8.0 | OPEN / PASS, rc 0 |
+| commit e4f0e15 (bench lane20 in), on a host shared with hand runs of the logic's power | 1,405 s | 102.2 (1.30) | 25.2 | 19.7 | 11.7 + 3.2 | 6.5 | FAIL (flow_derate, doc/failures.rst F3) / PASS, rc 1 |
+| commit 79d703a (the aperture: four more transients a corner in bench model; the logic's power in bench flow; the flow 25.4 CPU minutes) | 1,337 s | 95.7 (1.21) | 21.8 | 19.0 | 10.3 + 2.4 | 4.6 | FAIL (channel20_loss's corners, L14) / PASS, rc 1 |
 
 On this host CI without the flow and the 20 dB lane is 0.90 of 910c547's, not 0.80: bench offset
 is a smaller share of the whole here, and the three faults added since (each reruns its
@@ -212,13 +223,19 @@ benches) cost about as much as bench offset saved. With the flow in (60125fe) CI
 910c547's and ends in 21.5 minutes on 8 threads; the flow, 15 minutes on its 2 threads, is then
 the longest bench. Pinned to two cores with the flow in, CI ends in 48 minutes, within the
 100 the project allows itself.
+With bench lane20 and the aperture in (79d703a), CI is 1.21 of 910c547's 78.9 CPU minutes on
+this host (not run one after the other: the ratio takes 910c547's figure from the table) and
+ends in 22.3 minutes on 8 threads; lane20 adds 2.4 CPU minutes of analysis, bench model's
+aperture about 3. Not shown: that run pinned to two cores, and 910c547 rerun beside it.
 
 Plots (each names its run): `doc/channel_loss.png` (both channels' models),
-`doc/eye_tt.png` and `doc/eye_ss_hot.png` (the transistor eye beside the AMI model's, from the CI
-run of 3812942, plan revision 5's schematic: `python3 -m nattap.plot_eye RUN_DIR OUT.png`),
-`doc/bathtub_tt.png` and `doc/bathtub_ss_hot.png` (the budget on the committed tables of that
-run, model), `doc/training_trace.png` (bench logic, RTL on the model), `doc/layout_slicer_pair.png`
-(the drawn pair: `make layout-png`). `make plots` remakes the budget's and the logic's.
+`doc/eye_tt.png`, `doc/eye_ss_hot.png` and `doc/eye20_tt.png` (the transistor eye, extracted pair,
+beside the AMI model's for the same bits, from the CI run of 79d703a: `python3 -m nattap.plot_eye
+RUN_DIR OUT.png NAME`), `doc/bathtub_tt.png`, `doc/bathtub_ss_hot.png` and
+`doc/bathtub20_ff_cold.png` (the budget on the committed tables of 79d703a, model; the last on the
+20 dB channel at its least margin), `doc/training_trace.png` (bench logic, RTL on the model),
+`doc/layout_slicer_pair.png` (the drawn pair: `make layout-png`). `make plots` remakes the
+budget's and the logic's.
 
 ## Commands
 
