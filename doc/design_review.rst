@@ -863,8 +863,9 @@ cursors on seeds 1..3, the AMI model and the channel generator on a copy; no tra
      - serious
      - The floor's reset value 12 (rtl/regs.sv), and the budget holds every (code, FIR) to
        2 h0 >= floor + 4 of E's codes (doc/failures.rst R13). The 16 dB choices do not change.
-     - make lane20-corners (doc/notes/lane20.md: DONE and 0 errors at every corner, ff_cold's
-       h1 -4 data codes); bench logic's 31 cases (timeout_adapt: no signal still times out);
+     - make lane20-corners and row lane20_errors in CI (doc/notes/lane20.md: DONE and 0 errors at
+       every corner, ff_cold's h1 -4 data codes); bench logic's 31 cases (timeout_adapt: no
+       signal still times out);
        tests/test_budget_choose.py test_the_logics_h0_floor_is_held (64 and 80 mV known
        answers, either order of the codes).
    * - K2
@@ -875,22 +876,25 @@ cursors on seeds 1..3, the AMI model and the channel generator on a copy; no tra
      - Row lane20_dfe_gain: ``lane.dfe_gain`` = (eye with the DFE - without) / (2 |h1|) at least
        0.5, not printed (so failed) where |h1| < 5 mV. Bench dfe stays the case of an eye that
        only the DFE opens.
-     - row lane20_dfe_gain (tt in CI: 0.859; 0.854 / 0.864 / 0.872 at ss_hot / ss_cold /
-       ff_cold by make lane20-corners); tests/test_eye.py test_dfe_gain_known_answers (1, 0.5,
-       0, a swapped pair and a wrong-sign tap -1) and its refusals.
+     - row lane20_dfe_gain, both eyes read at the slicers' sampling instant (doc/failures.rst
+       L13; tt in CI, f8ade31: 0.852; 0.846 / 0.857 / 0.889 at ss_hot / ss_cold / ff_cold by
+       make lane20-corners); tests/test_eye.py test_dfe_gain_known_answers (1, 0.5, 0, a
+       swapped pair and a wrong-sign tap -1), test_height_at_reads_the_phase_asked and the
+       refusals.
    * - K3
      - The budget's width at ff_cold is 0.335 UI at 1e-12 (RJ 0.01 UI, DJ 0.02 UI), under the
        0.35 UI the plan carries to the 20 dB lane; the transistor row, noiseless, cannot see it.
      - minor
      - None in the design: the specification's width row is on the transistors at the slow
-       corners; the budget's figure is a model estimate and is printed by the lane and stated
-       in doc/notes/lane20.md and the README.
+       corners; the budget's figure is a model estimate (0.336 UI with the aperture in the
+       tables) and is printed by the lane and stated in doc/notes/lane20.md and the README.
      - doc/notes/lane20.md (budget width per corner)
    * - K4
      - The plan counted lane20's cost as "five more bits"; it is a whole lane run in CI.
      - moderate
-     - Counted: 211.6 CPU s at tt (getrusage of the bench, this host); CI's CPU against
-       910c547's is recorded in the README and in signoff/pending ci_cpu, which stays open.
+     - Counted: 193..212 CPU s at tt (getrusage of the bench; 2.4..3.2 CPU minutes of analysis
+       in the CI runs of 79d703a and f8ade31); CI's CPU against 910c547's is recorded in the
+       README and in signoff/pending ci_cpu, which stays open.
      - README, CPU; signoff/pending ci_cpu
    * - (none)
      - No fault in: the 20 dB realisation (88 cells of 120.8 ps, Bragg frequency 4.14 GHz at
