@@ -227,6 +227,7 @@ a 40 s test run):
 | commit e4f0e15 (bench lane20 in), on a host shared with hand runs of the logic's power | 1,405 s | 102.2 (1.30) | 25.2 | 19.7 | 11.7 + 3.2 | 6.5 | FAIL (flow_derate, doc/failures.rst F3) / PASS, rc 1 |
 | commit 79d703a (the aperture: four more transients a corner in bench model; the logic's power in bench flow; the flow 25.4 CPU minutes) | 1,337 s | 95.7 (1.21) | 21.8 | 19.0 | 10.3 + 2.4 | 4.6 | FAIL (channel20_loss's corners, L14) / PASS, rc 1 |
 | commit f8ade31 (79d703a with channel20_loss at tt; the same figures), later | 1,471 s | 108.0 (1.37) | 25.4 | 22.8 | 9.8 + 3.2 | 6.2 | OPEN / PASS, rc 0 |
+| commit f4a3432 (f8ade31 and docs) pinned to two cores (`taskset -c 0,1 bash .ci/run`; the flow 28.6 CPU minutes), while flow runs by hand used two other cores | 3,066 s | 99.9 | 20.9 | 25.3 | 10.6 + 2.4 | 6.5 | OPEN / PASS, rc 0 |
 
 On this host CI without the flow and the 20 dB lane is 0.90 of 910c547's, not 0.80: bench offset
 is a smaller share of the whole here, and the three faults added since (each reruns its
@@ -238,8 +239,9 @@ With bench lane20 and the aperture in (79d703a, f8ade31), CI is 1.21 and 1.37 of
 CPU minutes on this host (not run one after the other: the ratio takes 910c547's figure from the
 table; the two runs of one design differ by 13 %, every bench alike, so the host's speed moved
 between them) and ends in 22 to 25 minutes on 8 threads; lane20 adds 2.4 to 3.2 CPU minutes of
-analysis, bench model's aperture about 3. Not shown: these runs pinned to two cores, and 910c547
-rerun beside them.
+analysis, bench model's aperture about 3. Pinned to two cores (f4a3432, the same design) CI ends
+in 51 minutes, within the 100 the project allows itself and CI's 120. Not shown: 910c547 rerun
+beside them, so the 0.75 ratio is missed by the table's own figures (pending ci_cpu).
 
 Plots (each names its run): `doc/channel_loss.png` (both channels' models),
 `doc/eye_tt.png`, `doc/eye_ss_hot.png` and `doc/eye20_tt.png` (the transistor eye, extracted pair,

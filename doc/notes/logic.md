@@ -284,8 +284,29 @@ the second host (2026-12-22, `python3 -m nattap.flow_bench --dir build/flow-try2
 | cells after synthesis; cell area routed, um2 | 5,837; 59,468 |
 | wall; CPU (flow and timing) | 929 s; 27.9 minutes |
 
-Without the setup margin the same flow left +0.0024 ns at the slow corner. The flow's power
-figure is its default activity, not the logic bench's (pending flow_power).
+Without the setup margin the same flow left +0.0024 ns at the slow corner. The flow's own power
+figure is its default activity; bench flow now also reports the power with the logic bench's
+activity (nattap/flow_power.py, flow/power.tcl: 10.6 mW in use at tt in the CI run of 79d703a,
+doc/datasheet.rst).
+
+Where the flow's CPU goes, and levers tried (2026-12-23, by hand on copies of the project at
+f4a3432, each `flow/run.sh` pinned to two cores of an 8-thread host that also ran a CI pinned to two
+others; none adopted yet, pending ci_cpu). In the CI run of 79d703a the flow's steps took 1,497 CPU s,
+of which detailed routing 1,142 s: its first pass leaves 3,933 violations, 2,189 of them met1 shorts
+(met1 81 mm and met2 76 mm of wire against met3 12 mm and met4 7 mm), and the next passes repair
+them. The platform's global router lowers every layer's capacity by only 0.2.
+
+| lever (the rest as flow/config.mk) | first-pass violations | detailed route, CPU s | whole flow, CPU s | slow setup / hold, ns | fast setup / hold, ns |
+|---|---|---|---|---|---|
+| none (CI of 79d703a) | 3,933 | 1,142 | 1,497 | +0.091 / +0.382 | +1.907 / +0.101 |
+| PLACE_DENSITY 0.45 (0.60 by default) | 3,798 | 1,086 | | +0.074 / +0.415 | +1.870 / +0.097 |
+| CORE_UTILIZATION 30, PLACE_DENSITY 0.40 | 3,190 | 966 | | +0.060 / +0.491 | +1.920 / +0.107 |
+| met1 and met2 capacity lowered by 0.7 and 0.4 in the global router (an own FASTROUTE_TCL) | 2,085 | 816 | 1,115 | +0.047 / +0.358 | +1.914 / +0.103 |
+| MIN_ROUTING_LAYER met2 | 17,579 | stopped | | | |
+
+Every finished run routed to 0 violations with every timing row met. The router's layer
+adjustment is the largest lever found: 0.75 of the flow's CPU, with 0.044 ns less setup slack at
+the slow corner.
 
 ## Against the plan
 
