@@ -74,6 +74,15 @@ def shape(p, firs):
             + firs[:, 2, None, None] * p[None, :, :-2])
 
 
+def local_step(table, index, half_span):
+    """A threshold table's mean step (V a code) over index +- half_span, kept inside the table.
+    Raises BudgetError when that leaves no span."""
+    lo, hi = max(0, index - half_span), min(len(table) - 1, index + half_span)
+    if hi <= lo:
+        raise BudgetError(f"no span of the table around index {index}")
+    return float((table[hi] - table[lo]) / (hi - lo))
+
+
 class Dac:
     """The data slicers' thresholds against code, seen from their trim codes.
 
@@ -126,10 +135,7 @@ class Dac:
 
     def err_step(self, half_span=8):
         """The error slicer's mean step (V a code) over its trim +- half_span codes."""
-        d = self.d[ERR_SLICER]
-        i = self.trim[ERR_SLICER] + 128
-        lo, hi = max(0, i - half_span), min(d.size - 1, i + half_span)
-        return float((d[hi] - d[lo]) / (hi - lo))
+        return local_step(self.d[ERR_SLICER], self.trim[ERR_SLICER] + 128, half_span)
 
     @property
     def data_reach(self):

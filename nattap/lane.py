@@ -129,11 +129,14 @@ def train(params_path, code, fir, cursors, workdir):
 
 def err_step_at(thr_e, code, half_span=4):
     """E's local step (V a code) at `code` from its table thr_e (index code + 128): the slope
-    over code +- half_span, kept inside -128..127."""
-    lo, hi = max(-128, code - half_span), min(127, code + half_span)
-    if hi <= lo:
-        raise LaneError(f"no span of E's table around code {code}")
-    step = (thr_e[hi + 128] - thr_e[lo + 128]) / (hi - lo)
+    over code +- half_span, kept inside -128..127 (budget.pd.local_step, as the budget takes E's
+    step about its trim)."""
+    from budget import BudgetError
+    from budget.pd import local_step
+    try:
+        step = local_step(thr_e, code + 128, half_span)
+    except BudgetError:
+        raise LaneError(f"no span of E's table around code {code}") from None
     if not step > 0:
         raise LaneError(f"E's table does not rise around code {code}: {step!r} V a code")
     return float(step)
@@ -245,10 +248,12 @@ def main(argv=None):
     cko = crossings(t, r.get("v(xlane.ck_o)"), half)
     ks = np.arange(cmp.lag - 16, k2)
     t_nom = t_main + ks * UI
-    t_edge = np.array([(cke if k % 2 == 0 else cko)[np.argmin(np.abs((cke if k % 2 == 0 else cko)
-                                                                      + apert["e" if k % 2 == 0 else "o"] - tn))]
-                       for k, tn in zip(ks, t_nom)])
-    t_samp = t_edge + np.array([apert["e" if k % 2 == 0 else "o"] for k in ks])
+    edges = {"e": cke, "o": cko}
+    phase_of = np.array(["e" if k % 2 == 0 else "o" for k in ks])
+    ap_of = np.array([apert[p] for p in phase_of])
+    t_edge = np.array([edges[p][np.argmin(np.abs(edges[p] + a - tn))]
+                       for p, a, tn in zip(phase_of, ap_of, t_nom)])
+    t_samp = t_edge + ap_of
     if np.max(np.abs(t_samp - t_nom)) > 0.5 * UI:
         raise LaneError("a bit has no slicer clock edge within half a UI of its nominal instant")
     y_at = np.interp(t_samp, t, y)

@@ -78,6 +78,12 @@ void Harness::saif_open(const std::string& path) {
 #endif
 }
 
+void Harness::saif_dump() {
+#ifdef NATTAP_SAIF
+    if (saif_) saif_->dump(static_cast<std::uint64_t>(std::llround((t_ - saif_t0_) * 1e12)));  // ps
+#endif
+}
+
 void Harness::saif_close() {
 #ifdef NATTAP_SAIF
     if (saif_) saif_->close();
@@ -157,16 +163,12 @@ void Harness::half(bool rising) {
     t_ += 2e-9;
     draw_word();
     top_->eval();
-#ifdef NATTAP_SAIF
-    if (saif_) saif_->dump(static_cast<std::uint64_t>(std::llround((t_ - saif_t0_) * 1e12)));  // ps
-#endif
+    saif_dump();
     t_ += 2e-9;
     if (rising) edge_addr_ = top_->addr;
     top_->clk125 = rising ? 1 : 0;
     top_->eval();
-#ifdef NATTAP_SAIF
-    if (saif_) saif_->dump(static_cast<std::uint64_t>(std::llround((t_ - saif_t0_) * 1e12)));
-#endif
+    saif_dump();
 }
 
 void Harness::after_rise() {

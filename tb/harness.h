@@ -98,6 +98,7 @@ private:
     void half(bool rising);
     void draw_word();
     void after_rise();
+    void saif_dump();                   // the SAIF's values now, timed from its opening (ps)
 
     const nattap::Params& p_;
     LaneSetup s_;
