@@ -317,6 +317,13 @@ F3. CI of commit e4f0e15 failed row flow_derate with 4.9999 % against 5: the RTL
     OpenSTA adds delays in single precision, so a path's arrival carries a relative rounding of
     about 1e-6, 1e-4 % of the derate; the constraint itself is 5 %. Fix: sta.tcl keeps the
     measured derate to 0.001 %, under which that rounding does not show.
+F4. CI's CPU misses its 0.75 of 910c547's (pending ci_cpu); the flow is 1,497 CPU s of it, 1,142
+    of them detailed routing, whose first pass leaves 3,933 violations (2,189 met1 shorts). Four
+    levers tried by hand on copies (doc/notes/logic.md, table of 2026-12-23): PLACE_DENSITY 0.45
+    (routing 1,086 CPU s), CORE_UTILIZATION 30 with PLACE_DENSITY 0.40 (966 s), met1 and met2
+    capacity lowered by 0.7 and 0.4 in the global router (816 s; the flow 1,115 CPU s, every flow
+    row met, +0.047 ns slow setup), MIN_ROUTING_LAYER met2 (17,579 first-pass violations,
+    stopped). Not adopted yet; the ratio stays missed.
 
 Slicer pair layout (layout/slicer_pair.tcl)
 -------------------------------------------
