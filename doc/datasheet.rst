@@ -23,10 +23,11 @@ Port                        Definition
 padp, padn                  100 nF AC coupled from the channel; 2 x 50 ohm to vcm = 25/36 vdd_pad
 ckp, ckn                    1 GHz complementary CMOS clocks (40 ps edges, 50 ohm source)
 ibias                       100 uA into the CTLE's diode NMOS
-ctle_c[2:0], cal_en         CTLE peaking code (7 = most), input short for calibration (from rx_ctrl)
+ctle_c[2:0], cal_en         CTLE peaking code (7 = most), the calibration gate across the input
+                            (from rx_ctrl)
 cae, cbe, cao, cbo, ce      five 8-bit two's complement DAC codes (from rx_ctrl): even A (+h1), even
-                            B (-h1), odd A, odd B, error slicer (its step 2.42..2.61 times the data
-                            step over the corners)
+                            B (-h1), odd A, odd B, error slicer (its step 2.64..3.03 times the data
+                            step over the corners: the committed tables' step_ratio, codes -64..63)
 q[7:0], err_s, clk125       deser to rx_ctrl: eight bits at 250 MHz (q0 the earliest, even-phase bits
                             on q0 q2 q4 q6), the error decision of q2's bit, 250 MHz / 2; q changes
                             1.53..1.87 ns after a clk125 edge and 2.14..2.28 ns before the next
@@ -34,7 +35,8 @@ q[7:0], err_s, clk125       deser to rx_ctrl: eight bits at 250 MHz (q0 the earl
 word[15:0], word_valid      rx_ctrl's output at 125 MHz, bit 0 the earliest
 addr[4:0], wdata, we, rdata rx_ctrl's register bus (32 x 8, doc/notes/logic.md)
 done, fail, tx_idle_req     training ended (fail: which state timed out, in the status register);
-                            the request that the far end send nothing (offset calibration)
+                            the request that the far end send nothing (offset calibration): the
+                            far end must send nothing while it is high
 vdd_pad, vdd_ctle, vdd_clk, one supply a block, 1.8 V +-5 %
 vdd_slc, vdd_dac, vdd_des
 =========================  ===========================================================================
@@ -47,13 +49,15 @@ Training
 --------
 
 train_seq runs IDLE, WAIT_CM, CAL, ADAPT, CHECK, then DONE or FAIL. Each state has a time-out
-register, and FAIL says which state timed out. CAL finds each slicer's 50 % point of the ones
-count with the input shorted. ADAPT runs pattern-filtered sign-sign LMS of the error slicer to
-L(+1,+1) and L(-1,+1), on PRBS31 from the far end. It sets h1 in data codes from the error-code
-difference times the register-set ratio R; the reset R is 183, 64 times the mean of the four
-corners' measured ratios. CHECK counts PRBS7 or PRBS31 errors. The lane bench trains rx_ctrl
-(Verilator) on the model of its corner, then runs the transistor lane on the codes it found
-(``doc/training_trace.png``: bench logic at tt, RTL on the model).
+register, and FAIL says which state timed out. CAL finds each slicer's 50 % point of the ones count
+with cal_en high and the far end sending nothing. The far end must honour tx_idle_req: cal_en's
+gate leaves most of a driven signal at the CTLE's input (doc/notes/ctle.md), and trims found while
+the far end sends are wrong, although training can still end in DONE. ADAPT runs pattern-filtered
+sign-sign LMS of the error slicer to L(+1,+1) and L(-1,+1), on PRBS31 from the far end. It sets h1
+in data codes from the error-code difference times the register-set ratio R; the reset R is 183, 64
+times the mean of the four corners' measured ratios. CHECK counts PRBS7 or PRBS31 errors. The lane
+bench trains rx_ctrl (Verilator) on the model of its corner, then runs the transistor lane on the
+codes it found (``doc/training_trace.png``: bench logic at tt, RTL on the model).
 
 Block figures
 -------------

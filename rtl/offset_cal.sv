@@ -1,9 +1,10 @@
-// offset_cal: trims the five slicers one at a time (A_E, B_E, A_O, B_O, E) with the CTLE's
-// input shorted (cal_en) and the far end idle, so y is the CTLE's own offset plus noise.
+// offset_cal: trims the five slicers one at a time (A_E, B_E, A_O, B_O, E) with cal_en high
+// and the far end sending nothing (tx_idle_req), so y is the CTLE's own offset plus noise.
 //
 // Seeing one slicer through deser's decision muxes:
-//   A_E: both odd codes at -128 (far below y), every odd decision is 1, so each even bit
-//        (q0 q2 q4 q6 of both 8-bit words) is qa_e;  B_E: odd codes at +127, even bits = qb_e;
+//   A_E: both odd codes at -128 (far below y); while both odd slicers are within their range
+//        the odd decisions are all 1, so each even bit (q0 q2 q4 q6 of both 8-bit words) is
+//        qa_e;  B_E: odd codes at +127, even bits = qb_e;
 //   A_O, B_O: the same with the even pair forced; E: err_s is its decision directly.
 // Search over the signed code: seven halvings from 0 (64 .. 1), then the last step (+-1), each
 // moving up when the ones count over N samples exceeds N/2 (the slicer decides 1 when y is

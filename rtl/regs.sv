@@ -29,7 +29,9 @@
 //   20 errors hi   ro  bits 15:8
 //   21 L++         ro  error codes, signed (to the nearest code)
 //   22 L-+         ro  error codes, signed (to the nearest code)
-//   23 slicer      ro  bits 2:0 the slicer of a trim-range failure (0 A_E .. 4 E)
+//   23 slicer      ro  bits 2:0 the slicer whose search ended at a range end (0 A_E .. 4 E);
+//                      with A_O or B_O above its range, A_E's search can end there first
+//                      and 0 is read
 //   24..28 trims   ro  the trims found by CAL: A_E, B_E, A_O, B_O, E (signed)
 //   29 L++ q4 hi   ro  L++ as lms uses it for h1 (q4, signed): bits 11:4
 //   30 L-+ q4 hi   ro  L-+ bits 11:4

@@ -57,7 +57,7 @@ flops; the reset test shows none of them unknown after reset.
 | 18 | h1 | ro | 0 | data codes, signed |
 | 19, 20 | errors | ro | 0 | PRBS bit errors, low and high byte (16-bit saturating) |
 | 21, 22 | L++, L-+ | ro | 0 | error codes, signed, to the nearest code |
-| 23 | slicer | ro | 0 | bits 2:0, the slicer of a trim-range failure (0 A_E, 1 B_E, 2 A_O, 3 B_O, 4 E) |
+| 23 | slicer | ro | 0 | bits 2:0, the slicer whose search ended at a range end (0 A_E, 1 B_E, 2 A_O, 3 B_O, 4 E); with A_O or B_O above its range, A_E's search can end there first and 0 is read |
 | 24..28 | trims | ro | 0 | the trims CAL found: A_E, B_E, A_O, B_O, E (signed) |
 | 29, 30, 31 | L++, L-+ in q4 | ro | 0 | bits 11:4 of L++, of L-+; then {L++ bits 3:0, L-+ bits 3:0} |
 
@@ -73,14 +73,15 @@ FAIL ("time-out") after (v + 1) x 2^14 cycles, so no state hangs. The times are 
 of a 14-bit prescaler in two 7-bit halves (`prescale`).
 
 **offset_cal** (W1). One slicer at a time, A_E, B_E, A_O, B_O, E. A_E is seen through deser's
-decision muxes with both odd codes at -128 (the odd decisions are all 1, so every even bit is
-qa_e); B_E with them at +127; the odd slicers with the even pair forced the same way; E on err_s.
-Search from code 0: seven halvings (64 .. 1), then the last step (+-1), each up when the ones
-count over N samples exceeds N/2. End test: the counts at the final code and at its neighbour
-must lie on opposite sides of N/2; while they do not, the search walks one code further the way
-the counts point, and fails ("trim range", with the slicer) only at -128 or +127 with a
-one-sided count. Of the bracketing pair it keeps the code whose count is nearer N/2. A count of
-N = 64 takes 8 words for a data slicer, 32 for E; CAL takes about 900 cycles (7 us).
+decision muxes with both odd codes at -128 (while both odd slicers are within their range the odd
+decisions are all 1, so every even bit is qa_e); B_E with them at +127; the odd slicers with the
+even pair forced the same way; E on err_s. Search from code 0: seven halvings (64 .. 1), then the
+last step (+-1), each up when the ones count over N samples exceeds N/2. End test: the counts at
+the final code and at its neighbour must lie on opposite sides of N/2; while they do not, the
+search walks one code further the way the counts point, and fails ("trim range", with the slicer)
+only at -128 or +127 with a one-sided count. Of the bracketing pair it keeps the code whose count
+is nearer N/2. A count of N = 64 takes 8 words for a data slicer, 32 for E; CAL takes about 900
+cycles (7 us).
 
 **lms** (W4). Pattern-filtered sign-sign LMS of ce. Two levels in turn, L++ (the bit and the one
 before it both 1) and L-+ (the bit 1, the one before it 0), each for a block of M updates:
@@ -140,7 +141,7 @@ and deser's rank 1 were rebuilt, doc/failures.rst D7): 29 cases, 0 failures, 110
 
 | case | what | committed tables |
 |---|---|---|
-| r_default | reset R = round(64 x mean step_ratio of the four tables) | pass (162: mean 2.5384) |
+| r_default | reset R = round(64 x mean step_ratio of the four tables) | pass (reset R 183 from the tables' mean 2.8548; bench run of 2026-12-23) |
 | converge_tt, _ss_hot, _ss_cold, _ff_cold | reference pulse (h0 250, h1 100 mV, a precursor, a tail of 4 cursors), DONE with the ideal codes | pass (h1 26, 31, 28, 22 against aims 26.35, 30.39, 27.04, 22.09; error at y -8.0, -0.6, -1.9, -13.2 mV; W3 term 6.7, 2.6, 5.4, 12.8 mV) |
 | cal_trim_range | B_O's offset beyond its DAC's range | pass: FAIL "CAL, trim range", slicer 3, 264,250 cycles (no hang) |
 | timeout_cal | N = 4096, CAL time-out 16,384 cycles | pass: FAIL "CAL, time-out" |
